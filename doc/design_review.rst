@@ -1,0 +1,110 @@
+=============
+Design review
+=============
+
+The design review of the SNALT plan was made once, on the plan alone, before any design work began. Its reviewers were given only the requirements and the plan, and they worked concrete failing cases with short ngspice probes and hand calculations. Those planning probes and calculations were made outside the project, so no figure in the findings is a figure of the design.
+
+The first table gives findings R1 to R12 with the fix now in the SNALT architecture and the test or run that covers each. Only the SKY130 diff pair primitive has been drawn so far, so almost every test is not built yet. Each such entry names the step of the order of work in the SNALT architecture that will build it, and you can read from the table which step must close each finding. Row names are those of the locked list of open items.
+
+Findings of the design review
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+   * - R1
+     - A differential-difference preamplifier would have to subtract thresholds out to 350 mV, but each NMOS pair loses its gain beyond about 150 mV. The outer comparators then never switch, and codes go missing.
+     - Serious
+     - The comparator has two inputs only. The flash subtracts each threshold ahead of its comparator, in one of two ways compared at schematic level.
+     - The subtraction study and its own review, built in the flash quantizer's reference subtraction study, then ``flash_<kit>:spec:code_errors`` in the flash quantizer step. Not built yet.
+   * - R2
+     - With both pairs' current in each load, the gain needed takes so much load drop that the preamplifier output at ss sits too low for the latch devices to conduct. No decision is made at 1 mV.
+     - Serious
+     - One input pair, so each load carries one device's current. A_pre is 4 to 5 (SKY130) and 3 to 3.6 (SG13G2), and the sizing code keeps the output common mode at ss at least 1.1 V (SKY130) and 0.7 V (SG13G2).
+     - The common-mode check of the sizing code, built in the A_VT fit and Pelgrom sizing step, and the delay bench at ss, built with the SKY130 comparator at schematic level. Not built yet.
+   * - R3
+     - The pair's common source sits only 0.13 to 0.17 V above VSS, too little for a cascode sink, which then starves the pair. At the low stretch common-mode ends the source would have to go below VSS.
+     - Serious
+     - One wide NMOS tail sized for less than 0.1 V. The cascode mirror serves the flash bias instead. The low stretch common-mode ends are expected to stay unmet.
+     - The tail check of the sizing code (A_VT fit and Pelgrom sizing step), the slow and cold crossing run before layout (the corner crossings with the SKY130 comparator at schematic level), and ``spec:offset_cm_range`` and ``spec:delay_cm_range``. Not built yet.
+   * - R4
+     - A total sigma near 4.5 mV makes the 40-sample estimate of mean plus three sigma exceed 15 mV in about a third of runs. The planned A_VT of SG13G2 was also too low at short lengths.
+     - Moderate
+     - Total sigma at most 3.7 mV, which passes in at least 95 % of draws, with A_VT fitted at the lengths in use.
+     - ``release-0.2:avt_fit_<kit>`` in the A_VT fit and Pelgrom sizing step, and ``comparator_<kit>:spec:offset`` with the SKY130 comparator at schematic level and the SG13G2 comparator. Not built yet.
+   * - R5
+     - With the input alternating at ±1 mV, the held state of the NAND SR latch loads the two latch nodes unequally. The latch then repeats its last decision although the preamplifier output has the right sign.
+     - Serious
+     - Matched inverters between the latch and the SR latch, and a 0.3 mV budget for hysteresis and systematic offset together, measured with alternating sign.
+     - The delay bench with alternating input (``spec:delay``), built with the SKY130 comparator at schematic level. Not built yet.
+   * - R6
+     - A systematic offset small enough for the offset row can still use up most of the 1 mV overdrive. The delay then grows, and at 1 mV no decision is made.
+     - Moderate
+     - The delay bench finds the trip point at nominal first and applies 1 mV either side of it, within the same 0.3 mV budget.
+     - The delay bench (``spec:delay``), built with the SKY130 comparator at schematic level. Not built yet.
+   * - R7
+     - The latch reset lifts both preamplifier outputs together, and the input pair's gate-drain capacitance returns this to the inputs as a mostly common-mode kick of about twice the 10 mV limit. Neutralising capacitors would cancel only its small differential part.
+     - Serious
+     - A cascoded input pair on both kits, made firm by the checks of the fixes (finding R12). The flash string current is set from the measured kick charge.
+     - ``comparator_<kit>:spec:kickback`` with the SKY130 comparator at schematic level and the SG13G2 comparator, and ``flash_<kit>:spec:ladder_kickback`` in the flash quantizer step. Not built yet.
+   * - R8
+     - A preamplifier tail at a quarter of its current raises the output common mode, which speeds the latch more than the lost gain slows it. The planted fault meant to fail the delay row can then pass.
+     - Serious
+     - The design is not weakened. If the fault survives, it stays a listed miss with its pending row, and a second fault that must fail ``spec:offset`` is added beside it.
+     - ``release-0.2:fault_quarter_tail``, tried on the schematic with the SKY130 comparator at schematic level, then the faults row of the SKY130 comparator layout step. Not built yet.
+   * - R9
+     - Extraction renumbers the devices, so a cross-check that reads gm from the extracted netlist fails, and the ngspice error voids the run.
+     - Moderate
+     - gm is taken from a schematic run and C from the extracted netlist, in a cross-check of the project outside the tau row. The two must agree within 35 %.
+     - ``release-0.2:tau_cross_check``, written with the SKY130 comparator at schematic level and first run on extracted C in the SKY130 comparator layout step. Not built yet.
+   * - R10
+     - A comparator configuration with no layout yet fails its first signoff run, because its drc, lvs, pex, lef, rebuilt and faults rows have nothing under them.
+     - Moderate
+     - Such rows are dropped from the project's copy and taken back from the locked list when their part lands. Only a met row leaves the locked list.
+     - CI on the first comparator landing, with the SKY130 comparator at schematic level. Not built yet.
+   * - R11
+     - The locked rows imply about 680 runs for each comparator kit, which the 60-minute CI limit on two cores can't hold at about 9 s a run. The review's own check kept the run count but found a start time near 0.5 s with the model header of signoff.
+     - Serious
+     - The offset bench is a short successive-approximation search under 1.5 s a sample, the configurations run in parallel, and each bench's measured time is recorded in the CI time budget against its share.
+     - The CI wall time on every landing, with the offset bench built with the SKY130 comparator at schematic level. Not built yet.
+   * - R12
+     - On SG13G2 at ss (1.08 V, 125 °C) a StrongARM latch decides 1 mV in 684 and 816 ps against 250 ps, with a 68 ps slope against 20 ps. Larger devices barely help, because the three-device stack at 1.08 V sets the speed.
+     - Serious
+     - A study on SG13G2 at ss chooses among a StrongARM, a double-tail latch with grounded-source regenerating inverters and the thesis's current-steered track-and-latch, using the spare current. The same form serves SKY130. If none meets delay and tau within 400 uA, three recorded attempts and the analysis make the out-of-reach record.
+     - The latch study on both kits at schematic level, then ``comparator_sg13g2:spec:delay`` and ``comparator_sg13g2:spec:tau`` in the SG13G2 comparator step. Not built yet.
+
+Cases from the second review
+============================
+
+A second review was raised as an issue against the plan. It was made by reading the plan, and nothing in it was simulated. Its three cases are entered here as S1 to S3, each with the rule that the part must keep when it is built. The issue gave no severity. The arithmetic of each case was worked again for this table, and its entry says whether it holds as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 9 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Test or run
+   * - S1
+     - No bench puts a small input right after a large one, so charge left on the preamplifier loads can flip a decision. On SG13G2 (A_pre = 3, 0.35 V swing, 8 kOhm and 19 fF) a +1 mV input after −200 mV leaves −9.7 mV at the latch 500 ps later. The ±1 mV delay bench and the slow flash ramp never make such a step. The arithmetic holds as written. RC is 152 ps, exp(−500/150) is 0.036, and 0.036 of the 353 mV step is 12.7 mV against a 3 mV signal.
+     - Not given
+     - The delay bench must precede each 1 mV decision with a full-scale input of opposite sign and require the right decision within the delay limit. The budgets gain a preamplifier settling budget for the reset phase. The offset bench's successive-approximation search also puts small steps after large ones, so the same settling rule applies to it.
+     - The delay bench (``spec:delay``), built with the SKY130 comparator at schematic level and run on SG13G2 in the SG13G2 comparator step. Not built yet.
+   * - S2
+     - The noise bench injects trnoise for the preamplifier only and checks it against the preamplifier's own ``.noise``, so latch noise is in neither figure. On SG13G2, 2 mV of latch noise referred through A_pre = 3 gives 0.67 mV, and with 0.5 mV from the preamplifier the total of 0.83 mV exceeds 0.8 mV while the bench prints 0.5 mV. The case holds only in part. kT/C for 5 fF at 398 K is 1.05 mV a node, as stated, and the sums from 2 mV on are right. The step to 2 mV at the latch input is not derived. Two independent nodes of 1.05 mV add to 1.5 mV, which gives 0.70 mV in total, under the limit.
+     - Not given
+     - The latch devices must get trnoise sources with densities from their operating points during evaluation. The fitted sigma must be compared with a separate estimate that includes the latch.
+     - ``spec:noise`` and ``release-0.2:noise_cross_check``, built with the SKY130 comparator at schematic level. Not built yet.
+   * - S3
+     - The flash supply limits are exactly eight comparator limits (3200 uA on SG13G2, 2400 uA on SKY130), leaving nothing for the reference strings, bias and clock. With the SG13G2 kickback, the strings alone need about 100 uA. The arithmetic holds. 2.5 mV behind 2 kOhm is 1.25 uA a kick. Taps at 0.5, 1.5, 2.5 and 3.5 segments from the driven midpoint add to 8 r at the end tap, so 10 mV needs r of at most 1 kOhm, and 50 mV segments then take 50 uA a string.
+     - Not given
+     - Current for the flash's strings, bias and clock must be reserved before the comparator is sized. Each comparator is then held to one eighth of the rest, as a design budget below its locked limit.
+     - The comparator supply budget in the A_VT fit and Pelgrom sizing step, then ``flash_<kit>:spec:supply_current`` and ``flash_<kit>:spec:ladder_kickback`` in the flash quantizer step. Not built yet.

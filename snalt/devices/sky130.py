@@ -1,0 +1,151 @@
+"""SKY130 MOSFETs and taps"""
+
+import klayout.db as db
+
+from snalt import kits
+from snalt.devices import Device, SizeError, to_nm
+
+SIDES = ("top", "bottom", "none")
+
+
+def check_kit(kit):
+    if getattr(kit, "NAME", None) != "sky130":
+        raise kits.KitError(f"the SKY130 device module can't draw for kit '{getattr(kit, 'NAME', kit)}'")
+
+
+def mos_size(kit, w_um, l_um):
+    """Finger width and length in nm, refused below the kit's minimum or off grid."""
+    check_kit(kit)
+    rules = kit.RULES
+    width = to_nm(w_um, "finger width W", kit.GRID, rules["gate_width_min"])
+    length = to_nm(l_um, "gate length L", kit.GRID, rules["gate_length_min"])
+    return width, length
+
+
+def row_geometry(kit, length, fingers):
+    """Offsets of a finger row in nm: first gate edge, gate pitch and total diffusion length."""
+    rules = kit.RULES
+    end = rules["licon_diff_enc"] + rules["licon"] + rules["licon_gate_space"]
+    pitch = length + 2 * rules["licon_gate_space"] + rules["licon"]
+    return end, pitch, 2 * end + fingers * length + (fingers - 1) * (pitch - length)
+
+
+def head_span(kit, length):
+    """Width of a gate's contact head in nm."""
+    rules = kit.RULES
+    return max(length, rules["licon"] + 2 * rules["licon_poly_enc_end"])
+
+
+def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0):
+    """Draw a row of fingers on one diffusion, with every source and drain contacted.
+
+    sides gives, for each finger, where its poly contact goes: top, bottom or none.
+    Terminals: sd0..sdN (li columns), g1..gN (li pads) and poly1..polyN.
+    """
+    kit = canvas.kit
+    width, length = mos_size(kit, w_um, l_um)
+    if kind not in ("nfet", "pfet"):
+        raise SizeError(f"unknown MOS kind '{kind}', expected nfet or pfet")
+    if not sides or any(side not in SIDES for side in sides):
+        raise SizeError(f"each finger needs a contact side out of {', '.join(SIDES)}, got {sides!r}")
+    rules = kit.RULES
+    fingers = len(sides)
+    end, pitch, total = row_geometry(kit, length, fingers)
+    licon_half = rules["licon"] // 2
+    device = Device(kind, kit.DEVICES[kind], width, length, fingers)
+
+    # diffusion and implant
+    diff = canvas.rect("diff", x0, y0, x0 + total, y0 + width)
+    implant = "nsdm" if kind == "nfet" else "psdm"
+    enclosure = rules["implant_enc"]
+    canvas.rect(implant, diff.left - enclosure, diff.bottom - enclosure, diff.right + enclosure, diff.top + enclosure)
+    if kind == "pfet":
+        well = rules["nwell_pdiff_enc"]
+        canvas.rect("nwell", diff.left - well, diff.bottom - well, diff.right + well, diff.top + well)
+    device.box = diff
+
+    # source and drain columns
+    for column in range(fingers + 1):
+        center = x0 + rules["licon_diff_enc"] + licon_half + column * pitch
+        low, high = canvas.cut_row("licon", center, y0 + rules["licon_diff_enc"], y0 + width - rules["licon_diff_enc"],
+                                   rules["licon"], rules["licon_space"], vertical=True)
+        cover = rules["li_licon_enc_end"]
+        li = canvas.rect("li", center - licon_half, low - cover, center + licon_half, high + cover)
+        device.terminals[f"sd{column}"] = ("li", li)
+
+    # gates and their contact heads
+    head = head_span(kit, length)
+    for finger, side in enumerate(sides, start=1):
+        left = x0 + end + (finger - 1) * pitch
+        center = left + length // 2
+        bottom, top = y0 - rules["poly_endcap"], y0 + width + rules["poly_endcap"]
+        if side != "none":
+            near = rules["poly_licon_diff_space"]
+            if side == "top":
+                cut_low = y0 + width + near
+            else:
+                cut_low = y0 - near - rules["licon"]
+            cut = db.Box(center - licon_half, cut_low, center + licon_half, cut_low + rules["licon"])
+            canvas.box("licon", cut)
+            reach = rules["licon_poly_enc_end"]
+            canvas.rect("poly", center - head // 2, cut.bottom - reach, center + head // 2, cut.top + reach)
+            if side == "top":
+                top = cut.top
+            else:
+                bottom = cut.bottom
+            npc = rules["npc_licon_enc"]
+            canvas.rect("npc", cut.left - npc, cut.bottom - npc, cut.right + npc, cut.top + npc)
+            pad = canvas.rect("li", cut.left - reach, cut.bottom, cut.right + reach, cut.top)
+            device.terminals[f"g{finger}"] = ("li", pad)
+        gate = canvas.rect("poly", left, bottom, left + length, top)
+        device.terminals[f"poly{finger}"] = ("poly", gate)
+    return device
+
+
+def tap_ring(canvas, inner, width_nm, kind="ptap"):
+    """Draw a closed tap ring around an inner box, with licon, li, mcon and first metal on all four sides.
+
+    Terminals: li and met1 boxes of each side (left, right, bottom, top), and the hole.
+    """
+    kit = canvas.kit
+    check_kit(kit)
+    rules = kit.RULES
+    if kind not in ("ptap", "ntap"):
+        raise SizeError(f"unknown tap kind '{kind}', expected ptap or ntap")
+    least = rules["licon"] + 2 * rules["tap_licon_enc"]
+    if width_nm < least or width_nm % kit.GRID:
+        raise SizeError(f"ring width {width_nm} nm must be on grid and at least {least} nm")
+    outer = inner.enlarged(width_nm, width_nm)
+    device = Device(kind, "", width_nm, 0, 0, box=outer)
+    sides = {
+        "left": db.Box(outer.left, outer.bottom, inner.left, outer.top),
+        "right": db.Box(inner.right, outer.bottom, outer.right, outer.top),
+        "bottom": db.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+        "top": db.Box(inner.left, inner.top, inner.right, outer.top),
+    }
+
+    # tap, implant and well
+    ring = db.Region(outer) - db.Region(inner)
+    tap = canvas.layer("tap")
+    canvas.cell.shapes(tap).insert(ring)
+    implant = "psdm" if kind == "ptap" else "nsdm"
+    enclosure = rules["implant_enc"]
+    canvas.cell.shapes(canvas.layer(implant)).insert(db.Region(outer.enlarged(enclosure, enclosure)) - db.Region(inner.enlarged(-enclosure, -enclosure)))
+    if kind == "ntap":
+        well = rules["nwell_pdiff_enc"]
+        canvas.cell.shapes(canvas.layer("nwell")).insert(db.Region(outer.enlarged(well, well)))
+    for layer in ("li", "met1"):
+        canvas.cell.shapes(canvas.layer(layer)).insert(ring)
+
+    # contacts along each side, clear of the corners
+    for name, side in sides.items():
+        vertical = name in ("left", "right")
+        center = side.center().x if vertical else side.center().y
+        # the vertical sides stop a ring width short of the corners, clear of the horizontal sides' cuts
+        low, high = (inner.bottom + width_nm, inner.top - width_nm) if vertical else (inner.left, inner.right)
+        canvas.cut_row("licon", center, low, high, rules["licon"], rules["licon_space"], vertical)
+        canvas.cut_row("mcon", center, low, high, rules["mcon"], rules["mcon_space"], vertical)
+        device.terminals[f"li_{name}"] = ("li", side)
+        device.terminals[f"met1_{name}"] = ("met1", side)
+    device.terminals["hole"] = ("tap", inner)
+    return device

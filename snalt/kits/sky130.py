@@ -1,0 +1,79 @@
+"""SKY130 layers and rules"""
+
+NAME = "sky130"
+SIGNOFF_NAME = "sky130"
+DBU = 0.001
+GRID = 5
+
+# GDS layer and datatype
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "li": (67, 20),
+    "li_label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+    "prbndry": (235, 4),
+}
+
+DEVICES = {
+    "nfet": "sky130_fd_pr__nfet_01v8",
+    "pfet": "sky130_fd_pr__pfet_01v8",
+    "res": "sky130_fd_pr__res_high_po",
+}
+
+# Design rules in nm
+RULES = {
+    "gate_width_min": 420,
+    "gate_length_min": 150,
+    "diff_space": 270,
+    "diff_gate_ext": 250,
+    "poly_endcap": 130,
+    "poly_width": 150,
+    "poly_space": 210,
+    "poly_diff_space": 75,
+    "licon": 170,
+    "licon_space": 170,
+    "licon_diff_enc": 60,
+    "licon_gate_space": 55,
+    "licon_poly_enc": 50,
+    "licon_poly_enc_end": 80,
+    "poly_licon_diff_space": 250,
+    "npc_licon_enc": 100,
+    "npc_gate_space": 90,
+    "npc_space": 270,
+    "implant_enc": 125,
+    "implant_width": 380,
+    "implant_space": 380,
+    "nwell_pdiff_enc": 180,
+    "tap_licon_enc": 60,
+    "li_width": 170,
+    "li_space": 170,
+    "li_licon_enc_end": 80,
+    "mcon": 170,
+    "mcon_space": 190,
+    "met1_mcon_enc": 30,
+    "met1_mcon_enc_end": 60,
+    "met1_width": 140,
+    "met1_space": 140,
+    "via1": 150,
+    "via1_space": 170,
+    "met1_via1_enc": 55,
+    "met1_via1_enc_end": 85,
+    "met2_via1_enc": 55,
+    "met2_via1_enc_end": 85,
+    "met2_width": 140,
+    "met2_space": 140,
+}

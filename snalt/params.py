@@ -1,0 +1,41 @@
+"""Parameter files"""
+
+import json
+from pathlib import Path
+
+from snalt import kits
+
+FIELDS = {"primitive": str, "size": str, "w": (int, float), "l": (int, float), "fingers": int}
+
+
+class ParamError(ValueError):
+    pass
+
+
+def load(path):
+    """Read and check a primitives parameter file."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ParamError(f"{path}: parameter file is missing") from None
+    except OSError as error:
+        raise ParamError(f"{path}: parameter file can't be read ({error.strerror})") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ParamError(f"{path}: not a readable parameter file ({error})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("cells"), dict) or not data["cells"]:
+        raise ParamError(f"{path}: no 'cells' table")
+    if not isinstance(data.get("kit"), str):
+        raise ParamError(f"{path}: no 'kit' name")
+    kits.load(data["kit"])
+    for name, cell in data["cells"].items():
+        if not isinstance(cell, dict):
+            raise ParamError(f"{path}: cell {name} is not a table")
+        for field, kind in FIELDS.items():
+            if field not in cell:
+                raise ParamError(f"{path}: cell {name} has no '{field}'")
+            if not isinstance(cell[field], kind) or isinstance(cell[field], bool):
+                raise ParamError(f"{path}: cell {name} has a bad '{field}': {cell[field]!r}")
+        if name != f"{cell['primitive']}_{cell['size']}":
+            raise ParamError(f"{path}: cell {name} does not match its primitive and size")
+    return data

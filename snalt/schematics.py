@@ -1,0 +1,141 @@
+"""Schematic netlists"""
+
+import argparse
+import os
+import shutil
+import string
+import subprocess
+import sys
+from pathlib import Path
+
+from snalt import kits, params
+
+SOURCE = Path(__file__).resolve().parents[1] / "xschem"
+RCFILES = {"sky130": "sky130A/libs.tech/xschem/xschemrc"}
+XSCHEM_MINUTES = 2
+
+
+class SchematicError(RuntimeError):
+    pass
+
+
+def rcfile(kit_name):
+    if kit_name not in RCFILES:
+        raise SchematicError(f"no xschemrc known for kit '{kit_name}'")
+    if not os.environ.get("PDK_ROOT"):
+        raise SchematicError("PDK_ROOT is not set, so the kit's xschemrc can't be found")
+    path = Path(os.environ["PDK_ROOT"]) / RCFILES[kit_name]
+    if not path.is_file():
+        raise SchematicError(f"{path}: the kit's xschemrc is missing")
+    return path
+
+
+def fill(template, name, cell, out):
+    """Write one copy of a primitive's schematic with the sizes of one cell."""
+    if not template.is_file():
+        raise SchematicError(f"{template}: no schematic for cell {name}")
+    values = {"cell": name, "w": f"{cell['w']:g}", "l": f"{cell['l']:g}", "m": str(cell["fingers"])}
+    try:
+        text = string.Template(template.read_text()).substitute(values)
+    except (KeyError, ValueError) as error:
+        raise SchematicError(f"{template}: bad placeholder ({error})") from None
+    out.write_text(text)
+    return out
+
+
+class Netlister:
+    """Runs xschem in batch mode with the kit's xschemrc and a HOME of its own."""
+
+    def __init__(self, kit_name, library, home):
+        if not shutil.which("xschem"):
+            raise SchematicError("xschem is not on PATH")
+        self.rcfile = rcfile(kit_name)
+        self.library = library
+
+        # give xschem a HOME with a .xschem folder, because it exits 1 without one on CI
+        (home / ".xschem").mkdir(parents=True, exist_ok=True)
+        self.environment = os.environ | {"HOME": str(home.resolve())}
+
+    def run(self, schematic, out, subcircuit):
+        tcl = f"set undo_type memory; set top_is_subckt {int(subcircuit)}; append XSCHEM_LIBRARY_PATH {{:{self.library}}}"
+        command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(self.rcfile), "--tcl", tcl,
+                   "-o", str(out.parent.resolve()), "-N", out.name, str(schematic.resolve())]
+
+        # remove the old netlist so that a stale one can't pass
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.unlink(missing_ok=True)
+
+        try:
+            done = subprocess.run(command, env=self.environment, capture_output=True, text=True,
+                                  timeout=XSCHEM_MINUTES * 60, stdin=subprocess.DEVNULL)
+        except subprocess.TimeoutExpired:
+            raise SchematicError(f"{schematic}: xschem did not finish in {XSCHEM_MINUTES} minutes") from None
+        except OSError as error:
+            raise SchematicError(f"{schematic}: xschem could not be started ({error})") from None
+        tail = "".join(f"\n  {line}" for line in (done.stdout + done.stderr).strip().splitlines()[-10:])
+        if done.returncode != 0:
+            raise SchematicError(f"{schematic}: xschem exited with {done.returncode}{tail}")
+        if not out.is_file():
+            raise SchematicError(f"{schematic}: xschem wrote no netlist {out}{tail}")
+        text = out.read_text()
+        if not any(line.strip() and not line.startswith("*") for line in text.splitlines()):
+            raise SchematicError(f"{schematic}: xschem wrote an empty netlist {out}")
+
+        # catch missing symbols, which xschem comments out while it still exits 0
+        missing = [line for line in text.splitlines() if "IS MISSING" in line]
+        if missing:
+            raise SchematicError(f"{schematic}: symbol not found: {missing[0].strip('* ')}")
+        return text
+
+
+def check_subcircuit(text, name, out):
+    heads = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
+    if not heads or len(heads[0]) < 3 or heads[0][1] != name:
+        found = " ".join(heads[0][:2]) if heads else "no .subckt"
+        raise SchematicError(f"{out}: expected .subckt {name} with its ports, found {found}")
+
+
+def build(args):
+    data = params.load(args.params)
+    kit = kits.load(data["kit"])
+    library = SOURCE / kit.NAME
+    work = Path(args.work)
+    work.mkdir(parents=True, exist_ok=True)
+    netlister = Netlister(kit.NAME, library, work / "home")
+
+    # netlist each cell as a subcircuit named by the cell
+    for name, cell in data["cells"].items():
+        schematic = fill(library / f"{cell['primitive']}.sch", name, cell, work / f"{name}.sch")
+        print(f"schematics: wrote {schematic}")
+        out = Path(args.netlist) / f"{name}.spice"
+        check_subcircuit(netlister.run(schematic, out, subcircuit=True), name, out)
+        print(f"schematics: netlisted {out}")
+
+    # netlist the testbench of each primitive as a top-level deck
+    for primitive in dict.fromkeys(cell["primitive"] for cell in data["cells"].values()):
+        bench = library / f"tb_{primitive}.sch"
+        if not bench.is_file():
+            raise SchematicError(f"{bench}: no testbench for primitive {primitive}")
+        out = Path(args.benches) / f"{primitive}.spice"
+        netlister.run(bench, out, subcircuit=False)
+        print(f"schematics: netlisted {out}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m snalt.schematics",
+                                     description="fill the schematics from a parameter file and netlist them with xschem")
+    parser.add_argument("--params", required=True, help="parameter file of one kit")
+    parser.add_argument("--work", required=True, help="folder for the filled schematics")
+    parser.add_argument("--netlist", required=True, help="folder for the cell netlists")
+    parser.add_argument("--benches", required=True, help="folder for the testbench decks")
+    args = parser.parse_args(argv)
+    try:
+        build(args)
+    except (kits.KitError, params.ParamError, SchematicError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,175 @@
+"""SKY130 device drawing tests"""
+
+import math
+import types
+
+import klayout.db as db
+import pytest
+
+from snalt import kits
+from snalt.devices import SizeError
+from snalt.devices import sky130 as devices
+from snalt.kits import sky130 as kit
+from snalt.route import Canvas
+
+RULES = kit.RULES
+WIDTH_MIN = RULES["gate_width_min"] / 1000
+LENGTH_MIN = RULES["gate_length_min"] / 1000
+WIDTH_BELOW = (RULES["gate_width_min"] - kit.GRID) / 1000
+LENGTH_BELOW = (RULES["gate_length_min"] - kit.GRID) / 1000
+TAP_LEAST = RULES["licon"] + 2 * RULES["tap_licon_enc"]
+
+
+def new_canvas(on_kit=kit):
+    layout = db.Layout()
+    layout.dbu = kit.DBU
+    return Canvas(layout, layout.create_cell("probe"), on_kit)
+
+
+def size_with_mos_size(w_um, l_um):
+    return devices.mos_size(kit, w_um, l_um)
+
+
+def size_with_mos_row(w_um, l_um):
+    return devices.mos_row(new_canvas(), "nfet", w_um, l_um, ["top"])
+
+
+SIZERS = pytest.mark.parametrize("sizer", [size_with_mos_size, size_with_mos_row], ids=["mos_size", "mos_row"])
+
+
+def shapes(canvas, name):
+    return canvas.region(name).merged()
+
+
+@SIZERS
+@pytest.mark.parametrize("w_um, l_um, quantity", [
+    (WIDTH_BELOW, 0.5, "width"),
+    (1.0, LENGTH_BELOW, "length"),
+], ids=["narrow", "short"])
+def test_refuses_below_minimum(sizer, w_um, l_um, quantity):
+    with pytest.raises(SizeError) as caught:
+        sizer(w_um, l_um)
+    message = str(caught.value)
+    assert quantity in message
+    assert "minimum" in message
+
+
+@SIZERS
+def test_accepts_exact_minimum(sizer):
+    sizer(WIDTH_MIN, LENGTH_MIN)
+    assert devices.mos_size(kit, WIDTH_MIN, LENGTH_MIN) == (RULES["gate_width_min"], RULES["gate_length_min"])
+
+
+@SIZERS
+@pytest.mark.parametrize("w_um, l_um, quantity", [
+    (0.5025, 0.5, "width"),
+    (0.501, 0.5, "width"),
+    (1.0, 0.5025, "length"),
+    (1.0, 0.501, "length"),
+], ids=["w0.5025", "w0.501", "l0.5025", "l0.501"])
+def test_refuses_off_grid(sizer, w_um, l_um, quantity):
+    with pytest.raises(SizeError) as caught:
+        sizer(w_um, l_um)
+    message = str(caught.value)
+    assert "grid" in message
+    assert quantity in message
+
+
+@SIZERS
+@pytest.mark.parametrize("w_um, l_um, quantity", [
+    ("wide", 0.5, "width"),
+    (None, 0.5, "width"),
+    (1.0, "long", "length"),
+    (1.0, [0.5], "length"),
+    ("0.5", 0.5, "width"),
+    (True, 0.5, "width"),
+], ids=["w-text", "w-none", "l-text", "l-list", "w-numeric-text", "w-bool"])
+def test_refuses_non_number(sizer, w_um, l_um, quantity):
+    with pytest.raises(SizeError) as caught:
+        sizer(w_um, l_um)
+    assert quantity in str(caught.value)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf], ids=["nan", "inf"])
+def test_refuses_non_finite(value):
+    with pytest.raises(SizeError) as caught:
+        devices.mos_size(kit, value, 0.5)
+    assert "width" in str(caught.value)
+
+
+def test_unknown_kit_name():
+    with pytest.raises(kits.KitError) as caught:
+        kits.load("nokit")
+    assert "nokit" in str(caught.value)
+
+
+def test_refuses_other_kit():
+    # copy sky130 under another name, so only the name can cause the refusal
+    stand_in = types.SimpleNamespace(**{key: getattr(kit, key) for key in ("DBU", "GRID", "LAYERS", "DEVICES", "RULES")})
+    stand_in.NAME = "nokit"
+    canvas = new_canvas(stand_in)
+
+    for attempt in (
+        lambda: devices.mos_size(stand_in, 1.0, 0.5),
+        lambda: devices.mos_row(canvas, "nfet", 1.0, 0.5, ["top"]),
+        lambda: devices.tap_ring(canvas, db.Box(0, 0, 5000, 5000), TAP_LEAST),
+    ):
+        with pytest.raises(kits.KitError) as caught:
+            attempt()
+        assert "nokit" in str(caught.value)
+
+
+def test_tap_ring_width():
+    inner = db.Box(0, 0, 5000, 5000)
+
+    # refuse one grid step below licon plus both enclosures, and one step off grid
+    for width in (TAP_LEAST - kit.GRID, TAP_LEAST + 1):
+        with pytest.raises(SizeError) as caught:
+            devices.tap_ring(new_canvas(), inner, width)
+        assert "width" in str(caught.value)
+
+    # accept the least width, with the hole left open
+    canvas = new_canvas()
+    ring = devices.tap_ring(canvas, inner, TAP_LEAST)
+    tap = shapes(canvas, "tap")
+    assert tap.bbox() == inner.enlarged(TAP_LEAST, TAP_LEAST)
+    assert ring.terminal("hole") == inner
+    assert (tap & db.Region(inner)).is_empty()
+
+
+def test_tap_ring_kind():
+    with pytest.raises(SizeError) as caught:
+        devices.tap_ring(new_canvas(), db.Box(0, 0, 5000, 5000), TAP_LEAST, "xtap")
+    assert "xtap" in str(caught.value)
+
+
+def test_one_finger():
+    canvas = new_canvas()
+    width, length = 1.0, 0.5
+    device = devices.mos_row(canvas, "nfet", width, length, ["top"])
+    print(f"one finger: {device.model} W {device.w} nm L {device.l} nm")
+    assert set(device.terminals) == {"sd0", "sd1", "g1", "poly1"}
+
+    # check the diffusion across W
+    diff = shapes(canvas, "diff")
+    assert diff.count() == 1
+    assert diff.bbox().height() == round(width * 1000)
+
+    # check one gate, L along x and W along y
+    gates = (shapes(canvas, "poly") & diff).merged()
+    assert gates.count() == 1
+    gate = gates.bbox()
+    assert gate.width() == round(length * 1000)
+    assert gate.height() == round(width * 1000)
+    assert device.terminal("poly1").width() == round(length * 1000)
+
+    # check source and drain on both sides of the gate
+    assert device.terminal("sd0").right <= gate.left
+    assert device.terminal("sd1").left >= gate.right
+
+    # check the gate contact above the diffusion, on poly under the li pad
+    pad = device.terminal("g1")
+    assert pad.bottom > diff.bbox().top
+    cuts = shapes(canvas, "licon") & db.Region(pad)
+    assert not cuts.is_empty()
+    assert (cuts - shapes(canvas, "poly")).is_empty()

@@ -1,0 +1,192 @@
+"""Differential pair layout tests"""
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from snalt import kits, params, primitives
+from snalt.kits import sky130 as kit
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+CONDUCTORS = ("poly", "sd", "tap", "licon", "li", "mcon", "met1", "via1", "met2")
+STACK = (("poly", "licon"), ("sd", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"),
+         ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"))
+LABELS = (("met1", "met1_label"), ("met2", "met2_label"))
+GATE_LETTERS = {"INP": "A", "INN": "B"}
+ROW_ORDER = ["DABBAD", "DBAABD"]
+
+# Probe the diffusion this far outside a gate edge, well inside the licon spacing
+PROBE_STEP = 10
+
+
+def run_build(*args):
+    command = [sys.executable, "-m", "snalt.build", *map(str, args)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def probe(l2n, layer, point):
+    """Net under a point as (cluster id, name), or (None, None) where nothing is drawn."""
+    net = l2n.probe_net(layer, point)
+    return (net.cluster_id, net.expanded_name()) if net else (None, None)
+
+
+def extract(path):
+    """Gates of one GDS with the nets of their poly and of the diffusion on both sides."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    # make the layers and split source and drain off at every gate
+    layers = {name: l2n.make_layer(layout.layer(*kit.LAYERS[name]), name)
+              for name in ("poly", "diff", "tap", "licon", "li", "mcon", "met1", "via1", "met2")}
+    gates = (layers["poly"] & layers["diff"]).merged()
+    layers["sd"] = layers["diff"] - layers["poly"]
+    l2n.register(layers["sd"], "sd")
+
+    # connect the stack and attach the labels
+    for name in CONDUCTORS:
+        l2n.connect(layers[name])
+    for lower, upper in STACK:
+        l2n.connect(layers[lower], layers[upper])
+    for metal, label in LABELS:
+        texts = l2n.make_text_layer(layout.layer(*kit.LAYERS[label]), label)
+        l2n.connect(layers[metal], texts)
+    l2n.extract_netlist()
+
+    # probe the ring net just inside the tap's outer left edge
+    ring_box = layers["tap"].bbox()
+    ring = probe(l2n, layers["tap"], db.Point(ring_box.left + PROBE_STEP, ring_box.center().y))
+
+    found = []
+    for polygon in gates.each():
+        box = polygon.bbox()
+        middle = box.center().y
+        found.append({
+            "box": box,
+            "area": polygon.area(),
+            "gate": probe(l2n, layers["poly"], box.center()),
+            "left": probe(l2n, layers["sd"], db.Point(box.left - PROBE_STEP, middle)),
+            "right": probe(l2n, layers["sd"], db.Point(box.right + PROBE_STEP, middle)),
+        })
+    return {"cell": top.name, "ring": ring, "gates": found}
+
+
+def letter(gate, ring):
+    if all(gate[side][0] == ring[0] for side in ("gate", "left", "right")):
+        return "D"
+    return GATE_LETTERS.get(gate["gate"][1], "?")
+
+
+def read_rows(extraction):
+    """Gate letters of each row, upper row first, left to right."""
+    rows = {}
+    for gate in extraction["gates"]:
+        rows.setdefault(gate["box"].bottom, []).append(gate)
+    return ["".join(letter(gate, extraction["ring"]) for gate in sorted(rows[y], key=lambda gate: gate["box"].left))
+            for y in sorted(rows, reverse=True)]
+
+
+def gate_area_um2(extraction, net):
+    return sum(gate["area"] for gate in extraction["gates"] if gate["gate"][1] == net) / 1e6
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    """Every diff pair cell built from the sizing code's parameters, read back from GDS and extracted."""
+    work = tmp_path_factory.mktemp("diff_pair")
+    table = work / "primitives_sky130.json"
+
+    # build parameters and GDS with the project's own command
+    result = run_build("params", "--kit", "sky130", "--out", table)
+    assert result.returncode == 0, result.stderr
+    result = run_build("gds", "--params", table, "--out", work / "gds", "--structure", work / "structure")
+    assert result.returncode == 0, result.stderr
+
+    # extract each cell
+    cells = {}
+    for name in json.loads(table.read_text())["cells"]:
+        cells[name] = extract(work / "gds" / f"{name}.gds")
+        print(f"extracted {name}: {len(cells[name]['gates'])} gates")
+    return cells
+
+
+@pytest.mark.parametrize("size", primitives.SIZES)
+def test_common_centroid(drawn, size):
+    name = f"diff_pair_{size}"
+    extraction = drawn[name]
+    assert extraction["cell"] == name
+    assert extraction["ring"][1] == "VSS"
+
+    rows = read_rows(extraction)
+    print(f"{name}: rows {' '.join(rows)}")
+    assert rows == ROW_ORDER
+
+
+def test_gate_area(drawn):
+    areas = {}
+    for name, extraction in drawn.items():
+        areas[name] = gate_area_um2(extraction, "INP")
+        assert gate_area_um2(extraction, "INN") == pytest.approx(areas[name])
+    print("INP gate area: " + ", ".join(f"{name} {area:g} um2" for name, area in areas.items()))
+
+    assert areas["diff_pair_l"] >= 4.5
+    assert max(areas.values()) >= 4 * min(areas.values())
+
+
+@pytest.mark.parametrize("case, words", [
+    ("params_bad_json.json", ["params_bad_json.json", "readable"]),
+    ("params_no_w.json", ["'w'"]),
+    ("params_nokit.json", ["nokit"]),
+    ("params_missing.json", ["missing"]),
+], ids=["bad-json", "no-w", "nokit", "missing"])
+def test_garbled_params(tmp_path, case, words):
+    path = CASES / case
+    if case == "params_missing.json":
+        assert not path.exists()
+
+    # load the file directly
+    with pytest.raises((params.ParamError, kits.KitError)):
+        params.load(path)
+
+    # run the build, which must stop with a message and no traceback
+    result = run_build("gds", "--params", path, "--out", tmp_path / "gds", "--structure", tmp_path / "structure")
+    assert result.returncode != 0
+    assert result.stderr.startswith("error:")
+    assert "Traceback" not in result.stderr
+    for word in words:
+        assert word in result.stderr
+
+
+@pytest.mark.parametrize("case, words", [
+    ("params_off_grid.json", ["width", "grid"]),
+    ("params_narrow.json", ["width", "minimum"]),
+    ("params_short.json", ["length", "minimum"]),
+], ids=["off-grid", "narrow", "short"])
+def test_bad_size_in_params(tmp_path, case, words):
+    result = run_build("gds", "--params", CASES / case, "--out", tmp_path / "gds", "--structure", tmp_path / "structure")
+    assert result.returncode != 0
+    assert result.stderr.startswith("error:")
+    assert "Traceback" not in result.stderr
+    for word in words:
+        assert word in result.stderr
+    assert not list((tmp_path / "gds").glob("*.gds"))
+
+
+def test_non_finite_size_in_params(tmp_path):
+    result = run_build("gds", "--params", CASES / "params_nan.json", "--out", tmp_path / "gds",
+                       "--structure", tmp_path / "structure")
+    assert result.returncode != 0
+    assert result.stderr.startswith("error:")
+    assert "Traceback" not in result.stderr
+
+
+def test_params_path_is_directory():
+    with pytest.raises(params.ParamError):
+        params.load(CASES)

@@ -1,0 +1,121 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Systematic offset of diff_pair_s, diff_pair_m and diff_pair_l} -500 -480 0 0 0.5 0.5 {}
+T {Each pair is biased by an ideal 40 uA tail sink and 20 kOhm loads, so DP and DN sit 0.4 V below VDD
+at balance (1.40 V at tt, 1.22 V at ss). TAIL sits 0.05 to 0.19 V above VSS over the three sizes
+at tt, ss and ff, which the ideal sink tolerates.
+The inputs sit at a 0.9 V common mode. INP - INN is swept from -20 mV to 20 mV in 1 mV steps,
+then in 10 uV steps within 1 mV of each size's crossing.
+offset_uv is the INP - INN at which v(DP) = v(DN).} -500 -440 0 0 0.3 0.3 {}
+N -190 -120 -220 -120 {lab=VD}
+N -190 80 -220 80 {lab=VD}
+N 220 -20 190 -20 {lab=INP}
+N 220 20 190 20 {lab=INN}
+N 380 -20 420 -20 {lab=DP_S}
+N 380 20 420 20 {lab=DN_S}
+N 280 80 280 120 {lab=TAIL_S}
+N 320 80 320 120 {lab=GND}
+C {diff_pair.sym} 300 0 0 0 {name=xs cell=diff_pair_s}
+C {devices/lab_pin.sym} 190 -20 0 0 {name=ls1 lab=INP}
+C {devices/lab_pin.sym} 190 20 0 0 {name=ls2 lab=INN}
+C {devices/lab_pin.sym} 420 -20 0 1 {name=ls3 lab=DP_S}
+C {devices/lab_pin.sym} 420 20 0 1 {name=ls4 lab=DN_S}
+C {devices/lab_pin.sym} 280 120 3 0 {name=ls5 lab=TAIL_S}
+C {devices/gnd.sym} 320 120 0 0 {name=ls6 lab=GND}
+C {devices/res.sym} 480 -150 0 0 {name=RDP_S value=20k m=1}
+C {devices/lab_pin.sym} 480 -180 3 0 {name=ls7 lab=VDD}
+C {devices/lab_pin.sym} 480 -120 1 0 {name=ls8 lab=DP_S}
+C {devices/res.sym} 560 -150 0 0 {name=RDN_S value=20k m=1}
+C {devices/lab_pin.sym} 560 -180 3 0 {name=ls9 lab=VDD}
+C {devices/lab_pin.sym} 560 -120 1 0 {name=ls10 lab=DN_S}
+C {devices/isource.sym} 200 170 0 0 {name=ITAIL_S value=40u}
+C {devices/lab_pin.sym} 200 140 3 0 {name=ls11 lab=TAIL_S}
+C {devices/gnd.sym} 200 200 0 0 {name=ls12 lab=GND}
+N 920 -20 890 -20 {lab=INP}
+N 920 20 890 20 {lab=INN}
+N 1080 -20 1120 -20 {lab=DP_M}
+N 1080 20 1120 20 {lab=DN_M}
+N 980 80 980 120 {lab=TAIL_M}
+N 1020 80 1020 120 {lab=GND}
+C {diff_pair.sym} 1000 0 0 0 {name=xm cell=diff_pair_m}
+C {devices/lab_pin.sym} 890 -20 0 0 {name=lm1 lab=INP}
+C {devices/lab_pin.sym} 890 20 0 0 {name=lm2 lab=INN}
+C {devices/lab_pin.sym} 1120 -20 0 1 {name=lm3 lab=DP_M}
+C {devices/lab_pin.sym} 1120 20 0 1 {name=lm4 lab=DN_M}
+C {devices/lab_pin.sym} 980 120 3 0 {name=lm5 lab=TAIL_M}
+C {devices/gnd.sym} 1020 120 0 0 {name=lm6 lab=GND}
+C {devices/res.sym} 1180 -150 0 0 {name=RDP_M value=20k m=1}
+C {devices/lab_pin.sym} 1180 -180 3 0 {name=lm7 lab=VDD}
+C {devices/lab_pin.sym} 1180 -120 1 0 {name=lm8 lab=DP_M}
+C {devices/res.sym} 1260 -150 0 0 {name=RDN_M value=20k m=1}
+C {devices/lab_pin.sym} 1260 -180 3 0 {name=lm9 lab=VDD}
+C {devices/lab_pin.sym} 1260 -120 1 0 {name=lm10 lab=DN_M}
+C {devices/isource.sym} 900 170 0 0 {name=ITAIL_M value=40u}
+C {devices/lab_pin.sym} 900 140 3 0 {name=lm11 lab=TAIL_M}
+C {devices/gnd.sym} 900 200 0 0 {name=lm12 lab=GND}
+N 1620 -20 1590 -20 {lab=INP}
+N 1620 20 1590 20 {lab=INN}
+N 1780 -20 1820 -20 {lab=DP_L}
+N 1780 20 1820 20 {lab=DN_L}
+N 1680 80 1680 120 {lab=TAIL_L}
+N 1720 80 1720 120 {lab=GND}
+C {diff_pair.sym} 1700 0 0 0 {name=xl cell=diff_pair_l}
+C {devices/lab_pin.sym} 1590 -20 0 0 {name=ll1 lab=INP}
+C {devices/lab_pin.sym} 1590 20 0 0 {name=ll2 lab=INN}
+C {devices/lab_pin.sym} 1820 -20 0 1 {name=ll3 lab=DP_L}
+C {devices/lab_pin.sym} 1820 20 0 1 {name=ll4 lab=DN_L}
+C {devices/lab_pin.sym} 1680 120 3 0 {name=ll5 lab=TAIL_L}
+C {devices/gnd.sym} 1720 120 0 0 {name=ll6 lab=GND}
+C {devices/res.sym} 1880 -150 0 0 {name=RDP_L value=20k m=1}
+C {devices/lab_pin.sym} 1880 -180 3 0 {name=ll7 lab=VDD}
+C {devices/lab_pin.sym} 1880 -120 1 0 {name=ll8 lab=DP_L}
+C {devices/res.sym} 1960 -150 0 0 {name=RDN_L value=20k m=1}
+C {devices/lab_pin.sym} 1960 -180 3 0 {name=ll9 lab=VDD}
+C {devices/lab_pin.sym} 1960 -120 1 0 {name=ll10 lab=DN_L}
+C {devices/isource.sym} 1600 170 0 0 {name=ITAIL_L value=40u}
+C {devices/lab_pin.sym} 1600 140 3 0 {name=ll11 lab=TAIL_L}
+C {devices/gnd.sym} 1600 200 0 0 {name=ll12 lab=GND}
+C {devices/vsource.sym} -450 -150 0 0 {name=VDD value="\{vdd\}" savecurrent=false}
+C {devices/lab_pin.sym} -450 -180 3 0 {name=l1 lab=VDD}
+C {devices/gnd.sym} -450 -120 0 0 {name=l2 lab=GND}
+C {devices/vsource.sym} -450 150 0 0 {name=VCM value=0.9 savecurrent=false}
+C {devices/lab_pin.sym} -450 120 3 0 {name=l3 lab=CM}
+C {devices/gnd.sym} -450 180 0 0 {name=l4 lab=GND}
+C {devices/vsource.sym} -350 150 0 0 {name=VDIFF value=0 savecurrent=false}
+C {devices/lab_pin.sym} -350 120 3 0 {name=l5 lab=VD}
+C {devices/gnd.sym} -350 180 0 0 {name=l6 lab=GND}
+C {devices/vcvs.sym} -150 -100 0 0 {name=EINP value=0.5}
+C {devices/lab_pin.sym} -150 -130 3 0 {name=l7 lab=INP}
+C {devices/lab_pin.sym} -150 -70 1 0 {name=l8 lab=CM}
+C {devices/lab_pin.sym} -220 -120 0 0 {name=l9 lab=VD}
+C {devices/gnd.sym} -190 -80 0 0 {name=l10 lab=GND}
+C {devices/vcvs.sym} -150 100 0 0 {name=EINN value=-0.5}
+C {devices/lab_pin.sym} -150 70 3 0 {name=l11 lab=INN}
+C {devices/lab_pin.sym} -150 130 1 0 {name=l12 lab=CM}
+C {devices/lab_pin.sym} -220 80 0 0 {name=l13 lab=VD}
+C {devices/gnd.sym} -190 120 0 0 {name=l14 lab=GND}
+C {devices/code_shown.sym} -500 300 0 0 {name=SWEEP only_toplevel=true
+value=".control
+* coarse sweep over the whole span, 1 mV steps
+dc VDIFF -20m 20m 1m
+
+* refine each size in 10 uV steps within 1 mV of its coarse crossing
+foreach size s m l
+  setplot dc1
+  let out = v(dp_$size) - v(dn_$size)
+  echo cell diff_pair_$size
+  meas dc coarse_$size when out=0
+  let low = coarse_$size - 1m
+  let high = coarse_$size + 1m
+  dc VDIFF $&low $&high 10u
+  let out = v(dp_$size) - v(dn_$size)
+  meas dc balance_$size when out=0
+  let offset_uv = balance_$size * 1e6
+  print offset_uv
+end
+.endc
+"}
