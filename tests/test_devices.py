@@ -173,3 +173,22 @@ def test_one_finger():
     cuts = shapes(canvas, "licon") & db.Region(pad)
     assert not cuts.is_empty()
     assert (cuts - shapes(canvas, "poly")).is_empty()
+
+
+def test_short_gates_refuse_heads_on_one_side():
+    with pytest.raises(SizeError) as caught:
+        devices.mos_row(new_canvas(), "nfet", 1.0, LENGTH_MIN, ["top", "top"])
+    assert "collide" in str(caught.value)
+
+
+@pytest.mark.parametrize("l_um", [LENGTH_MIN, 0.5], ids=["short", "long"])
+def test_heads_clear_neighbouring_gates(l_um):
+    canvas = new_canvas()
+    devices.mos_row(canvas, "nfet", 1.0, l_um, ["top", "bottom", "top", "bottom"])
+
+    # measure the poly spacing between the separate gate polygons
+    poly = canvas.region("poly").merged()
+    assert poly.count() == 4
+    space = poly.space_check(RULES["poly_space"])
+    print(f"L = {l_um} um: {space.count()} poly spacing faults")
+    assert space.is_empty()

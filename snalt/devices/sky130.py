@@ -75,12 +75,21 @@ def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0):
 
     # gates and their contact heads
     head = head_span(kit, length)
+    clearance = pitch - length // 2 - head // 2
+    if clearance < rules["poly_space"]:
+        for finger in range(1, fingers):
+            if sides[finger - 1] == sides[finger] != "none":
+                raise SizeError(f"at L = {l_um} um the contact heads of fingers {finger} and {finger + 1} "
+                                f"collide on the {sides[finger]} side; put them on alternate sides")
+    near = rules["poly_licon_diff_space"]
+    if clearance < rules["poly_space"]:
+        # lift heads wider than the gate clear of the neighbouring gates' endcaps
+        near = max(near, rules["poly_endcap"] + rules["poly_space"] + rules["licon_poly_enc_end"])
     for finger, side in enumerate(sides, start=1):
         left = x0 + end + (finger - 1) * pitch
         center = left + length // 2
         bottom, top = y0 - rules["poly_endcap"], y0 + width + rules["poly_endcap"]
         if side != "none":
-            near = rules["poly_licon_diff_space"]
             if side == "top":
                 cut_low = y0 + width + near
             else:

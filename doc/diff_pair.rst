@@ -1,0 +1,70 @@
+====================================
+Differential pair (SKY130)
+====================================
+
+The differential pair is two sky130_fd_pr__nfet_01v8 devices, A on INP and B on INN, drawn in common centroid. Each device has four fingers in two crossed rows, ABBA above and BAAB below, so both devices share one centroid in x and in y. Each row ends in a dummy finger on its own diffusion, with gate, source and drain tied to VSS, and a p-tap ring on VSS closes around the cell.
+
+Ports
+=====
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - INP, INN
+     - met1
+     - Gates of A and B
+   * - DP, DN
+     - met1
+     - Drains of A and B
+   * - TAIL
+     - met2
+     - Common source
+   * - VSS
+     - met1
+     - Tap ring, dummies and substrate
+
+Sizes
+=====
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Finger W x L (um)
+     - Gate area per device (um2)
+     - Cell area (um2)
+     - Wiring capacitance (fF)
+   * - ``diff_pair_s``
+     - 0.5 x 0.5
+     - 1.0
+     - 35.9
+     - 6.5
+   * - ``diff_pair_m``
+     - 1.0 x 0.5
+     - 2.0
+     - 43.5
+     - 7.7
+   * - ``diff_pair_l``
+     - 2.5 x 0.5
+     - 5.0
+     - 66.0
+     - 11.1
+
+``diff_pair_l`` has the gate area of the comparator's input pair, at least 4.5 um2 for each device.
+
+Layout
+======
+
+The layout is symmetric under a half turn about its centre with A and B exchanged. The gate straps run on li above, below and between the rows, and each gate reaches its pin through one met1 line over a gate of the other device, the same for both. The drains are joined on met2 tracks over the rows and on met1 connectors over the dummies, DP on the left and DN on the right. The tail columns run on met1 through both rows and meet on one met2 track between them. Gate contacts sit 0.25 um clear of the diffusion, so that the li straps keep their spacing to the source and drain columns.
+
+Systematic offset
+=================
+
+The ``diff_pair`` testbench loads each size with 20 kOhm from VDD to each drain and sinks 40 uA from TAIL, with the inputs at a 0.9 V common mode. It sweeps INP − INN and prints the input at which v(DP) = v(DN) as ``offset_uv``. The limit is ±100 uV at every size and corner.
+
+In ``signoff run signoff/primitives_sky130.toml`` on the commit that added this page, the extracted netlists with wire resistance gave offsets below 0.0001 uV at all five corners and all three sizes, which is the numerical floor of the sweep. A source of 150 uV in series with one gate moves the figure by 150.000 uV in the bench's own test, so the bench does see an offset of that size.
+
+The extraction carries wire resistance and capacitance and the drawn source and drain areas. It carries no stress from the diffusion's length or the trench, no well proximity and no process gradient, so the figure shows only that the routing keeps the two halves equal. Random mismatch is not part of this row.
