@@ -65,6 +65,6 @@ Systematic offset
 
 The ``diff_pair`` testbench loads each size with 20 kOhm from VDD to each drain and sinks 40 uA from TAIL, with the inputs at a 0.9 V common mode. It sweeps INP − INN and prints the input at which v(DP) = v(DN) as ``offset_uv``. The limit is ±100 uV at every size and corner.
 
-In ``signoff run signoff/primitives_sky130.toml`` on the commit that added this page, the extracted netlists with wire resistance gave offsets below 0.0001 uV at all five corners and all three sizes, which is the numerical floor of the sweep. A source of 150 uV in series with one gate moves the figure by 150.000 uV in the bench's own test, so the bench does see an offset of that size.
+In ``signoff run signoff/primitives_sky130.toml`` at commit d1b8198, the extracted netlists with wire resistance gave offsets below 0.0001 uV at all five corners and all three sizes, which is the numerical floor of the sweep. A source of 150 uV in series with one gate moves the figure by 150.000 uV in the bench's own test, so the bench does see an offset of that size.
 
 The extraction carries wire resistance and capacitance and the drawn source and drain areas. It carries no stress from the diffusion's length or the trench, no well proximity and no process gradient, so the figure shows only that the routing keeps the two halves equal. Random mismatch is not part of this row.
