@@ -12,10 +12,10 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - Measured
    * - Install, build and unit tests
      - 5 min
-     - 14 s
+     - 16 s
    * - ``primitives_sky130``
      - 5 min, shared with the other primitives
-     - 19 s
+     - 23 s
    * - ``primitives_sg13g2``
      - 5 min
      - not built yet
@@ -26,7 +26,7 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - 10 min each
      - not built yet
 
-The measured times are those printed by ``.ci/run`` on a clean clone of the first commit with the diff pair, run under ``taskset -c 0,1`` with an empty HOME. The whole run took 33 s.
+The measured times are those printed by ``.ci/run`` on a clean clone of commit 7f289d3, run under ``taskset -c 0,1`` with an empty HOME. The whole run took 39 s.
 
 Bench times
 ===========
