@@ -35,7 +35,7 @@ def draw(kit, name, w_um, l_um):
     canvas = Canvas(layout, cell, kit)
     rules = kit.RULES
     width, length = devices.mos_size(kit, w_um, l_um)
-    end, pitch, active = devices.row_geometry(kit, length, 4)
+    _, _, active = devices.row_geometry(kit, length, 4)
     _, _, dummy = devices.row_geometry(kit, length, 1)
     diff_space = rules["diff_space"]
 
