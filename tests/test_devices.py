@@ -176,9 +176,11 @@ def test_one_finger():
 
 
 def test_short_gates_refuse_heads_on_one_side():
+    canvas = new_canvas()
     with pytest.raises(SizeError) as caught:
-        devices.mos_row(new_canvas(), "nfet", 1.0, LENGTH_MIN, ["top", "top"])
+        devices.mos_row(canvas, "nfet", 1.0, LENGTH_MIN, ["top", "top"])
     assert "collide" in str(caught.value)
+    assert canvas.cell.is_empty(), "a refused row left shapes behind"
 
 
 @pytest.mark.parametrize("l_um", [LENGTH_MIN, 0.5], ids=["short", "long"])

@@ -54,6 +54,18 @@ def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0):
     licon_half = rules["licon"] // 2
     device = Device(kind, kit.DEVICES[kind], width, length, fingers)
 
+    # refuse colliding contact heads before anything is drawn
+    head = head_span(kit, length)
+    near = rules["poly_licon_diff_space"]
+    if pitch - length // 2 - head // 2 < rules["poly_space"]:
+        for finger in range(1, fingers):
+            if sides[finger - 1] == sides[finger] != "none":
+                raise SizeError(f"at L = {l_um} um the contact heads of fingers {finger} and {finger + 1} "
+                                f"collide on the {sides[finger]} side; put them on alternate sides")
+
+        # lift heads wider than the gate clear of the neighbouring gates' endcaps
+        near = max(near, rules["poly_endcap"] + rules["poly_space"] + rules["licon_poly_enc_end"])
+
     # diffusion and implant
     diff = canvas.rect("diff", x0, y0, x0 + total, y0 + width)
     implant = "nsdm" if kind == "nfet" else "psdm"
@@ -74,17 +86,6 @@ def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0):
         device.terminals[f"sd{column}"] = ("li", li)
 
     # gates and their contact heads
-    head = head_span(kit, length)
-    clearance = pitch - length // 2 - head // 2
-    if clearance < rules["poly_space"]:
-        for finger in range(1, fingers):
-            if sides[finger - 1] == sides[finger] != "none":
-                raise SizeError(f"at L = {l_um} um the contact heads of fingers {finger} and {finger + 1} "
-                                f"collide on the {sides[finger]} side; put them on alternate sides")
-    near = rules["poly_licon_diff_space"]
-    if clearance < rules["poly_space"]:
-        # lift heads wider than the gate clear of the neighbouring gates' endcaps
-        near = max(near, rules["poly_endcap"] + rules["poly_space"] + rules["licon_poly_enc_end"])
     for finger, side in enumerate(sides, start=1):
         left = x0 + end + (finger - 1) * pitch
         center = left + length // 2
