@@ -26,7 +26,7 @@ def build_gds(args):
         if cell["primitive"] not in primitives.GENERATORS:
             raise params.ParamError(f"{args.params}: cell {name} names an unknown primitive '{cell['primitive']}'")
         generator = primitives.GENERATORS[cell["primitive"]]
-        layout, top, structure = generator.draw(kit, name, cell["w"], cell["l"])
+        layout, top, structure = generator.draw(kit, name, cell)
         path = out / f"{name}.gds"
         layout.write(str(path))
         (structures / f"{name}.json").write_text(json.dumps(structure, indent=2) + "\n")

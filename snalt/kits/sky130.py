@@ -28,6 +28,14 @@ LAYERS = {
     "prbndry": (235, 4),
 }
 
+# Conducting layers, the cuts that join them, and the label layer of each
+CONDUCTORS = ("poly", "diff", "tap", "li", "met1", "met2")
+CUTS = (("licon", ("poly", "diff", "tap"), "li"), ("mcon", ("li",), "met1"), ("via1", ("met1",), "met2"))
+LABELS = {"li": "li_label", "met1": "met1_label", "met2": "met2_label"}
+
+# Layers that a guard ring closes on, besides its tap
+RING_METALS = ("li", "met1")
+
 DEVICES = {
     "nfet": "sky130_fd_pr__nfet_01v8",
     "pfet": "sky130_fd_pr__pfet_01v8",

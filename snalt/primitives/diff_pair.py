@@ -27,8 +27,9 @@ def order(rows=ROWS):
     return ["D" + "".join(row) + "D" for row in rows]
 
 
-def draw(kit, name, w_um, l_um):
+def draw(kit, name, cell):
     """Draw one diff pair cell; returns the layout and a description of its rows and ring."""
+    w_um, l_um = cell["w"], cell["l"]
     layout = db.Layout()
     layout.dbu = kit.DBU
     cell = layout.create_cell(name)
@@ -158,6 +159,7 @@ def draw(kit, name, w_um, l_um):
 
     structure = {
         "cell": name,
+        "kit": kit.NAME,
         "rings": [{"kind": "ptap", "net": "VSS", "hole": box_um(inner), "outer": box_um(ring.box)}],
         "rows": [{"order": text, "device": kit.DEVICES["nfet"], "w_um": w_um, "l_um": l_um, "dummy_net": "VSS"}
                  for text in order()],
