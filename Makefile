@@ -3,17 +3,18 @@
 PYTHON ?= python3
 KIT := sky130
 SIZES := s m l
-PRIMITIVES := diff_pair
+PRIMITIVES := diff_pair mos_array ptap_ring nwell_ring
+BENCHED := diff_pair mos_array
 CELLS := $(foreach primitive,$(PRIMITIVES),$(foreach size,$(SIZES),$(primitive)_$(size)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PARAMS := build/params/primitives_$(KIT).json
 GDS := $(CELLS:%=build/gds/$(KIT)/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/$(KIT)/%.spice)
-BENCHES := build/benches/$(KIT)/diff_pair.spice
+BENCHES := $(BENCHED:%=build/benches/$(KIT)/%.spice)
 SOURCES := $(shell find snalt -name '*.py')
 
-.PHONY: all params gds netlists test signoff clean
+.PHONY: all params gds netlists check test signoff clean
 
 all: gds netlists
 
@@ -30,7 +31,10 @@ $(GDS) &: $(PARAMS) $(SOURCES)
 $(NETLISTS) $(BENCHES) &: $(PARAMS) $(SOURCES) $(wildcard xschem/$(KIT)/*.sch xschem/$(KIT)/*.sym)
 	$(PYTHON) -m snalt.schematics --params $(PARAMS) --work build/xschem/$(KIT) --netlist build/netlist/$(KIT) --benches build/benches/$(KIT)
 
-test: all
+check: gds
+	$(PYTHON) -m snalt.layout_check $(GDS)
+
+test: all check
 	$(PYTHON) -m pytest tests
 
 signoff: all

@@ -6,6 +6,7 @@ from pathlib import Path
 from snalt import kits
 
 FIELDS = {"primitive": str, "size": str, "w": (int, float), "l": (int, float), "fingers": int}
+OPTIONAL = {"units": int, "ring_rows": int, "kind": str, "gate_area_um2": (int, float)}
 
 
 class ParamError(ValueError):
@@ -35,6 +36,9 @@ def load(path):
             if field not in cell:
                 raise ParamError(f"{path}: cell {name} has no '{field}'")
             if not isinstance(cell[field], kind) or isinstance(cell[field], bool):
+                raise ParamError(f"{path}: cell {name} has a bad '{field}': {cell[field]!r}")
+        for field, kind in OPTIONAL.items():
+            if field in cell and (not isinstance(cell[field], kind) or isinstance(cell[field], bool)):
                 raise ParamError(f"{path}: cell {name} has a bad '{field}': {cell[field]!r}")
         if name != f"{cell['primitive']}_{cell['size']}":
             raise ParamError(f"{path}: cell {name} does not match its primitive and size")

@@ -92,3 +92,7 @@ class Canvas:
 
 def snap(value, grid):
     return (int(value) // grid) * grid
+
+
+def box_um(box):
+    return [box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000]

@@ -2,8 +2,8 @@
 
 import argparse
 import os
+import re
 import shutil
-import string
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +12,12 @@ from snalt import kits, params
 
 SOURCE = Path(__file__).resolve().parents[1] / "xschem"
 RCFILES = {"sky130": "sky130A/libs.tech/xschem/xschemrc"}
+
+# Ring cells are judged by DRC, LVS and the layout check, and have no figure of their own
+WITHOUT_BENCH = ("ptap_ring", "nwell_ring")
 XSCHEM_MINUTES = 2
+PLACEHOLDER = re.compile(r"\$\{(\w+)\}")
+DRAIN_PIN = re.compile(r"\{name=p\d+ lab=(D\d+) ")
 
 
 class SchematicError(RuntimeError):
@@ -30,17 +35,36 @@ def rcfile(kit_name):
     return path
 
 
+def substitute(template, values):
+    """Fill every ${name} of a template; ngspice's own $variables are left alone."""
+    if not template.is_file():
+        raise SchematicError(f"{template}: schematic is missing")
+    text = template.read_text()
+    unknown = sorted(set(PLACEHOLDER.findall(text)) - set(values))
+    if unknown:
+        raise SchematicError(f"{template}: no value for placeholder ${{{unknown[0]}}}")
+    return PLACEHOLDER.sub(lambda match: values[match[1]], text)
+
+
 def fill(template, name, cell, out):
     """Write one copy of a primitive's schematic with the sizes of one cell."""
     if not template.is_file():
         raise SchematicError(f"{template}: no schematic for cell {name}")
-    values = {"cell": name, "w": f"{cell['w']:g}", "l": f"{cell['l']:g}", "m": str(cell["fingers"])}
-    try:
-        text = string.Template(template.read_text()).substitute(values)
-    except (KeyError, ValueError) as error:
-        raise SchematicError(f"{template}: bad placeholder ({error})") from None
+    text = substitute(template, {"cell": name, "w": f"{cell['w']:g}", "l": f"{cell['l']:g}", "m": str(cell["fingers"])})
+
+    # a unit array's schematic draws a fixed number of units, which must be the cell's
+    if "units" in cell:
+        drawn = len(set(DRAIN_PIN.findall(text)))
+        if drawn != cell["units"]:
+            raise SchematicError(f"{template}: draws {drawn} units, but cell {name} has {cell['units']}")
     out.write_text(text)
     return out
+
+
+def bench_values(cells):
+    """Placeholders of a testbench: each field of each cell, as ${<cell>_<field>}."""
+    return {f"{name}_{field}": f"{value:g}" if isinstance(value, float) else str(value)
+            for name, cell in cells.items() for field, value in cell.items()}
 
 
 class Netlister:
@@ -111,11 +135,16 @@ def build(args):
         check_subcircuit(netlister.run(schematic, out, subcircuit=True), name, out)
         print(f"schematics: netlisted {out}")
 
-    # netlist the testbench of each primitive as a top-level deck
+    # netlist the testbench of each primitive that has one, filled with its cells' sizes
     for primitive in dict.fromkeys(cell["primitive"] for cell in data["cells"].values()):
-        bench = library / f"tb_{primitive}.sch"
-        if not bench.is_file():
-            raise SchematicError(f"{bench}: no testbench for primitive {primitive}")
+        if primitive in WITHOUT_BENCH:
+            continue
+        template = library / f"tb_{primitive}.sch"
+        if not template.is_file():
+            raise SchematicError(f"{template}: no testbench for primitive {primitive}")
+        cells = {name: cell for name, cell in data["cells"].items() if cell["primitive"] == primitive}
+        bench = work / template.name
+        bench.write_text(substitute(template, bench_values(cells)))
         out = Path(args.benches) / f"{primitive}.spice"
         netlister.run(bench, out, subcircuit=False)
         print(f"schematics: netlisted {out}")

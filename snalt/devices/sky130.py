@@ -7,6 +7,9 @@ from snalt.devices import Device, SizeError, to_nm
 
 SIDES = ("top", "bottom", "none")
 
+# Space between the contents of a cell and the inner edge of its guard ring, in nm
+RING_CLEARANCE = 300
+
 
 def check_kit(kit):
     if getattr(kit, "NAME", None) != "sky130":
@@ -112,9 +115,18 @@ def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0):
     return device
 
 
+def ring_width(kit, rows):
+    """Width in nm of a tap ring that holds the given number of contact rows."""
+    rules = kit.RULES
+    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
+        raise SizeError(f"a tap ring needs a whole number of contact rows, at least 1, got {rows!r}")
+    return rows * rules["licon"] + (rows - 1) * rules["licon_space"] + 2 * rules["tap_licon_enc"]
+
+
 def tap_ring(canvas, inner, width_nm, kind="ptap"):
     """Draw a closed tap ring around an inner box, with licon, li, mcon and first metal on all four sides.
 
+    The ring holds as many rows of contacts as its width allows.
     Terminals: li and met1 boxes of each side (left, right, bottom, top), and the hole.
     """
     kit = canvas.kit
@@ -122,7 +134,7 @@ def tap_ring(canvas, inner, width_nm, kind="ptap"):
     rules = kit.RULES
     if kind not in ("ptap", "ntap"):
         raise SizeError(f"unknown tap kind '{kind}', expected ptap or ntap")
-    least = rules["licon"] + 2 * rules["tap_licon_enc"]
+    least = ring_width(kit, 1)
     if width_nm < least or width_nm % kit.GRID:
         raise SizeError(f"ring width {width_nm} nm must be on grid and at least {least} nm")
     outer = inner.enlarged(width_nm, width_nm)
@@ -147,15 +159,61 @@ def tap_ring(canvas, inner, width_nm, kind="ptap"):
     for layer in ("li", "met1"):
         canvas.cell.shapes(canvas.layer(layer)).insert(ring)
 
-    # contacts along each side, clear of the corners
+    # rows of contacts along each side, clear of the corners
+    corner = max(rules["licon_space"], rules["mcon_space"])
+    cuts = (("licon", rules["licon"], rules["licon_space"], rules["tap_licon_enc"]),
+            ("mcon", rules["mcon"], rules["mcon_space"], rules["met1_mcon_enc"]))
     for name, side in sides.items():
         vertical = name in ("left", "right")
-        center = side.center().x if vertical else side.center().y
-        # the vertical sides stop a ring width short of the corners, clear of the horizontal sides' cuts
-        low, high = (inner.bottom + width_nm, inner.top - width_nm) if vertical else (inner.left, inner.right)
-        canvas.cut_row("licon", center, low, high, rules["licon"], rules["licon_space"], vertical)
-        canvas.cut_row("mcon", center, low, high, rules["mcon"], rules["mcon_space"], vertical)
+        across = (side.left, side.right) if vertical else (side.bottom, side.top)
+        # the vertical sides stop one cut spacing short of the hole's corners, clear of the horizontal sides' cuts
+        low, high = (inner.bottom + corner, inner.top - corner) if vertical else (inner.left, inner.right)
+        for cut, size, space, enclosure in cuts:
+            for center in row_centers(canvas, across, size, space, enclosure):
+                canvas.cut_row(cut, center, low, high, size, space, vertical)
         device.terminals[f"li_{name}"] = ("li", side)
         device.terminals[f"met1_{name}"] = ("met1", side)
     device.terminals["hole"] = ("tap", inner)
     return device
+
+
+def row_centers(canvas, across, size, space, enclosure):
+    """Centres of as many parallel rows of cuts as fit across a band, centred on the grid."""
+    count = canvas.cut_count(across[1] - across[0], size, space, enclosure)
+    if count < 1:
+        raise SizeError(f"no row of cuts fits across {across[1] - across[0]} nm")
+    pitch = size + space
+    first = (across[0] + across[1] - (count - 1) * pitch) // 2
+    grid = canvas.kit.GRID
+    return [(first + index * pitch) // grid * grid for index in range(count)]
+
+
+def guard_ring(canvas, kind, rows, clearance=RING_CLEARANCE):
+    """Close a tap ring of the given contact rows around everything drawn so far.
+
+    Returns the ring and its hole.
+    """
+    kit = canvas.kit
+    rules = kit.RULES
+    width = ring_width(kit, rows)
+
+    # merge implant and npc pieces closer than their spacing, so the ring clears whole shapes
+    canvas.close_gaps("npc", rules["npc_space"])
+    for implant in ("nsdm", "psdm"):
+        canvas.close_gaps(implant, rules["implant_space"])
+
+    # find the drawn contents, with each implant taken back to the diffusion it covers
+    contents = db.Box()
+    for layer in ("diff", "poly", "npc", "li", "met1", "met2"):
+        contents += canvas.region(layer).bbox()
+    for implant in ("nsdm", "psdm"):
+        box = canvas.region(implant).bbox()
+        if not box.empty():
+            contents += box.enlarged(-rules["implant_enc"], -rules["implant_enc"])
+    if contents.empty():
+        raise SizeError("a guard ring needs something inside it")
+    grid = kit.GRID
+    inner = contents.enlarged(clearance, clearance)
+    inner = db.Box(inner.left // grid * grid, inner.bottom // grid * grid,
+                   -(-inner.right // grid) * grid, -(-inner.top // grid) * grid)
+    return tap_ring(canvas, inner, width, kind), inner

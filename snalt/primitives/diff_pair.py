@@ -3,6 +3,7 @@
 import klayout.db as db
 
 from snalt.devices import sky130 as devices
+from snalt.primitives import ptap_ring
 from snalt.route import Canvas
 
 PORTS = ("INP", "INN", "DP", "DN", "TAIL", "VSS")
@@ -17,8 +18,7 @@ DIFFUSIONS = (("DP", "TAIL", "DN", "TAIL", "DP"), ("DN", "TAIL", "DP", "TAIL", "
 SIDES = (("top", "bottom", "bottom", "top"), ("bottom", "top", "top", "bottom"))
 
 MIDDLE_GAP = 1310
-RING_CLEARANCE = 300
-RING_WIDTH = 290
+RING_ROWS = 1
 TRACK_PITCH = 400
 
 
@@ -128,16 +128,7 @@ def draw(kit, name, cell):
         ties.append(device)
 
     # ring around everything drawn so far
-    canvas.close_gaps("npc", rules["npc_space"])
-    canvas.close_gaps("nsdm", rules["implant_space"])
-    contents = db.Box()
-    for layer in ("diff", "poly", "npc", "li", "met1", "met2"):
-        contents += canvas.region(layer).bbox()
-    for layer in ("nsdm",):
-        contents += canvas.region(layer).bbox().enlarged(-rules["implant_enc"], -rules["implant_enc"])
-    inner = contents.enlarged(RING_CLEARANCE, RING_CLEARANCE)
-    inner = db.Box(snap_down(inner.left), snap_down(inner.bottom), snap_up(inner.right), snap_up(inner.top))
-    ring = devices.tap_ring(canvas, inner, RING_WIDTH, "ptap")
+    ring, inner = ptap_ring.around(canvas, RING_ROWS)
 
     # dummy ties out to the ring on li
     for device in ties:
@@ -160,20 +151,8 @@ def draw(kit, name, cell):
     structure = {
         "cell": name,
         "kit": kit.NAME,
-        "rings": [{"kind": "ptap", "net": "VSS", "hole": box_um(inner), "outer": box_um(ring.box)}],
+        "rings": [ptap_ring.declare(ring, inner, RING_ROWS)],
         "rows": [{"order": text, "device": kit.DEVICES["nfet"], "w_um": w_um, "l_um": l_um, "dummy_net": "VSS"}
                  for text in order()],
     }
     return layout, cell, structure
-
-
-def snap_down(value, grid=5):
-    return (value // grid) * grid
-
-
-def snap_up(value, grid=5):
-    return -((-value) // grid) * grid
-
-
-def box_um(box):
-    return [box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000]

@@ -5,13 +5,29 @@ from pathlib import Path
 
 from snalt import kits
 
-# Finger W and L in um of each size; each device has four fingers
+# Finger W and L in um of each size, and the unit count and ring contact rows where the primitive has them.
+# The MOS arrays and ring cells have two fingers a unit, the diff pair four fingers a device.
 SIZES = {
     "sky130": {
         "diff_pair": {"s": {"w": 0.5, "l": 0.5}, "m": {"w": 1.0, "l": 0.5}, "l": {"w": 2.5, "l": 0.5}},
+        "mos_array": {
+            "s": {"w": 0.5, "l": 0.5, "units": 4, "kind": "nfet"},
+            "m": {"w": 1.0, "l": 0.5, "units": 4, "kind": "nfet"},
+            "l": {"w": 2.0, "l": 0.5, "units": 4, "kind": "nfet"},
+        },
+        "ptap_ring": {
+            "s": {"w": 0.5, "l": 0.5, "units": 4, "ring_rows": 1},
+            "m": {"w": 1.0, "l": 0.5, "units": 4, "ring_rows": 2},
+            "l": {"w": 2.0, "l": 0.5, "units": 4, "ring_rows": 3},
+        },
+        "nwell_ring": {
+            "s": {"w": 0.5, "l": 0.5, "units": 4, "ring_rows": 1},
+            "m": {"w": 1.0, "l": 0.5, "units": 4, "ring_rows": 2},
+            "l": {"w": 2.0, "l": 0.5, "units": 4, "ring_rows": 3},
+        },
     },
 }
-FINGERS = {"diff_pair": 4}
+FINGERS = {"diff_pair": 4, "mos_array": 2, "ptap_ring": 2, "nwell_ring": 2}
 
 
 def table(kit_name):
@@ -25,8 +41,7 @@ def table(kit_name):
             cells[f"{primitive}_{size}"] = {
                 "primitive": primitive,
                 "size": size,
-                "w": value["w"],
-                "l": value["l"],
+                **value,
                 "fingers": fingers,
                 "gate_area_um2": round(value["w"] * value["l"] * fingers, 6),
             }

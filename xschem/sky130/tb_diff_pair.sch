@@ -8,9 +8,13 @@ T {Systematic offset of diff_pair_s, diff_pair_m and diff_pair_l} -500 -480 0 0 
 T {Each pair is biased by an ideal 40 uA tail sink and 20 kOhm loads, so DP and DN sit 0.4 V below VDD
 at balance (1.40 V at tt, 1.22 V at ss). TAIL sits 0.05 to 0.19 V above VSS over the three sizes
 at tt, ss and ff, which the ideal sink tolerates.
-The inputs sit at a 0.9 V common mode. INP - INN is swept from -20 mV to 20 mV in 1 mV steps,
-then in 10 uV steps within 1 mV of each size's crossing.
-offset_uv is the INP - INN at which v(DP) = v(DN).} -500 -440 0 0 0.3 0.3 {}
+The inputs sit at a 0.9 V common mode. For each size, INP - INN is swept from -20 mV to 20 mV
+in 1 mV steps. Where v(DP) - v(DN) does not cross zero there, the span is widened to 100 mV, 500 mV
+and 1.8 V on each side in turn, in 40 steps each, and the last span takes one gate to 0 V and the
+other to 1.8 V. The two points about the crossing are then swept in 10 uV steps, after a sweep in
+100 steps where they lie more than 2 mV apart.
+offset_uv is the INP - INN at which v(DP) = v(DN). A size with no crossing within 1.8 V prints no
+figure, and ngspice then ends with exit status 1.} -500 -440 0 0 0.3 0.3 {}
 N -190 -120 -220 -120 {lab=VD}
 N -190 80 -220 80 {lab=VD}
 N 220 -20 190 -20 {lab=INP}
@@ -100,22 +104,59 @@ C {devices/lab_pin.sym} -220 80 0 0 {name=l13 lab=VD}
 C {devices/gnd.sym} -190 120 0 0 {name=l14 lab=GND}
 C {devices/code_shown.sym} -500 300 0 0 {name=SWEEP only_toplevel=true
 value=".control
-* coarse sweep over the whole span, 1 mV steps
-dc VDIFF -20m 20m 1m
-
-* refine each size in 10 uV steps within 1 mV of its coarse crossing
 foreach size s m l
-  setplot dc1
-  let out = v(dp_$size) - v(dn_$size)
   echo cell diff_pair_$size
-  meas dc coarse_$size when out=0
-  let low = coarse_$size - 1m
-  let high = coarse_$size + 1m
-  dc VDIFF $&low $&high 10u
-  let out = v(dp_$size) - v(dn_$size)
-  meas dc balance_$size when out=0
-  let offset_uv = balance_$size * 1e6
-  print offset_uv
+  unset found
+
+  * widen the span until out crosses zero
+  foreach half 20m 100m 500m 1.8
+    let step = $half / 20
+    dc VDIFF -$half $half $&step
+    let out = v(dp_$size) - v(dn_$size)
+    let before = mean(out * out[0] gt 0) * length(out)
+    if before > 0 and before < length(out)
+      set found
+      break
+    end
+  end
+
+  if $?found
+    * bracket the crossing
+    let low = v(vd)[before - 1]
+    let high = v(vd)[before]
+
+    * narrow a wide bracket in 100 steps
+    * Each window reaches one step past its bracket, because $& rounds its ends to six digits.
+    if high - low > 2m
+      let step = (high - low) / 100
+      let low = low - step
+      let high = high + step
+      dc VDIFF $&low $&high $&step
+      let out = v(dp_$size) - v(dn_$size)
+      let before = mean(out * out[0] gt 0) * length(out)
+      let low = v(vd)[before - 1]
+      let high = v(vd)[before]
+    end
+
+    * sweep the bracket in 10 uV steps
+    let low = low - 10u
+    let high = high + 10u
+    dc VDIFF $&low $&high 10u
+    let out = v(dp_$size) - v(dn_$size)
+    meas dc balance_$size when out=0
+    let offset_uv = balance_$size * 1e6
+    print offset_uv
+  else
+    * let ngspice report the missing crossing
+    meas dc balance_$size when out=0
+    set missed
+  end
+end
+
+* fail the run if a size has no crossing
+* A failed measure alone does not void a signoff run, so the exit status must.
+if $?missed
+  quit 1
 end
 .endc
 "}

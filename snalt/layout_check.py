@@ -1,0 +1,471 @@
+"""Ring and dummy check"""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from snalt import kits
+
+USAGE = "usage: python3 -m snalt.layout_check GDS [--structure JSON] [GDS [--structure JSON] ...]"
+GDS_HEADER = b"\x00\x06\x00\x02"
+TAP_KINDS = ("ptap", "ntap")
+SIDES = ("left", "right")
+TERMINALS = ("gate", "source", "drain")
+
+
+class InputError(ValueError):
+    pass
+
+
+class UsageError(ValueError):
+    pass
+
+
+def check(gds_path, structure_path=None):
+    """Check one GDS against its structure; returns the failure lines, none when it passes."""
+    return examine(gds_path, structure_path)[0]
+
+
+def examine(gds_path, structure_path=None):
+    """Failure lines and a summary of one GDS."""
+    try:
+        return inspect(Path(gds_path), structure_path)
+    except InputError as error:
+        return [f"error: {error}"], ""
+    except Exception as error:
+        # report the error as a failure, so that a check which could not finish never passes
+        return [f"error: {gds_path}: check stopped on {type(error).__name__}: {error}"], ""
+
+
+def inspect(gds_path, structure_path):
+    errors = []
+    layout = structure = kit = None
+    try:
+        layout = read_gds(gds_path)
+    except InputError as error:
+        errors.append(f"error: {error}")
+    try:
+        if structure_path is None:
+            structure_path = default_structure(gds_path)
+        structure, kit = read_structure(Path(structure_path))
+    except InputError as error:
+        errors.append(f"error: {error}")
+    if errors:
+        return errors, ""
+
+    name = structure["cell"]
+    cell = layout.cell(name)
+    if cell is None:
+        cells = ", ".join(sorted(other.name for other in layout.each_cell())) or "none"
+        return [f"error: {gds_path}: no cell named {name} (cells: {cells})"], ""
+    cell.flatten(True)
+    if cell.is_empty() or cell.bbox().empty():
+        return [f"error: {gds_path}: cell {name} is empty"], ""
+    return Cell(layout, cell, kit, structure, gds_path).run()
+
+
+def default_structure(gds_path):
+    """The structure file that make writes next to the parameters of build/gds/<kit>/<cell>.gds."""
+    if gds_path.parent.parent.name != "gds":
+        raise InputError(f"{gds_path}: not under a gds/<kit> folder, so give its structure with --structure")
+    return gds_path.parent.parent.parent / "params" / gds_path.parent.name / f"{gds_path.stem}.json"
+
+
+def read_gds(path):
+    try:
+        with open(path, "rb") as stream:
+            head = stream.read(len(GDS_HEADER))
+    except FileNotFoundError:
+        raise InputError(f"{path}: GDS file is missing") from None
+    except OSError as error:
+        raise InputError(f"{path}: GDS file can't be read ({error.strerror})") from None
+    if not head:
+        raise InputError(f"{path}: GDS file is empty")
+    if head != GDS_HEADER:
+        raise InputError(f"{path}: not a GDS file (no GDSII header)")
+
+    # read quietly, since the error below says what went wrong
+    options = db.LoadLayoutOptions()
+    options.warn_level = 0
+    layout = db.Layout()
+    try:
+        layout.read(str(path), options)
+    except RuntimeError as error:
+        reason = str(error).split(", in file:")[0]
+        raise InputError(f"{path}: not a readable GDS file ({reason})") from None
+    return layout
+
+
+def read_structure(path):
+    """Read and check a structure file; returns it with its kit module."""
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise InputError(f"{path}: structure file is missing") from None
+    except OSError as error:
+        raise InputError(f"{path}: structure file can't be read ({error.strerror})") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise InputError(f"{path}: not a readable structure file ({error})") from None
+    if not isinstance(data, dict):
+        raise InputError(f"{path}: structure is not a table")
+
+    # check the top level and the kit
+    for key, kind in (("cell", "name"), ("kit", "name"), ("rings", "list"), ("rows", "list")):
+        expect(path, "structure", data, key, kind)
+    try:
+        kit = kits.load(data["kit"])
+    except kits.KitError as error:
+        raise InputError(f"{path}: {error}") from None
+
+    # check each ring and row
+    for number, ring in enumerate(data["rings"], start=1):
+        where = f"ring {number}"
+        if not isinstance(ring, dict):
+            raise InputError(f"{path}: {where} is not a table")
+        for key, kind in (("kind", "name"), ("net", "name"), ("hole", "box"), ("outer", "box")):
+            expect(path, where, ring, key, kind)
+        if ring["kind"] not in TAP_KINDS:
+            raise InputError(f"{path}: {where} has a bad 'kind': {ring['kind']!r}, expected one of {', '.join(TAP_KINDS)}")
+        hole, outer = ring["hole"], ring["outer"]
+        if not (outer[0] < hole[0] and outer[1] < hole[1] and hole[2] < outer[2] and hole[3] < outer[3]):
+            raise InputError(f"{path}: {where} has its hole {hole} not inside its outer box {outer}")
+    for number, row in enumerate(data["rows"], start=1):
+        where = f"row {number}"
+        if not isinstance(row, dict):
+            raise InputError(f"{path}: {where} is not a table")
+        for key, kind in (("order", "name"), ("device", "name"), ("w_um", "number"), ("l_um", "number"),
+                          ("dummy_net", "name")):
+            expect(path, where, row, key, kind)
+        if not row["order"].isalpha():
+            raise InputError(f"{path}: {where} has a bad 'order': {row['order']!r}, expected one letter per finger")
+    return data, kit
+
+
+def expect(path, where, table, key, kind):
+    if key not in table:
+        raise InputError(f"{path}: {where} has no '{key}'")
+    value = table[key]
+    if kind == "name":
+        good = isinstance(value, str) and value.strip() != ""
+    elif kind == "list":
+        good = isinstance(value, list)
+    elif kind == "number":
+        good = is_number(value)
+    else:
+        good = (isinstance(value, list) and len(value) == 4 and all(is_number(item) for item in value)
+                and value[0] < value[2] and value[1] < value[3])
+    if not good:
+        raise InputError(f"{path}: {where} has a bad '{key}': {value!r}")
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def um(value, dbu):
+    return f"{value * dbu:.4f}".rstrip("0").rstrip(".")
+
+
+def place(box, dbu):
+    """A box in um as (left, bottom; right, top)."""
+    return f"({um(box.left, dbu)}, {um(box.bottom, dbu)}; {um(box.right, dbu)}, {um(box.top, dbu)}) um"
+
+
+def spot(point, dbu):
+    return f"({um(point.x, dbu)}, {um(point.y, dbu)}) um"
+
+
+def inner_point(polygon):
+    """A point inside a polygon, from the centroid of its first convex piece."""
+    piece = polygon.decompose_convex()[0]
+    points = list(piece.each_point())
+    x = sum(point.x for point in points) // len(points)
+    y = sum(point.y for point in points) // len(points)
+    return db.Point(x, y)
+
+
+def hole_around(region, hole):
+    """The hole of a merged polygon of the region that contains the given box, or None."""
+    target = db.Region(hole)
+    for polygon in region.merged().each():
+        for number in range(polygon.holes()):
+            opening = db.Region(db.Polygon(list(polygon.each_point_hole(number))))
+            if (target - opening).is_empty():
+                return opening
+    return None
+
+
+def gaps(region, outer, hole):
+    """Where a ring band is crossed by no shape of the region: the uncovered pieces joining its inner and outer edges."""
+    band = db.Region(outer) - db.Region(hole)
+    missing = (band - region).merged()
+    if missing.is_empty():
+        return []
+    inner_edge = db.Region(hole.enlarged(1, 1)) - db.Region(hole)
+    outer_edge = db.Region(outer) - db.Region(outer.enlarged(-1, -1))
+    crossings = missing.interacting(inner_edge).interacting(outer_edge)
+    if crossings.is_empty():
+        return [missing.bbox()]
+    return [polygon.bbox() for polygon in crossings.each()]
+
+
+class Cell:
+    """One cell read back from GDS, with its nets."""
+
+    def __init__(self, layout, cell, kit, structure, path):
+        self.layout = layout
+        self.cell = cell
+        self.kit = kit
+        self.structure = structure
+        self.path = path
+        self.dbu = layout.dbu
+        self.failures = []
+
+    def run(self):
+        self.connect()
+        rings = self.check_rings()
+        rows, dummies = self.check_rows(rings)
+        if self.failures:
+            return self.failures, ""
+        nets = sorted({row["dummy_net"] for row in self.structure["rows"]})
+        summary = (f"{self.path}: {self.cell.name}: pass, {len(rings)} ring(s) closed on tap, "
+                   f"{' and '.join(self.kit.RING_METALS)}, {rows} row(s) with {dummies} dummies on {', '.join(nets) or 'no rail'}")
+        return [], summary
+
+    def fail(self, message):
+        self.failures.append(f"{self.path}: {self.cell.name}: {message}")
+
+    def box(self, values):
+        return db.Box(*(round(value / self.dbu) for value in values))
+
+    def region(self, name):
+        return db.Region(self.cell.begin_shapes_rec(self.layout.layer(*self.kit.LAYERS[name]))).merged()
+
+    def connect(self):
+        """Extract the cell's nets, with source and drain split off at every gate."""
+        kit = self.kit
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.cell, []))
+        names = set(kit.CONDUCTORS) | {cut for cut, _, _ in kit.CUTS}
+        layers = {name: l2n.make_layer(self.layout.layer(*kit.LAYERS[name]), name) for name in sorted(names)}
+        layers["diff"] = layers["diff"] - layers["poly"]
+        l2n.register(layers["diff"], "source_drain")
+
+        # join the conductors through the cuts and attach the labels
+        for name in kit.CONDUCTORS:
+            l2n.connect(layers[name])
+        for cut, lowers, upper in kit.CUTS:
+            l2n.connect(layers[cut])
+            for lower in lowers:
+                l2n.connect(layers[cut], layers[lower])
+            l2n.connect(layers[cut], layers[upper])
+        for metal, label in kit.LABELS.items():
+            l2n.connect(layers[metal], l2n.make_text_layer(self.layout.layer(*kit.LAYERS[label]), label))
+        l2n.extract_netlist()
+        self.l2n = l2n
+        self.layers = layers
+
+        # list the labels of each net
+        self.labels = {}
+        for metal, label in kit.LABELS.items():
+            texts = db.Texts(self.cell.begin_shapes_rec(self.layout.layer(*kit.LAYERS[label])))
+            for text in texts.each():
+                net = self.net(metal, db.Point(text.x, text.y))
+                if net is not None:
+                    self.labels.setdefault(net, set()).add(text.string)
+
+    def net(self, layer, point):
+        """Cluster id of the net under a point, or None where nothing is drawn."""
+        found = self.l2n.probe_net(self.layers[layer], point)
+        return found.cluster_id if found is not None else None
+
+    def check_rings(self):
+        """Check every declared ring; returns each ring's tap nets and hole."""
+        dbu = self.dbu
+        taps = self.region("tap")
+        declared = self.structure["rings"]
+        if taps.count() != len(declared):
+            where = " at " + ", ".join(place(polygon.bbox(), dbu) for polygon in taps.each()) if taps.count() else ""
+            self.fail(f"{taps.count()} tap polygon(s) in the layout{where}, the structure declares {len(declared)} ring(s)")
+
+        rings = []
+        for number, ring in enumerate(declared, start=1):
+            name = f"ring {number} ({ring['kind']} {ring['net']})"
+            outer, hole = self.box(ring["outer"]), self.box(ring["hole"])
+            band = db.Region(outer) - db.Region(hole)
+            tap = taps.interacting(band)
+            if tap.is_empty():
+                self.fail(f"{name}: no tap in the declared band {place(outer, dbu)} around the hole {place(hole, dbu)}")
+                rings.append({"ring": ring, "nets": set(), "hole": db.Region(hole)})
+                continue
+            for polygon in tap.each():
+                if not outer.contains(polygon.bbox().p1) or not outer.contains(polygon.bbox().p2):
+                    self.fail(f"{name}: tap at {place(polygon.bbox(), dbu)} reaches beyond the declared outer box {place(outer, dbu)}")
+
+            # find the tap loop
+            opening = hole_around(tap, hole)
+            if opening is None:
+                for gap in gaps(tap, outer, hole):
+                    self.fail(f"{name}: tap is not closed around the hole, gap at {place(gap, dbu)}")
+                area, opening = band, db.Region(hole)
+            else:
+                area = tap
+
+            # check the ring metals within the tap loop
+            for metal in self.kit.RING_METALS:
+                covered = self.region(metal) & area
+                if hole_around(covered, hole) is None:
+                    for gap in gaps(covered, outer, hole):
+                        self.fail(f"{name}: {metal} is not closed around the hole, gap at {place(gap, dbu)}")
+
+            # check the devices are inside the hole
+            for layer in ("poly", "diff"):
+                for polygon in self.region(layer).not_inside(opening).each():
+                    self.fail(f"{name}: {layer} at {place(polygon.bbox(), dbu)} is outside the hole {place(opening.bbox(), dbu)}")
+
+            # find the rail net and its label
+            nets = {self.net("tap", inner_point(polygon)) for polygon in tap.each()} - {None}
+            labels = set().union(*(self.labels.get(net, set()) for net in nets))
+            if ring["net"] not in labels:
+                found = ", ".join(sorted(labels)) or "none"
+                self.fail(f"{name}: the tap's net carries no {ring['net']} label (labels: {found}), "
+                          f"tap at {place(tap.bbox(), dbu)}")
+            rings.append({"ring": ring, "nets": nets, "hole": opening})
+        return rings
+
+    def rail(self, rings, net_name):
+        """Nets a dummy may tie to: the taps of the rings on its net, or the labelled net when no ring is declared."""
+        if rings:
+            return set().union(*(ring["nets"] for ring in rings if ring["ring"]["net"] == net_name))
+        return {net for net, labels in self.labels.items() if net_name in labels}
+
+    def gate_rows(self):
+        """Gates grouped by equal bottom and top, upper row first, each left to right."""
+        gates = self.region("poly") & self.region("diff")
+        rows = {}
+        for polygon in gates.merged().each():
+            box = polygon.bbox()
+            rows.setdefault((box.top, box.bottom), []).append(polygon)
+        return [sorted(rows[key], key=lambda polygon: polygon.bbox().left) for key in sorted(rows, reverse=True)]
+
+    def terminals(self, gate):
+        """Nets of a gate's poly and of the diffusion just left and right of it."""
+        box = gate.bbox()
+        middle = box.center().y
+        return {
+            "gate": self.net("poly", inner_point(gate)),
+            "source": self.net("diff", db.Point(box.left - 1, middle)),
+            "drain": self.net("diff", db.Point(box.right + 1, middle)),
+        }
+
+    def check_rows(self, rings):
+        """Check the finger count and the dummies of every row; returns the rows and dummies checked."""
+        dbu = self.dbu
+        found = self.gate_rows()
+        declared = self.structure["rows"]
+        if len(found) != len(declared):
+            where = ", ".join(f"y {um(row[0].bbox().bottom, dbu)}..{um(row[0].bbox().top, dbu)} um" for row in found) or "none"
+            self.fail(f"{len(found)} row(s) of gates in the layout ({where}), the structure declares {len(declared)}")
+
+        dummies = 0
+        for number, (row, gates) in enumerate(zip(declared, found), start=1):
+            order, net_name = row["order"], row["dummy_net"]
+            span = gates[0].bbox()
+            name = f"row {number} at y {um(span.bottom, dbu)}..{um(span.top, dbu)} um"
+            rail = self.rail(rings, net_name)
+            if not rail:
+                self.fail(f"{name}: no ring or labelled net carries the dummy net {net_name}")
+
+            # check the declared ends and the finger count
+            for side, letter in zip(SIDES, (order[0], order[-1])):
+                if letter != "D":
+                    self.fail(f"{name}: order {order} does not end in a dummy (D) at the {side} end")
+            if len(gates) != len(order):
+                self.fail(f"{name}: {len(gates)} finger(s) in the layout, order {order} declares {len(order)}")
+
+            # check the declared dummies where the count agrees, else only the row ends
+            if len(gates) == len(order):
+                wanted = [(index, gates[index]) for index, letter in enumerate(order) if letter == "D"]
+            else:
+                ends = {0: gates[0], len(order) - 1: gates[-1]}
+                wanted = [(index, gate) for index, gate in ends.items() if order[index] == "D"]
+            for index, gate in wanted:
+                if index == 0:
+                    label = "left"
+                elif index == len(order) - 1:
+                    label = "right"
+                else:
+                    label = f"finger {index + 1}"
+                nets = self.terminals(gate)
+                loose = [terminal for terminal in TERMINALS if nets[terminal] is None or nets[terminal] not in rail]
+                where = spot(gate.bbox().center(), dbu)
+                if not loose:
+                    dummies += 1
+                elif label in SIDES and (len(loose) == len(TERMINALS) or len(gates) != len(order)):
+                    # an end finger off the rail in a row short of fingers is an active one, the dummy is gone
+                    self.fail(f"{name}: no dummy at the {label} end, the end finger at {where} has its {join(loose)} off {net_name}")
+                else:
+                    self.fail(f"{name}: {label} dummy at {where} has its {join(loose)} not tied to {net_name}")
+        return len(found), dummies
+
+
+def join(words):
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def parse(argv):
+    """Pair each GDS with the structure that follows it, if any."""
+    pairs = []
+    index = 0
+    while index < len(argv):
+        item = argv[index]
+        if item == "--structure" or item.startswith("--structure="):
+            if item == "--structure":
+                if index + 1 >= len(argv):
+                    raise UsageError("--structure needs a JSON file")
+                value, index = argv[index + 1], index + 2
+            else:
+                value, index = item.split("=", 1)[1], index + 1
+            if not pairs or pairs[-1][1] is not None:
+                raise UsageError("--structure must follow a GDS file, once")
+            pairs[-1][1] = value
+            continue
+        if item.startswith("-"):
+            raise UsageError(f"unknown option {item}")
+        pairs.append([item, None])
+        index += 1
+    if not pairs:
+        raise UsageError("no GDS file given")
+    return pairs
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if any(item in ("-h", "--help") for item in argv):
+        print(USAGE)
+        return 0
+    try:
+        pairs = parse(argv)
+    except UsageError as error:
+        print(f"error: {error}\n{USAGE}", file=sys.stderr)
+        return 2
+
+    failed = 0
+    for gds, structure in pairs:
+        failures, summary = examine(gds, structure)
+        for line in failures:
+            print(line, file=sys.stderr)
+        if failures:
+            failed += 1
+        else:
+            print(summary)
+    if failed:
+        print(f"layout_check: {failed} of {len(pairs)} file(s) failed", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,137 @@
+"""Row of matched unit devices"""
+
+import klayout.db as db
+
+from snalt.devices import SizeError
+from snalt.devices import sky130 as devices
+from snalt.primitives import rings
+from snalt.route import Canvas
+
+# Drain columns run this far below the diffusion to their pins
+DRAIN_DROP = 700
+
+# Width of the met2 source bus
+SOURCE_BUS = 400
+
+# Stretch of the gate pin's met1 beyond its mcon landing on each side, for the met1 area rule
+GATE_PAD = 100
+
+
+def ports(units, rail):
+    """Port names in schematic order; a source on the rail has no port of its own."""
+    drains = [f"D{unit}" for unit in range(1, units + 1)]
+    source = [] if rail else ["S"]
+    return ["G", *source, *drains]
+
+
+def draw(kit, name, cell):
+    """Draw one MOS array cell with its common source on port S, inside the ring of its MOS kind."""
+    ring = rings.NTAP if cell.get("kind") == "pfet" else rings.PTAP
+    return build(kit, name, cell, ring, source="S")
+
+
+def build(kit, name, cell, ring_kind, source):
+    """Draw a row of units, each on its own diffusion with a dummy finger at each end, inside a guard ring.
+
+    Each unit has an even number of fingers with the drain columns inside and the source columns at both ends,
+    so every unit sees the same contacts and the same surroundings.
+    """
+    kind = cell.get("kind", ring_kind.mos)
+    units = cell.get("units")
+    fingers = cell["fingers"]
+    rows = cell.get("ring_rows", 1)
+    if kind != ring_kind.mos:
+        raise SizeError(f"cell {name}: a {ring_kind.kind} ring guards {ring_kind.mos} devices, not {kind}")
+    if isinstance(units, bool) or not isinstance(units, int) or units < 2:
+        raise SizeError(f"cell {name}: a MOS array needs a whole number of units, at least 2, got {units!r}")
+    if fingers < 2 or fingers % 2:
+        raise SizeError(f"cell {name}: each unit needs an even number of fingers, got {fingers}")
+
+    layout = db.Layout()
+    layout.dbu = kit.DBU
+    top = layout.create_cell(name)
+    canvas = Canvas(layout, top, kit)
+    rules = kit.RULES
+    w_um, l_um = cell["w"], cell["l"]
+    width, length = devices.mos_size(kit, w_um, l_um)
+    _, _, island = devices.row_geometry(kit, length, fingers)
+    _, _, dummy = devices.row_geometry(kit, length, 1)
+    space = rules["diff_space"]
+
+    # units left to right, then a dummy finger on its own diffusion at each end
+    rows_drawn = [devices.mos_row(canvas, kind, w_um, l_um, ["top"] * fingers, index * (island + space), 0)
+                  for index in range(units)]
+    span = units * island + (units - 1) * space
+    dummies = [devices.mos_row(canvas, kind, w_um, l_um, ["top"], x0, 0) for x0 in (-space - dummy, span + space)]
+
+    # common gate on an li strap over the contact heads, out on met1 at the centre
+    first, last = rows_drawn[0].terminal("g1"), rows_drawn[-1].terminal(f"g{fingers}")
+    strap = canvas.rect("li", first.left, first.bottom, last.right, last.top)
+    landing = canvas.mcon(span // 2 // kit.GRID * kit.GRID, strap.center().y, vertical=False)
+    gate = canvas.rect("met1", landing.left - GATE_PAD, landing.bottom, landing.right + GATE_PAD, landing.top)
+
+    # source and drain columns on met1: sources meet on a met2 bus across the row, drains drop below it
+    middle = width // 2 // kit.GRID * kit.GRID
+    met1_half = rules["via1"] // 2 + rules["met1_via1_enc"]
+    bottom_y = -DRAIN_DROP
+    drains = []
+    source_x = []
+    for unit, device in enumerate(rows_drawn, start=1):
+        drain_columns = []
+        for column in range(fingers + 1):
+            li = device.terminal(f"sd{column}")
+            x = li.center().x
+            low, high = canvas.cut_row("mcon", x, li.bottom, li.top, rules["mcon"], rules["mcon_space"], vertical=True)
+            if column % 2:
+                drain_columns.append(canvas.rect("met1", x - met1_half, bottom_y, x + met1_half, high + rules["met1_mcon_enc_end"]))
+            else:
+                canvas.rect("met1", x - met1_half, low - rules["met1_mcon_enc_end"], x + met1_half, high + rules["met1_mcon_enc_end"])
+                canvas.via1(x, middle)
+                source_x.append(x)
+
+        # join a unit's drain columns below the row
+        join = db.Box(drain_columns[0].left, bottom_y, drain_columns[-1].right, bottom_y + 2 * met1_half)
+        canvas.box("met1", join)
+        drains.append(join)
+    bus_half = SOURCE_BUS // 2
+    bus = db.Box(source_x[0] - bus_half, middle - bus_half, source_x[-1] + bus_half, middle + bus_half)
+
+    # dummies tied on li: both columns and the gate pad joined above the row
+    for device in dummies:
+        pad = device.terminal("g1")
+        left, right = device.terminal("sd0"), device.terminal("sd1")
+        canvas.rect("li", left.left, left.bottom, right.right, pad.top)
+
+    # guard ring around everything drawn so far
+    ring, inner = ring_kind.around(canvas, rows)
+
+    # dummy ties out to the ring on li
+    half = rules["li_width"] // 2
+    left, right = dummies[0].terminal("sd0"), dummies[1].terminal("sd1")
+    canvas.rect("li", inner.left, middle - half, left.right, middle + half)
+    canvas.rect("li", right.left, middle - half, inner.right, middle + half)
+
+    # a source on the rail runs its bus out to both sides of the ring
+    if source == ring_kind.net:
+        bus = db.Box(inner.left - ring.w // 2 - bus_half, bus.bottom, inner.right + ring.w // 2 + bus_half, bus.top)
+        for x in (inner.left - ring.w // 2, inner.right + ring.w // 2):
+            canvas.via1(x // kit.GRID * kit.GRID, middle)
+    canvas.box("met2", bus)
+
+    # pins
+    canvas.pin("met1", "G", gate)
+    for unit, join in enumerate(drains, start=1):
+        canvas.pin("met1", f"D{unit}", join)
+    if source != ring_kind.net:
+        canvas.pin("met2", source, db.Box(bus.center().x - bus_half, bus.bottom, bus.center().x + bus_half, bus.top))
+    canvas.pin("met1", ring_kind.net, ring.terminal("met1_bottom"))
+
+    structure = {
+        "cell": name,
+        "kit": kit.NAME,
+        "rings": [ring_kind.declare(ring, inner, rows)],
+        "rows": [{"order": "D" + "U" * (units * fingers) + "D", "device": kit.DEVICES[kind], "w_um": w_um, "l_um": l_um,
+                  "dummy_net": ring_kind.net}],
+        "ports": ports(units, source == ring_kind.net) + [ring_kind.net],
+    }
+    return layout, top, structure

@@ -1,0 +1,33 @@
+"""Guard rings"""
+
+import dataclasses
+
+from snalt.devices import sky130 as devices
+from snalt.route import box_um
+
+
+@dataclasses.dataclass(frozen=True)
+class GuardRing:
+    """One kind of tap ring, the rail it ties to, and the MOS kind it guards."""
+
+    kind: str
+    net: str
+    mos: str
+
+    def around(self, canvas, rows):
+        """Close the ring with the given contact rows around everything drawn; returns the ring and its hole."""
+        return devices.guard_ring(canvas, self.kind, rows)
+
+    def declare(self, ring, inner, rows):
+        """The ring's entry in a cell's structure, for the layout check."""
+        return {"kind": self.kind, "net": self.net, "contact_rows": rows, "hole": box_um(inner), "outer": box_um(ring.box)}
+
+    def draw(self, kit, name, cell):
+        """Draw the signed-off ring cell: a MOS array of the guarded kind, sources on the rail, inside the ring."""
+        from snalt.primitives import mos_array
+
+        return mos_array.build(kit, name, cell, self, source=self.net)
+
+
+PTAP = GuardRing("ptap", "VSS", "nfet")
+NTAP = GuardRing("ntap", "VDD", "pfet")

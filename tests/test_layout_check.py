@@ -1,0 +1,367 @@
+"""Ring and dummy check tests"""
+
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from snalt import kits, layout_check
+from snalt.sizing import primitives as sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+KIT = "sky130"
+CELLS = list(sizing.table(KIT)["cells"])
+SIDES = ("bottom", "right", "top", "left")
+
+# Width of every cut, one grid step
+SLOT = 5
+
+
+def run(module, *args):
+    command = [sys.executable, "-m", module, *map(str, args)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Every cell of the sizing table drawn by the project's build into gds/<kit> and params/<kit>."""
+    work = tmp_path_factory.mktemp("layout_check")
+    table = work / f"primitives_{KIT}.json"
+
+    # build parameters and GDS with the project's own command
+    result = run("snalt.build", "params", "--kit", KIT, "--out", table)
+    assert result.returncode == 0, result.stderr
+    result = run("snalt.build", "gds", "--params", table, "--out", work / "gds" / KIT, "--structure", work / "params" / KIT)
+    assert result.returncode == 0, result.stderr
+
+    # pair each GDS with its structure
+    cells = {}
+    for name in json.loads(table.read_text())["cells"]:
+        cells[name] = (work / "gds" / KIT / f"{name}.gds", work / "params" / KIT / f"{name}.json")
+        print(f"built {name}")
+    return cells
+
+
+class Cut:
+    """A built cell read back for cutting, with its structure and kit."""
+
+    def __init__(self, gds, structure_path):
+        self.structure_path = structure_path
+        self.structure = json.loads(structure_path.read_text())
+        self.kit = kits.load(self.structure["kit"])
+        self.layout = db.Layout()
+        self.layout.read(str(gds))
+        self.cell = self.layout.cell(self.structure["cell"])
+        self.cell.flatten(True)
+
+    def region(self, name):
+        return db.Region(self.cell.begin_shapes_rec(self.layout.layer(*self.kit.LAYERS[name]))).merged()
+
+    def box(self, values):
+        return db.Box(*(round(value / self.layout.dbu) for value in values))
+
+    def ring(self, number=0):
+        """Outer box and hole of a declared ring, in database units."""
+        ring = self.structure["rings"][number]
+        return self.box(ring["outer"]), self.box(ring["hole"])
+
+    def erase(self, box, names=None):
+        """Clear a box out of the named layers, or out of every layer; labels stay."""
+        if names is None:
+            indexes = self.layout.layer_indexes()
+        else:
+            indexes = [self.layout.layer(*self.kit.LAYERS[name]) for name in names]
+        for index in indexes:
+            shapes = self.cell.shapes(index)
+            texts = [shape.text for shape in shapes.each() if shape.is_text()]
+            kept = db.Region(shapes) - db.Region(box)
+            shapes.clear()
+            shapes.insert(kept)
+            for text in texts:
+                shapes.insert(text)
+
+    def upper_row(self):
+        """Gates of the upper row, left to right."""
+        gates = (self.region("poly") & self.region("diff")).merged()
+        top = max(polygon.bbox().top for polygon in gates.each())
+        return sorted((polygon for polygon in gates.each() if polygon.bbox().top == top), key=lambda polygon: polygon.bbox().left)
+
+    def end_finger(self, side):
+        """Gate, diffusion island and whole poly of the end finger of the upper row."""
+        gates = self.upper_row()
+        gate = gates[0] if side == "left" else gates[-1]
+        island = self.region("diff").interacting(db.Region(gate)).bbox()
+        poly = self.region("poly").interacting(db.Region(gate)).bbox()
+        return gate.bbox(), island, poly, gates
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+def slot(outer, hole, side):
+    """A slot one grid step wide across one side of a ring band, a third of the way along."""
+    if side in ("bottom", "top"):
+        x = (hole.left + hole.width() // 3) // SLOT * SLOT
+        low, high = (outer.bottom, hole.bottom) if side == "bottom" else (hole.top, outer.top)
+        return db.Box(x, low, x + SLOT, high)
+    y = (hole.bottom + hole.height() // 3) // SLOT * SLOT
+    low, high = (outer.left, hole.left) if side == "left" else (hole.right, outer.right)
+    return db.Box(low, y, high, y + SLOT)
+
+
+def report(failures):
+    for line in failures:
+        print(f"  {line}")
+
+
+def check_cli(*args):
+    result = run("snalt.layout_check", *args)
+    print(f"command exit {result.returncode}")
+    report(result.stderr.splitlines())
+    assert "Traceback" not in result.stderr
+    return result
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_built_cell_passes(built, name):
+    gds, structure = built[name]
+    failures = layout_check.check(gds, structure)
+    report(failures)
+    assert failures == []
+
+    # let the command find the structure next to the parameters
+    result = check_cli(gds)
+    assert result.returncode == 0
+    assert result.stdout.count(": pass") == 1
+    print(result.stdout.strip())
+
+
+def test_command_checks_several_files(built):
+    paths = [built[name][0] for name in CELLS]
+    result = check_cli(*paths)
+    assert result.returncode == 0
+    assert result.stdout.count(": pass") == len(CELLS)
+    print(f"checked {len(CELLS)} cells in one run")
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("name", CELLS)
+def test_open_ring(built, tmp_path, name, side):
+    cut = Cut(*built[name])
+    outer, hole = cut.ring()
+    gap = slot(outer, hole, side)
+    cut.erase(gap)
+    gds = cut.write(tmp_path / f"{name}.gds")
+
+    failures = layout_check.check(gds, cut.structure_path)
+    print(f"{name}: ring cut on the {side} at {layout_check.place(gap, cut.layout.dbu)}")
+    report(failures)
+    where = layout_check.place(gap, cut.layout.dbu)
+    assert any("tap is not closed" in line and where in line and name in line for line in failures)
+    for metal in cut.kit.RING_METALS:
+        assert any(f"{metal} is not closed" in line and where in line for line in failures)
+
+    # expect the command to fail and name the file
+    result = check_cli(gds, "--structure", cut.structure_path)
+    assert result.returncode == 1
+    assert any(line.startswith(f"{gds}: {name}: ") and where in line for line in result.stderr.splitlines())
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_open_met1(built, tmp_path, name):
+    cut = Cut(*built[name])
+    outer, hole = cut.ring()
+    gap = slot(outer, hole, "top")
+    cut.erase(gap, ["met1"])
+    gds = cut.write(tmp_path / f"{name}.gds")
+
+    failures = layout_check.check(gds, cut.structure_path)
+    print(f"{name}: met1 cut on the top, li closed")
+    report(failures)
+    where = layout_check.place(gap, cut.layout.dbu)
+    assert any("met1 is not closed" in line and where in line for line in failures)
+    assert not any("tap is not closed" in line or "li is not closed" in line for line in failures)
+
+
+@pytest.mark.parametrize("side", ("left", "right"))
+@pytest.mark.parametrize("name", CELLS)
+def test_missing_dummy(built, tmp_path, name, side):
+    cut = Cut(*built[name])
+    assert cut.structure["rows"], f"{name} declares no rows"
+    _, hole = cut.ring()
+    gate, island, poly, gates = cut.end_finger(side)
+
+    # erase the dummy's island and contact head, and stop short of a neighbour on the same island
+    box = island + poly
+    neighbours = [other.bbox() for other in gates if island.contains(other.bbox().center()) and other.bbox() != gate]
+    if neighbours:
+        if side == "left":
+            box.right = (gate.right + min(other.left for other in neighbours)) // 2
+        else:
+            box.left = (gate.left + max(other.right for other in neighbours)) // 2
+    cut.erase(box & hole)
+    gds = cut.write(tmp_path / f"{name}.gds")
+
+    failures = layout_check.check(gds, cut.structure_path)
+    print(f"{name}: {side} dummy of the upper row erased")
+    report(failures)
+    assert any(f"no dummy at the {side} end" in line for line in failures)
+    assert any("finger(s) in the layout" in line for line in failures)
+
+
+@pytest.mark.parametrize("side", ("left", "right"))
+@pytest.mark.parametrize("name", CELLS)
+def test_floating_dummy_gate(built, tmp_path, name, side):
+    cut = Cut(*built[name])
+    assert cut.structure["rows"], f"{name} declares no rows"
+    _, island, poly, _ = cut.end_finger(side)
+
+    # erase the contact head beyond the diffusion, keeping an end cap as long as the far side's
+    above, below = poly.top - island.top, island.bottom - poly.bottom
+    if above > below:
+        head = db.Box(poly.left, island.top + below, poly.right, poly.top)
+    else:
+        head = db.Box(poly.left, poly.bottom, poly.right, island.bottom - above)
+    cut.erase(head, ["poly", "licon", "npc"])
+    gds = cut.write(tmp_path / f"{name}.gds")
+
+    failures = layout_check.check(gds, cut.structure_path)
+    print(f"{name}: gate head of the {side} dummy erased")
+    report(failures)
+    assert any(f"{side} dummy at" in line and "its gate not tied" in line for line in failures)
+    assert not any("no dummy" in line for line in failures)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_declared_ring_missing(built, tmp_path, name):
+    gds, structure_path = built[name]
+    structure = json.loads(structure_path.read_text())
+
+    # declare a second ring around the first, which the layout lacks
+    first = structure["rings"][0]
+    hole = [first["outer"][0] - 0.3, first["outer"][1] - 0.3, first["outer"][2] + 0.3, first["outer"][3] + 0.3]
+    outer = [hole[0] - 0.29, hole[1] - 0.29, hole[2] + 0.29, hole[3] + 0.29]
+    structure["rings"].append({**first, "hole": [round(value, 3) for value in hole], "outer": [round(value, 3) for value in outer]})
+    path = tmp_path / "structure.json"
+    path.write_text(json.dumps(structure))
+
+    failures = layout_check.check(gds, path)
+    print(f"{name}: structure declares a second ring")
+    report(failures)
+    assert any("ring 2" in line and "no tap" in line for line in failures)
+    assert any("declares 2 ring(s)" in line for line in failures)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_ring_without_rail_label(built, tmp_path, name):
+    cut = Cut(*built[name])
+    rail = cut.structure["rings"][0]["net"]
+
+    # drop the rail's labels, keeping every shape
+    for label in cut.kit.LABELS.values():
+        shapes = cut.cell.shapes(cut.layout.layer(*cut.kit.LAYERS[label]))
+        for shape in [shape for shape in shapes.each() if shape.is_text() and shape.text.string == rail]:
+            shapes.erase(shape)
+    gds = cut.write(tmp_path / f"{name}.gds")
+
+    failures = layout_check.check(gds, cut.structure_path)
+    print(f"{name}: {rail} labels removed")
+    report(failures)
+    assert any(f"carries no {rail} label" in line for line in failures)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_poly_outside_hole(built, tmp_path, name):
+    cut = Cut(*built[name])
+    outer, _ = cut.ring()
+
+    # draw a poly strip beyond the ring's right side
+    stray = db.Box(outer.right + 500, outer.bottom, outer.right + 650, outer.top)
+    cut.cell.shapes(cut.layout.layer(*cut.kit.LAYERS["poly"])).insert(stray)
+    gds = cut.write(tmp_path / f"{name}.gds")
+
+    failures = layout_check.check(gds, cut.structure_path)
+    print(f"{name}: poly drawn outside the ring")
+    report(failures)
+    assert any("poly at" in line and layout_check.place(stray, cut.layout.dbu) in line and "outside the hole" in line
+               for line in failures)
+
+
+def bad_inputs(built, tmp_path):
+    """Broken GDS and structure files, each with the words its message must hold."""
+    gds, structure = built[CELLS[0]]
+    cases = {}
+
+    # break GDS files
+    missing = tmp_path / "gds" / KIT / "absent.gds"
+    cases["missing GDS"] = ([missing], missing, ["GDS file is missing"])
+    empty = tmp_path / "empty.gds"
+    empty.write_bytes(b"")
+    cases["empty GDS"] = ([empty, "--structure", structure], empty, ["empty"])
+    text = tmp_path / "text.gds"
+    text.write_text("not a layout\n")
+    cases["text as GDS"] = ([text, "--structure", structure], text, ["not a GDS file"])
+    truncated = tmp_path / "truncated.gds"
+    data = gds.read_bytes()
+    truncated.write_bytes(data[: len(data) // 2])
+    cases["truncated GDS"] = ([truncated, "--structure", structure], truncated, ["not a readable GDS file"])
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(data[:4] + bytes(range(256)) * 4)
+    cases["garbled GDS"] = ([garbled, "--structure", structure], garbled, ["not a readable GDS file"])
+
+    # rename the cell
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.top_cell().name = "other"
+    renamed = tmp_path / "renamed.gds"
+    layout.write(str(renamed))
+    cases["GDS without the cell"] = ([renamed, "--structure", structure], renamed, ["no cell named", CELLS[0]])
+
+    # break structure files
+    absent = tmp_path / "absent.json"
+    cases["missing structure"] = ([gds, "--structure", absent], absent, ["structure file is missing"])
+    for case, words in (("structure_garbled.json", ["not a readable structure file"]),
+                        ("structure_bad_type.json", ["ring 1", "'hole'"]),
+                        ("structure_nokit.json", ["nokit"])):
+        cases[case] = ([gds, "--structure", CASES / case], CASES / case, words)
+    shutil.copy(gds, tmp_path / "loose.gds")
+    cases["no structure for a loose GDS"] = ([tmp_path / "loose.gds"], tmp_path / "loose.gds", ["--structure"])
+    return cases
+
+
+CASE_NAMES = ("missing GDS", "empty GDS", "text as GDS", "truncated GDS", "garbled GDS", "GDS without the cell",
+              "missing structure", "structure_garbled.json", "structure_bad_type.json", "structure_nokit.json",
+              "no structure for a loose GDS")
+
+
+@pytest.mark.parametrize("case", CASE_NAMES)
+def test_bad_input(built, tmp_path, case):
+    args, path, words = bad_inputs(built, tmp_path)[case]
+    structure = args[2] if len(args) == 3 else None
+
+    # check through the API
+    failures = layout_check.check(args[0], structure)
+    print(f"{case}:")
+    report(failures)
+    assert failures
+    assert any(line.startswith("error:") and str(path) in line and all(word in line for word in words) for line in failures)
+
+    # check through the command
+    result = check_cli(*args)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert any(line.startswith("error:") and str(path) in line for line in result.stderr.splitlines())
+
+
+@pytest.mark.parametrize("args", [[], ["--structure", "a.json", "a.gds"], ["a.gds", "--structure"], ["a.gds", "--bogus"]],
+                         ids=["nothing", "structure-first", "structure-without-file", "unknown-option"])
+def test_usage(args):
+    result = check_cli(*args)
+    assert result.returncode == 2
+    assert result.stderr.startswith("error:")
