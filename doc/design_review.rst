@@ -4,7 +4,7 @@ Design review
 
 The design review of the SNALT plan was made once, on the plan alone, before any design work began. Its reviewers were given only the requirements and the plan, and they worked concrete failing cases with short ngspice probes and hand calculations. Those planning probes and calculations were made outside the project, so no figure in the findings is a figure of the design.
 
-The first table gives findings R1 to R12 with the fix now in the SNALT architecture and the test or run that covers each. Only the SKY130 diff pair primitive has been drawn so far, so almost every test is not built yet. Each such entry names the step of the order of work in the SNALT architecture that will build it, and you can read from the table which step must close each finding. Row names are those of the locked list of open items.
+The first table gives findings R1 to R12 with the fix now in the SNALT architecture and the test or run that covers each. Only four SKY130 primitives (the diff pair, the MOS array and both guard rings) have been drawn so far, so almost every test is not built yet. Each such entry names the step of the order of work in the SNALT architecture that will build it, and you can read from the table which step must close each finding. Row names are those of the locked list of open items.
 
 Findings of the design review
 =============================

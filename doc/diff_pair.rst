@@ -63,8 +63,10 @@ The layout is symmetric under a half turn about its centre with A and B exchange
 Systematic offset
 =================
 
-The ``diff_pair`` testbench loads each size with 20 kOhm from VDD to each drain and sinks 40 uA from TAIL, with the inputs at a 0.9 V common mode. It sweeps INP − INN and prints the input at which v(DP) = v(DN) as ``offset_uv``. The limit is ±100 uV at every size and corner.
+The ``diff_pair`` testbench loads each size with 20 kOhm from VDD to each drain and sinks 40 uA from TAIL, with the inputs at a 0.9 V common mode. It prints the input INP − INN at which v(DP) = v(DN) as ``offset_uv``. The limit is ±100 uV at every size and corner.
 
-In ``signoff run signoff/primitives_sky130.toml`` at commit d1b8198, the extracted netlists with wire resistance gave offsets below 0.0001 uV at all five corners and all three sizes, which is the numerical floor of the sweep. A source of 150 uV in series with one gate moves the figure by 150.000 uV in the bench's own test, so the bench does see an offset of that size.
+For each size the bench first sweeps ±20 mV in 1 mV steps. A balance outside that span, which random mismatch can give ``diff_pair_s``, is found by widening the span to ±100 mV, ±500 mV and ±1.8 V in 40 steps each. The two sweep points about the crossing are then swept in 10 uV steps, after a sweep in 100 steps where they lie more than 2 mV apart. A size with no crossing within ±1.8 V prints no figure, and the run ends with exit status 1, which voids it. In ``signoff sim signoff/primitives_sky130.toml diff_pair --corner tt --samples 40`` every sample gave a figure, and the widest was one sample of ``diff_pair_s`` at −27.8 mV. The bench's own tests plant 40 mV offsets of both signs and read them back within 2 uV.
+
+In ``signoff run signoff/primitives_sky130.toml`` at commit d1b8198, and again at commit 79ea378 after the ring moved onto the shared ``ptap_ring`` generator, the extracted netlists with wire resistance gave offsets below 0.0001 uV at all five corners and all three sizes, which is the numerical floor of the sweep. A source of 150 uV in series with one gate moves the figure by 150.000 uV in the bench's own test, so the bench does see an offset of that size.
 
 The extraction carries wire resistance and capacitance and the drawn source and drain areas. It carries no stress from the diffusion's length or the trench, no well proximity and no process gradient, so the figure shows only that the routing keeps the two halves equal. Random mismatch is not part of this row.

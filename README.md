@@ -2,7 +2,7 @@
 
 SNALT is a Python library of analog layout primitives for SKY130 and IHP SG13G2, and the clocked comparator and 9-level flash quantizer built from them. The comparator follows the preamplifier and regenerative latch of the thesis on the building blocks of a 250 MHz, 10-bit continuous-time delta-sigma ADC (chapter 4.2). Every cell is drawn by the project's own code with klayout.db, has a schematic written apart from its layout, and is judged after parasitic extraction at five corners.
 
-At present the SKY130 common-centroid differential pair is built, at three sizes. The other primitives, both comparators and both flash quantizers are open items in `signoff/pending`.
+At present four SKY130 primitives are built, each at three sizes: the common-centroid differential pair, the MOS array, and the p-tap and n-well guard rings. The other primitives, the SG13G2 kit, both comparators and both flash quantizers are open items in `signoff/pending`.
 
 ## Set-up
 
@@ -10,7 +10,7 @@ You need the tools that the flow calls: Python 3.11 with numpy and klayout, ngsp
 
 ```
 make          # sizes, layouts (GDS), schematic netlists and testbench decks, all under build/
-make test     # the unit tests
+make test     # the layout check on every cell, then the unit tests
 ```
 
 Nothing under `build/` is committed. `bash .ci/run` installs the Python packages, runs both commands, runs `signoff run` on every configuration, and prints the open items and the test misses, with the time of each step.
@@ -28,26 +28,44 @@ The limits files are copies of the locked specification and must not be edited. 
 
 ## Primitives
 
-| Cell | Finger W x L (um) | Fingers per device | Gate area per device (um2) |
-|---|---|---|---|
-| `diff_pair_s` | 0.5 x 0.5 | 4 | 1.0 |
-| `diff_pair_m` | 1.0 x 0.5 | 4 | 2.0 |
-| `diff_pair_l` | 2.5 x 0.5 | 4 | 5.0 |
+| Cell | Devices | Finger W x L (um) | Gate area per device or unit (um2) | Ring contact rows | Cell area (um2) |
+|---|---|---|---|---|---|
+| `diff_pair_s` | 2 NMOS, 4 fingers each | 0.5 x 0.5 | 1.0 | 1 | 35.9 |
+| `diff_pair_m` | 2 NMOS, 4 fingers each | 1.0 x 0.5 | 2.0 | 1 | 43.5 |
+| `diff_pair_l` | 2 NMOS, 4 fingers each | 2.5 x 0.5 | 5.0 | 1 | 66.0 |
+| `mos_array_s` | 4 NMOS units, 2 fingers each | 0.5 x 0.5 | 0.5 | 1 | 38.8 |
+| `mos_array_m` | 4 NMOS units, 2 fingers each | 1.0 x 0.5 | 1.0 | 1 | 45.0 |
+| `mos_array_l` | 4 NMOS units, 2 fingers each | 2.0 x 0.5 | 2.0 | 1 | 57.3 |
+| `ptap_ring_s` | 4 NMOS units in a p-tap ring | 0.5 x 0.5 | 0.5 | 1 | 38.8 |
+| `ptap_ring_m` | 4 NMOS units in a p-tap ring | 1.0 x 0.5 | 1.0 | 2 | 56.3 |
+| `ptap_ring_l` | 4 NMOS units in a p-tap ring | 2.0 x 0.5 | 2.0 | 3 | 82.2 |
+| `nwell_ring_s` | 4 PMOS units in an n-well ring | 0.5 x 0.5 | 0.5 | 1 | 40.5 |
+| `nwell_ring_m` | 4 PMOS units in an n-well ring | 1.0 x 0.5 | 1.0 | 2 | 58.2 |
+| `nwell_ring_l` | 4 PMOS units in an n-well ring | 2.0 x 0.5 | 2.0 | 3 | 84.4 |
 
-The pair is two rows of four fingers in the order ABBA and BAAB, so both devices share one centroid. Each row ends in a dummy finger on its own diffusion, with gate, source and drain tied to VSS. A p-tap ring on VSS surrounds the cell, because Magic's full rules fail a cell without taps.
+The areas are those of `signoff run signoff/primitives_sky130.toml` at commit 79ea378.
 
-| Port | Description |
-|---|---|
-| INP, INN | Gates of devices A and B |
-| DP, DN | Drains of devices A and B |
-| TAIL | Common source |
-| VSS | Substrate, ring and dummies |
+The pair is two rows of four fingers in the order ABBA and BAAB, so both devices share one centroid. The MOS array is a row of units with a common gate and source and a drain port for each unit, each unit on a diffusion of its own. Every row ends in a dummy finger on its own diffusion, with gate, source and drain tied to the ring's rail. Every cell is closed by a p-tap ring on VSS, or for PMOS an n-tap ring on VDD in its n-well, because Magic's full rules fail a cell without taps. The ring cells are signed off around a MOS array, since a cell with no device can't be matched in LVS. Ports and layouts are described in `doc/diff_pair.rst` and `doc/mos_array.rst`.
 
 The sizes come from `snalt/sizing/primitives.py`, which writes `build/params/primitives_sky130.json`. The layout generator reads that file, so a size is changed in one place. Sizes below the kit's minimum, sizes off the 5 nm grid and unknown kit names are refused with an error.
 
+## Layout check
+
+LVS drops shorted dummies and can't see a guard ring, so the project's own check finds an opened ring or a missing dummy. `make check` runs it on every built cell, and `make test` runs `make check` first. You can run it on one cell.
+
+```
+python3 -m snalt.layout_check build/gds/sky130/mos_array_m.gds
+```
+
+It reads the rings and rows that the generator declared in `build/params/sky130/<cell>.json`, traces the layout's own connectivity, and fails with the cell and the place when a ring is not closed on its tap, li and met1, when a device lies outside a ring, or when a row does not end in dummies tied to the rail. Two planted faults in `signoff/primitives_sky130.toml` open the p-tap ring and remove an end dummy, and signoff checks on every run that the layout check catches both.
+
 ## Testbenches
 
-The `diff_pair` testbench (`xschem/sky130/tb_diff_pair.sch`) loads each size with equal ideal resistors and an ideal tail, sweeps the differential input, and prints the input at which the drains balance as `offset_uv`, once for each size. Its bias points are on the schematic.
+The `diff_pair` testbench (`xschem/sky130/tb_diff_pair.sch`) loads each size with equal ideal resistors and an ideal tail, searches the differential input, and prints the input at which the drains balance as `offset_uv`, once for each size.
+
+The `mos_array` testbench (`xschem/sky130/tb_mos_array.sch`) biases each size's common gate from a diode-connected replica of its unit, holds every drain at VDD/2, and prints the unit current furthest from the mean as `unit_error_pct`, once for each size.
+
+Bias points are on each schematic. The ring cells have no bench of their own.
 
 ## Repository
 
@@ -57,8 +75,9 @@ The `diff_pair` testbench (`xschem/sky130/tb_diff_pair.sch`) loads each size wit
 | `snalt/devices/` | MOSFET rows and tap rings |
 | `snalt/primitives/` | One generator for each primitive |
 | `snalt/route.py` | Straps, vias and pins |
+| `snalt/layout_check.py` | The ring and dummy check |
 | `snalt/sizing/` | Sizes of each cell |
 | `xschem/sky130/` | Schematics and testbenches |
 | `signoff/` | Configurations, the locked limits and the open items |
 | `tests/` | Unit tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | The design review table and the CI time budget |
+| `doc/` | Datasheets of the primitives, the design review table and the CI time budget |
