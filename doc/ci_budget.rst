@@ -10,12 +10,12 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
    * - Part
      - Budget on two cores
      - Measured
-   * - Install, build and unit tests
+   * - Install, build, layout check and unit tests
      - 5 min
-     - 16 s
+     - 50 s
    * - ``primitives_sky130``
      - 5 min, shared with the other primitives
-     - 23 s
+     - 27 s
    * - ``primitives_sg13g2``
      - 5 min
      - not built yet
@@ -26,7 +26,7 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - 10 min each
      - not built yet
 
-The measured times are those printed by ``.ci/run`` on a clean clone of commit 7f289d3, run under ``taskset -c 0,1`` with an empty HOME. The whole run took 39 s.
+The measured times are those printed by ``.ci/run`` on a clean clone of commit 16f4e18, run under ``taskset -c 0,1`` with an empty HOME. The whole run took 77 s, of which the unit tests took 45 s.
 
 Bench times
 ===========
@@ -41,6 +41,12 @@ Bench times
    * - ``diff_pair``
      - ``primitives_sky130``
      - 5 (one for each corner)
-     - 1.2 to 1.9 s
+     - 0.7 to 1.1 s
+   * - ``mos_array``
+     - ``primitives_sky130``
+     - 5 (one for each corner)
+     - 0.5 to 0.9 s
 
-A ``diff_pair`` run is one ngspice process on one core. It sweeps the differential input over ±20 mV in 1 mV steps, then 201 points in 10 µV steps about each size's crossing, on the extracted netlists of all three sizes. The time was measured on the ss deck that signoff wrote in the same run, with ``taskset -c 0 ngspice -b run.sp``. A single sweep of ±20 mV in 10 µV steps took about 17 s a run and was replaced by the two-stage sweep.
+Each run is one ngspice process on one core, on the extracted netlists of all three sizes. The times were measured on the tt, ss and ff decks that signoff wrote in its run at commit 79ea378, with ``taskset -c 0 ngspice -b run.sp``, twice, and the table gives the range of both passes. The ``diff_pair`` run makes one coarse sweep of 41 points and one fine sweep of about 100 points for each size when the offset is within ±20 mV. A single sweep of ±20 mV in 10 µV steps took about 17 s a run and was replaced by this search. The ``mos_array`` run is one operating point.
+
+Besides the benches, signoff plants the two layout faults in copies of the project and runs ``make check`` on each, which took 2 s in the CI run above.
