@@ -1,13 +1,12 @@
 """Ring and dummy check"""
 
-import json
 import math
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-from snalt import kits
+from snalt import kits, params
 
 USAGE = "usage: python3 -m snalt.layout_check GDS [--structure JSON] [GDS [--structure JSON] ...]"
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -101,14 +100,7 @@ def read_gds(path):
 
 def read_structure(path):
     """Read and check a structure file; returns it with its kit module."""
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise InputError(f"{path}: structure file is missing") from None
-    except OSError as error:
-        raise InputError(f"{path}: structure file can't be read ({error.strerror})") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise InputError(f"{path}: not a readable structure file ({error})") from None
+    data = params.read_json(path, "structure file", InputError)
     if not isinstance(data, dict):
         raise InputError(f"{path}: structure is not a table")
 

@@ -13,17 +13,22 @@ class ParamError(ValueError):
     pass
 
 
+def read_json(path, what, error=ParamError):
+    """Read a JSON file, raising the given error with a plain message when it is missing or garbled."""
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: {what} is missing") from None
+    except OSError as failure:
+        raise error(f"{path}: {what} can't be read ({failure.strerror})") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as failure:
+        raise error(f"{path}: not a readable {what} ({failure})") from None
+
+
 def load(path):
     """Read and check a primitives parameter file."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise ParamError(f"{path}: parameter file is missing") from None
-    except OSError as error:
-        raise ParamError(f"{path}: parameter file can't be read ({error.strerror})") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise ParamError(f"{path}: not a readable parameter file ({error})") from None
+    data = read_json(path, "parameter file")
     if not isinstance(data, dict) or not isinstance(data.get("cells"), dict) or not data["cells"]:
         raise ParamError(f"{path}: no 'cells' table")
     if not isinstance(data.get("kit"), str):

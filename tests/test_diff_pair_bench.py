@@ -93,17 +93,23 @@ def test_one_figure_each_within_limit(unplanted):
         assert abs(unplanted[cell][0]) <= LIMIT_UV, f"{cell} offset {unplanted[cell][0]} uV"
 
 
-def test_planted_offsets_move_figures(netlisted, bench, unplanted):
-    planted = {"s": PLANT_UV, "m": -PLANT_UV, "l": 0.0}
-    text = plant(plant(bench, "s", planted["s"]), "m", planted["m"])
-    code, stdout, stderr = simulate(netlisted / "runs", deck(netlisted, text), "planted")
-    assert code == 0 and not errors(stderr), f"planted run failed: {errors(stderr)}"
+def check_planted(netlisted, bench, unplanted, planted, tolerance, name):
+    """Plant offsets on some sizes and expect each figure to move by its plant, and the others to stay."""
+    text = bench
+    for size, microvolts in planted.items():
+        text = plant(text, size, microvolts)
+    code, stdout, stderr = simulate(netlisted / "runs", deck(netlisted, text), name)
+    assert code == 0 and not errors(stderr), f"{name} run failed: {errors(stderr)}"
     found = offsets(stdout)
     for size, cell in zip(SIZES, CELLS):
         assert len(found.get(cell, [])) == 1, f"{cell} printed {found.get(cell)}"
         moved = found[cell][0] - unplanted[cell][0]
-        print(f"{cell}: planted {planted[size]:+.0f} uV, figure moved {moved:+.3f} uV")
-        assert abs(moved - planted[size]) <= TOLERANCE_UV
+        print(f"{cell}: planted {planted.get(size, 0.0):+.0f} uV, figure moved {moved:+.3f} uV")
+        assert abs(moved - planted.get(size, 0.0)) <= tolerance
+
+
+def test_planted_offsets_move_figures(netlisted, bench, unplanted):
+    check_planted(netlisted, bench, unplanted, {"s": PLANT_UV, "m": -PLANT_UV}, TOLERANCE_UV, "planted")
 
 
 def test_missing_cell_prints_no_figure(netlisted, bench):
@@ -119,18 +125,8 @@ def test_missing_cell_prints_no_figure(netlisted, bench):
 @pytest.mark.parametrize("planted", [{"s": WIDE_PLANT_UV}, {"s": WIDE_PLANT_UV, "m": -WIDE_PLANT_UV}],
                          ids=["one", "opposite"])
 def test_wide_offsets_are_found(netlisted, bench, unplanted, planted):
-    text = bench
-    for size, microvolts in planted.items():
-        text = plant(text, size, microvolts)
     name = "wide_" + "_".join(planted)
-    code, stdout, stderr = simulate(netlisted / "runs", deck(netlisted, text), name)
-    assert code == 0 and not errors(stderr), f"{name} run failed: {errors(stderr)}"
-    found = offsets(stdout)
-    for size, cell in zip(SIZES, CELLS):
-        assert len(found.get(cell, [])) == 1, f"{cell} printed {found.get(cell)}"
-        moved = found[cell][0] - unplanted[cell][0]
-        print(f"{cell}: planted {planted.get(size, 0.0):+.0f} uV, figure moved {moved:+.3f} uV")
-        assert abs(moved - planted.get(size, 0.0)) <= WIDE_TOLERANCE_UV
+    check_planted(netlisted, bench, unplanted, planted, WIDE_TOLERANCE_UV, name)
 
 
 def test_unreachable_balance_prints_no_figure(netlisted, bench):
