@@ -39,7 +39,7 @@ def build(kit, name, cell, ring_kind, source):
     kind = cell.get("kind", ring_kind.mos)
     units = cell.get("units")
     fingers = cell["fingers"]
-    rows = cell.get("ring_rows", 1)
+    ring_rows = cell.get("ring_rows", 1)
     if kind != ring_kind.mos:
         raise SizeError(f"cell {name}: a {ring_kind.kind} ring guards {ring_kind.mos} devices, not {kind}")
     if isinstance(units, bool) or not isinstance(units, int) or units < 2:
@@ -76,7 +76,7 @@ def build(kit, name, cell, ring_kind, source):
     bottom_y = -DRAIN_DROP
     drains = []
     source_x = []
-    for unit, device in enumerate(rows_drawn, start=1):
+    for device in rows_drawn:
         drain_columns = []
         for column in range(fingers + 1):
             li = device.terminal(f"sd{column}")
@@ -103,7 +103,7 @@ def build(kit, name, cell, ring_kind, source):
         canvas.rect("li", left.left, left.bottom, right.right, pad.top)
 
     # guard ring around everything drawn so far
-    ring, inner = ring_kind.around(canvas, rows)
+    ring, inner = ring_kind.around(canvas, ring_rows)
 
     # dummy ties out to the ring on li
     half = rules["li_width"] // 2
@@ -129,7 +129,7 @@ def build(kit, name, cell, ring_kind, source):
     structure = {
         "cell": name,
         "kit": kit.NAME,
-        "rings": [ring_kind.declare(ring, inner, rows)],
+        "rings": [ring_kind.declare(ring, inner, ring_rows)],
         "rows": [{"order": "D" + "U" * (units * fingers) + "D", "device": kit.DEVICES[kind], "w_um": w_um, "l_um": l_um,
                   "dummy_net": ring_kind.net}],
         "ports": ports(units, source == ring_kind.net) + [ring_kind.net],
