@@ -94,5 +94,9 @@ def snap(value, grid):
     return (int(value) // grid) * grid
 
 
+def snap_up(value, grid):
+    return -snap(-value, grid)
+
+
 def box_um(box):
     return [box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000]

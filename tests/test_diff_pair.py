@@ -8,16 +8,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from snalt import kits, params, primitives
+from snalt import kits, layout_check, params, primitives
 from snalt.kits import sky130 as kit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
-CONDUCTORS = ("poly", "sd", "tap", "licon", "li", "mcon", "met1", "via1", "met2")
-STACK = (("poly", "licon"), ("sd", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"),
-         ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"))
-LABELS = (("met1", "met1_label"), ("met2", "met2_label"))
 GATE_LETTERS = {"INP": "A", "INN": "B"}
 ROW_ORDER = ["DABBAD", "DBAABD"]
 
@@ -30,50 +26,35 @@ def run_build(*args):
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
-def probe(l2n, layer, point):
-    """Net under a point as (cluster id, name), or (None, None) where nothing is drawn."""
-    net = l2n.probe_net(layer, point)
-    return (net.cluster_id, net.expanded_name()) if net else (None, None)
-
-
 def extract(path):
-    """Gates of one GDS with the nets of their poly and of the diffusion on both sides."""
+    """Gates of one GDS with the nets of their poly and of the diffusion on both sides.
+
+    The nets come from the layout check's own extraction, as (net, labels) pairs.
+    """
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cell()
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    cell = layout_check.Cell(layout, top, kit, {}, path)
+    cell.connect()
 
-    # make the layers and split source and drain off at every gate
-    layers = {name: l2n.make_layer(layout.layer(*kit.LAYERS[name]), name)
-              for name in ("poly", "diff", "tap", "licon", "li", "mcon", "met1", "via1", "met2")}
-    gates = (layers["poly"] & layers["diff"]).merged()
-    layers["sd"] = layers["diff"] - layers["poly"]
-    l2n.register(layers["sd"], "sd")
-
-    # connect the stack and attach the labels
-    for name in CONDUCTORS:
-        l2n.connect(layers[name])
-    for lower, upper in STACK:
-        l2n.connect(layers[lower], layers[upper])
-    for metal, label in LABELS:
-        texts = l2n.make_text_layer(layout.layer(*kit.LAYERS[label]), label)
-        l2n.connect(layers[metal], texts)
-    l2n.extract_netlist()
+    def probe(layer, point):
+        net = cell.net(layer, point)
+        return net, " ".join(sorted(cell.labels.get(net, ()))) if net is not None else None
 
     # probe the ring net just inside the tap's outer left edge
-    ring_box = layers["tap"].bbox()
-    ring = probe(l2n, layers["tap"], db.Point(ring_box.left + PROBE_STEP, ring_box.center().y))
+    ring_box = cell.region("tap").bbox()
+    ring = probe("tap", db.Point(ring_box.left + PROBE_STEP, ring_box.center().y))
 
     found = []
-    for polygon in gates.each():
+    for polygon in (cell.region("poly") & cell.region("diff")).merged().each():
         box = polygon.bbox()
         middle = box.center().y
         found.append({
             "box": box,
             "area": polygon.area(),
-            "gate": probe(l2n, layers["poly"], box.center()),
-            "left": probe(l2n, layers["sd"], db.Point(box.left - PROBE_STEP, middle)),
-            "right": probe(l2n, layers["sd"], db.Point(box.right + PROBE_STEP, middle)),
+            "gate": probe("poly", box.center()),
+            "left": probe("diff", db.Point(box.left - PROBE_STEP, middle)),
+            "right": probe("diff", db.Point(box.right + PROBE_STEP, middle)),
         })
     return {"cell": top.name, "ring": ring, "gates": found}
 

@@ -4,6 +4,7 @@ import klayout.db as db
 
 from snalt import kits
 from snalt.devices import Device, SizeError, to_nm
+from snalt.route import snap, snap_up
 
 SIDES = ("top", "bottom", "none")
 
@@ -184,8 +185,7 @@ def row_centers(canvas, across, size, space, enclosure):
         raise SizeError(f"no row of cuts fits across {across[1] - across[0]} nm")
     pitch = size + space
     first = (across[0] + across[1] - (count - 1) * pitch) // 2
-    grid = canvas.kit.GRID
-    return [(first + index * pitch) // grid * grid for index in range(count)]
+    return [snap(first + index * pitch, canvas.kit.GRID) for index in range(count)]
 
 
 def guard_ring(canvas, kind, rows, clearance=RING_CLEARANCE):
@@ -214,6 +214,5 @@ def guard_ring(canvas, kind, rows, clearance=RING_CLEARANCE):
         raise SizeError("a guard ring needs something inside it")
     grid = kit.GRID
     inner = contents.enlarged(clearance, clearance)
-    inner = db.Box(inner.left // grid * grid, inner.bottom // grid * grid,
-                   -(-inner.right // grid) * grid, -(-inner.top // grid) * grid)
+    inner = db.Box(snap(inner.left, grid), snap(inner.bottom, grid), snap_up(inner.right, grid), snap_up(inner.top, grid))
     return tap_ring(canvas, inner, width, kind), inner

@@ -5,7 +5,7 @@ import klayout.db as db
 from snalt.devices import SizeError
 from snalt.devices import sky130 as devices
 from snalt.primitives import rings
-from snalt.route import Canvas
+from snalt.route import Canvas, snap
 
 # Drain columns run this far below the diffusion to their pins
 DRAIN_DROP = 700
@@ -67,11 +67,11 @@ def build(kit, name, cell, ring_kind, source):
     # common gate on an li strap over the contact heads, out on met1 at the centre
     first, last = rows_drawn[0].terminal("g1"), rows_drawn[-1].terminal(f"g{fingers}")
     strap = canvas.rect("li", first.left, first.bottom, last.right, last.top)
-    landing = canvas.mcon(span // 2 // kit.GRID * kit.GRID, strap.center().y, vertical=False)
+    landing = canvas.mcon(snap(span // 2, kit.GRID), strap.center().y, vertical=False)
     gate = canvas.rect("met1", landing.left - GATE_PAD, landing.bottom, landing.right + GATE_PAD, landing.top)
 
     # source and drain columns on met1: sources meet on a met2 bus across the row, drains drop below it
-    middle = width // 2 // kit.GRID * kit.GRID
+    middle = snap(width // 2, kit.GRID)
     met1_half = rules["via1"] // 2 + rules["met1_via1_enc"]
     bottom_y = -DRAIN_DROP
     drains = []
@@ -115,7 +115,7 @@ def build(kit, name, cell, ring_kind, source):
     if source == ring_kind.net:
         bus = db.Box(inner.left - ring.w // 2 - bus_half, bus.bottom, inner.right + ring.w // 2 + bus_half, bus.top)
         for x in (inner.left - ring.w // 2, inner.right + ring.w // 2):
-            canvas.via1(x // kit.GRID * kit.GRID, middle)
+            canvas.via1(snap(x, kit.GRID), middle)
     canvas.box("met2", bus)
 
     # pins
