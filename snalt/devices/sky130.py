@@ -40,11 +40,26 @@ def head_span(kit, length):
     return max(length, rules["licon"] + 2 * rules["licon_poly_enc_end"])
 
 
-def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0):
+def head_clearance(kit, length):
+    """Space in nm between the diffusion and a gate's contact cut.
+
+    Heads wider than the gate pitch allows are lifted clear of the neighbouring gates' endcaps.
+    """
+    rules = kit.RULES
+    _, pitch, _ = row_geometry(kit, length, 2)
+    near = rules["poly_licon_diff_space"]
+    if pitch - length // 2 - head_span(kit, length) // 2 < rules["poly_space"]:
+        near = max(near, rules["poly_endcap"] + rules["poly_space"] + rules["licon_poly_enc_end"])
+    return near
+
+
+def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0, joined=()):
     """Draw a row of fingers on one diffusion, with every source and drain contacted.
 
     sides gives, for each finger, where its poly contact goes: top, bottom or none.
-    Terminals: sd0..sdN (li columns), g1..gN (li pads) and poly1..polyN.
+    joined lists fingers f whose gate shares one contact head with finger f + 1, on a poly bar across both;
+    the two fingers need the same side. Short gates need this where neighbours take their heads on one side.
+    Terminals: sd0..sdN (li columns), g1..gN (li pads, one pad for a joined pair) and poly1..polyN.
     """
     kit = canvas.kit
     width, length = mos_size(kit, w_um, l_um)
@@ -58,17 +73,20 @@ def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0):
     licon_half = rules["licon"] // 2
     device = Device(kind, kit.DEVICES[kind], width, length, fingers)
 
-    # refuse colliding contact heads before anything is drawn
+    # refuse joined pairs that don't share a side, and colliding contact heads, before anything is drawn
+    joined = set(joined)
+    for finger in joined:
+        if finger not in range(1, fingers) or finger + 1 in joined or sides[finger - 1] != sides[finger] \
+                or sides[finger] == "none":
+            raise SizeError(f"finger {finger} can't share its contact head with finger {finger + 1} "
+                            f"of a row with sides {sides!r}")
     head = head_span(kit, length)
-    near = rules["poly_licon_diff_space"]
+    near = head_clearance(kit, length)
     if pitch - length // 2 - head // 2 < rules["poly_space"]:
         for finger in range(1, fingers):
-            if sides[finger - 1] == sides[finger] != "none":
+            if sides[finger - 1] == sides[finger] != "none" and finger not in joined:
                 raise SizeError(f"at L = {l_um} um the contact heads of fingers {finger} and {finger + 1} "
                                 f"collide on the {sides[finger]} side; put them on alternate sides")
-
-        # lift heads wider than the gate clear of the neighbouring gates' endcaps
-        near = max(near, rules["poly_endcap"] + rules["poly_space"] + rules["licon_poly_enc_end"])
 
     # diffusion and implant
     diff = canvas.rect("diff", x0, y0, x0 + total, y0 + width)
@@ -89,7 +107,7 @@ def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0):
         li = canvas.rect("li", center - licon_half, low - cover, center + licon_half, high + cover)
         device.terminals[f"sd{column}"] = ("li", li)
 
-    # gates and their contact heads
+    # gates and their contact heads; a joined pair's head sits on a bar between its two gates
     for finger, side in enumerate(sides, start=1):
         left = x0 + end + (finger - 1) * pitch
         center = left + length // 2
@@ -99,21 +117,33 @@ def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0):
                 cut_low = y0 + width + near
             else:
                 cut_low = y0 - near - rules["licon"]
-            cut = db.Box(center - licon_half, cut_low, center + licon_half, cut_low + rules["licon"])
-            canvas.box("licon", cut)
-            reach = rules["licon_poly_enc_end"]
-            canvas.rect("poly", center - head // 2, cut.bottom - reach, center + head // 2, cut.top + reach)
+            cut_y = (cut_low, cut_low + rules["licon"])
             if side == "top":
-                top = cut.top
+                top = cut_y[1]
             else:
-                bottom = cut.bottom
-            npc = rules["npc_licon_enc"]
-            canvas.rect("npc", cut.left - npc, cut.bottom - npc, cut.right + npc, cut.top + npc)
-            pad = canvas.rect("li", cut.left - reach, cut.bottom, cut.right + reach, cut.top)
+                bottom = cut_y[0]
+            if finger - 1 in joined:
+                pad = device.terminal(f"g{finger - 1}")
+            elif finger in joined:
+                pad = head_pad(canvas, left + (pitch + length) // 2, cut_y, (left, left + pitch + length))
+            else:
+                pad = head_pad(canvas, center, cut_y, (center - head // 2, center + head // 2))
             device.terminals[f"g{finger}"] = ("li", pad)
         gate = canvas.rect("poly", left, bottom, left + length, top)
         device.terminals[f"poly{finger}"] = ("poly", gate)
     return device
+
+
+def head_pad(canvas, center, cut_y, poly_x):
+    """Draw one gate contact head: the licon at center, its poly from poly_x, npc and the li pad; returns the pad."""
+    rules = canvas.kit.RULES
+    licon_half = rules["licon"] // 2
+    reach = rules["licon_poly_enc_end"]
+    cut = canvas.rect("licon", center - licon_half, cut_y[0], center + licon_half, cut_y[1])
+    canvas.rect("poly", poly_x[0], cut.bottom - reach, poly_x[1], cut.top + reach)
+    npc = rules["npc_licon_enc"]
+    canvas.rect("npc", cut.left - npc, cut.bottom - npc, cut.right + npc, cut.top + npc)
+    return canvas.rect("li", cut.left - reach, cut.bottom, cut.right + reach, cut.top)
 
 
 def ring_width(kit, rows):

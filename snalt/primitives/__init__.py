@@ -1,6 +1,7 @@
 """Primitive generators, one module each"""
 
-from snalt.primitives import diff_pair, mos_array, nwell_ring, ptap_ring
+from snalt.primitives import cross_coupled_pair, diff_pair, mos_array, nwell_ring, ptap_ring
 
-GENERATORS = {"diff_pair": diff_pair, "mos_array": mos_array, "ptap_ring": ptap_ring, "nwell_ring": nwell_ring}
+GENERATORS = {"diff_pair": diff_pair, "cross_coupled_pair": cross_coupled_pair, "mos_array": mos_array,
+              "ptap_ring": ptap_ring, "nwell_ring": nwell_ring}
 SIZES = ("s", "m", "l")

@@ -1,0 +1,92 @@
+"""Common-centroid cross-coupled pair"""
+
+import klayout.db as db
+
+from snalt.devices import sky130 as devices
+from snalt.primitives import centroid, ptap_ring
+from snalt.route import Canvas
+
+PORTS = ("DP", "DN", "S", "VSS")
+
+# Device A drains DP with its gate on DN, device B drains DN with its gate on DP
+
+# Gate contact side of each finger: the outer zones take the pads of A in the upper row and B in the lower,
+# and the two inner fingers of each row share one head in the middle gap
+SIDES = (("top", "bottom", "bottom", "top"), ("bottom", "top", "top", "bottom"))
+JOINED = ((2,), (2,))
+
+RING_ROWS = 1
+
+
+def middle_gap(kit, length):
+    """Space between the rows in nm: both inner heads, and a met2 route on each beside the source track."""
+    rules = kit.RULES
+    head = devices.head_clearance(kit, length) + rules["licon"] // 2
+    track = rules["via1"] + 2 * rules["met2_via1_enc"] + rules["met2_space"]
+    return 2 * head + 2 * track
+
+
+def draw(kit, name, cell):
+    """Draw one cross-coupled pair cell; returns the layout and a description of its rows and ring."""
+    w_um, l_um = cell["w"], cell["l"]
+    layout = db.Layout()
+    layout.dbu = kit.DBU
+    top = layout.create_cell(name)
+    canvas = Canvas(layout, top, kit)
+    _, length = devices.mos_size(kit, w_um, l_um)
+    quad = centroid.draw(canvas, w_um, l_um, SIDES, middle_gap(kit, length), JOINED)
+    cross_wires(canvas, quad)
+    ring, inner = centroid.close(canvas, quad, RING_ROWS)
+
+    # pins
+    canvas.pin("met1", "DP", quad.connectors["A"])
+    canvas.pin("met1", "DN", quad.connectors["B"])
+    canvas.pin("met2", "S", quad.tail)
+    canvas.pin("met1", "VSS", ring.terminal("met1_bottom"))
+
+    structure = {
+        "cell": name,
+        "kit": kit.NAME,
+        "rings": [ptap_ring.declare(ring, inner, RING_ROWS)],
+        "rows": [{"order": text, "device": kit.DEVICES["nfet"], "w_um": w_um, "l_um": l_um, "dummy_net": "VSS"}
+                 for text in centroid.order()],
+        "ports": list(PORTS),
+    }
+    return layout, top, structure
+
+
+def cross_wires(canvas, quad):
+    """Tie the gates of A to DN, then draw the same wire turned half a turn about the centre for B to DP.
+
+    The wire of A is drawn in a cell of its own and placed twice, so both carry the same layers, lengths and cuts.
+    """
+    kit = canvas.kit
+    rules = kit.RULES
+    wire = canvas.layout.create_cell(f"{canvas.cell.name}_cross")
+    draw_wire = Canvas(canvas.layout, wire, kit)
+    connector = quad.connectors["B"]
+    right_x = connector.center().x
+    half = connector.width() // 2
+
+    # the upper row's outer heads: an mcon on the fourth gate's pad, met1 out to the connector
+    pad = quad.straps[("A", 0, "top")]
+    x = quad.rows[0].terminal("poly4").center().x
+    y = pad.center().y
+    landing = draw_wire.mcon(x, y, vertical=False)
+    draw_wire.rect("met1", x, landing.bottom, right_x, landing.top)
+    draw_wire.rect("met1", right_x - half, connector.center().y, right_x + half, landing.top)
+
+    # the lower row's shared head in the middle gap: mcon and via1 on the head, met2 out to the connector
+    head = quad.straps[("A", 1, "top")]
+    x, y = head.center().x, head.center().y
+    draw_wire.mcon(x, y)
+    draw_wire.via1(x, y)
+    draw_wire.via1(right_x, y)
+    met2_half = rules["via1"] // 2 + rules["met2_via1_enc"]
+    draw_wire.rect("met2", x, y - met2_half, right_x, y + met2_half)
+
+    # place the wire, then its image half a turn about the centre
+    twice_x, twice_y = quad.centre()
+    for trans in (db.Trans(), db.Trans(db.Trans.R180, twice_x, twice_y)):
+        canvas.cell.insert(db.CellInstArray(wire.cell_index(), trans))
+    canvas.cell.flatten(True)
