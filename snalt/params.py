@@ -6,7 +6,8 @@ from pathlib import Path
 from snalt import kits
 
 FIELDS = {"primitive": str, "size": str, "w": (int, float), "l": (int, float), "fingers": int}
-OPTIONAL = {"units": int, "ring_rows": int, "kind": str, "gate_area_um2": (int, float)}
+OPTIONAL = {"units": int, "outputs": int, "ring_rows": int, "kind": str, "l_cascode": (int, float),
+            "gate_area_um2": (int, float)}
 
 
 class ParamError(ValueError):

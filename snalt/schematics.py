@@ -17,7 +17,9 @@ RCFILES = {"sky130": "sky130A/libs.tech/xschem/xschemrc"}
 WITHOUT_BENCH = ("ptap_ring", "nwell_ring")
 XSCHEM_MINUTES = 2
 PLACEHOLDER = re.compile(r"\$\{(\w+)\}")
-DRAIN_PIN = re.compile(r"\{name=p\d+ lab=(D\d+) ")
+
+# Pins that a schematic must draw once for each unit or output of its cell
+COUNTED_PINS = {"units": re.compile(r"\{name=p\d+ lab=(D\d+) "), "outputs": re.compile(r"\{name=p\d+ lab=(OUT\d+) ")}
 
 
 class SchematicError(RuntimeError):
@@ -46,17 +48,29 @@ def substitute(template, values):
     return PLACEHOLDER.sub(lambda match: values[match[1]], text)
 
 
+def template_name(cell):
+    """A primitive's schematic; a primitive with outputs has one for each output count."""
+    if "outputs" in cell:
+        return f"{cell['primitive']}_{cell['outputs']}.sch"
+    return f"{cell['primitive']}.sch"
+
+
 def fill(template, name, cell, out):
-    """Write one copy of a primitive's schematic with the sizes of one cell."""
+    """Write one copy of a primitive's schematic with the sizes of one cell.
+
+    The placeholders are the cell's name, its fields, and m for its fingers.
+    """
     if not template.is_file():
         raise SchematicError(f"{template}: no schematic for cell {name}")
-    text = substitute(template, {"cell": name, "w": f"{cell['w']:g}", "l": f"{cell['l']:g}", "m": str(cell["fingers"])})
+    values = {field: f"{value:g}" if isinstance(value, float) else str(value) for field, value in cell.items()}
+    text = substitute(template, values | {"cell": name, "m": str(cell["fingers"])})
 
-    # a unit array's schematic draws a fixed number of units, which must be the cell's
-    if "units" in cell:
-        drawn = len(set(DRAIN_PIN.findall(text)))
-        if drawn != cell["units"]:
-            raise SchematicError(f"{template}: draws {drawn} units, but cell {name} has {cell['units']}")
+    # a schematic draws a fixed number of units or outputs, which must be the cell's
+    for field, pin in COUNTED_PINS.items():
+        if field in cell:
+            drawn = len(set(pin.findall(text)))
+            if drawn != cell[field]:
+                raise SchematicError(f"{template}: draws {drawn} {field}, but cell {name} has {cell[field]}")
     out.write_text(text)
     return out
 
@@ -129,7 +143,7 @@ def build(args):
 
     # netlist each cell as a subcircuit named by the cell
     for name, cell in data["cells"].items():
-        schematic = fill(library / f"{cell['primitive']}.sch", name, cell, work / f"{name}.sch")
+        schematic = fill(library / template_name(cell), name, cell, work / f"{name}.sch")
         print(f"schematics: wrote {schematic}")
         out = Path(args.netlist) / f"{name}.spice"
         check_subcircuit(netlister.run(schematic, out, subcircuit=True), name, out)

@@ -7,11 +7,17 @@ from snalt import kits
 
 # Finger W and L in um of each size, and the unit count and ring contact rows where the primitive has them.
 # The MOS arrays and ring cells have two fingers a unit, the diff pair and cross-coupled pair four fingers a device.
-# The cross-coupled pair is a latch's, at the kit's minimum length.
+# The cross-coupled pair is a latch's, at the kit's minimum length. The cascode mirror has four fingers a device,
+# as two units of two, a reference and the given outputs, and its own L for the cascodes; W, L and area are the mirror's.
 SIZES = {
     "sky130": {
         "diff_pair": {"s": {"w": 0.5, "l": 0.5}, "m": {"w": 1.0, "l": 0.5}, "l": {"w": 2.5, "l": 0.5}},
         "cross_coupled_pair": {"s": {"w": 0.5, "l": 0.15}, "m": {"w": 1.0, "l": 0.15}, "l": {"w": 2.0, "l": 0.15}},
+        "cascode_mirror": {
+            "s": {"w": 0.5, "l": 1.0, "l_cascode": 0.5, "outputs": 1},
+            "m": {"w": 1.0, "l": 1.0, "l_cascode": 0.5, "outputs": 1},
+            "l": {"w": 1.0, "l": 1.0, "l_cascode": 0.5, "outputs": 8},
+        },
         "mos_array": {
             "s": {"w": 0.5, "l": 0.5, "units": 4, "kind": "nfet"},
             "m": {"w": 1.0, "l": 0.5, "units": 4, "kind": "nfet"},
@@ -29,7 +35,7 @@ SIZES = {
         },
     },
 }
-FINGERS = {"diff_pair": 4, "cross_coupled_pair": 4, "mos_array": 2, "ptap_ring": 2, "nwell_ring": 2}
+FINGERS = {"diff_pair": 4, "cross_coupled_pair": 4, "cascode_mirror": 4, "mos_array": 2, "ptap_ring": 2, "nwell_ring": 2}
 
 
 def table(kit_name):
