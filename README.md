@@ -2,7 +2,7 @@
 
 SNALT is a Python library of analog layout primitives for SKY130 and IHP SG13G2, and the clocked comparator and 9-level flash quantizer built from them. The comparator follows the preamplifier and regenerative latch of the thesis on the building blocks of a 250 MHz, 10-bit continuous-time delta-sigma ADC (chapter 4.2). Every cell is drawn by the project's own code with klayout.db, has a schematic written apart from its layout, and is judged after parasitic extraction at five corners.
 
-At present four SKY130 primitives are built, each at three sizes: the common-centroid differential pair, the MOS array, and the p-tap and n-well guard rings. The other primitives, the SG13G2 kit, both comparators and both flash quantizers are open items in `signoff/pending`.
+At present six SKY130 primitives are built, each at three sizes: the common-centroid differential pair, the cross-coupled pair, the cascode current mirror, the MOS array, and the p-tap and n-well guard rings. The resistor string, the SG13G2 kit, both comparators and both flash quantizers are open items in `signoff/pending`.
 
 ## Set-up
 
@@ -33,6 +33,12 @@ The limits files are copies of the locked specification and must not be edited. 
 | `diff_pair_s` | 2 NMOS, 4 fingers each | 0.5 x 0.5 | 1.0 | 1 | 35.9 |
 | `diff_pair_m` | 2 NMOS, 4 fingers each | 1.0 x 0.5 | 2.0 | 1 | 43.5 |
 | `diff_pair_l` | 2 NMOS, 4 fingers each | 2.5 x 0.5 | 5.0 | 1 | 66.0 |
+| `cross_coupled_pair_s` | 2 NMOS, 4 fingers each, gates crossed | 0.5 x 0.15 | 0.3 | 1 | 30.5 |
+| `cross_coupled_pair_m` | 2 NMOS, 4 fingers each, gates crossed | 1.0 x 0.15 | 0.6 | 1 | 35.9 |
+| `cross_coupled_pair_l` | 2 NMOS, 4 fingers each, gates crossed | 2.0 x 0.15 | 1.2 | 1 | 46.7 |
+| `cascode_mirror_s` | NMOS cascode mirror, reference and 1 output, 4 + 4 fingers a branch | 0.5 x 1.0, cascodes 0.5 x 0.5 | 2.0 | 1 | 104.6 |
+| `cascode_mirror_m` | NMOS cascode mirror, reference and 1 output, 4 + 4 fingers a branch | 1.0 x 1.0, cascodes 1.0 x 0.5 | 4.0 | 1 | 121.9 |
+| `cascode_mirror_l` | NMOS cascode mirror, reference and 8 outputs, 4 + 4 fingers a branch | 1.0 x 1.0, cascodes 1.0 x 0.5 | 4.0 | 1 | 600.2 |
 | `mos_array_s` | 4 NMOS units, 2 fingers each | 0.5 x 0.5 | 0.5 | 1 | 38.8 |
 | `mos_array_m` | 4 NMOS units, 2 fingers each | 1.0 x 0.5 | 1.0 | 1 | 45.0 |
 | `mos_array_l` | 4 NMOS units, 2 fingers each | 2.0 x 0.5 | 2.0 | 1 | 57.3 |
@@ -43,9 +49,9 @@ The limits files are copies of the locked specification and must not be edited. 
 | `nwell_ring_m` | 4 PMOS units in an n-well ring | 1.0 x 0.5 | 1.0 | 2 | 58.2 |
 | `nwell_ring_l` | 4 PMOS units in an n-well ring | 2.0 x 0.5 | 2.0 | 3 | 84.4 |
 
-The areas are those of `signoff run signoff/primitives_sky130.toml` at commit 79ea378.
+The areas are those of `signoff run signoff/primitives_sky130.toml` at commit 79ea378, and for the cross-coupled pair and the cascode mirror at commit 3a5d587.
 
-The pair is two rows of four fingers in the order ABBA and BAAB, so both devices share one centroid. The MOS array is a row of units with a common gate and source and a drain port for each unit, each unit on a diffusion of its own. Every row ends in a dummy finger on its own diffusion, with gate, source and drain tied to the ring's rail. Every cell is closed by a p-tap ring on VSS, or for PMOS an n-tap ring on VDD in its n-well, because Magic's full rules fail a cell without taps. The ring cells are signed off around a MOS array, since a cell with no device can't be matched in LVS. Ports and layouts are described in `doc/diff_pair.rst` and `doc/mos_array.rst`.
+The pairs are two rows of four fingers in the order ABBA and BAAB, so both devices share one centroid. The cross-coupled pair runs at the kit's minimum length, and its two cross wires are one wire placed twice, the second a half turn about the centre. The cascode mirror has its mirror devices in one row, each branch in two units mirrored about the reference in the middle, and its cascodes in a row above. The MOS array is a row of units with a common gate and source and a drain port for each unit, each unit on a diffusion of its own. Every row ends in a dummy finger on its own diffusion, with gate, source and drain tied to the ring's rail. Every cell is closed by a p-tap ring on VSS, or for PMOS an n-tap ring on VDD in its n-well, because Magic's full rules fail a cell without taps. The ring cells are signed off around a MOS array, since a cell with no device can't be matched in LVS. Ports and layouts are described in `doc/diff_pair.rst`, `doc/cross_coupled_pair.rst`, `doc/cascode_mirror.rst` and `doc/mos_array.rst`.
 
 The sizes come from `snalt/sizing/primitives.py`, which writes `build/params/primitives_sky130.json`. The layout generator reads that file, so a size is changed in one place. Sizes below the kit's minimum, sizes off the 5 nm grid and unknown kit names are refused with an error.
 
@@ -62,6 +68,10 @@ It reads the rings and rows that the generator declared in `build/params/sky130/
 ## Testbenches
 
 The `diff_pair` testbench (`xschem/sky130/tb_diff_pair.sch`) loads each size with equal ideal resistors and an ideal tail, searches the differential input, and prints the input at which the drains balance as `offset_uv`, once for each size.
+
+The `cross_coupled_pair` testbench (`xschem/sky130/tb_cross_coupled_pair.sch`) holds both drains, and so both gates, at VDD/2 and the source at 0 V, reads each device's transconductance from a 1 mV step on the other drain, and prints the drain current difference divided by it as `offset_uv`, once for each size.
+
+The `cascode_mirror` testbench (`xschem/sky130/tb_cascode_mirror.sch`) feeds an ideal reference current into IN, holds every output at VDD − 0.4 V, and prints the output furthest from the reference current as `ratio_error_pct`, once for each size.
 
 The `mos_array` testbench (`xschem/sky130/tb_mos_array.sch`) biases each size's common gate from a diode-connected replica of its unit, holds every drain at VDD/2, and prints the unit current furthest from the mean as `unit_error_pct`, once for each size.
 
