@@ -194,3 +194,114 @@ def test_heads_clear_neighbouring_gates(l_um):
     space = poly.space_check(RULES["poly_space"])
     print(f"L = {l_um} um: {space.count()} poly spacing faults")
     assert space.is_empty()
+
+
+# Inner fingers on one side, outer fingers on the other, as the cross-coupled pair draws its rows
+INNER_JOINED = ["top", "bottom", "bottom", "top"]
+
+
+def heads(canvas):
+    """Gate contact cuts and li pads: the licon and li clear of the diffusion."""
+    diff = shapes(canvas, "diff")
+    return shapes(canvas, "licon").not_interacting(diff), shapes(canvas, "li").not_interacting(diff)
+
+
+@pytest.mark.parametrize("l_um", [LENGTH_MIN, 0.5], ids=["short", "long"])
+def test_joined_pair_shares_one_head(l_um):
+    canvas = new_canvas()
+    device = devices.mos_row(canvas, "nfet", 1.0, l_um, INNER_JOINED, joined=(2,))
+    cuts, pads = heads(canvas)
+    print(f"L = {l_um} um, fingers 2 and 3 joined: {cuts.count()} gate contacts, {pads.count()} li pads")
+
+    # check one pad and one cut for the pair, and one each for the outer fingers
+    assert device.terminal("g2") == device.terminal("g3")
+    assert cuts.count() == 3 and pads.count() == 3
+    shared = db.Region(device.terminal("g2"))
+    assert cuts.interacting(shared).count() == 1
+    assert pads.interacting(shared).count() == 1
+
+    # check the cut sits midway between both gates, on poly that joins them
+    cut = cuts.interacting(shared).bbox()
+    second, third = device.terminal("poly2"), device.terminal("poly3")
+    assert 2 * cut.center().x == second.center().x + third.center().x
+    poly = shapes(canvas, "poly")
+    assert poly.count() == 3
+    assert poly.interacting(db.Region(second)).interacting(db.Region(third)).interacting(db.Region(cut)).count() == 1
+
+
+@pytest.mark.parametrize("l_um", [LENGTH_MIN, 0.5], ids=["short", "long"])
+def test_joined_row_clears_poly_and_li(l_um):
+    canvas = new_canvas()
+    devices.mos_row(canvas, "nfet", 1.0, l_um, INNER_JOINED, joined=(2,))
+
+    # measure the spacing of the separate poly and li shapes
+    poly_faults = shapes(canvas, "poly").space_check(RULES["poly_space"])
+    li_faults = shapes(canvas, "li").space_check(RULES["li_space"])
+    print(f"L = {l_um} um, fingers 2 and 3 joined: {poly_faults.count()} poly and {li_faults.count()} li spacing faults")
+    assert poly_faults.is_empty()
+    assert li_faults.is_empty()
+
+
+@pytest.mark.parametrize("joined, sides", [
+    ((), INNER_JOINED),
+    ((2,), ["top", "top", "top", "bottom"]),
+], ids=["unjoined", "neighbour-unjoined"])
+def test_short_heads_on_one_side_need_a_join(joined, sides):
+    canvas = new_canvas()
+    with pytest.raises(SizeError) as caught:
+        devices.mos_row(canvas, "nfet", 1.0, LENGTH_MIN, sides, joined=joined)
+    print(f"joined {joined}, sides {sides}: {caught.value}")
+    assert "collide" in str(caught.value)
+    assert canvas.cell.is_empty(), "a refused row left shapes behind"
+
+
+@pytest.mark.parametrize("joined, sides", [
+    ((1,), ["top", "top", "bottom", "top"]),
+    ((3,), ["top", "bottom", "top", "top"]),
+    ((1, 3), ["top", "top", "bottom", "bottom"]),
+], ids=["first", "last", "two-pairs"])
+def test_joins_at_both_ends_of_the_range(joined, sides):
+    canvas = new_canvas()
+    device = devices.mos_row(canvas, "nfet", 1.0, LENGTH_MIN, sides, joined=joined)
+    cuts, _ = heads(canvas)
+    print(f"joined {joined}: {cuts.count()} gate contacts")
+    assert cuts.count() == 4 - len(joined)
+    for finger in joined:
+        assert device.terminal(f"g{finger}") == device.terminal(f"g{finger + 1}")
+    assert shapes(canvas, "poly").space_check(RULES["poly_space"]).is_empty()
+
+
+@pytest.mark.parametrize("joined, sides, l_um", [
+    ((2,), ["top", "bottom", "top", "bottom"], 0.5),
+    ((2,), ["top", "top", "bottom", "bottom"], 0.5),
+    ((2,), ["top", "none", "none", "top"], 0.5),
+    ((0,), ["top", "bottom", "bottom", "top"], 0.5),
+    ((4,), ["top", "bottom", "bottom", "top"], 0.5),
+    ((2, 3), ["top", "bottom", "bottom", "bottom"], 0.5),
+    ((3, 2), ["top", "bottom", "bottom", "bottom"], LENGTH_MIN),
+], ids=["alternate-sides", "split-sides", "no-head", "before-first", "after-last", "chained", "chained-short"])
+def test_refuses_bad_join(joined, sides, l_um):
+    canvas = new_canvas()
+    with pytest.raises(SizeError) as caught:
+        devices.mos_row(canvas, "nfet", 1.0, l_um, sides, joined=joined)
+    print(f"joined {joined}, sides {sides}: {caught.value}")
+    assert "share its contact head" in str(caught.value)
+    assert canvas.cell.is_empty(), "a refused row left shapes behind"
+
+
+MESSAGE_TYPE_ERROR = "mos_row builds its refusal message from finger + 1, which raises TypeError for a non-number"
+
+
+@pytest.mark.parametrize("finger", [
+    pytest.param("2", marks=pytest.mark.xfail(raises=TypeError, strict=True, reason=MESSAGE_TYPE_ERROR)),
+    pytest.param(None, marks=pytest.mark.xfail(raises=TypeError, strict=True, reason=MESSAGE_TYPE_ERROR)),
+    pytest.param(2.0, marks=pytest.mark.xfail(raises=TypeError, strict=True,
+                                              reason="2.0 passes the range test and then indexes sides")),
+    pytest.param(True, marks=pytest.mark.xfail(strict=True,
+                                               reason="True passes the range test as finger 1 and is drawn")),
+], ids=["text", "none", "float", "bool"])
+def test_refuses_garbled_join(finger):
+    canvas = new_canvas()
+    with pytest.raises(SizeError):
+        devices.mos_row(canvas, "nfet", 1.0, 0.5, ["top", "top", "bottom", "top"], joined=(finger,))
+    assert canvas.cell.is_empty(), "a refused row left shapes behind"
