@@ -173,14 +173,15 @@ def test_open_output_prints_no_figure(netlisted, bench, tmp_path):
         assert len(found.get(cell, [])) == 1
 
 
-@pytest.mark.xfail(strict=True, reason="the bench keeps the previous output's current when i(vo_l3) is missing, "
-                                       "so it prints a figure for cascode_mirror_l and exits 0")
-def test_removed_output_source_prints_no_figure(netlisted, bench):
-    text, count = re.subn(r"(?im)^VO_L3\s.*$", "", bench)
+@pytest.mark.parametrize("source, cell", [("VO_L3", "cascode_mirror_l"), ("VO_M1", "cascode_mirror_m"),
+                                          ("VIN_M", "cascode_mirror_m")], ids=["output-l3", "output-m1", "input-m"])
+def test_removed_source_prints_no_figure(netlisted, bench, source, cell):
+    """A current that can't be read must not borrow the value of another output or size."""
+    text, count = re.subn(rf"(?im)^{source}\s.*$", "", bench)
     assert count == 1
     code, stdout, stderr = simulate(netlisted / "runs", deck(netlisted, text, CELLS, "cascode_mirror bench"),
-                                    "missing_source")
+                                    f"missing_{source.lower()}")
     found = ratio_errors(stdout)
-    print(f"figures without the source on OUT3 of cascode_mirror_l: {found}; exit {code}; errors: {errors(stderr)[:2]}")
-    assert not found.get("cascode_mirror_l"), "cascode_mirror_l printed a figure"
+    print(f"figures without {source}: {found}; exit {code}; errors: {errors(stderr)[:2]}")
+    assert not found.get(cell), f"{cell} printed a figure"
     assert code != 0, "ngspice ended without an error"

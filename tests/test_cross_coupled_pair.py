@@ -10,6 +10,7 @@ import klayout.db as db
 import pytest
 
 from snalt import layout_check, primitives
+from snalt.devices import SizeError
 from snalt.kits import sky130 as kit
 from snalt.sizing import primitives as sizing
 
@@ -529,3 +530,14 @@ def test_build_refuses_cell_without_length(tmp_path):
     assert "Traceback" not in result.stderr
     assert "cross_coupled_pair_m" in result.stderr and "'l'" in result.stderr
     assert not list((tmp_path / "gds").glob("*.gds"))
+
+
+@pytest.mark.parametrize("primitive", ["diff_pair", "cross_coupled_pair"])
+@pytest.mark.parametrize("fingers", [3, 5, 8, None], ids=["three", "five", "eight", "none"])
+def test_refuses_other_finger_counts(primitive, fingers):
+    """The quad draws four fingers a device, so a table that asks for another count is refused."""
+    cell = dict(sizing.table("sky130")["cells"][f"{primitive}_m"], fingers=fingers)
+    with pytest.raises(SizeError) as caught:
+        primitives.GENERATORS[primitive].draw(kit, f"{primitive}_m", cell)
+    print(f"{primitive} with {fingers!r} fingers: {caught.value}")
+    assert "4 fingers in two crossed rows" in str(caught.value)

@@ -182,3 +182,16 @@ def test_garbled_cell_prints_no_figure(netlisted, bench, tmp_path):
     print(f"figures with cross_coupled_pair_m cut in half: {found}; exit {code}; errors: {errors(stderr)[:2]}")
     assert code != 0 or errors(stderr), "ngspice ended without an error"
     assert not found.get("cross_coupled_pair_m")
+
+
+@pytest.mark.parametrize("source, cell", [("VA_M", "cross_coupled_pair_m"), ("VB_L", "cross_coupled_pair_l")],
+                         ids=["drain-a-m", "drain-b-l"])
+def test_removed_drain_source_prints_no_figure(netlisted, bench, source, cell):
+    """A drain current that can't be read must not borrow the value of another size."""
+    text, count = re.subn(rf"(?im)^{source}\s.*$", "", bench)
+    assert count == 1
+    code, stdout, stderr = run(netlisted, text, f"missing_{source.lower()}")
+    found = offsets(stdout)
+    print(f"figures without {source}: {found}; exit {code}; errors: {errors(stderr)[:2]}")
+    assert not found.get(cell), f"{cell} printed a figure"
+    assert code != 0, "ngspice ended without an error"

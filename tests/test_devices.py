@@ -289,19 +289,11 @@ def test_refuses_bad_join(joined, sides, l_um):
     assert canvas.cell.is_empty(), "a refused row left shapes behind"
 
 
-MESSAGE_TYPE_ERROR = "mos_row builds its refusal message from finger + 1, which raises TypeError for a non-number"
-
-
-@pytest.mark.parametrize("finger", [
-    pytest.param("2", marks=pytest.mark.xfail(raises=TypeError, strict=True, reason=MESSAGE_TYPE_ERROR)),
-    pytest.param(None, marks=pytest.mark.xfail(raises=TypeError, strict=True, reason=MESSAGE_TYPE_ERROR)),
-    pytest.param(2.0, marks=pytest.mark.xfail(raises=TypeError, strict=True,
-                                              reason="2.0 passes the range test and then indexes sides")),
-    pytest.param(True, marks=pytest.mark.xfail(strict=True,
-                                               reason="True passes the range test as finger 1 and is drawn")),
-], ids=["text", "none", "float", "bool"])
+@pytest.mark.parametrize("finger", ["2", None, 2.0, True], ids=["text", "none", "float", "bool"])
 def test_refuses_garbled_join(finger):
     canvas = new_canvas()
-    with pytest.raises(SizeError):
+    with pytest.raises(SizeError) as caught:
         devices.mos_row(canvas, "nfet", 1.0, 0.5, ["top", "top", "bottom", "top"], joined=(finger,))
+    print(f"joined ({finger!r},): {caught.value}")
+    assert "share its contact head" in str(caught.value)
     assert canvas.cell.is_empty(), "a refused row left shapes behind"

@@ -76,9 +76,9 @@ def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0, joined=()):
     # refuse joined pairs that don't share a side, and colliding contact heads, before anything is drawn
     joined = set(joined)
     for finger in joined:
-        if finger not in range(1, fingers) or finger + 1 in joined or sides[finger - 1] != sides[finger] \
-                or sides[finger] == "none":
-            raise SizeError(f"finger {finger} can't share its contact head with finger {finger + 1} "
+        if isinstance(finger, bool) or not isinstance(finger, int) or finger not in range(1, fingers) \
+                or finger + 1 in joined or sides[finger - 1] != sides[finger] or sides[finger] == "none":
+            raise SizeError(f"finger {finger!r} can't share its contact head with the next finger "
                             f"of a row with sides {sides!r}")
     head = head_span(kit, length)
     near = head_clearance(kit, length)

@@ -4,6 +4,7 @@ import dataclasses
 
 import klayout.db as db
 
+from snalt.devices import SizeError
 from snalt.devices import sky130 as devices
 from snalt.primitives import ptap_ring
 
@@ -32,6 +33,13 @@ class Quad:
     def centre(self):
         """Twice the centre of the quad, about which it is symmetric with A and B exchanged."""
         return self.column_x[0] + self.column_x[4], self.rows[0].box.top + self.rows[1].box.bottom
+
+
+def check_fingers(name, cell):
+    """Refuse a cell whose finger count is not the quad's four a device."""
+    fingers = sum(row.count("A") for row in ROWS)
+    if cell.get("fingers") != fingers:
+        raise SizeError(f"cell {name}: each device is {fingers} fingers in two crossed rows, got {cell.get('fingers')!r}")
 
 
 def order(rows=ROWS):

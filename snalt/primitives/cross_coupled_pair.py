@@ -28,6 +28,7 @@ def middle_gap(kit, length):
 
 def draw(kit, name, cell):
     """Draw one cross-coupled pair cell; returns the layout and a description of its rows and ring."""
+    centroid.check_fingers(name, cell)
     w_um, l_um = cell["w"], cell["l"]
     layout = db.Layout()
     layout.dbu = kit.DBU

@@ -18,6 +18,7 @@ RING_ROWS = 1
 
 def draw(kit, name, cell):
     """Draw one diff pair cell; returns the layout and a description of its rows and ring."""
+    centroid.check_fingers(name, cell)
     w_um, l_um = cell["w"], cell["l"]
     layout = db.Layout()
     layout.dbu = kit.DBU

@@ -97,11 +97,14 @@ foreach size s m l
   echo cell cascode_mirror_$size
   let count = outputs[index]
   let index = index + 1
+  * an unreadable current leaves 0, never the value of another output or size
+  let iref = 0
   let iref = i(vin_$size)
   let read = 0
   let ratio_error_pct = 0
   foreach unit 1 2 3 4 5 6 7 8
     if $unit <= count
+      let current = 0
       let current = i(vo_$size$unit)
       if current > 0 and iref > 0
         let read = read + 1

@@ -66,6 +66,10 @@ value=".control
 foreach size s m l
   echo cell cross_coupled_pair_$size
   dc vb_$size -0.5m 0.5m 0.5m va_$size -0.5m 0.5m 0.5m
+
+  * a current that can't be read leaves gm at 0, so the size prints no figure
+  let gm_a = 0
+  let gm_b = 0
   let ia = i(va_$size)[4]
   let ib = i(vb_$size)[4]
 
