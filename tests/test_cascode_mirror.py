@@ -1,9 +1,6 @@
 """Cascode mirror layout tests"""
 
 import collections
-import json
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -15,7 +12,6 @@ from snalt.kits import sky130 as kit
 from snalt.primitives import cascode_mirror
 from snalt.sizing import primitives as sizing
 
-ROOT = Path(__file__).resolve().parents[1]
 TABLE = sizing.table("sky130")["cells"]
 MIRRORS = [name for name, cell in TABLE.items() if cell["primitive"] == "cascode_mirror"]
 RULES = kit.RULES
@@ -29,11 +25,6 @@ STEP = kit.GRID
 # Drawn only here, to cover an output count between the sizes' 1 and 8
 TWO_OUTPUTS = "cascode_mirror_two"
 CELLS = {**{name: TABLE[name] for name in MIRRORS}, TWO_OUTPUTS: {**TABLE["cascode_mirror_m"], "outputs": 2}}
-
-
-def run_build(*args):
-    command = [sys.executable, "-m", "snalt.build", *map(str, args)]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
 def branch_name(branch):
@@ -238,21 +229,14 @@ def report(problems):
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
+def drawn(built_cells, tmp_path_factory):
     """Every cascode mirror cell built by the project's command, and one of two outputs drawn directly."""
-    work = tmp_path_factory.mktemp("cascode_mirror")
-    table = work / "primitives_sky130.json"
-
-    # build parameters and GDS with the project's own command
-    result = run_build("params", "--kit", "sky130", "--out", table)
-    assert result.returncode == 0, result.stderr
-    result = run_build("gds", "--params", table, "--out", work / "gds", "--structure", work / "structure")
-    assert result.returncode == 0, result.stderr
-    paths = {name: work / "gds" / f"{name}.gds" for name in json.loads(table.read_text())["cells"] if name in MIRRORS}
+    work, table = built_cells
+    paths = {name: work / "gds" / "sky130" / f"{name}.gds" for name in table if name in MIRRORS}
 
     # draw the two-output cell
     layout, _, _ = cascode_mirror.draw(kit, TWO_OUTPUTS, CELLS[TWO_OUTPUTS])
-    paths[TWO_OUTPUTS] = work / "gds" / f"{TWO_OUTPUTS}.gds"
+    paths[TWO_OUTPUTS] = tmp_path_factory.mktemp("cascode_mirror") / f"{TWO_OUTPUTS}.gds"
     layout.write(str(paths[TWO_OUTPUTS]))
     print(f"drew {', '.join(paths)}")
     return paths

@@ -4,7 +4,7 @@ import math
 import re
 
 import pytest
-from decks import deck, errors, figures, netlist_all, simulate
+from decks import deck, errors, figures, simulate
 
 SIZES = ("s", "m", "l")
 CELLS = tuple(f"cascode_mirror_{size}" for size in SIZES)
@@ -27,11 +27,6 @@ PLANTS = {
 
 # Output left unplanted in every run, whose stack A gives gm/Id
 UNPLANTED_OUTPUT = 8
-
-
-@pytest.fixture(scope="module")
-def netlisted(tmp_path_factory):
-    return netlist_all(tmp_path_factory.mktemp("netlisted"))
 
 
 @pytest.fixture(scope="module")

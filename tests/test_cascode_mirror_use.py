@@ -5,7 +5,7 @@ signed-off ratio row. Both fail with the present mirror and are listed in tests/
 """
 
 import pytest
-from decks import KIT_LIBRARY, model_lines, netlist_all, simulate
+from decks import KIT_LIBRARY, model_lines, simulate
 
 CELL = "cascode_mirror_l"
 
@@ -20,11 +20,6 @@ HEADROOM_V = 0.2
 # The comparator's IBIAS pin sinks 10 uA into a diode-connected NMOS, modelled here by one of the kit's devices
 IBIAS_UA = 10.0
 IBIAS_SHORTFALL = 0.1
-
-
-@pytest.fixture(scope="module")
-def netlisted(tmp_path_factory):
-    return netlist_all(tmp_path_factory.mktemp("netlisted"))
 
 
 def ss_deck(netlisted, body, title):

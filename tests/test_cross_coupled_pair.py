@@ -216,17 +216,12 @@ def report(problems):
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    """Every cross-coupled pair cell built with the project's own command into a folder of its own."""
-    work = tmp_path_factory.mktemp(PRIMITIVE)
-    table = work / "primitives_sky130.json"
-    result = run_build("params", "--kit", "sky130", "--out", table)
-    assert result.returncode == 0, result.stderr
-    result = run_build("gds", "--params", table, "--out", work / "gds", "--structure", work / "structure")
-    assert result.returncode == 0, result.stderr
-    cells = {name: cell for name, cell in json.loads(table.read_text())["cells"].items() if cell["primitive"] == PRIMITIVE}
+def built(built_cells):
+    """Every cross-coupled pair cell built with the project's own command."""
+    work, table = built_cells
+    cells = {name: cell for name, cell in table.items() if cell["primitive"] == PRIMITIVE}
     assert sorted(cells) == sorted(f"{PRIMITIVE}_{size}" for size in primitives.SIZES)
-    return {name: (work / "gds" / f"{name}.gds", cell) for name, cell in cells.items()}
+    return {name: (work / "gds" / "sky130" / f"{name}.gds", cell) for name, cell in cells.items()}
 
 
 def drawn_cell(built, size):

@@ -4,7 +4,7 @@ import math
 import re
 
 import pytest
-from decks import deck, errors, figures, netlist_all, simulate
+from decks import deck, errors, figures, simulate
 
 SIZES = ("s", "m", "l")
 CELLS = tuple(f"cross_coupled_pair_{size}" for size in SIZES)
@@ -21,11 +21,6 @@ RUNS = {
     "plant_150_m_l": {"m": ("A", -150.0), "l": ("B", 150.0)},
     "plant_105": {"s": ("A", 105.0), "m": ("A", -105.0), "l": ("B", -105.0)},
 }
-
-
-@pytest.fixture(scope="module")
-def netlisted(tmp_path_factory):
-    return netlist_all(tmp_path_factory.mktemp("netlisted"))
 
 
 @pytest.fixture(scope="module")

@@ -79,22 +79,14 @@ def gate_area_um2(extraction, net):
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
+def drawn(built_cells):
     """Every diff pair cell built from the sizing code's parameters, read back from GDS and extracted."""
-    work = tmp_path_factory.mktemp("diff_pair")
-    table = work / "primitives_sky130.json"
-
-    # build parameters and GDS with the project's own command
-    result = run_build("params", "--kit", "sky130", "--out", table)
-    assert result.returncode == 0, result.stderr
-    result = run_build("gds", "--params", table, "--out", work / "gds", "--structure", work / "structure")
-    assert result.returncode == 0, result.stderr
-
-    # extract each cell
+    work, table = built_cells
     cells = {}
-    for name in json.loads(table.read_text())["cells"]:
-        cells[name] = extract(work / "gds" / f"{name}.gds")
-        print(f"extracted {name}: {len(cells[name]['gates'])} gates")
+    for name, cell in table.items():
+        if cell["primitive"] == "diff_pair":
+            cells[name] = extract(work / "gds" / "sky130" / f"{name}.gds")
+            print(f"extracted {name}: {len(cells[name]['gates'])} gates")
     return cells
 
 

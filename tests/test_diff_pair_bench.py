@@ -5,7 +5,7 @@ import re
 
 import pytest
 from decks import deck as bench_deck
-from decks import errors, figures, netlist_all, simulate, spice_number
+from decks import errors, figures, simulate, spice_number
 
 SIZES = ("s", "m", "l")
 CELLS = tuple(f"diff_pair_{size}" for size in SIZES)
@@ -16,12 +16,6 @@ TOLERANCE_UV = 10.0
 WIDE_PLANT_UV = 40000.0
 WIDE_TOLERANCE_UV = 2.0
 FAR_PLANT_UV = 5e6
-
-
-@pytest.fixture(scope="module")
-def netlisted(tmp_path_factory):
-    """Parameters, cell netlists and the bench deck, built from source into a folder of their own."""
-    return netlist_all(tmp_path_factory.mktemp("netlisted"))
 
 
 def deck(netlisted, bench, cells=CELLS):

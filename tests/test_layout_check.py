@@ -28,23 +28,10 @@ def run(module, *args):
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    """Every cell of the sizing table drawn by the project's build into gds/<kit> and params/<kit>."""
-    work = tmp_path_factory.mktemp("layout_check")
-    table = work / f"primitives_{KIT}.json"
-
-    # build parameters and GDS with the project's own command
-    result = run("snalt.build", "params", "--kit", KIT, "--out", table)
-    assert result.returncode == 0, result.stderr
-    result = run("snalt.build", "gds", "--params", table, "--out", work / "gds" / KIT, "--structure", work / "params" / KIT)
-    assert result.returncode == 0, result.stderr
-
-    # pair each GDS with its structure
-    cells = {}
-    for name in json.loads(table.read_text())["cells"]:
-        cells[name] = (work / "gds" / KIT / f"{name}.gds", work / "params" / KIT / f"{name}.json")
-        print(f"built {name}")
-    return cells
+def built(built_cells):
+    """Every cell of the sizing table, each GDS paired with its declared structure."""
+    work, table = built_cells
+    return {name: (work / "gds" / KIT / f"{name}.gds", work / "params" / KIT / f"{name}.json") for name in table}
 
 
 class Cut:

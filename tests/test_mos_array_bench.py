@@ -4,7 +4,7 @@ import math
 import re
 
 import pytest
-from decks import deck, errors, figures, netlist_all, simulate
+from decks import deck, errors, figures, simulate
 
 SIZES = ("s", "m", "l")
 CELLS = tuple(f"mos_array_{size}" for size in SIZES)
@@ -16,11 +16,6 @@ LIMIT_PCT = 0.5
 PLANTS = {"s": {1: 0.5, 3: -0.25}, "m": {1: 0.25, 3: -0.5}, "l": {2: 0.8}}
 WORST_UNIT = {"s": 1, "m": 3, "l": 2}
 TOLERANCE = 0.05
-
-
-@pytest.fixture(scope="module")
-def netlisted(tmp_path_factory):
-    return netlist_all(tmp_path_factory.mktemp("netlisted"))
 
 
 @pytest.fixture(scope="module")

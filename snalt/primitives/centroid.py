@@ -15,6 +15,7 @@ ROWS = (("A", "B", "B", "A"), ("B", "A", "A", "B"))
 DIFFUSIONS = (("A", "S", "B", "S", "A"), ("B", "S", "A", "S", "B"))
 
 TRACK_PITCH = 400
+RING_ROWS = 1
 
 
 @dataclasses.dataclass
@@ -136,10 +137,10 @@ def draw(canvas, w_um, l_um, sides, gap, joined=((), ())):
     return Quad(rows, [device for device, _, _ in dummies], straps, column_x, connectors, tail, left_x, right_x)
 
 
-def close(canvas, quad, ring_rows):
+def close(canvas, quad):
     """Close a p-tap ring around everything drawn, and tie the dummies out to it on li; returns ring and hole."""
     rules = canvas.kit.RULES
-    ring, inner = ptap_ring.around(canvas, ring_rows)
+    ring, inner = ptap_ring.around(canvas, RING_ROWS)
     half = rules["li_width"] // 2
     for device in quad.dummies:
         middle = device.box.center().y
@@ -150,3 +151,19 @@ def close(canvas, quad, ring_rows):
             box = device.terminal("sd1")
             canvas.rect("li", box.left, middle - half, inner.right, middle + half)
     return ring, inner
+
+
+def finish(canvas, name, quad, ring, inner, cell, source, ports):
+    """Label the drains, the source and the rail, and return the cell's structure for the layout check.
+
+    The drain of A is DP and that of B is DN; source names the common source's pin.
+    """
+    kit = canvas.kit
+    canvas.pin("met1", "DP", quad.connectors["A"])
+    canvas.pin("met1", "DN", quad.connectors["B"])
+    canvas.pin("met2", source, quad.tail)
+    canvas.pin("met1", "VSS", ring.terminal("met1_bottom"))
+    rows = [{"order": text, "device": kit.DEVICES["nfet"], "w_um": cell["w"], "l_um": cell["l"], "dummy_net": "VSS"}
+            for text in order()]
+    return {"cell": name, "kit": kit.NAME, "rings": [ptap_ring.declare(ring, inner, RING_ROWS)], "rows": rows,
+            "ports": list(ports)}

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from snalt.devices import sky130 as devices
-from snalt.primitives import centroid, ptap_ring
+from snalt.primitives import centroid
 from snalt.route import Canvas
 
 PORTS = ("DP", "DN", "S", "VSS")
@@ -15,7 +15,6 @@ PORTS = ("DP", "DN", "S", "VSS")
 SIDES = (("top", "bottom", "bottom", "top"), ("bottom", "top", "top", "bottom"))
 JOINED = ((2,), (2,))
 
-RING_ROWS = 1
 
 
 def middle_gap(kit, length):
@@ -37,23 +36,8 @@ def draw(kit, name, cell):
     _, length = devices.mos_size(kit, w_um, l_um)
     quad = centroid.draw(canvas, w_um, l_um, SIDES, middle_gap(kit, length), JOINED)
     cross_wires(canvas, quad)
-    ring, inner = centroid.close(canvas, quad, RING_ROWS)
-
-    # pins
-    canvas.pin("met1", "DP", quad.connectors["A"])
-    canvas.pin("met1", "DN", quad.connectors["B"])
-    canvas.pin("met2", "S", quad.tail)
-    canvas.pin("met1", "VSS", ring.terminal("met1_bottom"))
-
-    structure = {
-        "cell": name,
-        "kit": kit.NAME,
-        "rings": [ptap_ring.declare(ring, inner, RING_ROWS)],
-        "rows": [{"order": text, "device": kit.DEVICES["nfet"], "w_um": w_um, "l_um": l_um, "dummy_net": "VSS"}
-                 for text in centroid.order()],
-        "ports": list(PORTS),
-    }
-    return layout, top, structure
+    ring, inner = centroid.close(canvas, quad)
+    return layout, top, centroid.finish(canvas, name, quad, ring, inner, cell, "S", PORTS)
 
 
 def cross_wires(canvas, quad):

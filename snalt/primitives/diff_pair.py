@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from snalt.primitives import centroid, ptap_ring
+from snalt.primitives import centroid
 from snalt.route import Canvas
 
 PORTS = ("INP", "INN", "DP", "DN", "TAIL", "VSS")
@@ -13,7 +13,6 @@ PORTS = ("INP", "INN", "DP", "DN", "TAIL", "VSS")
 SIDES = (("top", "bottom", "bottom", "top"), ("bottom", "top", "top", "bottom"))
 
 MIDDLE_GAP = 1310
-RING_ROWS = 1
 
 
 def draw(kit, name, cell):
@@ -22,8 +21,8 @@ def draw(kit, name, cell):
     w_um, l_um = cell["w"], cell["l"]
     layout = db.Layout()
     layout.dbu = kit.DBU
-    cell = layout.create_cell(name)
-    canvas = Canvas(layout, cell, kit)
+    top = layout.create_cell(name)
+    canvas = Canvas(layout, top, kit)
     quad = centroid.draw(canvas, w_um, l_um, SIDES, MIDDLE_GAP)
     straps = quad.straps
 
@@ -37,21 +36,9 @@ def draw(kit, name, cell):
         high = canvas.mcon(x, ends[1].center().y)
         gates[net] = canvas.rect("met1", low.left, low.bottom, high.right, high.top)
 
-    ring, inner = centroid.close(canvas, quad, RING_ROWS)
+    ring, inner = centroid.close(canvas, quad)
 
-    # pins
+    # gate pins on the verticals, level with the outer straps
     canvas.pin("met1", "INP", db.Box(gates["INP"].left, inp_top.center().y - 85, gates["INP"].right, inp_top.center().y + 85))
     canvas.pin("met1", "INN", db.Box(gates["INN"].left, inn_bottom.center().y - 85, gates["INN"].right, inn_bottom.center().y + 85))
-    canvas.pin("met1", "DP", quad.connectors["A"])
-    canvas.pin("met1", "DN", quad.connectors["B"])
-    canvas.pin("met2", "TAIL", quad.tail)
-    canvas.pin("met1", "VSS", ring.terminal("met1_bottom"))
-
-    structure = {
-        "cell": name,
-        "kit": kit.NAME,
-        "rings": [ptap_ring.declare(ring, inner, RING_ROWS)],
-        "rows": [{"order": text, "device": kit.DEVICES["nfet"], "w_um": w_um, "l_um": l_um, "dummy_net": "VSS"}
-                 for text in centroid.order()],
-    }
-    return layout, cell, structure
+    return layout, top, centroid.finish(canvas, name, quad, ring, inner, cell, "TAIL", PORTS)
