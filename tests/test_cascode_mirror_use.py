@@ -34,24 +34,23 @@ def value(stdout, name):
     return float(found[0])
 
 
-def outputs(count):
-    return " ".join(f"OUT{branch}" for branch in range(1, count + 1))
+def mirror(held, extra=""):
+    """The mirror fed with its reference current, the listed outputs held at VDD - 0.4 V, and extra lines."""
+    lines = ["VDD VDD 0 {vdd}", f"IREF VDD IN {REFERENCE_UA}u", "VOUT HOLD 0 {vdd - 0.4}",
+             f"x1 IN {' '.join(f'OUT{branch}' for branch in range(1, 9))} 0 {CELL}"]
+    lines += [f"VO{branch} HOLD OUT{branch} 0" for branch in held]
+    return "\n".join(lines) + "\n" + extra
 
 
 @pytest.mark.xfail(strict=True, reason="IN sits two gate-source voltages above VSS, about 1.55 V, "
                                        "0.07 V under VDD at ss")
 def test_input_leaves_room_for_a_source_from_vdd(netlisted, tmp_path):
-    body = f"""
-VDD VDD 0 {{vdd}}
-IREF VDD IN {REFERENCE_UA}u
-VOUT HOLD 0 {{vdd - 0.4}}
-x1 IN {outputs(8)} 0 {CELL}
-""" + "".join(f"VO{branch} HOLD OUT{branch} 0\n" for branch in range(1, 9)) + """
+    body = mirror(range(1, 9), """
 .control
 op
 let headroom_v = v(vdd) - v(in)
 print headroom_v
-.endc"""
+.endc""")
     code, stdout, stderr = simulate(tmp_path, ss_deck(netlisted, body, "mirror input"), "headroom")
     assert code == 0, stderr
     headroom = value(stdout, "headroom_v")
@@ -62,19 +61,13 @@ print headroom_v
 @pytest.mark.xfail(strict=True, reason="the outputs sink current like the comparator's IBIAS pin, "
                                        "so an output can't feed it without a PMOS stage")
 def test_output_feeds_a_comparator_ibias_pin(netlisted, tmp_path):
-    body = f"""
-VDD VDD 0 {{vdd}}
-IREF VDD IN {REFERENCE_UA}u
-VOUT HOLD 0 {{vdd - 0.4}}
-x1 IN {outputs(8)} 0 {CELL}
-VPIN OUT1 BIAS 0
+    body = mirror(range(2, 9), """VPIN OUT1 BIAS 0
 XPIN BIAS BIAS 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 mult=2
-""" + "".join(f"VO{branch} HOLD OUT{branch} 0\n" for branch in range(2, 9)) + """
 .control
 op
 let pin_ua = i(vpin) * 1e6
 print pin_ua
-.endc"""
+.endc""")
     code, stdout, stderr = simulate(tmp_path, ss_deck(netlisted, body, "mirror into IBIAS"), "ibias")
     assert code == 0, stderr
     pin = value(stdout, "pin_ua")

@@ -7,6 +7,7 @@ import klayout.db as db
 from snalt.devices import SizeError
 from snalt.devices import sky130 as devices
 from snalt.primitives import ptap_ring
+from snalt.route import Canvas
 
 # Finger order of each row, upper row first; the rows are crossed
 ROWS = (("A", "B", "B", "A"), ("B", "A", "A", "B"))
@@ -36,11 +37,15 @@ class Quad:
         return self.column_x[0] + self.column_x[4], self.rows[0].box.top + self.rows[1].box.bottom
 
 
-def check_fingers(name, cell):
-    """Refuse a cell whose finger count is not the quad's four a device."""
+def new_cell(kit, name, cell):
+    """Start a quad cell: refuse a finger count other than the quad's four a device; returns layout, cell, canvas."""
     fingers = sum(row.count("A") for row in ROWS)
     if cell.get("fingers") != fingers:
         raise SizeError(f"cell {name}: each device is {fingers} fingers in two crossed rows, got {cell.get('fingers')!r}")
+    layout = db.Layout()
+    layout.dbu = kit.DBU
+    top = layout.create_cell(name)
+    return layout, top, Canvas(layout, top, kit)
 
 
 def order(rows=ROWS):

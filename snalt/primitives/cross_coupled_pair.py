@@ -27,12 +27,8 @@ def middle_gap(kit, length):
 
 def draw(kit, name, cell):
     """Draw one cross-coupled pair cell; returns the layout and a description of its rows and ring."""
-    centroid.check_fingers(name, cell)
+    layout, top, canvas = centroid.new_cell(kit, name, cell)
     w_um, l_um = cell["w"], cell["l"]
-    layout = db.Layout()
-    layout.dbu = kit.DBU
-    top = layout.create_cell(name)
-    canvas = Canvas(layout, top, kit)
     _, length = devices.mos_size(kit, w_um, l_um)
     quad = centroid.draw(canvas, w_um, l_um, SIDES, middle_gap(kit, length), JOINED)
     cross_wires(canvas, quad)

@@ -3,7 +3,6 @@
 import klayout.db as db
 
 from snalt.primitives import centroid
-from snalt.route import Canvas
 
 PORTS = ("INP", "INN", "DP", "DN", "TAIL", "VSS")
 
@@ -17,12 +16,8 @@ MIDDLE_GAP = 1310
 
 def draw(kit, name, cell):
     """Draw one diff pair cell; returns the layout and a description of its rows and ring."""
-    centroid.check_fingers(name, cell)
+    layout, top, canvas = centroid.new_cell(kit, name, cell)
     w_um, l_um = cell["w"], cell["l"]
-    layout = db.Layout()
-    layout.dbu = kit.DBU
-    top = layout.create_cell(name)
-    canvas = Canvas(layout, top, kit)
     quad = centroid.draw(canvas, w_um, l_um, SIDES, MIDDLE_GAP)
     straps = quad.straps
 
