@@ -62,7 +62,7 @@ def fill(template, name, cell, out):
     """
     if not template.is_file():
         raise SchematicError(f"{template}: no schematic for cell {name}")
-    values = {field: f"{value:g}" if isinstance(value, float) else str(value) for field, value in cell.items()}
+    values = {field: number_text(value) for field, value in cell.items()}
     text = substitute(template, values | {"cell": name, "m": str(cell["fingers"])})
 
     # a schematic draws a fixed number of units or outputs, which must be the cell's
@@ -75,10 +75,14 @@ def fill(template, name, cell, out):
     return out
 
 
+def number_text(value):
+    """A field as a schematic placeholder takes it: floats in their shortest form."""
+    return f"{value:g}" if isinstance(value, float) else str(value)
+
+
 def bench_values(cells):
     """Placeholders of a testbench: each field of each cell, as ${<cell>_<field>}."""
-    return {f"{name}_{field}": f"{value:g}" if isinstance(value, float) else str(value)
-            for name, cell in cells.items() for field, value in cell.items()}
+    return {f"{name}_{field}": number_text(value) for name, cell in cells.items() for field, value in cell.items()}
 
 
 class Netlister:

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from snalt import layout_check
+from snalt import layout_check, schematics
 from snalt.devices import SizeError
 from snalt.kits import sky130 as kit
 from snalt.primitives import cascode_mirror
@@ -517,3 +517,23 @@ def test_empty_cell_fails_every_count(tmp_path):
     problems = check_all(extract(path), 1)
     report(problems)
     assert problems["rows"] and problems["tracks"]
+
+
+@pytest.mark.parametrize("outputs, drawn", [(7, 8), (9, 8), (2, 1)], ids=["fewer-than-eight", "more-than-eight", "more-than-one"])
+def test_schematic_output_count_must_match(tmp_path, outputs, drawn):
+    template = schematics.SOURCE / "sky130" / f"cascode_mirror_{drawn}.sch"
+    cell = {**TABLE["cascode_mirror_l"], "outputs": outputs}
+    with pytest.raises(schematics.SchematicError) as caught:
+        schematics.fill(template, "cascode_mirror_l", cell, tmp_path / "cascode_mirror_l.sch")
+    print(caught.value)
+    assert f"draws {drawn} outputs, but cell cascode_mirror_l has {outputs}" in str(caught.value)
+    assert not (tmp_path / "cascode_mirror_l.sch").exists()
+
+
+def test_schematic_for_each_output_count():
+    for name in MIRRORS:
+        assert schematics.template_name(TABLE[name]) == f"cascode_mirror_{TABLE[name]['outputs']}.sch"
+        assert (schematics.SOURCE / "sky130" / schematics.template_name(TABLE[name])).is_file()
+    assert schematics.template_name(TABLE["mos_array_s"]) == "mos_array.sch"
+    missing = {**TABLE["cascode_mirror_l"], "outputs": 3}
+    assert not (schematics.SOURCE / "sky130" / schematics.template_name(missing)).is_file()

@@ -146,6 +146,23 @@ def head_pad(canvas, center, cut_y, poly_x):
     return canvas.rect("li", cut.left - reach, cut.bottom, cut.right + reach, cut.top)
 
 
+def tie_dummy(canvas, device):
+    """Join a one-finger dummy's source, drain and gate pad on one li shape, on the side of its pad."""
+    pad = device.terminal("g1")
+    first, second = device.terminal("sd0"), device.terminal("sd1")
+    bottom, top = (first.bottom, pad.top) if pad.bottom > device.box.top else (pad.bottom, second.top)
+    return canvas.rect("li", first.left, bottom, second.right, top)
+
+
+def tie_out(canvas, device, hole):
+    """Run li from a dummy's outer column to the nearer side of a ring's hole, at the dummy's middle height."""
+    half = canvas.kit.RULES["li_width"] // 2
+    middle = snap(device.box.center().y, canvas.kit.GRID)
+    if device.box.center().x < hole.center().x:
+        return canvas.rect("li", hole.left, middle - half, device.terminal("sd0").right, middle + half)
+    return canvas.rect("li", device.terminal("sd1").left, middle - half, hole.right, middle + half)
+
+
 def ring_width(kit, rows):
     """Width in nm of a tap ring that holds the given number of contact rows."""
     rules = kit.RULES

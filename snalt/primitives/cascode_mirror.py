@@ -71,6 +71,8 @@ def draw(kit, name, cell):
 
     met1_half = rules["via1"] // 2 + rules["met1_via1_enc"]
     end = rules["met1_mcon_enc_end"]
+    met1_reach = rules["via1"] // 2 + rules["met1_via1_enc_end"]
+    met2_reach = rules["via1"] // 2 + rules["met2_via1_enc_end"]
     bus_top = straps["G"].bottom - BUS_CLEARANCE
     bus = db.Box(centres[0] - pitch // 2, bus_top - SOURCE_BUS, centres[-1] + pitch // 2, bus_top)
     track_base = cascode_y + width + TRACK_CLEARANCE
@@ -78,10 +80,10 @@ def draw(kit, name, cell):
     drains = {branch: [] for branch in range(outputs + 1)}
     for branch, x, low, high in zip(branches, centres, mirror["units"], cascode["units"]):
         columns = {}
-        for name_, device in (("mirror", low), ("cascode", high)):
+        for row_name, device in (("mirror", low), ("cascode", high)):
             for column in range(3):
                 li = device.terminal(f"sd{column}")
-                columns[name_, column] = (li.center().x, *canvas.cut_row("mcon", li.center().x, li.bottom, li.top,
+                columns[row_name, column] = (li.center().x, *canvas.cut_row("mcon", li.center().x, li.bottom, li.top,
                                                                          rules["mcon"], rules["mcon_space"], vertical=True))
 
         # mirror sources down to the source bus, with via1s along the bus
@@ -108,31 +110,23 @@ def draw(kit, name, cell):
                 # the reference cascode is diode-connected: its drains reach down to the IN strap
                 landing = canvas.mcon(cx, straps["IN"].center().y)
                 bottom = landing.bottom
-            reach = rules["via1"] // 2 + rules["met1_via1_enc_end"]
-            canvas.rect("met1", cx - met1_half, bottom, cx + met1_half, tracks[branch] + reach)
+            canvas.rect("met1", cx - met1_half, bottom, cx + met1_half, tracks[branch] + met1_reach)
             canvas.via1(cx, tracks[branch])
             drains[branch].append(cx)
 
-    # tracks on met2, one per branch, and the source bus out to both sides of the ring
+    # tracks on met2, one per branch
     pins = {}
     for branch, y in tracks.items():
-        reach = rules["via1"] // 2 + rules["met2_via1_enc_end"]
-        pins[branch] = canvas.rect("met2", min(drains[branch]) - reach, y - met1_half, max(drains[branch]) + reach, y + met1_half)
+        pins[branch] = canvas.rect("met2", min(drains[branch]) - met2_reach, y - met1_half,
+                                   max(drains[branch]) + met2_reach, y + met1_half)
 
-    # dummies tied on li: both columns and the gate pad joined below the row
-    for row in (mirror, cascode):
-        for device in row["dummies"]:
-            pad = device.terminal("g1")
-            left, right = device.terminal("sd0"), device.terminal("sd1")
-            canvas.rect("li", left.left, pad.bottom, right.right, left.top)
-
+    # dummies tied on li, then the ring, the dummies' ties out to it, and the source bus out to both of its sides
+    dummies = mirror["dummies"] + cascode["dummies"]
+    for device in dummies:
+        devices.tie_dummy(canvas, device)
     ring, inner = ptap_ring.around(canvas, RING_ROWS)
-    half = rules["li_width"] // 2
-    for row in (mirror, cascode):
-        left, right = row["dummies"][0], row["dummies"][1]
-        middle = left.box.center().y
-        canvas.rect("li", inner.left, middle - half, left.terminal("sd0").right, middle + half)
-        canvas.rect("li", right.terminal("sd1").left, middle - half, inner.right, middle + half)
+    for device in dummies:
+        devices.tie_out(canvas, device, inner)
     sides = (inner.left - ring.w // 2, inner.right + ring.w // 2)
     canvas.rect("met2", sides[0] - met1_half, bus.bottom, sides[1] + met1_half, bus.top)
     for x in sides:
@@ -173,8 +167,7 @@ def draw_row(canvas, kind, w_um, l_um, centres, y0, pitch):
 
 
 def via_column(canvas, x, low, high):
-    """As many via1s as fit between low and high at x, with both metals covering them."""
+    """As many via1s as fit between low and high at x, clear of both metals' ends."""
     rules = canvas.kit.RULES
-    start, stop = canvas.cut_row("via1", x, low + rules["met1_via1_enc_end"], high - rules["met1_via1_enc_end"],
-                                 rules["via1"], rules["via1_space"], vertical=True)
-    return start, stop
+    canvas.cut_row("via1", x, low + rules["met1_via1_enc_end"], high - rules["met1_via1_enc_end"],
+                   rules["via1"], rules["via1_space"], vertical=True)

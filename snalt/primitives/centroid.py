@@ -132,29 +132,16 @@ def draw(canvas, w_um, l_um, sides, gap, joined=((), ())):
         canvas.via1(column_x[column], tail_y)
 
     # dummies tied on li: both columns and the gate pad joined above or below the row
-    for device, outer, _ in dummies:
-        pad = device.terminal("g1")
-        first, second = device.terminal("sd0"), device.terminal("sd1")
-        if outer == "top":
-            canvas.rect("li", first.left, first.bottom, second.right, pad.top)
-        else:
-            canvas.rect("li", first.left, pad.bottom, second.right, second.top)
+    for device, _, _ in dummies:
+        devices.tie_dummy(canvas, device)
     return Quad(rows, [device for device, _, _ in dummies], straps, column_x, connectors, tail, left_x, right_x)
 
 
 def close(canvas, quad):
     """Close a p-tap ring around everything drawn, and tie the dummies out to it on li; returns ring and hole."""
-    rules = canvas.kit.RULES
     ring, inner = ptap_ring.around(canvas, RING_ROWS)
-    half = rules["li_width"] // 2
     for device in quad.dummies:
-        middle = device.box.center().y
-        if device.box.left < 0:
-            box = device.terminal("sd0")
-            canvas.rect("li", inner.left, middle - half, box.right, middle + half)
-        else:
-            box = device.terminal("sd1")
-            canvas.rect("li", box.left, middle - half, inner.right, middle + half)
+        devices.tie_out(canvas, device, inner)
     return ring, inner
 
 

@@ -98,18 +98,12 @@ def build(kit, name, cell, ring_kind, source):
 
     # dummies tied on li: both columns and the gate pad joined above the row
     for device in dummies:
-        pad = device.terminal("g1")
-        left, right = device.terminal("sd0"), device.terminal("sd1")
-        canvas.rect("li", left.left, left.bottom, right.right, pad.top)
+        devices.tie_dummy(canvas, device)
 
-    # guard ring around everything drawn so far
+    # guard ring around everything drawn so far, and the dummies tied out to it on li
     ring, inner = ring_kind.around(canvas, ring_rows)
-
-    # dummy ties out to the ring on li
-    half = rules["li_width"] // 2
-    left, right = dummies[0].terminal("sd0"), dummies[1].terminal("sd1")
-    canvas.rect("li", inner.left, middle - half, left.right, middle + half)
-    canvas.rect("li", right.left, middle - half, inner.right, middle + half)
+    for device in dummies:
+        devices.tie_out(canvas, device, inner)
 
     # a source on the rail runs its bus out to both sides of the ring
     if source == ring_kind.net:
