@@ -12,10 +12,10 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - Measured
    * - Install, build, layout check and unit tests
      - 5 min
-     - 50 s
+     - 77 s
    * - ``primitives_sky130``
      - 5 min, shared with the other primitives
-     - 27 s
+     - 36 s
    * - ``primitives_sg13g2``
      - 5 min
      - not built yet
@@ -26,7 +26,7 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - 10 min each
      - not built yet
 
-The measured times are those printed by ``.ci/run`` on a clean clone of commit 16f4e18, run under ``taskset -c 0,1`` with an empty HOME. The whole run took 77 s, of which the unit tests took 45 s.
+The measured times are those printed by ``.ci/run`` on a clean clone of commit fa97d52, run under ``taskset -c 0,1`` with an empty HOME. The whole run took 113 s, of which the unit tests took 70 s. The tests build the cells and netlists once for the whole run.
 
 Bench times
 ===========
