@@ -3,8 +3,8 @@
 PYTHON ?= python3
 KIT := sky130
 SIZES := s m l
-PRIMITIVES := diff_pair cross_coupled_pair cascode_mirror mos_array ptap_ring nwell_ring
-BENCHED := diff_pair cross_coupled_pair cascode_mirror mos_array
+PRIMITIVES := diff_pair cross_coupled_pair cascode_mirror mos_array ptap_ring nwell_ring resistor_string
+BENCHED := diff_pair cross_coupled_pair cascode_mirror mos_array resistor_string
 CELLS := $(foreach primitive,$(PRIMITIVES),$(foreach size,$(SIZES),$(primitive)_$(size)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

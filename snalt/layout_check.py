@@ -13,6 +13,10 @@ GDS_HEADER = b"\x00\x06\x00\x02"
 TAP_KINDS = ("ptap", "ntap")
 SIDES = ("left", "right")
 TERMINALS = ("gate", "source", "drain")
+ENDS = ("lower end", "upper end")
+
+# Kinds of row a structure may declare: MOS fingers by default, or resistor segments
+ROW_KINDS = ("mos", "resistor")
 
 
 class InputError(ValueError):
@@ -133,6 +137,8 @@ def read_structure(path):
             expect(path, where, row, key, kind)
         if not row["order"].isalpha():
             raise InputError(f"{path}: {where} has a bad 'order': {row['order']!r}, expected one letter per finger")
+        if row.get("kind", "mos") not in ROW_KINDS:
+            raise InputError(f"{path}: {where} has a bad 'kind': {row['kind']!r}, expected one of {', '.join(ROW_KINDS)}")
     return data, kit
 
 
@@ -245,6 +251,11 @@ class Cell:
         layers["diff"] = layers["diff"] - layers["poly"]
         l2n.register(layers["diff"], "source_drain")
 
+        # a resistor's body under its marker parts the poly of its two heads
+        if "poly_res" in kit.LAYERS:
+            layers["poly"] = layers["poly"] - l2n.make_layer(self.layout.layer(*kit.LAYERS["poly_res"]), "poly_res")
+            l2n.register(layers["poly"], "poly_conductor")
+
         # join the conductors through the cuts and attach the labels
         for name in kit.CONDUCTORS:
             l2n.connect(layers[name])
@@ -335,9 +346,18 @@ class Cell:
 
     def gate_rows(self):
         """Gates grouped by equal bottom and top, upper row first, each left to right."""
-        gates = self.region("poly") & self.region("diff")
+        return self.rows_of(self.region("poly") & self.region("diff"))
+
+    def segment_rows(self):
+        """Resistor bodies, the poly under the kit's resistor marker, grouped like the gates."""
+        if "poly_res" not in self.kit.LAYERS:
+            return []
+        return self.rows_of(self.region("poly") & self.region("poly_res"))
+
+    @staticmethod
+    def rows_of(region):
         rows = {}
-        for polygon in gates.merged().each():
+        for polygon in region.merged().each():
             box = polygon.bbox()
             rows.setdefault((box.top, box.bottom), []).append(polygon)
         return [sorted(rows[key], key=lambda polygon: polygon.bbox().left) for key in sorted(rows, reverse=True)]
@@ -352,52 +372,72 @@ class Cell:
             "drain": self.net("diff", db.Point(box.right + 1, middle)),
         }
 
+    def ends(self, body):
+        """Nets of the poly just below and above a resistor body."""
+        box = body.bbox()
+        middle = box.center().x
+        return {"lower end": self.net("poly", db.Point(middle, box.bottom - 1)),
+                "upper end": self.net("poly", db.Point(middle, box.top + 1))}
+
     def check_rows(self, rings):
-        """Check the finger count and the dummies of every row; returns the rows and dummies checked."""
-        dbu = self.dbu
-        found = self.gate_rows()
+        """Check the finger or segment count and the dummies of every row; returns the rows and dummies checked."""
         declared = self.structure["rows"]
+        groups = (
+            ([row for row in declared if row.get("kind", "mos") == "mos"], self.gate_rows(), self.terminals,
+             TERMINALS, "gates", "finger"),
+            ([row for row in declared if row.get("kind") == "resistor"], self.segment_rows(), self.ends,
+             ENDS, "resistor segments", "segment"),
+        )
+        rows = dummies = 0
+        for group in groups:
+            counted = self.check_group(rings, *group)
+            rows, dummies = rows + counted[0], dummies + counted[1]
+        return rows, dummies
+
+    def check_group(self, rings, declared, found, probe, terminals, what, item):
+        """Check the declared rows of one kind against the rows found of that kind."""
+        dbu = self.dbu
         if len(found) != len(declared):
             where = ", ".join(f"y {um(row[0].bbox().bottom, dbu)}..{um(row[0].bbox().top, dbu)} um" for row in found) or "none"
-            self.fail(f"{len(found)} row(s) of gates in the layout ({where}), the structure declares {len(declared)}")
+            self.fail(f"{len(found)} row(s) of {what} in the layout ({where}), the structure declares {len(declared)}")
 
         dummies = 0
-        for number, (row, gates) in enumerate(zip(declared, found), start=1):
+        for number, (row, shapes) in enumerate(zip(declared, found), start=1):
             order, net_name = row["order"], row["dummy_net"]
-            span = gates[0].bbox()
+            span = shapes[0].bbox()
             name = f"row {number} at y {um(span.bottom, dbu)}..{um(span.top, dbu)} um"
             rail = self.rail(rings, net_name)
             if not rail:
                 self.fail(f"{name}: no ring or labelled net carries the dummy net {net_name}")
 
-            # check the declared ends and the finger count
+            # check the declared ends and the count
             for side, letter in zip(SIDES, (order[0], order[-1])):
                 if letter != "D":
                     self.fail(f"{name}: order {order} does not end in a dummy (D) at the {side} end")
-            if len(gates) != len(order):
-                self.fail(f"{name}: {len(gates)} finger(s) in the layout, order {order} declares {len(order)}")
+            if len(shapes) != len(order):
+                self.fail(f"{name}: {len(shapes)} {item}(s) in the layout, order {order} declares {len(order)}")
 
             # check the declared dummies where the count agrees, else only the row ends
-            if len(gates) == len(order):
-                wanted = [(index, gates[index]) for index, letter in enumerate(order) if letter == "D"]
+            if len(shapes) == len(order):
+                wanted = [(index, shapes[index]) for index, letter in enumerate(order) if letter == "D"]
             else:
-                ends = {0: gates[0], len(order) - 1: gates[-1]}
-                wanted = [(index, gate) for index, gate in ends.items() if order[index] == "D"]
-            for index, gate in wanted:
+                ends = {0: shapes[0], len(order) - 1: shapes[-1]}
+                wanted = [(index, shape) for index, shape in ends.items() if order[index] == "D"]
+            for index, shape in wanted:
                 if index == 0:
                     label = "left"
                 elif index == len(order) - 1:
                     label = "right"
                 else:
-                    label = f"finger {index + 1}"
-                nets = self.terminals(gate)
-                loose = [terminal for terminal in TERMINALS if nets[terminal] is None or nets[terminal] not in rail]
-                where = spot(gate.bbox().center(), dbu)
+                    label = f"{item} {index + 1}"
+                nets = probe(shape)
+                loose = [terminal for terminal in terminals if nets[terminal] is None or nets[terminal] not in rail]
+                where = spot(shape.bbox().center(), dbu)
                 if not loose:
                     dummies += 1
-                elif label in SIDES and (len(loose) == len(TERMINALS) or len(gates) != len(order)):
-                    # an end finger off the rail in a row short of fingers is an active one, the dummy is gone
-                    self.fail(f"{name}: no dummy at the {label} end, the end finger at {where} has its {join(loose)} off {net_name}")
+                elif label in SIDES and (len(loose) == len(terminals) or len(shapes) != len(order)):
+                    # an end off the rail in a row short of its count is an active one, the dummy is gone
+                    self.fail(f"{name}: no dummy at the {label} end, the end {item} at {where} has its {join(loose)} off {net_name}")
                 else:
                     self.fail(f"{name}: {label} dummy at {where} has its {join(loose)} not tied to {net_name}")
         return len(found), dummies

@@ -7,7 +7,8 @@ from snalt import kits
 
 FIELDS = {"primitive": str, "size": str, "w": (int, float), "l": (int, float), "fingers": int}
 OPTIONAL = {"units": int, "outputs": int, "ring_rows": int, "kind": str, "l_cascode": (int, float),
-            "gate_area_um2": (int, float)}
+            "gate_area_um2": (int, float), "body_area_um2": (int, float),
+            "model": str}
 
 
 class ParamError(ValueError):

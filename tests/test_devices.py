@@ -105,7 +105,8 @@ def test_unknown_kit_name():
 
 def test_refuses_other_kit():
     # copy sky130 under another name, so only the name can cause the refusal
-    stand_in = types.SimpleNamespace(**{key: getattr(kit, key) for key in ("DBU", "GRID", "LAYERS", "DEVICES", "RULES")})
+    keys = ("DBU", "GRID", "LAYERS", "DEVICES", "RULES", "RES_HIGH_PO", "RES_RULES")
+    stand_in = types.SimpleNamespace(**{key: getattr(kit, key) for key in keys})
     stand_in.NAME = "nokit"
     canvas = new_canvas(stand_in)
 
@@ -113,6 +114,8 @@ def test_refuses_other_kit():
         lambda: devices.mos_size(stand_in, 1.0, 0.5),
         lambda: devices.mos_row(canvas, "nfet", 1.0, 0.5, ["top"]),
         lambda: devices.tap_ring(canvas, db.Box(0, 0, 5000, 5000), TAP_LEAST),
+        lambda: devices.res_size(stand_in, 0.35, 2.0),
+        lambda: devices.res_high_po(canvas, 0.35, 2.0),
     ):
         with pytest.raises(kits.KitError) as caught:
             attempt()
@@ -297,3 +300,61 @@ def test_refuses_garbled_join(finger):
     print(f"joined ({finger!r},): {caught.value}")
     assert "share its contact head" in str(caught.value)
     assert canvas.cell.is_empty(), "a refused row left shapes behind"
+
+
+# res_high_po: the kit's widths in um, and the licon slots each takes across its body
+RES_SLOTS = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}
+RES = kit.RES_RULES
+
+
+@pytest.mark.parametrize("w_um", sorted(RES_SLOTS))
+def test_res_high_po_draws_each_kit_width(w_um):
+    canvas = new_canvas()
+    device = devices.res_high_po(canvas, w_um, 2.0, 1000, 500)
+    width, length = round(w_um * 1000), 2000
+    print(f"W {w_um} um: {device.model}, poly {device.terminal('poly')}, marker {device.terminal('body')}")
+    assert device.model == f"sky130_fd_pr__res_high_po_{w_um:.2f}".replace(".", "p")
+
+    # the marker is the body, W by L, and the poly reaches one head beyond it at each end
+    body = device.terminal("body")
+    assert (body.left, body.bottom, body.width(), body.height()) == (1000, 500, width, length)
+    head = RES["slot_length"] + RES["slot_enc"]
+    assert device.terminal("poly") == db.Box(1000, 500 - head, 1000 + width, 500 + length + head)
+
+    # each head has its slots, from the marker's edge outwards, inside the poly and under li and first metal
+    slots = shapes(canvas, "licon")
+    assert slots.count() == 2 * RES_SLOTS[w_um]
+    for polygon in slots.each():
+        box = polygon.bbox()
+        assert (box.width(), box.height()) == (RES["slot_width"], RES["slot_length"])
+        assert box.top == body.bottom or box.bottom == body.top
+    assert (slots - shapes(canvas, "poly")).is_empty()
+    assert (slots - shapes(canvas, "li")).is_empty()
+    for side in ("bottom", "top"):
+        assert not (shapes(canvas, "mcon") & db.Region(device.terminal(side))).is_empty()
+
+    # rpm, psdm and npc cover the poly
+    for layer in ("rpm", "psdm", "npc"):
+        assert (shapes(canvas, "poly") - shapes(canvas, layer)).is_empty(), layer
+
+
+@pytest.mark.parametrize("w_um", [0.345, 0.355, 0.7, 1.4, 6.0], ids=["below-0p35", "above-0p35", "above-0p69",
+                                                                    "below-1p41", "above-5p73"])
+def test_res_high_po_refuses_other_widths(w_um):
+    canvas = new_canvas()
+    with pytest.raises(SizeError) as caught:
+        devices.res_high_po(canvas, w_um, 2.0)
+    print(caught.value)
+    assert "not one of the kit's res_high_po widths" in str(caught.value)
+    assert "0.35, 0.69, 1.41, 2.85, 5.73" in str(caught.value)
+    assert canvas.cell.is_empty()
+
+
+@pytest.mark.parametrize("w_um, l_um, words", [(0.3505, 2.0, "off the 5 nm grid"), (0.35, 0.495, "below the minimum"),
+                                               (0.35, float("nan"), "finite number"), ("0.35", 2.0, "finite number")],
+                         ids=["off-grid", "short", "nan", "text"])
+def test_res_high_po_refuses_garbled_sizes(w_um, l_um, words):
+    with pytest.raises(SizeError) as caught:
+        devices.res_size(kit, w_um, l_um)
+    print(caught.value)
+    assert words in str(caught.value)

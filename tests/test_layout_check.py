@@ -72,18 +72,26 @@ class Cut:
             for text in texts:
                 shapes.insert(text)
 
+    def resistive(self):
+        """Whether the cell's rows are resistor segments rather than MOS fingers."""
+        return self.structure["rows"][0].get("kind") == "resistor"
+
     def upper_row(self):
-        """Gates of the upper row, left to right."""
-        gates = (self.region("poly") & self.region("diff")).merged()
+        """Gates, or resistor bodies, of the upper row, left to right."""
+        second = "poly_res" if self.resistive() else "diff"
+        gates = (self.region("poly") & self.region(second)).merged()
         top = max(polygon.bbox().top for polygon in gates.each())
         return sorted((polygon for polygon in gates.each() if polygon.bbox().top == top), key=lambda polygon: polygon.bbox().left)
 
     def end_finger(self, side):
-        """Gate, diffusion island and whole poly of the end finger of the upper row."""
+        """Gate, diffusion island and whole poly of the end finger of the upper row.
+
+        For a resistor segment the body stands for the gate and its poly for the island.
+        """
         gates = self.upper_row()
         gate = gates[0] if side == "left" else gates[-1]
-        island = self.region("diff").interacting(db.Region(gate)).bbox()
         poly = self.region("poly").interacting(db.Region(gate)).bbox()
+        island = poly if self.resistive() else self.region("diff").interacting(db.Region(gate)).bbox()
         return gate.bbox(), island, poly, gates
 
     def write(self, path):
@@ -199,7 +207,8 @@ def test_missing_dummy(built, tmp_path, name, side):
     print(f"{name}: {side} dummy of the upper row erased")
     report(failures)
     assert any(f"no dummy at the {side} end" in line for line in failures)
-    assert any("finger(s) in the layout" in line for line in failures)
+    item = "segment" if cut.resistive() else "finger"
+    assert any(f"{item}(s) in the layout" in line for line in failures)
 
 
 @pytest.mark.parametrize("side", ("left", "right"))
@@ -208,6 +217,16 @@ def test_floating_dummy_gate(built, tmp_path, name, side):
     cut = Cut(*built[name])
     assert cut.structure["rows"], f"{name} declares no rows"
     _, island, poly, _ = cut.end_finger(side)
+    if cut.resistive():
+        # lift the upper head off its li: erase its licon slots
+        cut.erase(db.Box(poly.left, poly.center().y, poly.right, poly.top), ["licon"])
+        gds = cut.write(tmp_path / f"{name}.gds")
+        failures = layout_check.check(gds, cut.structure_path)
+        print(f"{name}: upper head of the {side} dummy segment lifted off its li")
+        report(failures)
+        assert any(f"{side} dummy at" in line and "its upper end not tied" in line for line in failures)
+        assert not any("no dummy" in line for line in failures)
+        return
 
     # erase the contact head beyond the diffusion, keeping an end cap as long as the far side's
     above, below = poly.top - island.top, island.bottom - poly.bottom

@@ -146,6 +146,63 @@ def head_pad(canvas, center, cut_y, poly_x):
     return canvas.rect("li", cut.left - reach, cut.bottom, cut.right + reach, cut.top)
 
 
+def res_size(kit, w_um, l_um):
+    """Body width and length of a res_high_po in nm, refused off the kit's fixed widths or below its least length."""
+    check_kit(kit)
+    width = to_nm(w_um, "resistor width W", kit.GRID)
+    if width not in kit.RES_HIGH_PO:
+        allowed = ", ".join(f"{value / 1000:g}" for value in sorted(kit.RES_HIGH_PO))
+        raise SizeError(f"resistor width W = {w_um} um is not one of the kit's res_high_po widths ({allowed} um)")
+    length = to_nm(l_um, "resistor length L", kit.GRID, kit.RES_RULES["length_min"])
+    return width, length
+
+
+def res_high_po(canvas, w_um, l_um, x0=0, y0=0):
+    """Draw one res_high_po running along y, its body's lower left at (x0, y0).
+
+    The body is the poly under the poly_res marker, of width W and length L; a contact head with licon slots,
+    li, mcon and first metal ends it at each side, and rpm, psdm and npc cover it all.
+    Terminals: bottom and top (first metal of each head), li_bottom and li_top, body (the marker) and poly.
+    """
+    kit = canvas.kit
+    width, length = res_size(kit, w_um, l_um)
+    rules, res = kit.RULES, kit.RES_RULES
+    device = Device("res", kit.RES_HIGH_PO[width], width, length, 1)
+
+    # body, heads and the layers over them
+    head = res["slot_length"] + res["slot_enc"]
+    body = canvas.rect("poly_res", x0, y0, x0 + width, y0 + length)
+    poly = canvas.rect("poly", x0, y0 - head, x0 + width, y0 + length + head)
+    for layer, enclosure in (("rpm", res["rpm_enc"]), ("psdm", res["rpm_enc"]), ("npc", res["npc_enc"])):
+        canvas.box(layer, poly.enlarged(enclosure, enclosure))
+    device.box = poly
+    device.terminals["body"] = ("poly_res", body)
+    device.terminals["poly"] = ("poly", poly)
+
+    # licon slots side by side across the body, from each marker edge outwards
+    count = canvas.cut_count(width, res["slot_width"], res["slot_space"], res["slot_enc"])
+    if count < 1:
+        raise SizeError(f"no licon slot fits across a resistor {width} nm wide")
+    pitch = res["slot_width"] + res["slot_space"]
+    first = snap(x0 + (width - (count - 1) * pitch - res["slot_width"]) // 2, kit.GRID)
+    columns = [first + index * pitch for index in range(count)]
+    for side, (low, high) in (("bottom", (y0 - res["slot_length"], y0)), ("top", (y0 + length, y0 + length + res["slot_length"]))):
+        for left in columns:
+            canvas.rect("licon", left, low, left + res["slot_width"], high)
+        cover = res["li_slot_enc_end"]
+        li = canvas.rect("li", columns[0], low - cover, columns[-1] + res["slot_width"], high + cover)
+
+        # mcons along each slot, under one first-metal pad
+        centres = [left + res["slot_width"] // 2 for left in columns]
+        ends = [canvas.cut_row("mcon", x, low, high, rules["mcon"], rules["mcon_space"], vertical=True) for x in centres]
+        half = rules["mcon"] // 2 + rules["met1_mcon_enc"]
+        metal = canvas.rect("met1", centres[0] - half, ends[0][0] - rules["met1_mcon_enc_end"],
+                            centres[-1] + half, ends[0][1] + rules["met1_mcon_enc_end"])
+        device.terminals[f"li_{side}"] = ("li", li)
+        device.terminals[side] = ("met1", metal)
+    return device
+
+
 def tie_dummy(canvas, device):
     """Join a one-finger dummy's source, drain and gate pad on one li shape, on the side of its pad."""
     pad = device.terminal("g1")

@@ -11,6 +11,8 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "poly_res": (66, 13),
+    "rpm": (86, 20),
     "licon": (66, 44),
     "npc": (95, 20),
     "nsdm": (93, 44),
@@ -84,4 +86,23 @@ RULES = {
     "met2_via1_enc_end": 85,
     "met2_width": 140,
     "met2_space": 140,
+}
+
+# P+ poly resistor (res_high_po): the kit's fixed body widths in nm and their models, and its rules in nm.
+# The body length L of a device is the length of its poly_res marker, which reaches 80 nm into each head.
+RES_HIGH_PO = {350: "sky130_fd_pr__res_high_po_0p35", 690: "sky130_fd_pr__res_high_po_0p69",
+               1410: "sky130_fd_pr__res_high_po_1p41", 2850: "sky130_fd_pr__res_high_po_2p85",
+               5730: "sky130_fd_pr__res_high_po_5p73"}
+RES_RULES = {
+    "slot_width": 190,         # licon slot across the body
+    "slot_length": 2000,       # licon slot along the body
+    "slot_space": 520,         # between slots side by side
+    "slot_enc": 80,            # poly beyond the slot's outer end and sides
+    "marker_overlap": 80,      # poly_res marker into each head
+    "rpm_enc": 200,            # rpm around the resistor poly
+    "npc_enc": 95,             # npc around the resistor poly
+    "li_slot_enc_end": 80,     # li beyond the slot's ends
+    "res_space": 480,          # between resistor bodies side by side
+    "res_tap_space": 480,      # from resistor poly to tap
+    "length_min": 500,
 }
