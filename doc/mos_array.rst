@@ -161,10 +161,10 @@ Several GDS files may follow each other, each with an optional ``--structure``. 
 
 - A ring's tap is not one closed loop around a hole, or its li or met1 is not closed around the same hole.
 - A poly or diffusion shape lies outside the hole, or the ring's net carries no label of its declared rail.
-- A row does not end in a dummy finger at both ends, or a dummy's gate, source or drain is not on the ring's net.
+- A row does not end in a dummy finger at both ends, or a dummy's gate, source or drain is not on the ring's net. A row declared with the kind resistor holds resistor segments instead, and each dummy segment needs both ends on the ring's net.
 - The GDS and the declaration disagree in the number of rings, rows or fingers.
 - A file is missing, empty or unreadable, the GDS has no cell of the declared name, or the structure file is garbled.
 
-A usage error exits with status 2. Two planted faults in ``signoff/primitives_sky130.toml`` run ``make check`` on a copy of the project with the p-tap ring opened by one grid step, and with the left end dummy of every MOS array row left out, and both are caught in every signoff run.
+A usage error exits with status 2. Three planted faults in ``signoff/primitives_sky130.toml`` run ``make check`` on a copy of the project with the p-tap ring opened by one grid step, with the left end dummy of every MOS array row left out, and with the left dummy segment of every resistor string left out, and all three are caught in every signoff run.
 
 The check assumes that every declared ring guards every device of its cell and that the gates of one row share their bottom and top edges. Rings side by side, or two rows at the same height, would need more in the declaration.

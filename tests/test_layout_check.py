@@ -334,6 +334,7 @@ def bad_inputs(built, tmp_path):
     cases["missing structure"] = ([gds, "--structure", absent], absent, ["structure file is missing"])
     for case, words in (("structure_garbled.json", ["not a readable structure file"]),
                         ("structure_bad_type.json", ["ring 1", "'hole'"]),
+                        ("structure_bad_row_kind.json", ["row 2", "'kind'", "capacitor"]),
                         ("structure_nokit.json", ["nokit"])):
         cases[case] = ([gds, "--structure", CASES / case], CASES / case, words)
     shutil.copy(gds, tmp_path / "loose.gds")
@@ -342,7 +343,8 @@ def bad_inputs(built, tmp_path):
 
 
 CASE_NAMES = ("missing GDS", "empty GDS", "text as GDS", "truncated GDS", "garbled GDS", "GDS without the cell",
-              "missing structure", "structure_garbled.json", "structure_bad_type.json", "structure_nokit.json",
+              "missing structure", "structure_garbled.json", "structure_bad_type.json", "structure_bad_row_kind.json",
+              "structure_nokit.json",
               "no structure for a loose GDS")
 
 
@@ -371,3 +373,21 @@ def test_usage(args):
     result = check_cli(*args)
     assert result.returncode == 2
     assert result.stderr.startswith("error:")
+
+
+@pytest.mark.parametrize("name, kind", [("resistor_string_m", "mos"), ("mos_array_m", "resistor")],
+                         ids=["segments-declared-as-fingers", "fingers-declared-as-segments"])
+def test_row_kind_must_match(built, tmp_path, name, kind):
+    gds, structure_path = built[name]
+    structure = json.loads(structure_path.read_text())
+    for row in structure["rows"]:
+        row["kind"] = kind
+    path = tmp_path / f"{name}.json"
+    path.write_text(json.dumps(structure))
+
+    failures = layout_check.check(gds, path)
+    print(f"{name} with its row declared as {kind}:")
+    report(failures)
+    found, declared = ("gates", "resistor segments") if kind == "resistor" else ("resistor segments", "gates")
+    assert any(f"1 row(s) of {found} in the layout" in line and "declares 0" in line for line in failures)
+    assert any(f"0 row(s) of {declared} in the layout (none)" in line and "declares 1" in line for line in failures)

@@ -2,7 +2,7 @@
 
 SNALT is a Python library of analog layout primitives for SKY130 and IHP SG13G2, and the clocked comparator and 9-level flash quantizer built from them. The comparator follows the preamplifier and regenerative latch of the thesis on the building blocks of a 250 MHz, 10-bit continuous-time delta-sigma ADC (chapter 4.2). Every cell is drawn by the project's own code with klayout.db, has a schematic written apart from its layout, and is judged after parasitic extraction at five corners.
 
-At present six SKY130 primitives are built, each at three sizes: the common-centroid differential pair, the cross-coupled pair, the cascode current mirror, the MOS array, and the p-tap and n-well guard rings. The resistor string, the SG13G2 kit, both comparators and both flash quantizers are open items in `signoff/pending`.
+All seven SKY130 primitives are built, each at three sizes: the common-centroid differential pair, the cross-coupled pair, the cascode current mirror, the MOS array, the p-tap and n-well guard rings, and the resistor string. `signoff run signoff/primitives_sky130.toml` ends in SIGNOFF PASS. The SG13G2 kit, both comparators and both flash quantizers are open items in `signoff/pending`.
 
 ## Set-up
 
@@ -28,7 +28,7 @@ The limits files are copies of the locked specification and must not be edited. 
 
 ## Primitives
 
-| Cell | Devices | Finger W x L (um) | Gate area per device or unit (um2) | Ring contact rows | Cell area (um2) |
+| Cell | Devices | W x L (um) | Gate or body area per device, unit or segment (um2) | Ring contact rows | Cell area (um2) |
 |---|---|---|---|---|---|
 | `diff_pair_s` | 2 NMOS, 4 fingers each | 0.5 x 0.5 | 1.0 | 1 | 35.9 |
 | `diff_pair_m` | 2 NMOS, 4 fingers each | 1.0 x 0.5 | 2.0 | 1 | 43.5 |
@@ -48,10 +48,13 @@ The limits files are copies of the locked specification and must not be edited. 
 | `nwell_ring_s` | 4 PMOS units in an n-well ring | 0.5 x 0.5 | 0.5 | 1 | 40.5 |
 | `nwell_ring_m` | 4 PMOS units in an n-well ring | 1.0 x 0.5 | 1.0 | 2 | 58.2 |
 | `nwell_ring_l` | 4 PMOS units in an n-well ring | 2.0 x 0.5 | 2.0 | 3 | 84.4 |
+| `resistor_string_s` | 8 res_high_po segments and 2 dummies | 0.35 x 2.0 | 0.70 | 1 | 104.5 |
+| `resistor_string_m` | 8 res_high_po segments and 2 dummies | 0.69 x 4.0 | 2.76 | 1 | 167.1 |
+| `resistor_string_l` | 8 res_high_po segments and 2 dummies | 1.41 x 8.0 | 11.28 | 1 | 339.9 |
 
-The areas are those of `signoff run signoff/primitives_sky130.toml` at commit 79ea378, and for the cross-coupled pair and the cascode mirror at commit 3a5d587.
+The areas are those of `signoff run signoff/primitives_sky130.toml` at commit b1c3e2c, which ended in SIGNOFF PASS with all 21 cells.
 
-The pairs are two rows of four fingers in the order ABBA and BAAB, so both devices share one centroid. The cross-coupled pair runs at the kit's minimum length, and its two cross wires are one wire placed twice, the second a half turn about the centre. The cascode mirror has its mirror devices in one row, each branch in two units mirrored about the reference in the middle, and its cascodes in a row above. The MOS array is a row of units with a common gate and source and a drain port for each unit, each unit on a diffusion of its own. Every row ends in a dummy finger on its own diffusion, with gate, source and drain tied to the ring's rail. Every cell is closed by a p-tap ring on VSS, or for PMOS an n-tap ring on VDD in its n-well, because Magic's full rules fail a cell without taps. The ring cells are signed off around a MOS array, since a cell with no device can't be matched in LVS. Ports and layouts are described in `doc/diff_pair.rst`, `doc/cross_coupled_pair.rst`, `doc/cascode_mirror.rst` and `doc/mos_array.rst`.
+The pairs are two rows of four fingers in the order ABBA and BAAB, so both devices share one centroid. The cross-coupled pair runs at the kit's minimum length, and its two cross wires are one wire placed twice, the second a half turn about the centre. The cascode mirror has its mirror devices in one row, each branch in two units mirrored about the reference in the middle, and its cascodes in a row above. The MOS array is a row of units with a common gate and source and a drain port for each unit, each unit on a diffusion of its own. The resistor string is a row of eight res_high_po segments in an interleaved order, with a port on each of its nine nodes. Every row ends in a dummy finger on its own diffusion, with gate, source and drain tied to the ring's rail, or in a dummy segment with both ends on it. Every cell is closed by a p-tap ring on VSS, or for PMOS an n-tap ring on VDD in its n-well, because Magic's full rules fail a cell without taps. The ring cells are signed off around a MOS array, since a cell with no device can't be matched in LVS. Ports and layouts are described in `doc/diff_pair.rst`, `doc/cross_coupled_pair.rst`, `doc/cascode_mirror.rst`, `doc/mos_array.rst` and `doc/resistor_string.rst`.
 
 The sizes come from `snalt/sizing/primitives.py`, which writes `build/params/primitives_sky130.json`. The layout generator reads that file, so a size is changed in one place. Sizes below the kit's minimum, sizes off the 5 nm grid and unknown kit names are refused with an error.
 
@@ -63,7 +66,7 @@ LVS drops shorted dummies and can't see a guard ring, so the project's own check
 python3 -m snalt.layout_check build/gds/sky130/mos_array_m.gds
 ```
 
-It reads the rings and rows that the generator declared in `build/params/sky130/<cell>.json`, traces the layout's own connectivity, and fails with the cell and the place when a ring is not closed on its tap, li and met1, when a device lies outside a ring, or when a row does not end in dummies tied to the rail. Two planted faults in `signoff/primitives_sky130.toml` open the p-tap ring and remove an end dummy, and signoff checks on every run that the layout check catches both.
+It reads the rings and rows that the generator declared in `build/params/sky130/<cell>.json`, traces the layout's own connectivity, and fails with the cell and the place when a ring is not closed on its tap, li and met1, when a device lies outside a ring, or when a row of fingers or resistor segments does not end in dummies tied to the rail. Three planted faults in `signoff/primitives_sky130.toml` open the p-tap ring, remove an end dummy finger of the MOS arrays and remove an end dummy segment of the resistor strings, and signoff checks on every run that the layout check catches all three.
 
 ## Testbenches
 
@@ -72,6 +75,8 @@ The `diff_pair` testbench (`xschem/sky130/tb_diff_pair.sch`) loads each size wit
 The `cross_coupled_pair` testbench (`xschem/sky130/tb_cross_coupled_pair.sch`) holds both drains, and so both gates, at VDD/2 and the source at 0 V, reads each device's transconductance from a 1 mV step on the other drain, and prints the drain current difference divided by it as `offset_uv`, once for each size.
 
 The `cascode_mirror` testbench (`xschem/sky130/tb_cascode_mirror.sch`) feeds an ideal reference current into IN, holds every output at VDD − 0.4 V, and prints the output furthest from the reference current as `ratio_error_pct`, once for each size.
+
+The `resistor_string` testbench (`xschem/sky130/tb_resistor_string.sch`) holds the string's ends 0.8 V apart about VDD/2 and prints the tap furthest from its fraction of the span as `tap_error_pct`, once for each size.
 
 The `mos_array` testbench (`xschem/sky130/tb_mos_array.sch`) biases each size's common gate from a diode-connected replica of its unit, holds every drain at VDD/2, and prints the unit current furthest from the mean as `unit_error_pct`, once for each size.
 
