@@ -54,7 +54,11 @@ Bench times
      - ``primitives_sky130``
      - 5 (one for each corner)
      - 0.5 to 0.9 s
+   * - ``resistor_string``
+     - ``primitives_sky130``
+     - 5 (one for each corner)
+     - 0.6 to 0.7 s
 
-Each run is one ngspice process on one core, on the extracted netlists of all three sizes. The times were measured on the tt, ss and ff decks that signoff wrote in its run at commit 79ea378 (at commit 3a5d587 for ``cross_coupled_pair`` and ``cascode_mirror``), with ``taskset -c <core> ngspice -b run.sp``, twice, and the table gives the range of both passes. The ``diff_pair`` run makes one coarse sweep of 41 points and one fine sweep of about 100 points for each size when the offset is within ±20 mV. A single sweep of ±20 mV in 10 µV steps took about 17 s a run and was replaced by this search. The ``cross_coupled_pair`` run is one dc sweep of nine points for each size. The ``cascode_mirror`` and ``mos_array`` runs are one operating point each.
+Each run is one ngspice process on one core, on the extracted netlists of all three sizes. The times were measured on the tt, ss and ff decks that signoff wrote in its run at commit 79ea378 (at commit 3a5d587 for ``cross_coupled_pair`` and ``cascode_mirror``, and at commit b1c3e2c for ``resistor_string``), with ``taskset -c <core> ngspice -b run.sp``, twice, and the table gives the range of both passes. The ``diff_pair`` run makes one coarse sweep of 41 points and one fine sweep of about 100 points for each size when the offset is within ±20 mV. A single sweep of ±20 mV in 10 µV steps took about 17 s a run and was replaced by this search. The ``cross_coupled_pair`` run is one dc sweep of nine points for each size. The ``cascode_mirror``, ``mos_array`` and ``resistor_string`` runs are one operating point each.
 
-Besides the benches, signoff plants the two layout faults in copies of the project and runs ``make check`` on each, which took 2 s in the CI run above.
+Besides the benches, signoff plants the three layout faults in copies of the project and runs ``make check`` on each, which took 2 s in the CI run above.

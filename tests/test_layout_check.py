@@ -220,27 +220,22 @@ def test_floating_dummy_gate(built, tmp_path, name, side):
     if cut.resistive():
         # lift the upper head off its li: erase its licon slots
         cut.erase(db.Box(poly.left, poly.center().y, poly.right, poly.top), ["licon"])
-        gds = cut.write(tmp_path / f"{name}.gds")
-        failures = layout_check.check(gds, cut.structure_path)
-        print(f"{name}: upper head of the {side} dummy segment lifted off its li")
-        report(failures)
-        assert any(f"{side} dummy at" in line and "its upper end not tied" in line for line in failures)
-        assert not any("no dummy" in line for line in failures)
-        return
-
-    # erase the contact head beyond the diffusion, keeping an end cap as long as the far side's
-    above, below = poly.top - island.top, island.bottom - poly.bottom
-    if above > below:
-        head = db.Box(poly.left, island.top + below, poly.right, poly.top)
+        what, terminal = "upper head of the dummy segment lifted off its li", "upper end"
     else:
-        head = db.Box(poly.left, poly.bottom, poly.right, island.bottom - above)
-    cut.erase(head, ["poly", "licon", "npc"])
+        # erase the contact head beyond the diffusion, keeping an end cap as long as the far side's
+        above, below = poly.top - island.top, island.bottom - poly.bottom
+        if above > below:
+            head = db.Box(poly.left, island.top + below, poly.right, poly.top)
+        else:
+            head = db.Box(poly.left, poly.bottom, poly.right, island.bottom - above)
+        cut.erase(head, ["poly", "licon", "npc"])
+        what, terminal = "gate head of the dummy erased", "gate"
     gds = cut.write(tmp_path / f"{name}.gds")
 
     failures = layout_check.check(gds, cut.structure_path)
-    print(f"{name}: gate head of the {side} dummy erased")
+    print(f"{name}, {side}: {what}")
     report(failures)
-    assert any(f"{side} dummy at" in line and "its gate not tied" in line for line in failures)
+    assert any(f"{side} dummy at" in line and f"its {terminal} not tied" in line for line in failures)
     assert not any("no dummy" in line for line in failures)
 
 
