@@ -339,6 +339,13 @@ GARBLED_TRACKS = {
 }
 
 
+def test_tracks_refuse_a_backwards_span():
+    with pytest.raises(ValueError) as caught:
+        resistor_string.tracks({1: (5, 1), 2: (3, 4)})
+    print(caught.value)
+    assert "backwards" in str(caught.value)
+
+
 @pytest.mark.parametrize("case", GARBLED_TRACKS)
 def test_track_check_catches(case):
     spans, assigned, words = GARBLED_TRACKS[case]

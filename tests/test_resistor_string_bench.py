@@ -176,19 +176,15 @@ def test_missing_cell_prints_no_figure(netlisted, bench):
     assert None not in found, "a figure was printed under no cell"
 
 
-# Without its low or high source a string's ends meet, and the span reads as a rounding remainder of either sign,
-# so which of these cases fail depends on the sign of that remainder.
-SPAN_NOT_CHECKED = ("the span without this source is a rounding remainder just above 0 V, which the bench's "
-                    "'if span > 0' lets through, so the bench prints a figure and exits 0")
-CURRENT_BORROWED = (SPAN_NOT_CHECKED + "; current_ua also repeats resistor_string_m's value, since i(vhigh_l) "
-                    "can't be read and the vector keeps the last size's")
+# Without its low or high source a string's ends meet, and the span reads as a rounding remainder of either sign;
+# the bench must print no figure for either sign.
 SOURCES = [
-    pytest.param("VLOW_S", "resistor_string_s", marks=pytest.mark.xfail(strict=True, reason=SPAN_NOT_CHECKED)),
-    pytest.param("VLOW_M", "resistor_string_m", marks=pytest.mark.xfail(strict=True, reason=SPAN_NOT_CHECKED)),
+    pytest.param("VLOW_S", "resistor_string_s"),
+    pytest.param("VLOW_M", "resistor_string_m"),
     pytest.param("VLOW_L", "resistor_string_l"),
     pytest.param("VHIGH_S", "resistor_string_s"),
     pytest.param("VHIGH_M", "resistor_string_m"),
-    pytest.param("VHIGH_L", "resistor_string_l", marks=pytest.mark.xfail(strict=True, reason=CURRENT_BORROWED)),
+    pytest.param("VHIGH_L", "resistor_string_l"),
 ]
 
 

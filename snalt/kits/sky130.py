@@ -89,7 +89,8 @@ RULES = {
 }
 
 # P+ poly resistor (res_high_po): the kit's fixed body widths in nm and their models, and its rules in nm.
-# The body length L of a device is the length of its poly_res marker, which reaches 80 nm into each head.
+# The body length L of a device is the length of its poly_res marker, between the heads' licon slots; Magic takes
+# 80 nm at each end of the marker as head and reports the marker's length as the model's L.
 RES_HIGH_PO = {350: "sky130_fd_pr__res_high_po_0p35", 690: "sky130_fd_pr__res_high_po_0p69",
                1410: "sky130_fd_pr__res_high_po_1p41", 2850: "sky130_fd_pr__res_high_po_2p85",
                5730: "sky130_fd_pr__res_high_po_5p73"}
@@ -98,7 +99,6 @@ RES_RULES = {
     "slot_length": 2000,       # licon slot along the body
     "slot_space": 520,         # between slots side by side
     "slot_enc": 80,            # poly beyond the slot's outer end and sides
-    "marker_overlap": 80,      # poly_res marker into each head
     "rpm_enc": 200,            # rpm around the resistor poly
     "npc_enc": 95,             # npc around the resistor poly
     "li_slot_enc_end": 80,     # li beyond the slot's ends

@@ -37,6 +37,8 @@ def nodes(order=ORDER):
 
 def tracks(spans):
     """Track index of each node on one side, first fit in order of the spans' left ends; spans are slot ranges."""
+    if any(low > high for low, high in spans.values()):
+        raise ValueError(f"a track span runs backwards: {spans}")
     assigned, ends = {}, []
     for node, (low, high) in sorted(spans.items(), key=lambda item: (item[1], item[0])):
         for index, end in enumerate(ends):

@@ -8,8 +8,8 @@ T {Tap error of resistor_string_s, resistor_string_m and resistor_string_l} -500
 T {Each string's low end T0 is held at VDD/2 - 0.4 V and its high end T8 at VDD/2 + 0.4 V by ideal sources,
 the 0.8 V span of the flash quantizer's eight 100 mV steps. The taps T1 to T7 are left open. VSS is on ground.
 tap_error_pct is the tap furthest from its ideal fraction k/8 of the span between the end ports, signed, in
-percent of the span. current_ua is the string current. A size whose span can't be read prints no figure,
-and the run ends with exit status 1.} -500 -550 0 0 0.3 0.3 {}
+percent of the span. current_ua is the string current. A size whose ends are not 0.8 V apart within 1 mV,
+as when a source is missing, prints no figure, and the run ends with exit status 1.} -500 -550 0 0 0.3 0.3 {}
 C {resistor_string.sym} 300 0 0 0 {name=xs cell=resistor_string_s}
 C {devices/lab_pin.sym} 380 160 0 1 {name=lp1 lab=T_S0}
 C {devices/lab_pin.sym} 380 120 0 1 {name=lp2 lab=T_S1}
@@ -72,12 +72,12 @@ op
 foreach size s m l
   echo cell resistor_string_$size
 
-  * a span that can't be read leaves 0, never the span of another size
+  * a span that can't be read leaves 0, never the span of another size; the ends must be 0.8 V apart
   set low = 0
   set high = 8
   let span = 0
   let span = v(t_$size$high) - v(t_$size$low)
-  if span > 0
+  if abs(span - 0.8) < 1m
     let tap_error_pct = 0
     let step = 0
     foreach tap 1 2 3 4 5 6 7
@@ -87,6 +87,7 @@ foreach size s m l
         let tap_error_pct = error
       end
     end
+    let current_ua = 0
     let current_ua = -i(vhigh_$size) * 1e6
     print tap_error_pct
     print current_ua
