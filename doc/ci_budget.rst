@@ -12,10 +12,10 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - Measured
    * - Install, build, layout check and unit tests
      - 5 min
-     - 77 s
+     - 113 s
    * - ``primitives_sky130``
      - 5 min, shared with the other primitives
-     - 36 s
+     - 57 s
    * - ``primitives_sg13g2``
      - 5 min
      - not built yet
@@ -26,7 +26,7 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - 10 min each
      - not built yet
 
-The measured times are those printed by ``.ci/run`` on a clean clone of commit fa97d52, run under ``taskset -c 0,1`` with an empty HOME. The whole run took 113 s, of which the unit tests took 70 s. The tests build the cells and netlists once for the whole run.
+The measured times are those printed by ``.ci/run`` on a clean clone of commit 1832e86, run under ``taskset -c 0,1`` with an empty HOME. The whole run took 170 s, of which the unit tests took 104 s. The tests build the cells and netlists once for the whole run.
 
 Bench times
 ===========
@@ -61,4 +61,4 @@ Bench times
 
 Each run is one ngspice process on one core, on the extracted netlists of all three sizes. The times were measured on the tt, ss and ff decks that signoff wrote in its run at commit 79ea378 (at commit 3a5d587 for ``cross_coupled_pair`` and ``cascode_mirror``, and at commit b1c3e2c for ``resistor_string``), with ``taskset -c <core> ngspice -b run.sp``, twice, and the table gives the range of both passes. The ``diff_pair`` run makes one coarse sweep of 41 points and one fine sweep of about 100 points for each size when the offset is within ±20 mV. A single sweep of ±20 mV in 10 µV steps took about 17 s a run and was replaced by this search. The ``cross_coupled_pair`` run is one dc sweep of nine points for each size. The ``cascode_mirror``, ``mos_array`` and ``resistor_string`` runs are one operating point each.
 
-Besides the benches, signoff plants the three layout faults in copies of the project and runs ``make check`` on each, which took 2 s in the CI run above.
+Besides the benches, signoff plants the three layout faults in copies of the project and runs ``make check`` on each, which took 8 s in the CI run above.
