@@ -1,6 +1,7 @@
 """Device drawing shared by both kits"""
 
 import dataclasses
+import importlib
 import math
 
 import klayout.db as db
@@ -37,3 +38,8 @@ def to_nm(value_um, what, grid, minimum=None):
     if minimum is not None and nm < minimum:
         raise SizeError(f"{what} = {value_um} um is below the minimum of {minimum / 1000:g} um")
     return nm
+
+
+def for_kit(kit):
+    """The device module of a kit, which draws its devices, taps and rings."""
+    return importlib.import_module(f"snalt.devices.{kit.NAME}")

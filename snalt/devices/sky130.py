@@ -3,13 +3,11 @@
 import klayout.db as db
 
 from snalt import kits
-from snalt.devices import Device, SizeError, to_nm
-from snalt.route import snap, snap_up
+from snalt.devices import Device, SizeError, common, to_nm
+from snalt.devices.common import RING_CLEARANCE, ring_width, row_centers, tie_dummy, tie_out  # noqa: F401
+from snalt.route import snap
 
 SIDES = ("top", "bottom", "none")
-
-# Space between the contents of a cell and the inner edge of its guard ring, in nm
-RING_CLEARANCE = 300
 
 
 def check_kit(kit):
@@ -203,120 +201,13 @@ def res_high_po(canvas, w_um, l_um, x0=0, y0=0):
     return device
 
 
-def tie_dummy(canvas, device):
-    """Join a one-finger dummy's source, drain and gate pad on one li shape, on the side of its pad."""
-    pad = device.terminal("g1")
-    first, second = device.terminal("sd0"), device.terminal("sd1")
-    bottom, top = (first.bottom, pad.top) if pad.bottom > device.box.top else (pad.bottom, second.top)
-    return canvas.rect("li", first.left, bottom, second.right, top)
-
-
-def tie_out(canvas, device, hole):
-    """Run li from a dummy's outer column to the nearer side of a ring's hole, at the dummy's middle height."""
-    half = canvas.kit.RULES["li_width"] // 2
-    middle = snap(device.box.center().y, canvas.kit.GRID)
-    if device.box.center().x < hole.center().x:
-        return canvas.rect("li", hole.left, middle - half, device.terminal("sd0").right, middle + half)
-    return canvas.rect("li", device.terminal("sd1").left, middle - half, hole.right, middle + half)
-
-
-def ring_width(kit, rows):
-    """Width in nm of a tap ring that holds the given number of contact rows."""
-    rules = kit.RULES
-    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
-        raise SizeError(f"a tap ring needs a whole number of contact rows, at least 1, got {rows!r}")
-    return rows * rules["licon"] + (rows - 1) * rules["licon_space"] + 2 * rules["tap_licon_enc"]
-
-
 def tap_ring(canvas, inner, width_nm, kind="ptap"):
-    """Draw a closed tap ring around an inner box, with licon, li, mcon and first metal on all four sides.
-
-    The ring holds as many rows of contacts as its width allows.
-    Terminals: li and met1 boxes of each side (left, right, bottom, top), and the hole.
-    """
-    kit = canvas.kit
-    check_kit(kit)
-    rules = kit.RULES
-    if kind not in ("ptap", "ntap"):
-        raise SizeError(f"unknown tap kind '{kind}', expected ptap or ntap")
-    least = ring_width(kit, 1)
-    if width_nm < least or width_nm % kit.GRID:
-        raise SizeError(f"ring width {width_nm} nm must be on grid and at least {least} nm")
-    outer = inner.enlarged(width_nm, width_nm)
-    device = Device(kind, "", width_nm, 0, 0, box=outer)
-    sides = {
-        "left": db.Box(outer.left, outer.bottom, inner.left, outer.top),
-        "right": db.Box(inner.right, outer.bottom, outer.right, outer.top),
-        "bottom": db.Box(inner.left, outer.bottom, inner.right, inner.bottom),
-        "top": db.Box(inner.left, inner.top, inner.right, outer.top),
-    }
-
-    # tap, implant and well
-    ring = db.Region(outer) - db.Region(inner)
-    tap = canvas.layer("tap")
-    canvas.cell.shapes(tap).insert(ring)
-    implant = "psdm" if kind == "ptap" else "nsdm"
-    enclosure = rules["implant_enc"]
-    canvas.cell.shapes(canvas.layer(implant)).insert(db.Region(outer.enlarged(enclosure, enclosure)) - db.Region(inner.enlarged(-enclosure, -enclosure)))
-    if kind == "ntap":
-        well = rules["nwell_pdiff_enc"]
-        canvas.cell.shapes(canvas.layer("nwell")).insert(db.Region(outer.enlarged(well, well)))
-    for layer in ("li", "met1"):
-        canvas.cell.shapes(canvas.layer(layer)).insert(ring)
-
-    # rows of contacts along each side, clear of the corners
-    corner = max(rules["licon_space"], rules["mcon_space"])
-    cuts = (("licon", rules["licon"], rules["licon_space"], rules["tap_licon_enc"]),
-            ("mcon", rules["mcon"], rules["mcon_space"], rules["met1_mcon_enc"]))
-    for name, side in sides.items():
-        vertical = name in ("left", "right")
-        across = (side.left, side.right) if vertical else (side.bottom, side.top)
-        # the vertical sides stop one cut spacing short of the hole's corners, clear of the horizontal sides' cuts
-        low, high = (inner.bottom + corner, inner.top - corner) if vertical else (inner.left, inner.right)
-        for cut, size, space, enclosure in cuts:
-            for center in row_centers(canvas, across, size, space, enclosure):
-                canvas.cut_row(cut, center, low, high, size, space, vertical)
-        device.terminals[f"li_{name}"] = ("li", side)
-        device.terminals[f"met1_{name}"] = ("met1", side)
-    device.terminals["hole"] = ("tap", inner)
-    return device
-
-
-def row_centers(canvas, across, size, space, enclosure):
-    """Centres of as many parallel rows of cuts as fit across a band, centred on the grid."""
-    count = canvas.cut_count(across[1] - across[0], size, space, enclosure)
-    if count < 1:
-        raise SizeError(f"no row of cuts fits across {across[1] - across[0]} nm")
-    pitch = size + space
-    first = (across[0] + across[1] - (count - 1) * pitch) // 2
-    return [snap(first + index * pitch, canvas.kit.GRID) for index in range(count)]
+    """Draw a closed tap ring around an inner box (see the shared device module)."""
+    check_kit(canvas.kit)
+    return common.tap_ring(canvas, inner, width_nm, kind)
 
 
 def guard_ring(canvas, kind, rows, clearance=RING_CLEARANCE):
-    """Close a tap ring of the given contact rows around everything drawn so far.
-
-    Returns the ring and its hole.
-    """
-    kit = canvas.kit
-    rules = kit.RULES
-    width = ring_width(kit, rows)
-
-    # merge implant and npc pieces closer than their spacing, so the ring clears whole shapes
-    canvas.close_gaps("npc", rules["npc_space"])
-    for implant in ("nsdm", "psdm"):
-        canvas.close_gaps(implant, rules["implant_space"])
-
-    # find the drawn contents, with each implant taken back to the diffusion it covers
-    contents = db.Box()
-    for layer in ("diff", "poly", "npc", "li", "met1", "met2"):
-        contents += canvas.region(layer).bbox()
-    for implant in ("nsdm", "psdm"):
-        box = canvas.region(implant).bbox()
-        if not box.empty():
-            contents += box.enlarged(-rules["implant_enc"], -rules["implant_enc"])
-    if contents.empty():
-        raise SizeError("a guard ring needs something inside it")
-    grid = kit.GRID
-    inner = contents.enlarged(clearance, clearance)
-    inner = db.Box(snap(inner.left, grid), snap(inner.bottom, grid), snap_up(inner.right, grid), snap_up(inner.top, grid))
-    return tap_ring(canvas, inner, width, kind), inner
+    """Close a tap ring of the given contact rows around everything drawn so far; returns the ring and its hole."""
+    check_kit(canvas.kit)
+    return common.guard_ring(canvas, kind, rows, clearance)

@@ -38,6 +38,11 @@ LABELS = {"li": "li_label", "met1": "met1_label", "met2": "met2_label"}
 # Layers that a guard ring closes on, besides its tap
 RING_METALS = ("li", "met1")
 
+# Implant and well of each tap kind, with their enclosure of the tap in nm, and the layers whose pieces
+# a guard ring merges when they come closer than their spacing
+TAP_LAYERS = {"ptap": (("psdm", 125),), "ntap": (("nsdm", 125), ("nwell", 180))}
+GAP_LAYERS = {"npc": 270, "nsdm": 380, "psdm": 380}
+
 DEVICES = {
     "nfet": "sky130_fd_pr__nfet_01v8",
     "pfet": "sky130_fd_pr__pfet_01v8",

@@ -2,8 +2,7 @@
 
 import klayout.db as db
 
-from snalt.devices import SizeError
-from snalt.devices import sky130 as devices
+from snalt.devices import SizeError, for_kit
 from snalt.primitives import ptap_ring
 from snalt.route import Canvas, snap
 
@@ -45,6 +44,7 @@ def draw(kit, name, cell):
     if cell["fingers"] != 4:
         raise SizeError(f"cell {name}: each device is two units of two fingers, so 4 fingers, got {cell['fingers']}")
     w_um, l_um, lc_um = cell["w"], cell["l"], cell.get("l_cascode", cell["l"])
+    devices = for_kit(kit)
     layout = db.Layout()
     layout.dbu = kit.DBU
     top = layout.create_cell(name)
@@ -155,6 +155,7 @@ def draw_row(canvas, kind, w_um, l_um, centres, y0, pitch):
     The dummies keep the same diffusion gap to the end units as the units keep to each other.
     """
     kit = canvas.kit
+    devices = for_kit(kit)
     _, length = devices.mos_size(kit, w_um, l_um)
     _, _, unit = devices.row_geometry(kit, length, 2)
     _, _, dummy = devices.row_geometry(kit, length, 1)

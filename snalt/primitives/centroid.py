@@ -4,8 +4,7 @@ import dataclasses
 
 import klayout.db as db
 
-from snalt.devices import SizeError
-from snalt.devices import sky130 as devices
+from snalt.devices import SizeError, for_kit
 from snalt.primitives import ptap_ring
 from snalt.route import Canvas
 
@@ -63,6 +62,7 @@ def draw(canvas, w_um, l_um, sides, gap, joined=((), ())):
     """
     kit = canvas.kit
     rules = kit.RULES
+    devices = for_kit(kit)
     width, length = devices.mos_size(kit, w_um, l_um)
     _, _, active = devices.row_geometry(kit, length, 4)
     _, _, dummy = devices.row_geometry(kit, length, 1)
@@ -141,7 +141,7 @@ def close(canvas, quad):
     """Close a p-tap ring around everything drawn, and tie the dummies out to it on li; returns ring and hole."""
     ring, inner = ptap_ring.around(canvas, RING_ROWS)
     for device in quad.dummies:
-        devices.tie_out(canvas, device, inner)
+        for_kit(canvas.kit).tie_out(canvas, device, inner)
     return ring, inner
 
 

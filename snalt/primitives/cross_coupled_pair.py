@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from snalt.devices import sky130 as devices
+from snalt.devices import for_kit
 from snalt.primitives import centroid
 from snalt.route import Canvas
 
@@ -20,7 +20,7 @@ JOINED = ((2,), (2,))
 def middle_gap(kit, length):
     """Space between the rows in nm: both inner heads, and a met2 route on each beside the source track."""
     rules = kit.RULES
-    head = devices.head_clearance(kit, length) + rules["licon"] // 2
+    head = for_kit(kit).head_clearance(kit, length) + rules["licon"] // 2
     track = rules["via1"] + 2 * rules["met2_via1_enc"] + rules["met2_space"]
     return 2 * head + 2 * track
 
@@ -29,7 +29,7 @@ def draw(kit, name, cell):
     """Draw one cross-coupled pair cell; returns the layout and a description of its rows and ring."""
     layout, top, canvas = centroid.new_cell(kit, name, cell)
     w_um, l_um = cell["w"], cell["l"]
-    _, length = devices.mos_size(kit, w_um, l_um)
+    _, length = for_kit(kit).mos_size(kit, w_um, l_um)
     quad = centroid.draw(canvas, w_um, l_um, SIDES, middle_gap(kit, length), JOINED)
     cross_wires(canvas, quad)
     ring, inner = centroid.close(canvas, quad)

@@ -2,8 +2,7 @@
 
 import klayout.db as db
 
-from snalt.devices import SizeError
-from snalt.devices import sky130 as devices
+from snalt.devices import SizeError, for_kit
 from snalt.primitives import rings
 from snalt.route import Canvas, snap
 
@@ -47,6 +46,7 @@ def build(kit, name, cell, ring_kind, source):
     if fingers < 2 or fingers % 2:
         raise SizeError(f"cell {name}: each unit needs an even number of fingers, got {fingers}")
 
+    devices = for_kit(kit)
     layout = db.Layout()
     layout.dbu = kit.DBU
     top = layout.create_cell(name)

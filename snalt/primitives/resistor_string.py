@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from snalt.devices import sky130 as devices
+from snalt.devices import for_kit
 from snalt.primitives import ptap_ring
 from snalt.route import Canvas
 
@@ -55,6 +55,7 @@ def tracks(spans):
 def draw(kit, name, cell):
     """Draw one resistor string cell; returns the layout and a description of its rings and rows."""
     w_um, l_um = cell["w"], cell["l"]
+    devices = for_kit(kit)
     width, length = devices.res_size(kit, w_um, l_um)
     rules, res = kit.RULES, kit.RES_RULES
     layout = db.Layout()

@@ -2,7 +2,7 @@
 
 import dataclasses
 
-from snalt.devices import sky130 as devices
+from snalt.devices import common, for_kit
 from snalt.route import box_um
 
 
@@ -14,9 +14,9 @@ class GuardRing:
     net: str
     mos: str
 
-    def around(self, canvas, rows, clearance=devices.RING_CLEARANCE):
+    def around(self, canvas, rows, clearance=common.RING_CLEARANCE):
         """Close the ring with the given contact rows around everything drawn; returns the ring and its hole."""
-        return devices.guard_ring(canvas, self.kind, rows, clearance)
+        return for_kit(canvas.kit).guard_ring(canvas, self.kind, rows, clearance)
 
     def declare(self, ring, inner, rows):
         """The ring's entry in a cell's structure, for the layout check."""

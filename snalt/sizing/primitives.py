@@ -4,7 +4,7 @@ import json
 from pathlib import Path
 
 from snalt import kits
-from snalt.devices import sky130 as devices
+from snalt.devices import for_kit
 
 # Finger W and L in um of each size, and the unit count and ring contact rows where the primitive has them.
 # The MOS arrays and ring cells have two fingers a unit, the diff pair and cross-coupled pair four fingers a device.
@@ -58,7 +58,7 @@ def table(kit_name):
             fingers = FINGERS[primitive]
             # gate area of one device or unit, or body area and the kit's model of one segment
             if primitive in RESISTORS:
-                width, _ = devices.res_size(kit, value["w"], value["l"])
+                width, _ = for_kit(kit).res_size(kit, value["w"], value["l"])
                 area = {"body_area_um2": round(value["w"] * value["l"], 6),
                         "model": kit.RES_HIGH_PO[width].removeprefix("sky130_fd_pr__")}
             else:
