@@ -1,38 +1,52 @@
 # SNALT build
 
 PYTHON ?= python3
-KIT := sky130
-SIZES := s m l
-PRIMITIVES := diff_pair cross_coupled_pair cascode_mirror mos_array ptap_ring nwell_ring resistor_string
-BENCHED := diff_pair cross_coupled_pair cascode_mirror mos_array resistor_string
-CELLS := $(foreach primitive,$(PRIMITIVES),$(foreach size,$(SIZES),$(primitive)_$(size)))
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+KITS := sky130 sg13g2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-
-PARAMS := build/params/primitives_$(KIT).json
-GDS := $(CELLS:%=build/gds/$(KIT)/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/$(KIT)/%.spice)
-BENCHES := $(BENCHED:%=build/benches/$(KIT)/%.spice)
 SOURCES := $(shell find snalt -name '*.py')
 
-.PHONY: all params gds netlists check test signoff clean
+# SG13G2's devices are the kit's PCells, which only the klayout program loads. The kit's PCell library writes
+# files to the temporary folder while it loads, so each build has a folder of its own.
+KLAYOUT_SG13G2 := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	$(KLAYOUT) -zz -r snalt/inside_klayout.py
+
+.PHONY: all params gds netlists check test signoff clean $(KITS:%=gds-%) $(KITS:%=check-%)
+.SECONDEXPANSION:
 
 all: gds netlists
 
-params: $(PARAMS)
-gds: $(GDS)
-netlists: $(NETLISTS) $(BENCHES)
+params: $(KITS:%=build/params/primitives_%.json)
+gds: $(KITS:%=gds-%)
+netlists: $(KITS:%=build/netlist/%/.built)
 
-$(PARAMS): $(SOURCES)
-	$(PYTHON) -m snalt.build params --kit $(KIT) --out $@
+# one kit's layouts, and the layout check on them
+$(KITS:%=gds-%): gds-%: build/gds/%/.built
+$(KITS:%=check-%): check-%: gds-%
+	$(PYTHON) -m snalt.layout_check build/gds/$*/*.gds
 
-$(GDS) &: $(PARAMS) $(SOURCES)
-	$(PYTHON) -m snalt.build gds --params $(PARAMS) --out build/gds/$(KIT) --structure build/params/$(KIT)
+build/params/primitives_%.json: $(SOURCES)
+	$(PYTHON) -m snalt.build params --kit $* --out $@
 
-$(NETLISTS) $(BENCHES) &: $(PARAMS) $(SOURCES) $(wildcard xschem/$(KIT)/*.sch xschem/$(KIT)/*.sym)
-	$(PYTHON) -m snalt.schematics --params $(PARAMS) --work build/xschem/$(KIT) --netlist build/netlist/$(KIT) --benches build/benches/$(KIT)
+# every cell of a kit in one run, from its parameter file
+build/gds/sky130/.built: build/params/primitives_sky130.json $(SOURCES)
+	rm -rf build/gds/sky130 build/params/sky130
+	$(PYTHON) -m snalt.build gds --params $< --out build/gds/sky130 --structure build/params/sky130
+	touch $@
+
+build/gds/sg13g2/.built: build/params/primitives_sg13g2.json $(SOURCES)
+	rm -rf build/gds/sg13g2 build/params/sg13g2 build/tmp
+	mkdir -p build/tmp
+	$(KLAYOUT_SG13G2) -rd args="gds --params $< --out build/gds/sg13g2 --structure build/params/sg13g2"
+	touch $@
+
+build/netlist/%/.built: build/params/primitives_%.json $(SOURCES) $$(wildcard xschem/$$*/*.sch) $(wildcard xschem/symbols/*.sym)
+	$(PYTHON) -m snalt.schematics --params $< --work build/xschem/$* --netlist build/netlist/$* --benches build/benches/$*
+	touch $@
 
 check: gds
-	$(PYTHON) -m snalt.layout_check $(GDS)
+	$(PYTHON) -m snalt.layout_check build/gds/*/*.gds
 
 test: all check
 	$(PYTHON) -m pytest tests

@@ -229,9 +229,13 @@ class Cell:
         if self.failures:
             return self.failures, ""
         nets = sorted({row["dummy_net"] for row in self.structure["rows"]})
-        summary = (f"{self.path}: {self.cell.name}: pass, {len(rings)} ring(s) closed on tap, "
-                   f"{' and '.join(self.kit.RING_METALS)}, {rows} row(s) with {dummies} dummies on {', '.join(nets) or 'no rail'}")
+        summary = (f"{self.path}: {self.cell.name}: pass, {len(rings)} ring(s) closed on {self.named('tap')}, "
+                   f"{' and '.join(self.named(metal) for metal in self.kit.RING_METALS)}, {rows} row(s) with {dummies} dummies on {', '.join(nets) or 'no rail'}")
         return [], summary
+
+    def named(self, role):
+        """The kit's own name of a drawing role."""
+        return getattr(self.kit, "LAYER_NAMES", {}).get(role, role)
 
     def fail(self, message):
         self.failures.append(f"{self.path}: {self.cell.name}: {message}")
@@ -240,6 +244,13 @@ class Cell:
         return db.Box(*(round(value / self.dbu) for value in values))
 
     def region(self, name):
+        """Merged shapes of one role; a kit that draws taps and diffusion on one layer tells them apart."""
+        if name in ("tap", "diff") and hasattr(self.kit, "split_active"):
+            tap, diff = self.kit.split_active(self.drawn("tap"), self.drawn("psdm"), self.drawn("nwell"))
+            return (tap if name == "tap" else diff).merged()
+        return self.drawn(name)
+
+    def drawn(self, name):
         return db.Region(self.cell.begin_shapes_rec(self.layout.layer(*self.kit.LAYERS[name]))).merged()
 
     def connect(self):
@@ -280,7 +291,12 @@ class Cell:
                     self.labels.setdefault(net, set()).add(text.string)
 
     def net(self, layer, point):
-        """Cluster id of the net under a point, or None where nothing is drawn."""
+        """Cluster id of the net under a point, or None where nothing is drawn.
+
+        Where the kit draws taps on the diffusion's layer, the diffusion's net stands for the tap's.
+        """
+        if layer not in self.layers:
+            layer = {"tap": "diff"}.get(layer, layer)
         found = self.l2n.probe_net(self.layers[layer], point)
         return found.cluster_id if found is not None else None
 
@@ -300,18 +316,18 @@ class Cell:
             band = db.Region(outer) - db.Region(hole)
             tap = taps.interacting(band)
             if tap.is_empty():
-                self.fail(f"{name}: no tap in the declared band {place(outer, dbu)} around the hole {place(hole, dbu)}")
+                self.fail(f"{name}: no {self.named('tap')} in the declared band {place(outer, dbu)} around the hole {place(hole, dbu)}")
                 rings.append({"ring": ring, "nets": set(), "hole": db.Region(hole)})
                 continue
             for polygon in tap.each():
                 if not outer.contains(polygon.bbox().p1) or not outer.contains(polygon.bbox().p2):
-                    self.fail(f"{name}: tap at {place(polygon.bbox(), dbu)} reaches beyond the declared outer box {place(outer, dbu)}")
+                    self.fail(f"{name}: {self.named('tap')} at {place(polygon.bbox(), dbu)} reaches beyond the declared outer box {place(outer, dbu)}")
 
             # find the tap loop
             opening = hole_around(tap, hole)
             if opening is None:
                 for gap in gaps(tap, outer, hole):
-                    self.fail(f"{name}: tap is not closed around the hole, gap at {place(gap, dbu)}")
+                    self.fail(f"{name}: {self.named('tap')} is not closed around the hole, gap at {place(gap, dbu)}")
                 area, opening = band, db.Region(hole)
             else:
                 area = tap
@@ -321,12 +337,12 @@ class Cell:
                 covered = self.region(metal) & area
                 if hole_around(covered, hole) is None:
                     for gap in gaps(covered, outer, hole):
-                        self.fail(f"{name}: {metal} is not closed around the hole, gap at {place(gap, dbu)}")
+                        self.fail(f"{name}: {self.named(metal)} is not closed around the hole, gap at {place(gap, dbu)}")
 
             # check the devices are inside the hole
             for layer in ("poly", "diff"):
                 for polygon in self.region(layer).not_inside(opening).each():
-                    self.fail(f"{name}: {layer} at {place(polygon.bbox(), dbu)} is outside the hole {place(opening.bbox(), dbu)}")
+                    self.fail(f"{name}: {self.named(layer)} at {place(polygon.bbox(), dbu)} is outside the hole {place(opening.bbox(), dbu)}")
 
             # find the rail net and its label
             nets = {self.net("tap", inner_point(polygon)) for polygon in tap.each()} - {None}

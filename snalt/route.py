@@ -27,6 +27,25 @@ class Canvas:
     def box(self, name, box):
         return self.rect(name, box.left, box.bottom, box.right, box.top)
 
+    def stretch(self, name, box, vertical=True, towards=None):
+        """Draw a box, lengthened to the kit's least area for its layer where the kit has one.
+
+        It grows at both ends along its length, or in y only towards "up" or "down".
+        """
+        least = self.rules.get(f"{name}_area", 0)
+        if towards and box.width() * box.height() < least:
+            height = snap_up(-(-least // box.width()), self.kit.GRID)
+            if towards == "up":
+                box = db.Box(box.left, box.bottom, box.right, box.bottom + height)
+            else:
+                box = db.Box(box.left, box.top - height, box.right, box.top)
+            return self.box(name, box)
+        across, along = (box.width(), box.height()) if vertical else (box.height(), box.width())
+        if across * along < least:
+            grow = snap_up((-(-least // across) - along + 1) // 2, self.kit.GRID)
+            box = box.enlarged(0, grow) if vertical else box.enlarged(grow, 0)
+        return self.box(name, box)
+
     def region(self, name):
         return db.Region(self.cell.begin_shapes_rec(self.layer(name)))
 
@@ -47,6 +66,8 @@ class Canvas:
                 self.rect(name, center - size // 2, near, center + size // 2, near + size)
             else:
                 self.rect(name, near, center - size // 2, near + size, center + size // 2)
+        if name == "mcon":
+            self.cover(center, start + size // 2, start + length - size // 2, vertical)
         return start, start + length
 
     def mcon(self, x, y, vertical=True):
@@ -56,10 +77,22 @@ class Canvas:
         side = half + rules["met1_mcon_enc"]
         end = half + rules["met1_mcon_enc_end"]
         self.rect("mcon", x - half, y - half, x + half, y + half)
-        self.rect("li", x - half, y - half, x + half, y + half)
+        if vertical:
+            self.cover(x, y, y, vertical)
+        else:
+            self.cover(y, x, x, vertical)
         if vertical:
             return self.rect("met1", x - side, y - end, x + side, y + end)
         return self.rect("met1", x - end, y - side, x + end, y + side)
+
+    def cover(self, center, low, high, vertical):
+        """li under a run of mcons from low to high at center, with the kit's enclosure at the sides and ends."""
+        rules = self.rules
+        half = rules["mcon"] // 2
+        side, end = half + rules.get("li_mcon_enc", 0), half + rules.get("li_mcon_enc_end", 0)
+        if vertical:
+            return self.rect("li", center - side, low - end, center + side, high + end)
+        return self.rect("li", low - end, center - side, high + end, center + side)
 
     def via1(self, x, y, met1_vertical=True, met2_vertical=False):
         """One via1 with landings on both metals, each extended along its wire."""

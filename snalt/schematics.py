@@ -11,7 +11,10 @@ from pathlib import Path
 from snalt import kits, params
 
 SOURCE = Path(__file__).resolve().parents[1] / "xschem"
-RCFILES = {"sky130": "sky130A/libs.tech/xschem/xschemrc"}
+RCFILES = {"sky130": "sky130A/libs.tech/xschem/xschemrc", "sg13g2": "ihp-sg13g2/libs.tech/xschem/xschemrc"}
+
+# Symbols of the primitives, the same for every kit
+SYMBOLS = SOURCE / "symbols"
 
 # Ring cells are judged by DRC, LVS and the layout check, and have no figure of their own
 WITHOUT_BENCH = ("ptap_ring", "nwell_ring")
@@ -63,7 +66,7 @@ def fill(template, name, cell, out):
     if not template.is_file():
         raise SchematicError(f"{template}: no schematic for cell {name}")
     values = {field: number_text(value) for field, value in cell.items()}
-    text = substitute(template, values | {"cell": name, "m": str(cell["fingers"])})
+    text = substitute(template, values | {"cell": name, "m": str(cell["fingers"]), "w_total": total_width(cell)})
 
     # a schematic draws a fixed number of units or outputs, which must be the cell's
     for field, pin in COUNTED_PINS.items():
@@ -80,9 +83,15 @@ def number_text(value):
     return f"{value:g}" if isinstance(value, float) else str(value)
 
 
+def total_width(cell):
+    """Width of all of a device's fingers together in um, as SG13G2's models take it."""
+    return number_text(round(cell["w"] * cell["fingers"], 6))
+
+
 def bench_values(cells):
-    """Placeholders of a testbench: each field of each cell, as ${<cell>_<field>}."""
-    return {f"{name}_{field}": number_text(value) for name, cell in cells.items() for field, value in cell.items()}
+    """Placeholders of a testbench: each field of each cell, as ${<cell>_<field>}, and its total width."""
+    values = {f"{name}_{field}": number_text(value) for name, cell in cells.items() for field, value in cell.items()}
+    return values | {f"{name}_w_total": total_width(cell) for name, cell in cells.items()}
 
 
 class Netlister:
@@ -99,7 +108,8 @@ class Netlister:
         self.environment = os.environ | {"HOME": str(home.resolve())}
 
     def run(self, schematic, out, subcircuit):
-        tcl = f"set undo_type memory; set top_is_subckt {int(subcircuit)}; append XSCHEM_LIBRARY_PATH {{:{self.library}}}"
+        tcl = (f"set undo_type memory; set top_is_subckt {int(subcircuit)}; "
+               f"append XSCHEM_LIBRARY_PATH {{:{self.library}:{SYMBOLS}}}")
         command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(self.rcfile), "--tcl", tcl,
                    "-o", str(out.parent.resolve()), "-N", out.name, str(schematic.resolve())]
 

@@ -15,7 +15,10 @@ from snalt.sizing import primitives as sizing
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 KIT = "sky130"
-CELLS = list(sizing.table(KIT)["cells"])
+KITS = ("sky130", "sg13g2")
+
+# Every cell of both kits, as kit/cell
+CELLS = [f"{kit}/{name}" for kit in KITS for name in sizing.table(kit)["cells"]]
 SIDES = ("bottom", "right", "top", "left")
 
 # Width of every cut, one grid step
@@ -28,10 +31,13 @@ def run(module, *args):
 
 
 @pytest.fixture(scope="module")
-def built(built_cells):
-    """Every cell of the sizing table, each GDS paired with its declared structure."""
-    work, table = built_cells
-    return {name: (work / "gds" / KIT / f"{name}.gds", work / "params" / KIT / f"{name}.json") for name in table}
+def built(built_cells, built_sg13g2):
+    """Every cell of both kits' sizing tables, as kit/cell, each GDS paired with its declared structure."""
+    cells = {}
+    for kit, (work, table) in zip(KITS, (built_cells, built_sg13g2)):
+        for name in table:
+            cells[f"{kit}/{name}"] = (work / "gds" / kit / f"{name}.gds", work / "params" / kit / f"{name}.json")
+    return cells
 
 
 class Cut:
@@ -49,6 +55,10 @@ class Cut:
     def region(self, name):
         return db.Region(self.cell.begin_shapes_rec(self.layout.layer(*self.kit.LAYERS[name]))).merged()
 
+    def named(self, role):
+        """The kit's own name of a drawing role, as the check's messages give it."""
+        return getattr(self.kit, "LAYER_NAMES", {}).get(role, role)
+
     def box(self, values):
         return db.Box(*(round(value / self.layout.dbu) for value in values))
 
@@ -62,7 +72,7 @@ class Cut:
         if names is None:
             indexes = self.layout.layer_indexes()
         else:
-            indexes = [self.layout.layer(*self.kit.LAYERS[name]) for name in names]
+            indexes = [self.layout.layer(*self.kit.LAYERS[name]) for name in names if name in self.kit.LAYERS]
         for index in indexes:
             shapes = self.cell.shapes(index)
             texts = [shape.text for shape in shapes.each() if shape.is_text()]
@@ -110,6 +120,15 @@ def slot(outer, hole, side):
     return db.Box(low, y, high, y + SLOT)
 
 
+def flat(name):
+    """A kit/cell name as one file name."""
+    return name.replace("/", "-")
+
+
+def cell_of(name):
+    return name.split("/")[-1]
+
+
 def report(failures):
     for line in failures:
         print(f"  {line}")
@@ -152,20 +171,20 @@ def test_open_ring(built, tmp_path, name, side):
     outer, hole = cut.ring()
     gap = slot(outer, hole, side)
     cut.erase(gap)
-    gds = cut.write(tmp_path / f"{name}.gds")
+    gds = cut.write(tmp_path / f"{flat(name)}.gds")
 
     failures = layout_check.check(gds, cut.structure_path)
     print(f"{name}: ring cut on the {side} at {layout_check.place(gap, cut.layout.dbu)}")
     report(failures)
     where = layout_check.place(gap, cut.layout.dbu)
-    assert any("tap is not closed" in line and where in line and name in line for line in failures)
+    assert any("tap is not closed" in line and where in line and cell_of(name) in line for line in failures)
     for metal in cut.kit.RING_METALS:
-        assert any(f"{metal} is not closed" in line and where in line for line in failures)
+        assert any(f"{cut.named(metal)} is not closed" in line and where in line for line in failures)
 
     # expect the command to fail and name the file
     result = check_cli(gds, "--structure", cut.structure_path)
     assert result.returncode == 1
-    assert any(line.startswith(f"{gds}: {name}: ") and where in line for line in result.stderr.splitlines())
+    assert any(line.startswith(f"{gds}: {cell_of(name)}: ") and where in line for line in result.stderr.splitlines())
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -174,13 +193,13 @@ def test_open_met1(built, tmp_path, name):
     outer, hole = cut.ring()
     gap = slot(outer, hole, "top")
     cut.erase(gap, ["met1"])
-    gds = cut.write(tmp_path / f"{name}.gds")
+    gds = cut.write(tmp_path / f"{flat(name)}.gds")
 
     failures = layout_check.check(gds, cut.structure_path)
     print(f"{name}: met1 cut on the top, li closed")
     report(failures)
     where = layout_check.place(gap, cut.layout.dbu)
-    assert any("met1 is not closed" in line and where in line for line in failures)
+    assert any(f"{cut.named('met1')} is not closed" in line and where in line for line in failures)
     assert not any("tap is not closed" in line or "li is not closed" in line for line in failures)
 
 
@@ -201,7 +220,7 @@ def test_missing_dummy(built, tmp_path, name, side):
         else:
             box.left = (gate.left + max(other.right for other in neighbours)) // 2
     cut.erase(box & hole)
-    gds = cut.write(tmp_path / f"{name}.gds")
+    gds = cut.write(tmp_path / f"{flat(name)}.gds")
 
     failures = layout_check.check(gds, cut.structure_path)
     print(f"{name}: {side} dummy of the upper row erased")
@@ -230,7 +249,7 @@ def test_floating_dummy_gate(built, tmp_path, name, side):
             head = db.Box(poly.left, poly.bottom, poly.right, island.bottom - above)
         cut.erase(head, ["poly", "licon", "npc"])
         what, terminal = "gate head of the dummy erased", "gate"
-    gds = cut.write(tmp_path / f"{name}.gds")
+    gds = cut.write(tmp_path / f"{flat(name)}.gds")
 
     failures = layout_check.check(gds, cut.structure_path)
     print(f"{name}, {side}: {what}")
@@ -255,7 +274,8 @@ def test_declared_ring_missing(built, tmp_path, name):
     failures = layout_check.check(gds, path)
     print(f"{name}: structure declares a second ring")
     report(failures)
-    assert any("ring 2" in line and "no tap" in line for line in failures)
+    tap = getattr(kits.load(structure["kit"]), "LAYER_NAMES", {}).get("tap", "tap")
+    assert any("ring 2" in line and f"no {tap}" in line for line in failures)
     assert any("declares 2 ring(s)" in line for line in failures)
 
 
@@ -269,7 +289,7 @@ def test_ring_without_rail_label(built, tmp_path, name):
         shapes = cut.cell.shapes(cut.layout.layer(*cut.kit.LAYERS[label]))
         for shape in [shape for shape in shapes.each() if shape.is_text() and shape.text.string == rail]:
             shapes.erase(shape)
-    gds = cut.write(tmp_path / f"{name}.gds")
+    gds = cut.write(tmp_path / f"{flat(name)}.gds")
 
     failures = layout_check.check(gds, cut.structure_path)
     print(f"{name}: {rail} labels removed")
@@ -285,13 +305,13 @@ def test_poly_outside_hole(built, tmp_path, name):
     # draw a poly strip beyond the ring's right side
     stray = db.Box(outer.right + 500, outer.bottom, outer.right + 650, outer.top)
     cut.cell.shapes(cut.layout.layer(*cut.kit.LAYERS["poly"])).insert(stray)
-    gds = cut.write(tmp_path / f"{name}.gds")
+    gds = cut.write(tmp_path / f"{flat(name)}.gds")
 
     failures = layout_check.check(gds, cut.structure_path)
     print(f"{name}: poly drawn outside the ring")
     report(failures)
-    assert any("poly at" in line and layout_check.place(stray, cut.layout.dbu) in line and "outside the hole" in line
-               for line in failures)
+    assert any(f"{cut.named('poly')} at" in line and layout_check.place(stray, cut.layout.dbu) in line
+               and "outside the hole" in line for line in failures)
 
 
 def bad_inputs(built, tmp_path):
@@ -322,7 +342,7 @@ def bad_inputs(built, tmp_path):
     layout.top_cell().name = "other"
     renamed = tmp_path / "renamed.gds"
     layout.write(str(renamed))
-    cases["GDS without the cell"] = ([renamed, "--structure", structure], renamed, ["no cell named", CELLS[0]])
+    cases["GDS without the cell"] = ([renamed, "--structure", structure], renamed, ["no cell named", cell_of(CELLS[0])])
 
     # break structure files
     absent = tmp_path / "absent.json"
@@ -370,14 +390,14 @@ def test_usage(args):
     assert result.stderr.startswith("error:")
 
 
-@pytest.mark.parametrize("name, kind", [("resistor_string_m", "mos"), ("mos_array_m", "resistor")],
+@pytest.mark.parametrize("name, kind", [("sky130/resistor_string_m", "mos"), ("sky130/mos_array_m", "resistor")],
                          ids=["segments-declared-as-fingers", "fingers-declared-as-segments"])
 def test_row_kind_must_match(built, tmp_path, name, kind):
     gds, structure_path = built[name]
     structure = json.loads(structure_path.read_text())
     for row in structure["rows"]:
         row["kind"] = kind
-    path = tmp_path / f"{name}.json"
+    path = tmp_path / f"{flat(name)}.json"
     path.write_text(json.dumps(structure))
 
     failures = layout_check.check(gds, path)

@@ -12,6 +12,22 @@ from snalt.route import snap, snap_up
 RING_CLEARANCE = 300
 
 
+def check_row(kit, sides, joined, choices=("top", "bottom", "none")):
+    """Refuse a row's gate contact sides, or joined heads, that no finger row can draw; returns joined as a set.
+
+    joined lists fingers f whose gate shares one contact head with finger f + 1, which needs the same side.
+    """
+    if not sides or any(side not in choices for side in sides):
+        raise SizeError(f"each finger needs a contact side out of {', '.join(choices)}, got {sides!r}")
+    joined = set(joined)
+    for finger in joined:
+        if isinstance(finger, bool) or not isinstance(finger, int) or finger not in range(1, len(sides)) \
+                or finger + 1 in joined or sides[finger - 1] != sides[finger] or sides[finger] == "none":
+            raise SizeError(f"finger {finger!r} can't share its contact head with the next finger "
+                            f"of a row with sides {sides!r}")
+    return joined
+
+
 def tie_dummy(canvas, device):
     """Join a one-finger dummy's source, drain and gate pad on one li shape, on the side of its pad."""
     pad = device.terminal("g1")

@@ -63,21 +63,14 @@ def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0, joined=()):
     width, length = mos_size(kit, w_um, l_um)
     if kind not in ("nfet", "pfet"):
         raise SizeError(f"unknown MOS kind '{kind}', expected nfet or pfet")
-    if not sides or any(side not in SIDES for side in sides):
-        raise SizeError(f"each finger needs a contact side out of {', '.join(SIDES)}, got {sides!r}")
     rules = kit.RULES
     fingers = len(sides)
     end, pitch, total = row_geometry(kit, length, fingers)
     licon_half = rules["licon"] // 2
     device = Device(kind, kit.DEVICES[kind], width, length, fingers)
 
-    # refuse joined pairs that don't share a side, and colliding contact heads, before anything is drawn
-    joined = set(joined)
-    for finger in joined:
-        if isinstance(finger, bool) or not isinstance(finger, int) or finger not in range(1, fingers) \
-                or finger + 1 in joined or sides[finger - 1] != sides[finger] or sides[finger] == "none":
-            raise SizeError(f"finger {finger!r} can't share its contact head with the next finger "
-                            f"of a row with sides {sides!r}")
+    # refuse bad sides, joined pairs that don't share a side, and colliding contact heads, before anything is drawn
+    joined = common.check_row(kit, sides, joined, SIDES)
     head = head_span(kit, length)
     near = head_clearance(kit, length)
     if pitch - length // 2 - head // 2 < rules["poly_space"]:

@@ -39,12 +39,23 @@ CUTS = (("licon", ("poly", "diff"), "li"), ("mcon", ("li",), "met1"), ("via1", (
 LABELS = {"li": "li_label", "met1": "met1_label", "met2": "met2_label"}
 
 # Layers that a guard ring closes on, besides its tap
-RING_METALS = ("li",)
+RING_METALS = ("li", "met1")
+
+# The kit's own names of the roles, for messages
+LAYER_NAMES = {"diff": "Activ", "tap": "Activ tap", "poly": "GatPoly", "licon": "Cont", "li": "Metal1", "mcon": "Via1",
+               "met1": "Metal2", "via1": "Via2", "met2": "Metal3", "psdm": "pSD", "nsdm": "nSD", "nwell": "NWell"}
 
 # Implant and well of each tap kind, with their enclosure of the tap in nm, and the layers whose pieces
 # a guard ring merges when they come closer than their spacing
 TAP_LAYERS = {"ptap": (("psdm", 30),), "ntap": (("nwell", 240),)}
 GAP_LAYERS = {"psdm": 310}
+
+
+def split_active(active, pimplant, well):
+    """Taps and device diffusion of the Activ layer, both on one layer here: p+ outside NWell and n+ inside it are taps."""
+    tap = ((active & pimplant) - well) + ((active & well) - pimplant)
+    return tap, active - tap
+
 
 DEVICES = {
     "nfet": "sg13_lv_nmos",
@@ -88,6 +99,9 @@ RULES = {
     "met2_via1_enc_end": 50,
     "met2_width": 200,
     "met2_space": 210,
+    "li_area": 90000,
+    "met1_area": 144000,
+    "met2_area": 144000,
     "implant_enc": 30,
     "implant_space": 310,
     "nwell_pdiff_enc": 310,

@@ -14,7 +14,6 @@ ROWS = (("A", "B", "B", "A"), ("B", "A", "A", "B"))
 # Source and drain columns of each row, left to right: the drain of A or B, or the common source S
 DIFFUSIONS = (("A", "S", "B", "S", "A"), ("B", "S", "A", "S", "B"))
 
-TRACK_PITCH = 400
 RING_ROWS = 1
 
 
@@ -87,13 +86,14 @@ def draw(canvas, w_um, l_um, sides, gap, joined=((), ())):
     for box in straps.values():
         canvas.box("li", box)
 
-    # source and drain columns on met1, with m2 tracks two to a row
+    # source and drain columns on met1, with m2 tracks two to a row, one track width and one space apart
     column_x = [rows[0].terminal(f"sd{column}").center().x for column in range(5)]
     met1_half = rules["via1"] // 2 + rules["met1_via1_enc"]
+    track_pitch = 2 * (rules["via1"] // 2 + rules["met2_via1_enc"]) + rules["met2_space"]
     tracks = {}
     for index, row in enumerate(rows):
         middle = row.box.center().y
-        tracks[index] = {"upper": middle + TRACK_PITCH // 2, "lower": middle - TRACK_PITCH // 2}
+        tracks[index] = {"upper": middle + track_pitch // 2, "lower": middle - track_pitch // 2}
     reach = rules["via1"] // 2 + rules["met1_via1_enc_end"]
     columns = {}
     for index, row in enumerate(rows):
@@ -106,7 +106,7 @@ def draw(canvas, w_um, l_um, sides, gap, joined=((), ())):
             key = (net, column) if net == "S" else (net, column, index)
             columns[key] = columns.get(key, db.Box()) + box
     for box in columns.values():
-        canvas.box("met1", box)
+        canvas.stretch("met1", box)
 
     # drain connectors at the sides, on met1 over the dummies
     left_x = next(device for device, _, is_left in dummies if is_left).terminal("poly1").center().x

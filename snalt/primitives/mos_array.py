@@ -68,7 +68,8 @@ def build(kit, name, cell, ring_kind, source):
     first, last = rows_drawn[0].terminal("g1"), rows_drawn[-1].terminal(f"g{fingers}")
     strap = canvas.rect("li", first.left, first.bottom, last.right, last.top)
     landing = canvas.mcon(snap(span // 2, kit.GRID), strap.center().y, vertical=False)
-    gate = canvas.rect("met1", landing.left - GATE_PAD, landing.bottom, landing.right + GATE_PAD, landing.top)
+    gate = canvas.stretch("met1", db.Box(landing.left - GATE_PAD, landing.bottom, landing.right + GATE_PAD, landing.top),
+                          towards="up")
 
     # source and drain columns on met1: sources meet on a met2 bus across the row, drains drop below it
     middle = snap(width // 2, kit.GRID)
@@ -85,7 +86,8 @@ def build(kit, name, cell, ring_kind, source):
             if column % 2:
                 drain_columns.append(canvas.rect("met1", x - met1_half, bottom_y, x + met1_half, high + rules["met1_mcon_enc_end"]))
             else:
-                canvas.rect("met1", x - met1_half, low - rules["met1_mcon_enc_end"], x + met1_half, high + rules["met1_mcon_enc_end"])
+                canvas.stretch("met1", db.Box(x - met1_half, low - rules["met1_mcon_enc_end"], x + met1_half,
+                                              high + rules["met1_mcon_enc_end"]), towards="down")
                 canvas.via1(x, middle)
                 source_x.append(x)
 

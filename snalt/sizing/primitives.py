@@ -40,6 +40,24 @@ SIZES = {
             "l": {"w": 2.0, "l": 0.5, "units": 4, "ring_rows": 3},
         },
     },
+    "sg13g2": {
+        "diff_pair": {"s": {"w": 0.5, "l": 0.5}, "m": {"w": 1.0, "l": 0.5}, "l": {"w": 2.5, "l": 0.5}},
+        "mos_array": {
+            "s": {"w": 0.5, "l": 0.5, "units": 4, "kind": "nfet"},
+            "m": {"w": 1.0, "l": 0.5, "units": 4, "kind": "nfet"},
+            "l": {"w": 2.0, "l": 0.5, "units": 4, "kind": "nfet"},
+        },
+        "ptap_ring": {
+            "s": {"w": 0.5, "l": 0.5, "units": 4, "ring_rows": 1},
+            "m": {"w": 1.0, "l": 0.5, "units": 4, "ring_rows": 2},
+            "l": {"w": 2.0, "l": 0.5, "units": 4, "ring_rows": 3},
+        },
+        "nwell_ring": {
+            "s": {"w": 0.5, "l": 0.5, "units": 4, "ring_rows": 1},
+            "m": {"w": 1.0, "l": 0.5, "units": 4, "ring_rows": 2},
+            "l": {"w": 2.0, "l": 0.5, "units": 4, "ring_rows": 3},
+        },
+    },
 }
 FINGERS = {"diff_pair": 4, "cross_coupled_pair": 4, "cascode_mirror": 4, "mos_array": 2, "ptap_ring": 2, "nwell_ring": 2,
            "resistor_string": 8}

@@ -138,9 +138,10 @@ foreach size s m l
       let high = v(vd)[before]
     end
 
-    * sweep the bracket in 10 uV steps
-    let low = low - 10u
-    let high = high + 10u
+    * sweep the bracket in 10 uV steps, from 25 uV outside it, so that no point of the coarse grid is a point
+    * of this one and the crossing never falls in the first step, where meas misses it
+    let low = low - 25u
+    let high = high + 25u
     dc VDIFF $&low $&high 10u
     let out = v(dp_$size) - v(dn_$size)
     meas dc balance_$size when out=0

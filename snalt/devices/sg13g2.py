@@ -1,0 +1,138 @@
+"""SG13G2 MOSFETs from the kit's PCells, and taps
+
+The fingers are the kit's nmos and pmos PCells of one gate each, placed so that each finger's right contact
+column lies on the next one's left column and they share one diffusion. The PCells draw no gate contact, so
+the contact heads are drawn here. The PCells are in the SG13_dev library, which the kit registers only inside
+the klayout program with KLAYOUT_PATH set to the kit's libs.tech/klayout.
+"""
+
+import klayout.db as db
+
+from snalt import kits
+from snalt.devices import Device, SizeError, common, to_nm
+from snalt.devices.common import RING_CLEARANCE, ring_width, row_centers, tie_dummy, tie_out  # noqa: F401
+
+SIDES = ("top", "bottom", "none")
+
+# Offsets in the PCells, in nm: Activ edge to the gate, the gate to the next contact column's far edge,
+# and the contact column's width and its offset from the Activ edge
+PCELL_END = 340
+PCELL_GAP = 380
+COLUMN = 160
+COLUMN_OFFSET = 70
+
+
+def check_kit(kit):
+    if getattr(kit, "NAME", None) != "sg13g2":
+        raise kits.KitError(f"the SG13G2 device module can't draw for kit '{getattr(kit, 'NAME', kit)}'")
+
+
+def mos_size(kit, w_um, l_um):
+    """Finger width and length in nm, refused below the kit's minimum, off grid, or where the PCells break.
+
+    The kit's PCells draw broken devices for fingers under 0.3 um that are not a whole number of 10 nm.
+    """
+    check_kit(kit)
+    rules = kit.RULES
+    width = to_nm(w_um, "finger width W", kit.GRID, rules["gate_width_min"])
+    length = to_nm(l_um, "gate length L", kit.GRID, rules["gate_length_min"])
+    if width < rules["gate_width_step_below"] and width % rules["gate_width_step"]:
+        raise SizeError(f"finger width W = {w_um} um: under {rules['gate_width_step_below'] / 1000:g} um the kit's "
+                        f"PCells need a whole number of {rules['gate_width_step']} nm")
+    return width, length
+
+
+def row_geometry(kit, length, fingers):
+    """Offsets of a finger row in nm: first gate edge, gate pitch and total diffusion length."""
+    pitch = length + PCELL_GAP
+    return PCELL_END, pitch, 2 * PCELL_END + fingers * length + (fingers - 1) * PCELL_GAP
+
+
+def head_span(kit, length):
+    """Width of a gate's contact head in nm."""
+    rules = kit.RULES
+    return max(length, rules["licon"] + 2 * rules["licon_poly_enc"])
+
+
+def head_clearance(kit, length):
+    """Space in nm between the diffusion and a gate's contact cut: the head's Metal1 clears the contact columns."""
+    rules = kit.RULES
+    return max(rules["licon_poly_diff_space"], rules["li_space"] + rules["li_licon_enc_end"])
+
+
+def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0, joined=()):
+    """Place a row of one-gate PCells on one diffusion, each with a contact head on the given side.
+
+    sides gives, for each finger, where its poly contact goes: top, bottom or none. joined lists fingers f
+    whose gate shares one contact head with finger f + 1, on a poly bar across both, on the same side.
+    Terminals: sd0..sdN (Metal1 columns of the PCells), g1..gN (Metal1 pads) and poly1..polyN.
+    """
+    kit = canvas.kit
+    width, length = mos_size(kit, w_um, l_um)
+    if kind not in kit.PCELLS:
+        raise SizeError(f"unknown MOS kind '{kind}', expected nfet or pfet")
+    joined = common.check_row(kit, sides, joined, SIDES)
+    fingers = len(sides)
+    rules = kit.RULES
+    end, pitch, total = row_geometry(kit, length, fingers)
+    device = Device(kind, kit.DEVICES[kind], width, length, fingers, box=db.Box(x0, y0, x0 + total, y0 + width))
+
+    # one PCell a finger, each on the last one's right column
+    pcell = canvas.layout.create_cell(kit.PCELLS[kind], kit.PCELL_LIBRARY,
+                                      {"w": width * 1e-9, "l": length * 1e-9, "ng": 1})
+    if pcell is None:
+        raise SizeError(f"the kit's {kit.PCELL_LIBRARY} library is not loaded: run the SG13G2 build inside klayout "
+                        f"with KLAYOUT_PATH set to the kit's libs.tech/klayout")
+    for finger in range(fingers):
+        canvas.cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(x0 + finger * pitch, y0)))
+    for column in range(fingers + 1):
+        left = x0 + COLUMN_OFFSET + column * pitch
+        device.terminals[f"sd{column}"] = ("li", db.Box(left, y0, left + COLUMN, y0 + width))
+
+    # contact heads, clear of the contact columns' Metal1
+    near = head_clearance(kit, length)
+    head = head_span(kit, length)
+    for finger, side in enumerate(sides, start=1):
+        left = x0 + end + (finger - 1) * pitch
+        center = left + length // 2
+        bottom, top = y0 - rules["poly_endcap"], y0 + width + rules["poly_endcap"]
+        if side != "none":
+            cut_low = y0 + width + near if side == "top" else y0 - near - rules["licon"]
+            cut_y = (cut_low, cut_low + rules["licon"])
+            if side == "top":
+                top = cut_y[1] + rules["licon_poly_enc"]
+            else:
+                bottom = cut_y[0] - rules["licon_poly_enc"]
+            if finger - 1 in joined:
+                pad = device.terminal(f"g{finger - 1}")
+            elif finger in joined:
+                pad = head_pad(canvas, left + (pitch + length) // 2, cut_y, (left, left + pitch + length))
+            else:
+                pad = head_pad(canvas, center, cut_y, (center - head // 2, center + head // 2))
+            device.terminals[f"g{finger}"] = ("li", pad)
+            canvas.rect("poly", left, bottom, left + length, top)
+        device.terminals[f"poly{finger}"] = ("poly", db.Box(left, bottom, left + length, top))
+    return device
+
+
+def head_pad(canvas, center, cut_y, poly_x):
+    """Draw one gate contact head: the contact at center, its poly from poly_x and the Metal1 pad; returns the pad."""
+    rules = canvas.kit.RULES
+    half = rules["licon"] // 2
+    enclosure = rules["licon_poly_enc"]
+    cut = canvas.rect("licon", center - half, cut_y[0], center + half, cut_y[1])
+    canvas.rect("poly", poly_x[0], cut.bottom - enclosure, poly_x[1], cut.top + enclosure)
+    reach = rules["li_licon_enc_end"]
+    return canvas.rect("li", cut.left - reach, cut.bottom, cut.right + reach, cut.top)
+
+
+def tap_ring(canvas, inner, width_nm, kind="ptap"):
+    """Draw a closed tap ring around an inner box (see the shared device module)."""
+    check_kit(canvas.kit)
+    return common.tap_ring(canvas, inner, width_nm, kind)
+
+
+def guard_ring(canvas, kind, rows, clearance=RING_CLEARANCE):
+    """Close a tap ring of the given contact rows around everything drawn so far; returns the ring and its hole."""
+    check_kit(canvas.kit)
+    return common.guard_ring(canvas, kind, rows, clearance)
