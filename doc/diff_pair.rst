@@ -70,3 +70,35 @@ For each size the bench first sweeps ±20 mV in 1 mV steps. A balance outside th
 In ``signoff run signoff/primitives_sky130.toml`` at commit d1b8198, and again at commit 79ea378 after the ring moved onto the shared ``ptap_ring`` generator, the extracted netlists with wire resistance gave offsets below 0.0001 uV at all five corners and all three sizes, which is the numerical floor of the sweep. A source of 150 uV in series with one gate moves the figure by 150.000 uV in the bench's own test, so the bench does see an offset of that size.
 
 The extraction carries wire resistance and capacitance and the drawn source and drain areas. It carries no stress from the diffusion's length or the trench, no well proximity and no process gradient, so the figure shows only that the routing keeps the two halves equal. Random mismatch is not part of this row.
+
+SG13G2
+======
+
+The same generator draws the pair on SG13G2, where each finger is one of the kit's ``nmos`` PCells of one gate, placed inside the klayout program. The fingers of a row share one diffusion, each finger's right contact column lying on the next one's left column, and the dummies stand on diffusions of their own, 0.21 um away. The gate contact heads, the routing and the p-tap ring are drawn by the project's code, on Cont, Metal1, Via1, Metal2, Via2 and Metal3 where SKY130 uses licon, li, mcon, met1, via1 and met2. The schematic gives each device as one ``sg13_lv_nmos`` with the width of all four fingers and ``ng=4``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Finger W x L (um)
+     - Gate area per device (um2)
+     - Cell area (um2)
+     - Wiring capacitance (fF)
+   * - ``diff_pair_s``
+     - 0.5 x 0.5
+     - 1.0
+     - 35.3
+     - 7.6
+   * - ``diff_pair_m``
+     - 1.0 x 0.5
+     - 2.0
+     - 43.2
+     - 8.5
+   * - ``diff_pair_l``
+     - 2.5 x 0.5
+     - 5.0
+     - 66.7
+     - 13.5
+
+Areas and wiring capacitances are those of ``signoff run signoff/primitives_sg13g2.toml`` at commit 701e799, in which DRC, LVS and extraction passed for all twelve SG13G2 cells. The SG13G2 bench holds the inputs at a 0.6 V common mode and widens its search to 1.2 V at most, with the loads and tail of the SKY130 bench. In the same run the offsets were below 0.0001 uV at all five corners and all three sizes, the largest 0.000052 uV for ``diff_pair_l`` at ss, which is the numerical floor of the sweep.
+

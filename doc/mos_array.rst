@@ -147,6 +147,69 @@ The extraction carries wire and contact resistance but no process gradient or st
 
 The bench's own tests (``tests/test_mos_array_bench.py``) shift the gates of single units by known voltages and compare the figure with the hand estimate gm/Id times the shift, within 5 %. They cover the larger shift positive and negative, one shift just past the limit, a missing cell and a missing drain source.
 
+SG13G2
+======
+
+The same generator draws the MOS array and both ring cells on SG13G2, where each unit is two of the kit's ``nmos`` or ``pmos`` PCells of one gate on a shared diffusion, placed inside the klayout program. The ring is the project's own: Activ with pSD, or Activ in NWell for the n-tap ring, under Cont, Metal1, Via1 and Metal2. Short Metal2 shapes, the gate pad and the source columns of the narrow units, are lengthened to the kit's least Metal2 area of 0.144 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Units, fingers x W / L
+     - Ring contact rows
+     - Cell area (um2)
+     - Wiring capacitance (fF)
+   * - ``mos_array_s``
+     - 4 units, 2 x 0.5 / 0.5 um
+     - 1
+     - 38.3
+     - 5.1
+   * - ``mos_array_m``
+     - 4 units, 2 x 1.0 / 0.5 um
+     - 1
+     - 44.7
+     - 5.8
+   * - ``mos_array_l``
+     - 4 units, 2 x 2.0 / 0.5 um
+     - 1
+     - 57.6
+     - 8.0
+   * - ``ptap_ring_s``
+     - 4 NMOS units, 2 x 0.5 / 0.5 um
+     - 1
+     - 38.4
+     - 3.8
+   * - ``ptap_ring_m``
+     - 4 NMOS units, 2 x 1.0 / 0.5 um
+     - 2
+     - 56.3
+     - 4.5
+   * - ``ptap_ring_l``
+     - 4 NMOS units, 2 x 2.0 / 0.5 um
+     - 3
+     - 83.1
+     - 6.4
+   * - ``nwell_ring_s``
+     - 4 PMOS units, 2 x 0.5 / 0.5 um
+     - 1
+     - 46.1
+     - 6.3
+   * - ``nwell_ring_m``
+     - 4 PMOS units, 2 x 1.0 / 0.5 um
+     - 2
+     - 65.3
+     - 6.9
+   * - ``nwell_ring_l``
+     - 4 PMOS units, 2 x 2.0 / 0.5 um
+     - 3
+     - 93.6
+     - 8.5
+
+Areas and wiring capacitances are those of ``signoff run signoff/primitives_sg13g2.toml`` at commit 701e799, in which DRC, LVS and extraction passed for all twelve SG13G2 cells and both planted faults were caught. In the same run ``unit_error_pct`` of the SG13G2 bench, which biases each size from an ``sg13_lv_nmos`` replica of its unit as the SKY130 bench does, was 0.0023 to 0.0036 % in magnitude for ``mos_array_s``, whose sign is set by rounding as on SKY130, −0.0045 to −0.0072 % for ``_m`` and −0.0091 to −0.0146 % for ``_l`` over the five corners, the largest at ff.
+
+The layout check reads the SG13G2 layers from the kit module. Taps and device diffusion are both Activ there, so the check takes Activ under pSD outside NWell, and Activ in NWell without pSD, as taps. Its tests close, open and cut the rings and remove the end dummies of every SG13G2 cell as they do on SKY130.
+
 Layout check
 ============
 

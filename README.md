@@ -2,11 +2,11 @@
 
 SNALT is a Python library of analog layout primitives for SKY130 and IHP SG13G2, and the clocked comparator and 9-level flash quantizer built from them. The comparator follows the preamplifier and regenerative latch of the thesis on the building blocks of a 250 MHz, 10-bit continuous-time delta-sigma ADC (chapter 4.2). Every cell is drawn by the project's own code with klayout.db, has a schematic written apart from its layout, and is judged after parasitic extraction at five corners.
 
-All seven SKY130 primitives are built, each at three sizes: the common-centroid differential pair, the cross-coupled pair, the cascode current mirror, the MOS array, the p-tap and n-well guard rings, and the resistor string. `signoff run signoff/primitives_sky130.toml` ends in SIGNOFF PASS. The SG13G2 kit, both comparators and both flash quantizers are open items in `signoff/pending`.
+All seven SKY130 primitives are built, each at three sizes: the common-centroid differential pair, the cross-coupled pair, the cascode current mirror, the MOS array, the p-tap and n-well guard rings, and the resistor string. `signoff run signoff/primitives_sky130.toml` ends in SIGNOFF PASS. On SG13G2 the differential pair, the MOS array and both rings are built from the same primitive files, and `signoff run signoff/primitives_sg13g2.toml` ends in SIGNOFF OPEN on the rows of the three SG13G2 primitives not yet built. Those, both comparators and both flash quantizers are open items in `signoff/pending`.
 
 ## Set-up
 
-You need the tools that the flow calls: Python 3.11 with numpy and klayout, ngspice, Magic, Netgen, KLayout, xschem, the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`. Two commands do the rest.
+You need the tools that the flow calls: Python 3.11 with numpy and klayout, ngspice, Magic, Netgen, the klayout program, xschem, the SKY130 and IHP SG13G2 kits under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`. Two commands do the rest.
 
 ```
 make          # sizes, layouts (GDS), schematic netlists and testbench decks, all under build/
@@ -21,10 +21,13 @@ The project needs the command `signoff`, which runs DRC, LVS and extraction on t
 
 ```
 signoff run signoff/primitives_sky130.toml
+signoff run signoff/primitives_sg13g2.toml
 signoff sim signoff/primitives_sky130.toml diff_pair --corner ss
 ```
 
 The limits files are copies of the locked specification and must not be edited. Refresh them with `rsync -rl --exclude pending ../shared/lock/ .` when the specification changes.
+
+On both kits signoff runs LVS with Magic's extraction and Netgen. The specification names the kit's own KLayout LVS deck for SG13G2; that deck is not run, and signoff's LVS is the one that counts.
 
 ## Primitives
 
@@ -56,7 +59,9 @@ The areas are those of `signoff run signoff/primitives_sky130.toml` at commit b1
 
 The pairs are two rows of four fingers in the order ABBA and BAAB, so both devices share one centroid. The cross-coupled pair runs at the kit's minimum length, and its two cross wires are one wire placed twice, the second a half turn about the centre. The cascode mirror has its mirror devices in one row, each branch in two units mirrored about the reference in the middle, and its cascodes in a row above. The MOS array is a row of units with a common gate and source and a drain port for each unit, each unit on a diffusion of its own. The resistor string is a row of eight res_high_po segments in an interleaved order, with a port on each of its nine nodes. Every row ends in a dummy finger on its own diffusion, with gate, source and drain tied to the ring's rail, or in a dummy segment with both ends on it. Every cell is closed by a p-tap ring on VSS, or for PMOS an n-tap ring on VDD in its n-well, because Magic's full rules fail a cell without taps. The ring cells are signed off around a MOS array, since a cell with no device can't be matched in LVS. Ports and layouts are described in `doc/diff_pair.rst`, `doc/cross_coupled_pair.rst`, `doc/cascode_mirror.rst`, `doc/mos_array.rst` and `doc/resistor_string.rst`.
 
-The sizes come from `snalt/sizing/primitives.py`, which writes `build/params/primitives_sky130.json`. The layout generator reads that file, so a size is changed in one place. Sizes below the kit's minimum, sizes off the 5 nm grid and unknown kit names are refused with an error.
+The SG13G2 cells of the differential pair, the MOS array and both rings have the sizes of the SKY130 ones. Their areas are in `doc/diff_pair.rst` and `doc/mos_array.rst`.
+
+The sizes come from `snalt/sizing/primitives.py`, which writes `build/params/primitives_<kit>.json`. The layout generator reads that file, so a size is changed in one place. Sizes below the kit's minimum, sizes off the 5 nm grid and unknown kit names are refused with an error, and on SG13G2 so are fingers under 0.3 um that are not a whole number of 10 nm, for which the kit's PCells draw broken devices. The SG13G2 layouts are drawn inside the klayout program with `KLAYOUT_PATH` set to the kit's `libs.tech/klayout`, which `make` does for you.
 
 ## Layout check
 
@@ -86,13 +91,15 @@ Bias points are on each schematic. The ring cells have no bench of their own.
 
 | Path | Contents |
 |---|---|
-| `snalt/kits/` | Layers, rules and grid of each kit |
-| `snalt/devices/` | MOSFET rows and tap rings |
-| `snalt/primitives/` | One generator for each primitive |
+| `snalt/kits/` | Layers, rules and grid of each kit, under drawing roles named after SKY130's layers |
+| `snalt/devices/` | MOSFET rows and resistors of each kit, and the tap rings both share |
+| `snalt/primitives/` | One generator for each primitive, the same for both kits |
+| `snalt/inside_klayout.py` | The SG13G2 build, run by the klayout program, which loads the kit's PCells |
 | `snalt/route.py` | Straps, vias and pins |
 | `snalt/layout_check.py` | The ring and dummy check |
 | `snalt/sizing/` | Sizes of each cell |
-| `xschem/sky130/` | Schematics and testbenches |
+| `xschem/sky130/`, `xschem/sg13g2/` | Schematics and testbenches of each kit |
+| `xschem/symbols/` | Symbols of the primitives, shared by both kits |
 | `signoff/` | Configurations, the locked limits and the open items |
 | `tests/` | Unit tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | Datasheets of the primitives, the design review table and the CI time budget |
