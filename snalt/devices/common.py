@@ -28,6 +28,49 @@ def check_row(kit, sides, joined, choices=("top", "bottom", "none")):
     return joined
 
 
+def gate_head(canvas, device, finger, joined, placed):
+    """The pad of one finger's contact head: the pad before it where the two share one, else a pad drawn here.
+
+    placed is (gate left edge, gate pitch, gate length, head width, cut's low and high y).
+    """
+    left, pitch, length, head, cut_y = placed
+    if finger - 1 in joined:
+        return device.terminal(f"g{finger - 1}")
+    if finger in joined:
+        return head_pad(canvas, left + (pitch + length) // 2, cut_y, (left, left + pitch + length))
+    center = left + length // 2
+    return head_pad(canvas, center, cut_y, (center - head // 2, center + head // 2))
+
+
+def head_pad(canvas, center, cut_y, poly_x):
+    """Draw one gate contact head: the cut at center, its poly from poly_x, npc where the kit has it, and the pad
+    on li over the cut; returns the pad."""
+    rules = canvas.kit.RULES
+    half = rules["licon"] // 2
+    enclosure = rules["head_poly_enc"]
+    cut = canvas.rect("licon", center - half, cut_y[0], center + half, cut_y[1])
+    canvas.rect("poly", poly_x[0], cut.bottom - enclosure, poly_x[1], cut.top + enclosure)
+    if "npc_licon_enc" in rules:
+        npc = rules["npc_licon_enc"]
+        canvas.rect("npc", cut.left - npc, cut.bottom - npc, cut.right + npc, cut.top + npc)
+    reach = rules["head_li_reach"]
+    return canvas.rect("li", cut.left - reach, cut.bottom, cut.right + reach, cut.top)
+
+
+def checked_rings(check_kit):
+    """The tap ring and guard ring of a kit's device module, refusing any other kit."""
+
+    def tap_ring(canvas, inner, width_nm, kind="ptap"):
+        check_kit(canvas.kit)
+        return globals()["tap_ring"](canvas, inner, width_nm, kind)
+
+    def guard_ring(canvas, kind, rows, clearance=RING_CLEARANCE):
+        check_kit(canvas.kit)
+        return globals()["guard_ring"](canvas, kind, rows, clearance)
+
+    return tap_ring, guard_ring
+
+
 def tie_dummy(canvas, device):
     """Join a one-finger dummy's source, drain and gate pad on one li shape, on the side of its pad."""
     pad = device.terminal("g1")

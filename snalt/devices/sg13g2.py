@@ -94,7 +94,6 @@ def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0, joined=()):
     head = head_span(kit, length)
     for finger, side in enumerate(sides, start=1):
         left = x0 + end + (finger - 1) * pitch
-        center = left + length // 2
         bottom, top = y0 - rules["poly_endcap"], y0 + width + rules["poly_endcap"]
         if side != "none":
             cut_low = y0 + width + near if side == "top" else y0 - near - rules["licon"]
@@ -103,36 +102,12 @@ def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0, joined=()):
                 top = cut_y[1] + rules["licon_poly_enc"]
             else:
                 bottom = cut_y[0] - rules["licon_poly_enc"]
-            if finger - 1 in joined:
-                pad = device.terminal(f"g{finger - 1}")
-            elif finger in joined:
-                pad = head_pad(canvas, left + (pitch + length) // 2, cut_y, (left, left + pitch + length))
-            else:
-                pad = head_pad(canvas, center, cut_y, (center - head // 2, center + head // 2))
+            pad = common.gate_head(canvas, device, finger, joined, (left, pitch, length, head, cut_y))
             device.terminals[f"g{finger}"] = ("li", pad)
             canvas.rect("poly", left, bottom, left + length, top)
         device.terminals[f"poly{finger}"] = ("poly", db.Box(left, bottom, left + length, top))
     return device
 
 
-def head_pad(canvas, center, cut_y, poly_x):
-    """Draw one gate contact head: the contact at center, its poly from poly_x and the Metal1 pad; returns the pad."""
-    rules = canvas.kit.RULES
-    half = rules["licon"] // 2
-    enclosure = rules["licon_poly_enc"]
-    cut = canvas.rect("licon", center - half, cut_y[0], center + half, cut_y[1])
-    canvas.rect("poly", poly_x[0], cut.bottom - enclosure, poly_x[1], cut.top + enclosure)
-    reach = rules["li_licon_enc_end"]
-    return canvas.rect("li", cut.left - reach, cut.bottom, cut.right + reach, cut.top)
-
-
-def tap_ring(canvas, inner, width_nm, kind="ptap"):
-    """Draw a closed tap ring around an inner box (see the shared device module)."""
-    check_kit(canvas.kit)
-    return common.tap_ring(canvas, inner, width_nm, kind)
-
-
-def guard_ring(canvas, kind, rows, clearance=RING_CLEARANCE):
-    """Close a tap ring of the given contact rows around everything drawn so far; returns the ring and its hole."""
-    check_kit(canvas.kit)
-    return common.guard_ring(canvas, kind, rows, clearance)
+# rings that refuse any other kit
+tap_ring, guard_ring = common.checked_rings(check_kit)

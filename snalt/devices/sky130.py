@@ -113,28 +113,11 @@ def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0, joined=()):
                 top = cut_y[1]
             else:
                 bottom = cut_y[0]
-            if finger - 1 in joined:
-                pad = device.terminal(f"g{finger - 1}")
-            elif finger in joined:
-                pad = head_pad(canvas, left + (pitch + length) // 2, cut_y, (left, left + pitch + length))
-            else:
-                pad = head_pad(canvas, center, cut_y, (center - head // 2, center + head // 2))
+            pad = common.gate_head(canvas, device, finger, joined, (left, pitch, length, head, cut_y))
             device.terminals[f"g{finger}"] = ("li", pad)
         gate = canvas.rect("poly", left, bottom, left + length, top)
         device.terminals[f"poly{finger}"] = ("poly", gate)
     return device
-
-
-def head_pad(canvas, center, cut_y, poly_x):
-    """Draw one gate contact head: the licon at center, its poly from poly_x, npc and the li pad; returns the pad."""
-    rules = canvas.kit.RULES
-    licon_half = rules["licon"] // 2
-    reach = rules["licon_poly_enc_end"]
-    cut = canvas.rect("licon", center - licon_half, cut_y[0], center + licon_half, cut_y[1])
-    canvas.rect("poly", poly_x[0], cut.bottom - reach, poly_x[1], cut.top + reach)
-    npc = rules["npc_licon_enc"]
-    canvas.rect("npc", cut.left - npc, cut.bottom - npc, cut.right + npc, cut.top + npc)
-    return canvas.rect("li", cut.left - reach, cut.bottom, cut.right + reach, cut.top)
 
 
 def res_size(kit, w_um, l_um):
@@ -194,13 +177,5 @@ def res_high_po(canvas, w_um, l_um, x0=0, y0=0):
     return device
 
 
-def tap_ring(canvas, inner, width_nm, kind="ptap"):
-    """Draw a closed tap ring around an inner box (see the shared device module)."""
-    check_kit(canvas.kit)
-    return common.tap_ring(canvas, inner, width_nm, kind)
-
-
-def guard_ring(canvas, kind, rows, clearance=RING_CLEARANCE):
-    """Close a tap ring of the given contact rows around everything drawn so far; returns the ring and its hole."""
-    check_kit(canvas.kit)
-    return common.guard_ring(canvas, kind, rows, clearance)
+# rings that refuse any other kit
+tap_ring, guard_ring = common.checked_rings(check_kit)

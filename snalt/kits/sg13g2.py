@@ -78,6 +78,8 @@ RULES = {
     "licon": 160,
     "licon_space": 180,
     "licon_poly_enc": 70,
+    "head_poly_enc": 70,      # GatPoly of a gate contact head beyond its Cont
+    "head_li_reach": 50,      # Metal1 pad of a gate contact head beyond its Cont, across the gate
     "licon_poly_diff_space": 140,
     "tap_licon_enc": 70,
     "li_width": 160,

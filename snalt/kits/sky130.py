@@ -65,6 +65,8 @@ RULES = {
     "licon_gate_space": 55,
     "licon_poly_enc": 50,
     "licon_poly_enc_end": 80,
+    "head_poly_enc": 80,      # poly of a gate contact head beyond its licon
+    "head_li_reach": 80,      # li pad of a gate contact head beyond its licon, across the gate
     "poly_licon_diff_space": 250,
     "npc_licon_enc": 100,
     "npc_gate_space": 90,

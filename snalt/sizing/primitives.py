@@ -10,54 +10,44 @@ from snalt.devices import for_kit
 # The MOS arrays and ring cells have two fingers a unit, the diff pair and cross-coupled pair four fingers a device.
 # The resistor string has eight segments of the given body W and L. The cross-coupled pair is a latch's, at the kit's minimum length. The cascode mirror has four fingers a device,
 # as two units of two, a reference and the given outputs, and its own L for the cascodes; W, L and area are the mirror's.
+# Sizes that both kits share
+SHARED = {
+    "diff_pair": {"s": {"w": 0.5, "l": 0.5}, "m": {"w": 1.0, "l": 0.5}, "l": {"w": 2.5, "l": 0.5}},
+    "mos_array": {
+        "s": {"w": 0.5, "l": 0.5, "units": 4, "kind": "nfet"},
+        "m": {"w": 1.0, "l": 0.5, "units": 4, "kind": "nfet"},
+        "l": {"w": 2.0, "l": 0.5, "units": 4, "kind": "nfet"},
+    },
+    "ptap_ring": {
+        "s": {"w": 0.5, "l": 0.5, "units": 4, "ring_rows": 1},
+        "m": {"w": 1.0, "l": 0.5, "units": 4, "ring_rows": 2},
+        "l": {"w": 2.0, "l": 0.5, "units": 4, "ring_rows": 3},
+    },
+    "nwell_ring": {
+        "s": {"w": 0.5, "l": 0.5, "units": 4, "ring_rows": 1},
+        "m": {"w": 1.0, "l": 0.5, "units": 4, "ring_rows": 2},
+        "l": {"w": 2.0, "l": 0.5, "units": 4, "ring_rows": 3},
+    },
+}
 SIZES = {
     "sky130": {
-        "diff_pair": {"s": {"w": 0.5, "l": 0.5}, "m": {"w": 1.0, "l": 0.5}, "l": {"w": 2.5, "l": 0.5}},
+        "diff_pair": SHARED["diff_pair"],
         "cross_coupled_pair": {"s": {"w": 0.5, "l": 0.15}, "m": {"w": 1.0, "l": 0.15}, "l": {"w": 2.0, "l": 0.15}},
         "cascode_mirror": {
             "s": {"w": 0.5, "l": 1.0, "l_cascode": 0.5, "outputs": 1},
             "m": {"w": 1.0, "l": 1.0, "l_cascode": 0.5, "outputs": 1},
             "l": {"w": 1.0, "l": 1.0, "l_cascode": 0.5, "outputs": 8},
         },
-        "mos_array": {
-            "s": {"w": 0.5, "l": 0.5, "units": 4, "kind": "nfet"},
-            "m": {"w": 1.0, "l": 0.5, "units": 4, "kind": "nfet"},
-            "l": {"w": 2.0, "l": 0.5, "units": 4, "kind": "nfet"},
-        },
-        "ptap_ring": {
-            "s": {"w": 0.5, "l": 0.5, "units": 4, "ring_rows": 1},
-            "m": {"w": 1.0, "l": 0.5, "units": 4, "ring_rows": 2},
-            "l": {"w": 2.0, "l": 0.5, "units": 4, "ring_rows": 3},
-        },
+        "mos_array": SHARED["mos_array"],
+        "ptap_ring": SHARED["ptap_ring"],
         "resistor_string": {
             "s": {"w": 0.35, "l": 2.0},
             "m": {"w": 0.69, "l": 4.0},
             "l": {"w": 1.41, "l": 8.0},
         },
-        "nwell_ring": {
-            "s": {"w": 0.5, "l": 0.5, "units": 4, "ring_rows": 1},
-            "m": {"w": 1.0, "l": 0.5, "units": 4, "ring_rows": 2},
-            "l": {"w": 2.0, "l": 0.5, "units": 4, "ring_rows": 3},
-        },
+        "nwell_ring": SHARED["nwell_ring"],
     },
-    "sg13g2": {
-        "diff_pair": {"s": {"w": 0.5, "l": 0.5}, "m": {"w": 1.0, "l": 0.5}, "l": {"w": 2.5, "l": 0.5}},
-        "mos_array": {
-            "s": {"w": 0.5, "l": 0.5, "units": 4, "kind": "nfet"},
-            "m": {"w": 1.0, "l": 0.5, "units": 4, "kind": "nfet"},
-            "l": {"w": 2.0, "l": 0.5, "units": 4, "kind": "nfet"},
-        },
-        "ptap_ring": {
-            "s": {"w": 0.5, "l": 0.5, "units": 4, "ring_rows": 1},
-            "m": {"w": 1.0, "l": 0.5, "units": 4, "ring_rows": 2},
-            "l": {"w": 2.0, "l": 0.5, "units": 4, "ring_rows": 3},
-        },
-        "nwell_ring": {
-            "s": {"w": 0.5, "l": 0.5, "units": 4, "ring_rows": 1},
-            "m": {"w": 1.0, "l": 0.5, "units": 4, "ring_rows": 2},
-            "l": {"w": 2.0, "l": 0.5, "units": 4, "ring_rows": 3},
-        },
-    },
+    "sg13g2": dict(SHARED),
 }
 FINGERS = {"diff_pair": 4, "cross_coupled_pair": 4, "cascode_mirror": 4, "mos_array": 2, "ptap_ring": 2, "nwell_ring": 2,
            "resistor_string": 8}
