@@ -12,13 +12,13 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - Measured
    * - Install, build, layout check and unit tests
      - 5 min
-     - 113 s
+     - 130 s
    * - ``primitives_sky130``
      - 5 min, shared with the other primitives
-     - 57 s
+     - 46 s
    * - ``primitives_sg13g2``
      - 5 min
-     - not built yet
+     - 35 s
    * - ``comparator_sky130``, ``comparator_sg13g2``
      - 12 min each
      - not built yet
@@ -26,7 +26,7 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - 10 min each
      - not built yet
 
-The measured times are those printed by ``.ci/run`` on a clean clone of commit 1832e86, run under ``taskset -c 0,1`` with an empty HOME. The whole run took 170 s, of which the unit tests took 104 s. The tests build the cells and netlists once for the whole run.
+The measured times are those printed by ``.ci/run`` on a clean clone of commit 07c4b90, run under ``taskset -c 0,1`` with an empty HOME. The whole run took 211 s, of which the build of both kits took 10 s and the unit tests 118 s. The tests build the cells and netlists once for the whole run, the SG13G2 cells inside the klayout program, which takes about 6 s.
 
 Bench times
 ===========
@@ -58,7 +58,15 @@ Bench times
      - ``primitives_sky130``
      - 5 (one for each corner)
      - 0.6 to 0.7 s
+   * - ``diff_pair``
+     - ``primitives_sg13g2``
+     - 5 (one for each corner)
+     - 0.7 to 1.4 s
+   * - ``mos_array``
+     - ``primitives_sg13g2``
+     - 5 (one for each corner)
+     - 0.3 to 0.5 s
 
-Each run is one ngspice process on one core, on the extracted netlists of all three sizes. The times were measured on the tt, ss and ff decks that signoff wrote in its run at commit 79ea378 (at commit 3a5d587 for ``cross_coupled_pair`` and ``cascode_mirror``, and at commit b1c3e2c for ``resistor_string``), with ``taskset -c <core> ngspice -b run.sp``, twice, and the table gives the range of both passes. The ``diff_pair`` run makes one coarse sweep of 41 points and one fine sweep of about 100 points for each size when the offset is within ±20 mV. A single sweep of ±20 mV in 10 µV steps took about 17 s a run and was replaced by this search. The ``cross_coupled_pair`` run is one dc sweep of nine points for each size. The ``cascode_mirror``, ``mos_array`` and ``resistor_string`` runs are one operating point each.
+Each run is one ngspice process on one core, on the extracted netlists of all three sizes. The times were measured on the tt, ss and ff decks that signoff wrote in its run at commit 79ea378 (at commit 3a5d587 for ``cross_coupled_pair`` and ``cascode_mirror``, at commit b1c3e2c for ``resistor_string``, and at commit 701e799 for the SG13G2 benches, run with the kit's ngspice start-up file for its OSDI models), with ``taskset -c <core> ngspice -b run.sp``, twice, and the table gives the range of both passes. The ``diff_pair`` run makes one coarse sweep of 41 points and one fine sweep of about 100 points for each size when the offset is within ±20 mV. A single sweep of ±20 mV in 10 µV steps took about 17 s a run and was replaced by this search. The ``cross_coupled_pair`` run is one dc sweep of nine points for each size. The ``cascode_mirror``, ``mos_array`` and ``resistor_string`` runs are one operating point each.
 
-Besides the benches, signoff plants the three layout faults in copies of the project and runs ``make check`` on each, which took 8 s in the CI run above.
+Besides the benches, signoff plants the layout faults in copies of the project, three for SKY130 and two for SG13G2, builds that kit's layouts and runs its layout check on each, which took 7 s and 8 s in the CI run above.
