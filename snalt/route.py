@@ -3,6 +3,14 @@
 import klayout.db as db
 
 
+def new_cell(kit, name):
+    """A layout of the kit's database unit with one cell of the given name; returns the layout, cell and canvas."""
+    layout = db.Layout()
+    layout.dbu = kit.DBU
+    cell = layout.create_cell(name)
+    return layout, cell, Canvas(layout, cell, kit)
+
+
 class Canvas:
     """One cell being drawn, with the kit's layers and rules; coordinates in nm."""
 

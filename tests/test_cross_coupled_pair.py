@@ -2,12 +2,12 @@
 
 import json
 import math
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+from drawn_cells import Drawn as DrawnCell
+from drawn_cells import add, cells_of, changed, edited, erase, report, run_build
 
 from snalt import layout_check, primitives
 from snalt.devices import SizeError
@@ -35,35 +35,12 @@ PROBE_STEP = 10
 GRID = kit.GRID
 
 
-def run_build(*args):
-    command = [sys.executable, "-m", "snalt.build", *map(str, args)]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
-
-
-class Drawn:
-    """One cell read back from GDS, with the nets of the layout check's own extraction."""
-
-    def __init__(self, path):
-        self.path = Path(path)
-        self.layout = layout_check.read_gds(self.path)
-        self.cell = self.layout.top_cell()
-        self.cell.flatten(True)
-        self.dbu = self.layout.dbu
-        self.extraction = layout_check.Cell(self.layout, self.cell, kit, {}, self.path)
-        self.extraction.connect()
-
-    def region(self, name):
-        return self.extraction.region(name)
-
-    def texts(self, name):
-        return [shape.text for shape in self.cell.shapes(self.layout.layer(*kit.LAYERS[name])).each() if shape.is_text()]
+class Drawn(DrawnCell):
+    """One cross-coupled pair read back from GDS, with its nets."""
 
     def net_name(self, layer, point):
         """The labels of the net under a point, joined by '+', 'nothing' or 'an unlabelled net'."""
-        net = self.extraction.net(layer, point)
-        if net is None:
-            return "nothing"
-        return "+".join(sorted(self.extraction.labels.get(net, ()))) or "an unlabelled net"
+        return self.name_of(self.extraction.net(layer, point))
 
     def labelled(self, port):
         return [net for net, labels in self.extraction.labels.items() if port in labels]
@@ -210,18 +187,10 @@ def table_problems(sizes, fingers):
     return problems
 
 
-def report(problems):
-    for line in problems:
-        print(f"  {line}")
-
-
 @pytest.fixture(scope="module")
 def built(built_cells):
     """Every cross-coupled pair cell built with the project's own command."""
-    work, table = built_cells
-    cells = {name: cell for name, cell in table.items() if cell["primitive"] == PRIMITIVE}
-    assert sorted(cells) == sorted(f"{PRIMITIVE}_{size}" for size in primitives.SIZES)
-    return {name: (work / "gds" / "sky130" / f"{name}.gds", cell) for name, cell in cells.items()}
+    return cells_of(built_cells, PRIMITIVE, primitives.SIZES)
 
 
 def drawn_cell(built, size):
@@ -287,30 +256,6 @@ def test_sizes_table():
 
 
 # Cells edited in copies, each of which a check must refuse
-
-def edited(drawn, folder, name, edit):
-    """Write a copy of a drawn cell with one edit, and read it back."""
-    copy = Drawn(drawn.path)
-    edit(copy)
-    path = folder / f"{name}.gds"
-    copy.layout.write(str(path))
-    return Drawn(path)
-
-
-def erase(drawn, name, box):
-    """Clear a box out of one layer, keeping its labels."""
-    shapes = drawn.cell.shapes(drawn.layout.layer(*kit.LAYERS[name]))
-    texts = [shape.text for shape in shapes.each() if shape.is_text()]
-    kept = db.Region(shapes) - db.Region(box)
-    shapes.clear()
-    shapes.insert(kept)
-    for text in texts:
-        shapes.insert(text)
-
-
-def add(drawn, name, box):
-    drawn.cell.shapes(drawn.layout.layer(*kit.LAYERS[name])).insert(box)
-
 
 def gap_wire(drawn, net):
     """The met2 wire of one gate net in the gap between the rows, and the via1 cuts on it."""
@@ -482,12 +427,6 @@ def test_missing_or_garbled_gds(tmp_path):
 
 
 # Sizes tables edited in copies
-
-def changed(sizes, size, **values):
-    copy = {name: dict(entry) for name, entry in sizes.items()}
-    copy[size].update(values)
-    return copy
-
 
 TABLE = sizing.SIZES["sky130"][PRIMITIVE]
 FINGERS = sizing.FINGERS[PRIMITIVE]

@@ -3,13 +3,13 @@
 import collections
 import itertools
 import math
-import subprocess
-import sys
 from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+from drawn_cells import Drawn as DrawnCell
+from drawn_cells import add, cells_of, changed, edited, erase, report, run_build
 
 from snalt import layout_check, primitives
 from snalt.kits import sky130 as kit
@@ -36,11 +36,6 @@ PAST_QUARTER = (1, 4, 7, 2, 5, 0, 3, 6)
 
 # The product order with segments 3 and 4 swapped, which leaves exactly one tap pair unequal
 ONE_PAIR_UNEQUAL = (2, 7, 3, 1, 4, 6, 0, 5)
-
-
-def run_build(*args):
-    command = [sys.executable, "-m", "snalt.build", *map(str, args)]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
 # Order of the segments under a linear gradient
@@ -357,28 +352,8 @@ def test_track_check_catches(case):
 
 # Nets of the drawn cells
 
-class Drawn:
-    """One cell read back from GDS, with the nets of the layout check's own extraction."""
-
-    def __init__(self, path):
-        self.path = Path(path)
-        self.layout = layout_check.read_gds(self.path)
-        self.cell = self.layout.top_cell()
-        self.cell.flatten(True)
-        self.extraction = layout_check.Cell(self.layout, self.cell, kit, {}, self.path)
-        self.extraction.connect()
-
-    def region(self, name):
-        return self.extraction.region(name)
-
-    def texts(self, name):
-        return [shape.text for shape in self.cell.shapes(self.layout.layer(*kit.LAYERS[name])).each() if shape.is_text()]
-
-    def name_of(self, net):
-        """Labels of a net joined by '+', 'nothing' or 'an unlabelled net'."""
-        if net is None:
-            return "nothing"
-        return "+".join(sorted(self.extraction.labels.get(net, ()))) or "an unlabelled net"
+class Drawn(DrawnCell):
+    """One resistor string read back from GDS, with its nets."""
 
     def bodies(self):
         """Resistor bodies of every row, upper row first, each left to right."""
@@ -452,18 +427,10 @@ def label_problems(drawn):
     return problems
 
 
-def report(problems):
-    for line in problems:
-        print(f"  {line}")
-
-
 @pytest.fixture(scope="module")
 def built(built_cells):
     """Every resistor string cell built with the project's own command."""
-    work, table = built_cells
-    cells = {name: cell for name, cell in table.items() if cell["primitive"] == PRIMITIVE}
-    assert sorted(cells) == sorted(f"{PRIMITIVE}_{size}" for size in primitives.SIZES)
-    return {name: (work / "gds" / "sky130" / f"{name}.gds", cell) for name, cell in cells.items()}
+    return cells_of(built_cells, PRIMITIVE, primitives.SIZES)
 
 
 def drawn_cell(built, size):
@@ -504,30 +471,6 @@ def test_body_area_matches_table(built, size):
 
 
 # Cells edited in copies, each of which a check must refuse
-
-def edited(drawn, folder, name, edit):
-    """Write a copy of a drawn cell with one edit, and read it back."""
-    copy = Drawn(drawn.path)
-    edit(copy)
-    path = folder / f"{name}.gds"
-    copy.layout.write(str(path))
-    return Drawn(path)
-
-
-def erase(drawn, name, box):
-    """Clear a box out of one layer, keeping its labels."""
-    shapes = drawn.cell.shapes(drawn.layout.layer(*kit.LAYERS[name]))
-    texts = [shape.text for shape in shapes.each() if shape.is_text()]
-    kept = db.Region(shapes) - db.Region(box)
-    shapes.clear()
-    shapes.insert(kept)
-    for text in texts:
-        shapes.insert(text)
-
-
-def add(drawn, name, box):
-    drawn.cell.shapes(drawn.layout.layer(*kit.LAYERS[name])).insert(box)
-
 
 def body_of(drawn, segment):
     return drawn.row()[resistor_string.ORDER[segment - 1] + 1].bbox()
@@ -729,12 +672,6 @@ def row_problems(cells):
 
 SIZES = sizing.SIZES["sky130"][PRIMITIVE]
 ROWS = {name: cell for name, cell in sizing.table("sky130")["cells"].items() if cell["primitive"] == PRIMITIVE}
-
-
-def changed(sizes, size, **values):
-    copy = {name: dict(entry) for name, entry in sizes.items()}
-    copy[size].update(values)
-    return copy
 
 
 def test_sizes_table():

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from snalt.devices import SizeError, for_kit
 from snalt.primitives import ptap_ring
-from snalt.route import Canvas, snap
+from snalt.route import new_cell, snap
 
 # Space between the mirror row and the cascode row, over the cascode gate strap
 CHANNEL = 900
@@ -45,10 +45,7 @@ def draw(kit, name, cell):
         raise SizeError(f"cell {name}: each device is two units of two fingers, so 4 fingers, got {cell['fingers']}")
     w_um, l_um, lc_um = cell["w"], cell["l"], cell.get("l_cascode", cell["l"])
     devices = for_kit(kit)
-    layout = db.Layout()
-    layout.dbu = kit.DBU
-    top = layout.create_cell(name)
-    canvas = Canvas(layout, top, kit)
+    layout, top, canvas = new_cell(kit, name)
     rules = kit.RULES
     width, length = devices.mos_size(kit, w_um, l_um)
     _, length_cascode = devices.mos_size(kit, w_um, lc_um)

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from snalt.devices import SizeError, for_kit
 from snalt.primitives import ptap_ring
-from snalt.route import Canvas
+from snalt.route import new_cell as new
 
 # Finger order of each row, upper row first; the rows are crossed
 ROWS = (("A", "B", "B", "A"), ("B", "A", "A", "B"))
@@ -40,10 +40,7 @@ def new_cell(kit, name, cell):
     fingers = sum(row.count("A") for row in ROWS)
     if cell.get("fingers") != fingers:
         raise SizeError(f"cell {name}: each device is {fingers} fingers in two crossed rows, got {cell.get('fingers')!r}")
-    layout = db.Layout()
-    layout.dbu = kit.DBU
-    top = layout.create_cell(name)
-    return layout, top, Canvas(layout, top, kit)
+    return new(kit, name)
 
 
 def order(rows=ROWS):

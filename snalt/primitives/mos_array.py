@@ -4,7 +4,7 @@ import klayout.db as db
 
 from snalt.devices import SizeError, for_kit
 from snalt.primitives import rings
-from snalt.route import Canvas, snap
+from snalt.route import new_cell, snap
 
 # Drain columns run this far below the diffusion to their pins
 DRAIN_DROP = 700
@@ -47,10 +47,7 @@ def build(kit, name, cell, ring_kind, source):
         raise SizeError(f"cell {name}: each unit needs an even number of fingers, got {fingers}")
 
     devices = for_kit(kit)
-    layout = db.Layout()
-    layout.dbu = kit.DBU
-    top = layout.create_cell(name)
-    canvas = Canvas(layout, top, kit)
+    layout, top, canvas = new_cell(kit, name)
     rules = kit.RULES
     w_um, l_um = cell["w"], cell["l"]
     width, length = devices.mos_size(kit, w_um, l_um)

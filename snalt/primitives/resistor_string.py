@@ -1,10 +1,8 @@
 """String of equal res_high_po segments"""
 
-import klayout.db as db
-
 from snalt.devices import for_kit
 from snalt.primitives import ptap_ring
-from snalt.route import Canvas
+from snalt.route import new_cell
 
 SEGMENTS = 8
 
@@ -58,10 +56,7 @@ def draw(kit, name, cell):
     devices = for_kit(kit)
     width, length = devices.res_size(kit, w_um, l_um)
     rules, res = kit.RULES, kit.RES_RULES
-    layout = db.Layout()
-    layout.dbu = kit.DBU
-    top = layout.create_cell(name)
-    canvas = Canvas(layout, top, kit)
+    layout, top, canvas = new_cell(kit, name)
 
     # segments in slots 0 to 7, a dummy in slot -1 and slot 8
     pitch = width + res["res_space"]
