@@ -122,3 +122,35 @@ The schematic of the same bench gives −0.014, −0.016 and −0.016 % at tt, w
 The figure of ``cascode_mirror_l`` was compared once with a hand calculation at tt. The VSS resistor network of the extracted netlist (2,399 resistors, ring, bus and contacts) was solved with each mirror finger's current of 2.5 uA injected at its source terminal and the VSS port held at 0 V. Each branch's source and body rises were averaged over its four fingers, and each output's current change against the reference was taken as gm/Id times the difference of the source rises, plus gmb/Id times the difference of the body-to-source changes. The small-signal values came from a schematic run of the bench (gm/Id of 12.05 /V and gmb/Id of 2.76 /V for one output half). The reference's sources rose 0.895 mV and those of OUT8 0.825 mV, which gives +0.170 % for OUT8. With the schematic's −0.016 % added, the calculation gave +0.154 % against the simulated +0.153 %, within 1 %.
 
 The extraction carries wire and contact resistance but no process gradient or stress, so the figure shows only that the routing keeps the branches equal. Random mismatch is not part of the row. In ``signoff sim signoff/primitives_sky130.toml cascode_mirror --corner tt --samples 40`` the standard deviation of the printed figure over the samples was 6.3 % for ``_s`` and 4.0 % for ``_m``, and 6.6 % for the worst of the eight outputs of ``_l``. At gm/Id of 12 /V each mV of threshold difference moves an output by about 1.2 %, so a flash that needs its comparator currents closer than that needs longer or wider mirror devices.
+
+SG13G2
+======
+
+The same generator draws the mirror on SG13G2 with the sizes of SKY130, each finger one of the kit's ``nmos`` PCells, placed inside the klayout program. IN sits at 0.71 to 0.83 V there, since the kit's thresholds are lower. The SG13G2 bench holds every output at its size's IN voltage through a unity voltage source, so the cascodes' drains sit where the reference's does: with the outputs at VDD − 0.4 V, as on SKY130, a first run gave −0.21 % at ss and +0.47 % at ff from the cascodes' output resistance alone, even for the one-output sizes, too close to the limit to show the layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Outputs
+     - Finger W (um)
+     - Cell area (um2)
+     - Wiring capacitance (fF)
+   * - ``cascode_mirror_s``
+     - 1
+     - 0.5
+     - 104.2
+     - 9.7
+   * - ``cascode_mirror_m``
+     - 1
+     - 1.0
+     - 122.2
+     - 11.4
+   * - ``cascode_mirror_l``
+     - 8
+     - 1.0
+     - 617.2
+     - 100.9
+
+In ``signoff run signoff/primitives_sg13g2.toml`` at commit COMMIT, which ended in SIGNOFF PASS, ``ratio_error_pct`` was +0.0008 to +0.0011 % for ``_s``, +0.0016 to +0.0025 % for ``_m`` and +0.059 to +0.095 % for ``_l`` over the five corners, the largest at ff, which leaves 0.405 % of margin to the ±0.5 % limit. As on SKY130, the outermost output of ``_l`` carries the most, from the source bus.
+

@@ -164,3 +164,35 @@ What the extraction leaves out
 ==============================
 
 The extraction carries wire and contact resistance, wire capacitance and the drawn source and drain areas. It carries no stress from the diffusion's length or the trench, no well proximity and no process gradient, so the figure shows only that the routing and the two placements of the cross wire keep the halves equal. Random mismatch is not part of this row. At this length it is large. In ``signoff sim signoff/primitives_sky130.toml cross_coupled_pair --corner tt --samples 40`` the figure's standard deviation over the samples was 33.6, 15.5 and 8.0 mV for the three sizes.
+
+SG13G2
+======
+
+The same generator draws the pair on SG13G2 at the kit's minimum length of 0.13 um, with the kit's ``nmos`` PCells of one gate as fingers, placed inside the klayout program. The heads keep 0.275 um from the diffusion, and 0.375 um at the s size, where the drain tracks stand beyond the 0.5 um row, so that the cross wires' Metal2 keeps its spacing to the drain columns. The middle gap also holds both shared heads' Metal2 pads, grown towards each other to the kit's least Metal2 area of 0.144 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Finger W x L (um)
+     - Gate area per device (um2)
+     - Cell area (um2)
+     - Wiring capacitance (fF)
+   * - ``cross_coupled_pair_s``
+     - 0.5 x 0.13
+     - 0.26
+     - 32.4
+     - 7.1
+   * - ``cross_coupled_pair_m``
+     - 1.0 x 0.13
+     - 0.52
+     - 35.8
+     - 7.9
+   * - ``cross_coupled_pair_l``
+     - 2.0 x 0.13
+     - 1.04
+     - 47.0
+     - 11.7
+
+Areas, wiring capacitances and figures are those of ``signoff run signoff/primitives_sg13g2.toml`` at commit COMMIT, which ended in SIGNOFF PASS with all 21 SG13G2 cells. The imbalance was −0.64 to −1.10 uV over the five corners and three sizes, the largest −1.10 uV for ``cross_coupled_pair_s`` at ss, which leaves 98.9 uV of margin to the ±100 uV limit. It is not at the numerical floor as on SKY130, because the PCells are placed unturned: the project's own shapes map onto each other under the half turn, but the inside of each PCell does not. The transconductance at tt was 344, 749 and 1653 uS at 32, 72 and 165 uA.
+

@@ -135,3 +135,35 @@ Layout check
 ============
 
 The resistor string declares its ring and its row of segments for the layout check, with the row's kind set to resistor. The check then finds the segments as poly under the resistor marker, splits the poly of the two heads at the marker, and requires both ends of each dummy segment on the ring's net, as it requires a dummy finger's gate, source and drain. Its tests remove each end dummy and lift one head of a dummy off its li, on all three sizes. A planted fault in ``signoff/primitives_sky130.toml`` leaves out the left dummy segment of every string, and signoff checks in each run that the layout check reports it.
+
+SG13G2
+======
+
+On SG13G2 the segments are the kit's ``rppd`` PCells, placed inside the klayout program with ``b=0``, and the schematic gives each as ``rppd`` with its W and L and its body on VSS. Each PCell head's Metal1 gets a row of Via1 and a Metal2 pad, grown along the string to the kit's least Metal2 area. The bodies stand 0.36 um apart. A probe of the kit, recorded in the issue that planned this work, found that gaps from 0.40 to 0.70 um fail the pSD, SalBlock and EXTBlock rules at the heads, where those layers neither merge nor keep their spacing, while 0.30, 0.36 and 0.82 um pass. The ring keeps 0.48 um from the resistor poly, and pSD covers the whole inside of the ring. The layout check finds the segments by the kit's PolyRes layer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Segment W x L (um)
+     - Body area per segment (um2)
+     - Cell area (um2)
+     - Wiring capacitance (fF)
+   * - ``resistor_string_s``
+     - 0.5 x 4.0
+     - 2.0
+     - 98.7
+     - 13.9
+   * - ``resistor_string_m``
+     - 1.0 x 8.0
+     - 8.0
+     - 199.1
+     - 26.3
+   * - ``resistor_string_l``
+     - 2.0 x 16.0
+     - 32.0
+     - 531.1
+     - 63.9
+
+In ``signoff run signoff/primitives_sg13g2.toml`` at commit COMMIT, which ended in SIGNOFF PASS, ``tap_error_pct`` was +0.0050 to +0.0061 % for ``_s``, +0.0064 to +0.0080 % for ``_m`` and +0.0104 to +0.0130 % for ``_l`` over the five corners, the largest at ff, which leaves 0.087 % of margin to the ±0.1 % limit. The string current was 45.0, 46.4 and 47.0 uA at tt, so each segment is about 2.1 kOhm. The sf and fs corners set only the transistors and give the figures of tt.
+

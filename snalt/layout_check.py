@@ -365,10 +365,10 @@ class Cell:
         return self.rows_of(self.region("poly") & self.region("diff"))
 
     def segment_rows(self):
-        """Resistor bodies, the poly under the kit's resistor marker, grouped like the gates."""
+        """Resistor bodies, the kit's resistor marker over each body, grouped like the gates."""
         if "poly_res" not in self.kit.LAYERS:
             return []
-        return self.rows_of(self.region("poly") & self.region("poly_res"))
+        return self.rows_of(self.region("poly_res"))
 
     @staticmethod
     def rows_of(region):

@@ -62,7 +62,12 @@ class Canvas:
         return max(0, (span - 2 * enclosure + space) // (size + space))
 
     def cut_row(self, name, center, low, high, size, space, vertical):
-        """Draw as many cuts as fit between low and high, centred, along x or y; returns their extent."""
+        """Draw as many cuts as fit between low and high, centred, along x or y; returns their extent.
+
+        mcons keep the kit's li end enclosure, if it has one, inside the range.
+        """
+        if name == "mcon":
+            low, high = low + self.rules.get("li_mcon_enc_end", 0), high - self.rules.get("li_mcon_enc_end", 0)
         count = self.cut_count(high - low, size, space, 0)
         if count < 1:
             raise ValueError(f"no {name} fits between {low} and {high} nm")

@@ -66,7 +66,8 @@ def fill(template, name, cell, out):
     if not template.is_file():
         raise SchematicError(f"{template}: no schematic for cell {name}")
     values = {field: number_text(value) for field, value in cell.items()}
-    text = substitute(template, values | {"cell": name, "m": str(cell["fingers"]), "w_total": total_width(cell)})
+    text = substitute(template, values | {"cell": name, "m": str(cell["fingers"]), "w_total": total_width(cell),
+                                          "w_half": total_width(cell, 2)})
 
     # a schematic draws a fixed number of units or outputs, which must be the cell's
     for field, pin in COUNTED_PINS.items():
@@ -83,9 +84,9 @@ def number_text(value):
     return f"{value:g}" if isinstance(value, float) else str(value)
 
 
-def total_width(cell):
-    """Width of all of a device's fingers together in um, as SG13G2's models take it."""
-    return number_text(round(cell["w"] * cell["fingers"], 6))
+def total_width(cell, share=1):
+    """Width of all of a device's fingers together in um, as SG13G2's models take it, or of a share of them."""
+    return number_text(round(cell["w"] * cell["fingers"] / share, 6))
 
 
 def bench_values(cells):

@@ -109,9 +109,35 @@ def test_refuses_garbled_parameter_file():
 
 def test_sizes_table():
     cells = sizing.table("sg13g2")["cells"]
-    assert set(cells) == {f"{primitive}_{size}" for primitive in ("diff_pair", "mos_array", "ptap_ring", "nwell_ring")
-                          for size in "sml"}
+    primitives = ("diff_pair", "cross_coupled_pair", "cascode_mirror", "mos_array", "ptap_ring", "nwell_ring",
+                  "resistor_string")
+    assert set(cells) == {f"{primitive}_{size}" for primitive in primitives for size in "sml"}
     assert cells["diff_pair_l"]["gate_area_um2"] >= 4.5
+    assert {cells[f"cross_coupled_pair_{size}"]["l"] for size in "sml"} == {0.13}
+    assert cells["cross_coupled_pair_l"]["gate_area_um2"] >= 4 * cells["cross_coupled_pair_s"]["gate_area_um2"]
+    assert min(cells[f"cascode_mirror_{size}"]["l"] for size in "sml") >= 0.5
+    assert cells["resistor_string_l"]["body_area_um2"] >= 4 * cells["resistor_string_s"]["body_area_um2"]
     for cell in cells.values():
-        devices.mos_size(kit, cell["w"], cell["l"])
-    print(json.dumps({name: cell["gate_area_um2"] for name, cell in cells.items()}))
+        if cell["primitive"] == "resistor_string":
+            devices.res_size(kit, cell["w"], cell["l"])
+        else:
+            devices.mos_size(kit, cell["w"], cell["l"])
+    print(json.dumps({name: cell.get("gate_area_um2", cell.get("body_area_um2")) for name, cell in cells.items()}))
+
+
+@pytest.mark.parametrize("w_um, l_um, words", [(0.495, 4.0, "below the minimum of 0.5"), (0.5, 0.495, "below the minimum of 0.5"),
+                                               (0.5001, 4.0, "off the 5 nm grid"), (None, 4.0, "finite number")],
+                         ids=["narrow", "short", "off-grid", "missing"])
+def test_refuses_resistor_sizes(w_um, l_um, words):
+    with pytest.raises(SizeError) as caught:
+        devices.res_size(kit, w_um, l_um)
+    print(caught.value)
+    assert words in str(caught.value)
+
+
+def test_resistor_needs_the_pcell_library():
+    canvas = new_canvas()
+    with pytest.raises(SizeError) as caught:
+        devices.resistor(canvas, 1.0, 5.0)
+    assert "SG13_dev" in str(caught.value)
+    assert devices.res_model(kit, 1000) == "rppd"

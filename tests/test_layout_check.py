@@ -88,8 +88,7 @@ class Cut:
 
     def upper_row(self):
         """Gates, or resistor bodies, of the upper row, left to right."""
-        second = "poly_res" if self.resistive() else "diff"
-        gates = (self.region("poly") & self.region(second)).merged()
+        gates = self.region("poly_res") if self.resistive() else (self.region("poly") & self.region("diff")).merged()
         top = max(polygon.bbox().top for polygon in gates.each())
         return sorted((polygon for polygon in gates.each() if polygon.bbox().top == top), key=lambda polygon: polygon.bbox().left)
 
@@ -100,7 +99,8 @@ class Cut:
         """
         gates = self.upper_row()
         gate = gates[0] if side == "left" else gates[-1]
-        poly = self.region("poly").interacting(db.Region(gate)).bbox()
+        poly = (self.region("poly").interacting(db.Region(gate)).bbox() + gate.bbox() if self.resistive()
+                else self.region("poly").interacting(db.Region(gate)).bbox())
         island = poly if self.resistive() else self.region("diff").interacting(db.Region(gate)).bbox()
         return gate.bbox(), island, poly, gates
 

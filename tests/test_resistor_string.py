@@ -528,10 +528,11 @@ def cut_dummy_tie(side, end):
 
 
 def drop_dummy(drawn):
-    # erase the poly of the right dummy
+    # erase the poly and the resistor marker of the right dummy
     body = drawn.row()[-1].bbox()
     poly = drawn.region("poly").interacting(db.Region(body)).bbox()
-    erase(drawn, "poly", poly)
+    for layer in ("poly", "poly_res"):
+        erase(drawn, layer, poly)
 
 
 def label_on_met1(drawn):

@@ -55,16 +55,21 @@ def head_span(kit, length):
 
 
 def head_clearance(kit, length):
-    """Space in nm between the diffusion and a gate's contact cut: the head's Metal1 clears the contact columns."""
+    """Space in nm between the diffusion and a gate's contact cut.
+
+    The head's Metal1, and the Metal1 under a Via1 landed on the head, clear the contact columns.
+    """
     rules = kit.RULES
-    return max(rules["licon_poly_diff_space"], rules["li_space"] + rules["li_licon_enc_end"])
+    landing = rules["mcon"] // 2 + rules["li_mcon_enc_end"] - rules["licon"] // 2
+    return max(rules["licon_poly_diff_space"], rules["li_space"] + rules["li_licon_enc_end"], rules["li_space"] + landing)
 
 
-def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0, joined=()):
+def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0, joined=(), near=None):
     """Place a row of one-gate PCells on one diffusion, each with a contact head on the given side.
 
     sides gives, for each finger, where its poly contact goes: top, bottom or none. joined lists fingers f
     whose gate shares one contact head with finger f + 1, on a poly bar across both, on the same side.
+    near, where given, keeps the contact cuts further than the kit's least clearance from the diffusion.
     Terminals: sd0..sdN (Metal1 columns of the PCells), g1..gN (Metal1 pads) and poly1..polyN.
     """
     kit = canvas.kit
@@ -90,7 +95,7 @@ def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0, joined=()):
         device.terminals[f"sd{column}"] = ("li", db.Box(left, y0, left + COLUMN, y0 + width))
 
     # contact heads, clear of the contact columns' Metal1
-    near = head_clearance(kit, length)
+    near = max(near or 0, head_clearance(kit, length))
     head = head_span(kit, length)
     for finger, side in enumerate(sides, start=1):
         left = x0 + end + (finger - 1) * pitch
@@ -111,3 +116,52 @@ def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0, joined=()):
 
 # rings that refuse any other kit
 tap_ring, guard_ring = common.checked_rings(check_kit)
+
+
+def res_size(kit, w_um, l_um):
+    """Body width and length of an rppd in nm, refused below the kit's least width or length, or off grid."""
+    check_kit(kit)
+    res = kit.RES_RULES
+    width = to_nm(w_um, "resistor width W", kit.GRID, res["width_min"])
+    length = to_nm(l_um, "resistor length L", kit.GRID, res["length_min"])
+    return width, length
+
+
+def res_model(kit, width):
+    """The kit's model of a resistor of the given body width in nm."""
+    return kit.RES_MODEL
+
+
+def resistor(canvas, w_um, l_um, x0=0, y0=0):
+    """Place one rppd PCell running along y, its body's lower left at (x0, y0), with first-metal pads on its heads.
+
+    The PCell's heads are GatPoly, Cont and Metal1; each gets a row of Via1 and a Metal2 pad here.
+    Terminals: bottom and top (Metal2 pads), li_bottom and li_top (the heads' Metal1), body (PolyRes) and poly.
+    """
+    kit = canvas.kit
+    width, length = res_size(kit, w_um, l_um)
+    rules, res = kit.RULES, kit.RES_RULES
+    pcell = canvas.layout.create_cell(kit.RES_PCELL, kit.PCELL_LIBRARY, {"w": width * 1e-9, "l": length * 1e-9, "b": 0})
+    if pcell is None:
+        raise SizeError(f"the kit's {kit.PCELL_LIBRARY} library is not loaded: run the SG13G2 build inside klayout "
+                        f"with KLAYOUT_PATH set to the kit's libs.tech/klayout")
+    canvas.cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(x0, y0)))
+    device = Device("res", kit.RES_MODEL, width, length, 1,
+                    box=db.Box(x0, y0 - res["head"], x0 + width, y0 + length + res["head"]))
+    device.terminals["body"] = ("poly_res", db.Box(x0, y0, x0 + width, y0 + length))
+    device.terminals["poly"] = ("poly", device.box)
+
+    # a row of Via1 along each head's Metal1, under one Metal2 pad
+    near, far = res["head_li"]
+    inset = 20
+    for side, (low, high) in (("bottom", (y0 - far, y0 - near)), ("top", (y0 + length + near, y0 + length + far))):
+        li = db.Box(x0 + inset, low, x0 + width - inset, high)
+        centre = (low + high) // 2
+        start, stop = canvas.cut_row("mcon", centre, li.left, li.right, rules["mcon"], rules["mcon_space"], vertical=False)
+        half = rules["mcon"] // 2 + rules["met1_mcon_enc"]
+        end = rules["met1_mcon_enc_end"]
+        metal = canvas.stretch("met1", db.Box(start - end, centre - half, stop + end, centre + half),
+                               towards="down" if side == "bottom" else "up")
+        device.terminals[f"li_{side}"] = ("li", li)
+        device.terminals[side] = ("met1", metal)
+    return device

@@ -51,12 +51,13 @@ def head_clearance(kit, length):
     return near
 
 
-def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0, joined=()):
+def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0, joined=(), near=None):
     """Draw a row of fingers on one diffusion, with every source and drain contacted.
 
     sides gives, for each finger, where its poly contact goes: top, bottom or none.
     joined lists fingers f whose gate shares one contact head with finger f + 1, on a poly bar across both;
     the two fingers need the same side. Short gates need this where neighbours take their heads on one side.
+    near, where given, keeps the contact cuts further than the kit's least clearance from the diffusion.
     Terminals: sd0..sdN (li columns), g1..gN (li pads, one pad for a joined pair) and poly1..polyN.
     """
     kit = canvas.kit
@@ -72,7 +73,7 @@ def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0, joined=()):
     # refuse bad sides, joined pairs that don't share a side, and colliding contact heads, before anything is drawn
     joined = common.check_row(kit, sides, joined, SIDES)
     head = head_span(kit, length)
-    near = head_clearance(kit, length)
+    near = max(near or 0, head_clearance(kit, length))
     if pitch - length // 2 - head // 2 < rules["poly_space"]:
         for finger in range(1, fingers):
             if sides[finger - 1] == sides[finger] != "none" and finger not in joined:
@@ -179,3 +180,12 @@ def res_high_po(canvas, w_um, l_um, x0=0, y0=0):
 
 # rings that refuse any other kit
 tap_ring, guard_ring = common.checked_rings(check_kit)
+
+
+def res_model(kit, width):
+    """The kit's model of a res_high_po of the given body width in nm."""
+    return kit.RES_HIGH_PO[width]
+
+
+# the string's resistor on this kit
+resistor = res_high_po

@@ -19,6 +19,7 @@ LAYERS = {
     "licon": (6, 0),
     "nsdm": (7, 0),
     "psdm": (14, 0),
+    "poly_res": (128, 0),
     "li": (8, 0),
     "li_label": (8, 25),
     "li_pin": (8, 2),
@@ -42,7 +43,7 @@ LABELS = {"li": "li_label", "met1": "met1_label", "met2": "met2_label"}
 RING_METALS = ("li", "met1")
 
 # The kit's own names of the roles, for messages
-LAYER_NAMES = {"diff": "Activ", "tap": "Activ tap", "poly": "GatPoly", "licon": "Cont", "li": "Metal1", "mcon": "Via1",
+LAYER_NAMES = {"poly_res": "PolyRes", "diff": "Activ", "tap": "Activ tap", "poly": "GatPoly", "licon": "Cont", "li": "Metal1", "mcon": "Via1",
                "met1": "Metal2", "via1": "Via2", "met2": "Metal3", "psdm": "pSD", "nsdm": "nSD", "nwell": "NWell"}
 
 # Implant and well of each tap kind, with their enclosure of the tap in nm, and the layers whose pieces
@@ -107,4 +108,17 @@ RULES = {
     "implant_enc": 30,
     "implant_space": 310,
     "nwell_pdiff_enc": 310,
+}
+
+# P+ poly resistor (rppd): the kit's PCell and model, and its rules in nm. The body is the PolyRes shape, W by L,
+# and the PCell draws a head of GatPoly, Cont and Metal1 at each end.
+RES_PCELL = "rppd"
+RES_MODEL = "rppd"
+RES_RULES = {
+    "width_min": 500,
+    "length_min": 500,
+    "head": 430,               # GatPoly of each head beyond the body
+    "head_li": (130, 430),     # the head's Metal1, from and to this far beyond the body
+    "res_space": 360,          # between bodies side by side: 0.40 to 0.70 um is a window that pSD, SalBlock and EXTBlock forbid
+    "res_tap_space": 480,      # from resistor poly to tap
 }

@@ -13,9 +13,8 @@ CHANNEL = 900
 SOURCE_BUS = 1000
 BUS_CLEARANCE = 300
 
-# Clearance of the first output track above the cascode row, and the track pitch
+# Clearance of the first output track above the cascode row
 TRACK_CLEARANCE = 300
-TRACK_PITCH = 400
 
 RING_ROWS = 1
 
@@ -73,7 +72,8 @@ def draw(kit, name, cell):
     bus_top = straps["G"].bottom - BUS_CLEARANCE
     bus = db.Box(centres[0] - pitch // 2, bus_top - SOURCE_BUS, centres[-1] + pitch // 2, bus_top)
     track_base = cascode_y + width + TRACK_CLEARANCE
-    tracks = {branch: track_base + branch * TRACK_PITCH + met1_half for branch in range(outputs + 1)}
+    track_pitch = 2 * (rules["via1"] // 2 + rules["met2_via1_enc"]) + rules["met2_space"]
+    tracks = {branch: track_base + branch * track_pitch + met1_half for branch in range(outputs + 1)}
     drains = {branch: [] for branch in range(outputs + 1)}
     for branch, x, low, high in zip(branches, centres, mirror["units"], cascode["units"]):
         columns = {}

@@ -48,11 +48,12 @@ def order(rows=ROWS):
     return ["D" + "".join(row) + "D" for row in rows]
 
 
-def draw(canvas, w_um, l_um, sides, gap, joined=((), ())):
+def draw(canvas, w_um, l_um, sides, gap, joined=((), ()), near=None):
     """Draw both rows, their dummies, the gate straps on li and the drain and source wiring.
 
     sides gives the gate contact side of each finger of each row, and joined the fingers of each row
-    that share a head with the next; gap is the space between the rows.
+    that share a head with the next; gap is the space between the rows, and near, where given, the least space
+    between a row and its contact cuts.
     The drain of A leaves on a met1 connector at the left, the drain of B at the right, the source on a
     met2 track between the rows.
     """
@@ -68,10 +69,10 @@ def draw(canvas, w_um, l_um, sides, gap, joined=((), ())):
     bottoms = (width + gap, 0)
     rows, dummies = [], []
     for index, bottom in enumerate(bottoms):
-        rows.append(devices.mos_row(canvas, "nfet", w_um, l_um, sides[index], 0, bottom, joined[index]))
+        rows.append(devices.mos_row(canvas, "nfet", w_um, l_um, sides[index], 0, bottom, joined[index], near))
         outer = "top" if index == 0 else "bottom"
         for x0 in (-diff_space - dummy, active + diff_space):
-            dummies.append((devices.mos_row(canvas, "nfet", w_um, l_um, [outer], x0, bottom), outer, x0 < 0))
+            dummies.append((devices.mos_row(canvas, "nfet", w_um, l_um, [outer], x0, bottom, near=near), outer, x0 < 0))
 
     # gate straps on li, one for each device, row and side
     straps = {}
@@ -102,8 +103,8 @@ def draw(canvas, w_um, l_um, sides, gap, joined=((), ())):
             box = db.Box(column_x[column] - met1_half, bottom, column_x[column] + met1_half, top)
             key = (net, column) if net == "S" else (net, column, index)
             columns[key] = columns.get(key, db.Box()) + box
-    for box in columns.values():
-        canvas.stretch("met1", box)
+    for key, box in columns.items():
+        canvas.stretch("met1", box, towards=None if key[0] == "S" else ("up", "down")[key[2]])
 
     # drain connectors at the sides, on met1 over the dummies
     left_x = next(device for device, _, is_left in dummies if is_left).terminal("poly1").center().x

@@ -17,20 +17,41 @@ JOINED = ((2,), (2,))
 
 
 
-def middle_gap(kit, length):
-    """Space between the rows in nm: both inner heads, and a met2 route on each beside the source track."""
+def head_near(kit, width, length):
+    """Least space in nm between a row and its contact cuts.
+
+    The drain columns reach their met2 tracks, which stand beyond a narrow row; the met1 of the cross wires on the
+    heads keeps its spacing to them.
+    """
     rules = kit.RULES
-    head = for_kit(kit).head_clearance(kit, length) + rules["licon"] // 2
+    track_pitch = 2 * (rules["via1"] // 2 + rules["met2_via1_enc"]) + rules["met2_space"]
+    beyond = max(0, track_pitch // 2 + rules["via1"] // 2 + rules["met1_via1_enc_end"] - width // 2)
+    landing = rules["mcon"] // 2 + rules["met1_mcon_enc_end"]
+    near = for_kit(kit).head_clearance(kit, length)
+    return max(near, beyond + rules["met1_space"] + landing - rules["licon"] // 2)
+
+
+def middle_gap(kit, length, near):
+    """Space between the rows in nm: both inner heads, and a met2 route on each beside the source track.
+
+    Where the kit has a least met1 area, the two heads' met1 pads, grown to it towards each other, must keep
+    their spacing too.
+    """
+    rules = kit.RULES
+    head = near + rules["licon"] // 2
     track = rules["via1"] + 2 * rules["met2_via1_enc"] + rules["met2_space"]
-    return 2 * head + 2 * track
+    landing = rules["mcon"] // 2 + rules["met1_mcon_enc_end"]
+    pad = -(-rules.get("met1_area", 0) // (rules["mcon"] + 2 * rules["met1_mcon_enc"]))
+    return max(2 * head + 2 * track, 2 * head + 2 * (pad - landing) + rules["met1_space"])
 
 
 def draw(kit, name, cell):
     """Draw one cross-coupled pair cell; returns the layout and a description of its rows and ring."""
     layout, top, canvas = centroid.new_cell(kit, name, cell)
     w_um, l_um = cell["w"], cell["l"]
-    _, length = for_kit(kit).mos_size(kit, w_um, l_um)
-    quad = centroid.draw(canvas, w_um, l_um, SIDES, middle_gap(kit, length), JOINED)
+    width, length = for_kit(kit).mos_size(kit, w_um, l_um)
+    near = head_near(kit, width, length)
+    quad = centroid.draw(canvas, w_um, l_um, SIDES, middle_gap(kit, length, near), JOINED, near)
     cross_wires(canvas, quad)
     ring, inner = centroid.close(canvas, quad)
     return layout, top, centroid.finish(canvas, name, quad, ring, inner, cell, "S", PORTS)
@@ -60,8 +81,12 @@ def cross_wires(canvas, quad):
     # the lower row's shared head in the middle gap: mcon and via1 on the head, met2 out to the connector
     head = quad.straps[("A", 1, "top")]
     x, y = head.center().x, head.center().y
-    draw_wire.mcon(x, y)
+    landing = draw_wire.mcon(x, y)
     draw_wire.via1(x, y)
+
+    # grow the head's li and met1 towards the gap's middle where the kit has a least area for them
+    for layer, box in (("li", head + draw_wire.cover(x, y, y, True)), ("met1", landing)):
+        draw_wire.stretch(layer, box, towards="up")
     draw_wire.via1(right_x, y)
     met2_half = rules["via1"] // 2 + rules["met2_via1_enc"]
     draw_wire.rect("met2", x, y - met2_half, right_x, y + met2_half)

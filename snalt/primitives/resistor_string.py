@@ -1,5 +1,7 @@
 """String of equal res_high_po segments"""
 
+import klayout.db as db
+
 from snalt.devices import for_kit
 from snalt.primitives import ptap_ring
 from snalt.route import new_cell
@@ -11,9 +13,8 @@ SEGMENTS = 8
 # of what it moves the middle tap of a string in slot order (see the resistor string's doc page).
 ORDER = (2, 7, 1, 3, 4, 6, 0, 5)
 
-# Clearance of the first track from the heads, and the track pitch
+# Clearance of the first track from the heads
 TRACK_CLEARANCE = 300
-TRACK_PITCH = 400
 
 RING_ROWS = 1
 
@@ -60,18 +61,20 @@ def draw(kit, name, cell):
 
     # segments in slots 0 to 7, a dummy in slot -1 and slot 8
     pitch = width + res["res_space"]
-    drawn = {slot: devices.res_high_po(canvas, w_um, l_um, slot * pitch, 0) for slot in range(-1, SEGMENTS + 1)}
+    drawn = {slot: devices.resistor(canvas, w_um, l_um, slot * pitch, 0) for slot in range(-1, SEGMENTS + 1)}
     centre = {slot: device.box.center().x for slot, device in drawn.items()}
 
-    # one rpm over the whole row, since the gap between segments is narrower than rpm's spacing
-    row = drawn[-1].box + drawn[SEGMENTS].box
-    canvas.box("rpm", row.enlarged(res["rpm_enc"], res["rpm_enc"]))
+    # one rpm over the whole row where the kit has it, since the gap between segments is narrower than rpm's spacing
+    if "rpm" in kit.LAYERS:
+        row = drawn[-1].box + drawn[SEGMENTS].box
+        canvas.box("rpm", row.enlarged(res["rpm_enc"], res["rpm_enc"]))
 
     # tracks on met2 above and below the heads, one per node, packed by first fit on each side
     heads = nodes()
     met1_half = rules["via1"] // 2 + rules["met1_via1_enc"]
     met2_reach = rules["via1"] // 2 + rules["met2_via1_enc_end"]
     met1_reach = rules["via1"] // 2 + rules["met1_via1_enc_end"]
+    track_pitch = 2 * (rules["via1"] // 2 + rules["met2_via1_enc"]) + rules["met2_space"]
     edge = {"top": max(device.terminal("top").top for device in drawn.values()),
             "bottom": min(device.terminal("bottom").bottom for device in drawn.values())}
     lanes = {}
@@ -79,7 +82,7 @@ def draw(kit, name, cell):
         spans = {node: (min(slot for slot, _ in places), max(slot for slot, _ in places))
                  for node, places in heads.items() if places[0][1] == side}
         for node, index in tracks(spans).items():
-            lanes[node] = edge[side] + sign * (TRACK_CLEARANCE + met1_half + index * TRACK_PITCH)
+            lanes[node] = edge[side] + sign * (TRACK_CLEARANCE + met1_half + index * track_pitch)
 
     # each head rises or drops on first metal to its node's track, with one via1
     pins = {}
@@ -94,7 +97,8 @@ def draw(kit, name, cell):
                 canvas.rect("met1", pad.left, y - met1_reach, pad.right, pad.top)
             canvas.via1(x, y)
         xs = [centre[slot] for slot, _ in places]
-        pins[node] = canvas.rect("met2", min(xs) - met2_reach, y - met1_half, max(xs) + met2_reach, y + met1_half)
+        pins[node] = canvas.stretch("met2", db.Box(min(xs) - met2_reach, y - met1_half, max(xs) + met2_reach, y + met1_half),
+                                    vertical=False)
 
     # ring, dummies tied out to it on li at both heads, and p implant over the whole hole
     ring, inner = ptap_ring.around(canvas, RING_ROWS, clearance=res["res_tap_space"])
@@ -118,7 +122,7 @@ def draw(kit, name, cell):
         "cell": name,
         "kit": kit.NAME,
         "rings": [ptap_ring.declare(ring, inner, RING_ROWS)],
-        "rows": [{"order": "D" + "R" * SEGMENTS + "D", "kind": "resistor", "device": kit.RES_HIGH_PO[width],
+        "rows": [{"order": "D" + "R" * SEGMENTS + "D", "kind": "resistor", "device": devices.res_model(kit, width),
                   "w_um": w_um, "l_um": l_um, "dummy_net": "VSS"}],
         "ports": ports(),
     }

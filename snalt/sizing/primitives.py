@@ -13,6 +13,11 @@ from snalt.devices import for_kit
 # Sizes that both kits share
 SHARED = {
     "diff_pair": {"s": {"w": 0.5, "l": 0.5}, "m": {"w": 1.0, "l": 0.5}, "l": {"w": 2.5, "l": 0.5}},
+    "cascode_mirror": {
+        "s": {"w": 0.5, "l": 1.0, "l_cascode": 0.5, "outputs": 1},
+        "m": {"w": 1.0, "l": 1.0, "l_cascode": 0.5, "outputs": 1},
+        "l": {"w": 1.0, "l": 1.0, "l_cascode": 0.5, "outputs": 8},
+    },
     "mos_array": {
         "s": {"w": 0.5, "l": 0.5, "units": 4, "kind": "nfet"},
         "m": {"w": 1.0, "l": 0.5, "units": 4, "kind": "nfet"},
@@ -33,11 +38,7 @@ SIZES = {
     "sky130": {
         "diff_pair": SHARED["diff_pair"],
         "cross_coupled_pair": {"s": {"w": 0.5, "l": 0.15}, "m": {"w": 1.0, "l": 0.15}, "l": {"w": 2.0, "l": 0.15}},
-        "cascode_mirror": {
-            "s": {"w": 0.5, "l": 1.0, "l_cascode": 0.5, "outputs": 1},
-            "m": {"w": 1.0, "l": 1.0, "l_cascode": 0.5, "outputs": 1},
-            "l": {"w": 1.0, "l": 1.0, "l_cascode": 0.5, "outputs": 8},
-        },
+        "cascode_mirror": SHARED["cascode_mirror"],
         "mos_array": SHARED["mos_array"],
         "ptap_ring": SHARED["ptap_ring"],
         "resistor_string": {
@@ -47,7 +48,19 @@ SIZES = {
         },
         "nwell_ring": SHARED["nwell_ring"],
     },
-    "sg13g2": dict(SHARED),
+    "sg13g2": {
+        "diff_pair": SHARED["diff_pair"],
+        "cross_coupled_pair": {"s": {"w": 0.5, "l": 0.13}, "m": {"w": 1.0, "l": 0.13}, "l": {"w": 2.0, "l": 0.13}},
+        "cascode_mirror": SHARED["cascode_mirror"],
+        "mos_array": SHARED["mos_array"],
+        "ptap_ring": SHARED["ptap_ring"],
+        "resistor_string": {
+            "s": {"w": 0.5, "l": 4.0},
+            "m": {"w": 1.0, "l": 8.0},
+            "l": {"w": 2.0, "l": 16.0},
+        },
+        "nwell_ring": SHARED["nwell_ring"],
+    },
 }
 FINGERS = {"diff_pair": 4, "cross_coupled_pair": 4, "cascode_mirror": 4, "mos_array": 2, "ptap_ring": 2, "nwell_ring": 2,
            "resistor_string": 8}
@@ -68,7 +81,7 @@ def table(kit_name):
             if primitive in RESISTORS:
                 width, _ = for_kit(kit).res_size(kit, value["w"], value["l"])
                 area = {"body_area_um2": round(value["w"] * value["l"], 6),
-                        "model": kit.RES_HIGH_PO[width].removeprefix("sky130_fd_pr__")}
+                        "model": for_kit(kit).res_model(kit, width).removeprefix("sky130_fd_pr__")}
             else:
                 area = {"gate_area_um2": round(value["w"] * value["l"] * fingers, 6)}
             cells[f"{primitive}_{size}"] = {"primitive": primitive, "size": size, **value, "fingers": fingers, **area}

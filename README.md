@@ -2,16 +2,18 @@
 
 SNALT is a Python library of analog layout primitives for SKY130 and IHP SG13G2, and the clocked comparator and 9-level flash quantizer built from them. The comparator follows the preamplifier and regenerative latch of the thesis on the building blocks of a 250 MHz, 10-bit continuous-time delta-sigma ADC (chapter 4.2). Every cell is drawn by the project's own code with klayout.db, has a schematic written apart from its layout, and is judged after parasitic extraction at five corners.
 
-All seven SKY130 primitives are built, each at three sizes: the common-centroid differential pair, the cross-coupled pair, the cascode current mirror, the MOS array, the p-tap and n-well guard rings, and the resistor string. `signoff run signoff/primitives_sky130.toml` ends in SIGNOFF PASS. On SG13G2 the differential pair, the MOS array and both rings are built from the same primitive files, and `signoff run signoff/primitives_sg13g2.toml` ends in SIGNOFF OPEN on the rows of the three SG13G2 primitives not yet built. Those, both comparators and both flash quantizers are open items in `signoff/pending`.
+All seven primitives are built on both kits, each at three sizes, from one generator each: the common-centroid differential pair, the cross-coupled pair, the cascode current mirror, the MOS array, the p-tap and n-well guard rings, and the resistor string. `signoff run signoff/primitives_sky130.toml` and `signoff run signoff/primitives_sg13g2.toml` both end in SIGNOFF PASS. Both comparators and both flash quantizers are open items in `signoff/pending`.
 
 ## Set-up
 
 You need the tools that the flow calls: Python 3.11 with numpy and klayout, ngspice, Magic, Netgen, the klayout program, xschem, the SKY130 and IHP SG13G2 kits under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`. Two commands do the rest.
 
 ```
-make          # sizes, layouts (GDS), schematic netlists and testbench decks, all under build/
+make          # sizes, layouts (GDS), schematic netlists and testbench decks of both kits, all under build/
 make test     # the layout check on every cell, then the unit tests
 ```
+
+To build one kit, name it: `make gds-sky130` or `make gds-sg13g2` draws that kit's layouts, `make check-sg13g2` runs the layout check on them, and `make build/netlist/sg13g2/.built` netlists its schematics and benches.
 
 Nothing under `build/` is committed. `bash .ci/run` installs the Python packages, runs both commands, runs `signoff run` on every configuration, and prints the open items and the test misses, with the time of each step.
 
@@ -31,35 +33,54 @@ On both kits signoff runs LVS with Magic's extraction and Netgen. The specificat
 
 ## Primitives
 
-| Cell | Devices | W x L (um) | Gate or body area per device, unit or segment (um2) | Ring contact rows | Cell area (um2) |
-|---|---|---|---|---|---|
-| `diff_pair_s` | 2 NMOS, 4 fingers each | 0.5 x 0.5 | 1.0 | 1 | 35.9 |
-| `diff_pair_m` | 2 NMOS, 4 fingers each | 1.0 x 0.5 | 2.0 | 1 | 43.5 |
-| `diff_pair_l` | 2 NMOS, 4 fingers each | 2.5 x 0.5 | 5.0 | 1 | 66.0 |
-| `cross_coupled_pair_s` | 2 NMOS, 4 fingers each, gates crossed | 0.5 x 0.15 | 0.3 | 1 | 30.5 |
-| `cross_coupled_pair_m` | 2 NMOS, 4 fingers each, gates crossed | 1.0 x 0.15 | 0.6 | 1 | 35.9 |
-| `cross_coupled_pair_l` | 2 NMOS, 4 fingers each, gates crossed | 2.0 x 0.15 | 1.2 | 1 | 46.7 |
-| `cascode_mirror_s` | NMOS cascode mirror, reference and 1 output, 4 + 4 fingers a branch | 0.5 x 1.0, cascodes 0.5 x 0.5 | 2.0 | 1 | 104.6 |
-| `cascode_mirror_m` | NMOS cascode mirror, reference and 1 output, 4 + 4 fingers a branch | 1.0 x 1.0, cascodes 1.0 x 0.5 | 4.0 | 1 | 121.9 |
-| `cascode_mirror_l` | NMOS cascode mirror, reference and 8 outputs, 4 + 4 fingers a branch | 1.0 x 1.0, cascodes 1.0 x 0.5 | 4.0 | 1 | 600.2 |
-| `mos_array_s` | 4 NMOS units, 2 fingers each | 0.5 x 0.5 | 0.5 | 1 | 38.8 |
-| `mos_array_m` | 4 NMOS units, 2 fingers each | 1.0 x 0.5 | 1.0 | 1 | 45.0 |
-| `mos_array_l` | 4 NMOS units, 2 fingers each | 2.0 x 0.5 | 2.0 | 1 | 57.3 |
-| `ptap_ring_s` | 4 NMOS units in a p-tap ring | 0.5 x 0.5 | 0.5 | 1 | 38.8 |
-| `ptap_ring_m` | 4 NMOS units in a p-tap ring | 1.0 x 0.5 | 1.0 | 2 | 56.3 |
-| `ptap_ring_l` | 4 NMOS units in a p-tap ring | 2.0 x 0.5 | 2.0 | 3 | 82.2 |
-| `nwell_ring_s` | 4 PMOS units in an n-well ring | 0.5 x 0.5 | 0.5 | 1 | 40.5 |
-| `nwell_ring_m` | 4 PMOS units in an n-well ring | 1.0 x 0.5 | 1.0 | 2 | 58.2 |
-| `nwell_ring_l` | 4 PMOS units in an n-well ring | 2.0 x 0.5 | 2.0 | 3 | 84.4 |
-| `resistor_string_s` | 8 res_high_po segments and 2 dummies | 0.35 x 2.0 | 0.70 | 1 | 104.5 |
-| `resistor_string_m` | 8 res_high_po segments and 2 dummies | 0.69 x 4.0 | 2.76 | 1 | 167.1 |
-| `resistor_string_l` | 8 res_high_po segments and 2 dummies | 1.41 x 8.0 | 11.28 | 1 | 339.9 |
+| Kit | Cell | Devices | W x L (um) | Gate or body area per device, unit or segment (um2) | Ring contact rows | Cell area (um2) |
+|---|---|---|---|---|---|---|
+| SKY130 | `diff_pair_s` | 2 NMOS, 4 fingers each | 0.5 x 0.5 | 1.0 | 1 | 35.9 |
+| SKY130 | `diff_pair_m` | 2 NMOS, 4 fingers each | 1.0 x 0.5 | 2.0 | 1 | 43.5 |
+| SKY130 | `diff_pair_l` | 2 NMOS, 4 fingers each | 2.5 x 0.5 | 5.0 | 1 | 66.0 |
+| SKY130 | `cross_coupled_pair_s` | 2 NMOS, 4 fingers each, gates crossed | 0.5 x 0.15 | 0.3 | 1 | 30.5 |
+| SKY130 | `cross_coupled_pair_m` | 2 NMOS, 4 fingers each, gates crossed | 1.0 x 0.15 | 0.6 | 1 | 35.9 |
+| SKY130 | `cross_coupled_pair_l` | 2 NMOS, 4 fingers each, gates crossed | 2.0 x 0.15 | 1.2 | 1 | 46.7 |
+| SKY130 | `cascode_mirror_s` | NMOS cascode mirror, reference and 1 output, 4 + 4 fingers a branch | 0.5 x 1.0, cascodes 0.5 x 0.5 | 2.0 | 1 | 104.6 |
+| SKY130 | `cascode_mirror_m` | NMOS cascode mirror, reference and 1 output, 4 + 4 fingers a branch | 1.0 x 1.0, cascodes 1.0 x 0.5 | 4.0 | 1 | 121.9 |
+| SKY130 | `cascode_mirror_l` | NMOS cascode mirror, reference and 8 outputs, 4 + 4 fingers a branch | 1.0 x 1.0, cascodes 1.0 x 0.5 | 4.0 | 1 | 600.2 |
+| SKY130 | `mos_array_s` | 4 NMOS units, 2 fingers each | 0.5 x 0.5 | 0.5 | 1 | 38.8 |
+| SKY130 | `mos_array_m` | 4 NMOS units, 2 fingers each | 1.0 x 0.5 | 1.0 | 1 | 45.0 |
+| SKY130 | `mos_array_l` | 4 NMOS units, 2 fingers each | 2.0 x 0.5 | 2.0 | 1 | 57.3 |
+| SKY130 | `ptap_ring_s` | 4 NMOS units in a p-tap ring | 0.5 x 0.5 | 0.5 | 1 | 38.8 |
+| SKY130 | `ptap_ring_m` | 4 NMOS units in a p-tap ring | 1.0 x 0.5 | 1.0 | 2 | 56.3 |
+| SKY130 | `ptap_ring_l` | 4 NMOS units in a p-tap ring | 2.0 x 0.5 | 2.0 | 3 | 82.2 |
+| SKY130 | `nwell_ring_s` | 4 PMOS units in an n-well ring | 0.5 x 0.5 | 0.5 | 1 | 40.5 |
+| SKY130 | `nwell_ring_m` | 4 PMOS units in an n-well ring | 1.0 x 0.5 | 1.0 | 2 | 58.2 |
+| SKY130 | `nwell_ring_l` | 4 PMOS units in an n-well ring | 2.0 x 0.5 | 2.0 | 3 | 84.4 |
+| SKY130 | `resistor_string_s` | 8 res_high_po segments and 2 dummies | 0.35 x 2.0 | 0.70 | 1 | 104.5 |
+| SKY130 | `resistor_string_m` | 8 res_high_po segments and 2 dummies | 0.69 x 4.0 | 2.76 | 1 | 167.1 |
+| SKY130 | `resistor_string_l` | 8 res_high_po segments and 2 dummies | 1.41 x 8.0 | 11.28 | 1 | 339.9 |
+| SG13G2 | `diff_pair_s` | 2 NMOS, 4 fingers each | 0.5 x 0.5 | 1.0 | 1 | 35.3 |
+| SG13G2 | `diff_pair_m` | 2 NMOS, 4 fingers each | 1.0 x 0.5 | 2.0 | 1 | 43.2 |
+| SG13G2 | `diff_pair_l` | 2 NMOS, 4 fingers each | 2.5 x 0.5 | 5.0 | 1 | 66.7 |
+| SG13G2 | `cross_coupled_pair_s` | 2 NMOS, 4 fingers each, gates crossed | 0.5 x 0.13 | 0.26 | 1 | 32.4 |
+| SG13G2 | `cross_coupled_pair_m` | 2 NMOS, 4 fingers each, gates crossed | 1.0 x 0.13 | 0.52 | 1 | 35.8 |
+| SG13G2 | `cross_coupled_pair_l` | 2 NMOS, 4 fingers each, gates crossed | 2.0 x 0.13 | 1.04 | 1 | 47.0 |
+| SG13G2 | `cascode_mirror_s` | NMOS cascode mirror, reference and 1 output, 4 + 4 fingers a branch | 0.5 x 1.0, cascodes 0.5 x 0.5 | 2.0 | 1 | 104.2 |
+| SG13G2 | `cascode_mirror_m` | NMOS cascode mirror, reference and 1 output, 4 + 4 fingers a branch | 1.0 x 1.0, cascodes 1.0 x 0.5 | 4.0 | 1 | 122.2 |
+| SG13G2 | `cascode_mirror_l` | NMOS cascode mirror, reference and 8 outputs, 4 + 4 fingers a branch | 1.0 x 1.0, cascodes 1.0 x 0.5 | 4.0 | 1 | 617.2 |
+| SG13G2 | `mos_array_s` | 4 NMOS units, 2 fingers each | 0.5 x 0.5 | 0.5 | 1 | 38.3 |
+| SG13G2 | `mos_array_m` | 4 NMOS units, 2 fingers each | 1.0 x 0.5 | 1.0 | 1 | 44.7 |
+| SG13G2 | `mos_array_l` | 4 NMOS units, 2 fingers each | 2.0 x 0.5 | 2.0 | 1 | 57.6 |
+| SG13G2 | `ptap_ring_s` | 4 NMOS units in a p-tap ring | 0.5 x 0.5 | 0.5 | 1 | 38.4 |
+| SG13G2 | `ptap_ring_m` | 4 NMOS units in a p-tap ring | 1.0 x 0.5 | 1.0 | 2 | 56.3 |
+| SG13G2 | `ptap_ring_l` | 4 NMOS units in a p-tap ring | 2.0 x 0.5 | 2.0 | 3 | 83.1 |
+| SG13G2 | `nwell_ring_s` | 4 PMOS units in an n-well ring | 0.5 x 0.5 | 0.5 | 1 | 46.1 |
+| SG13G2 | `nwell_ring_m` | 4 PMOS units in an n-well ring | 1.0 x 0.5 | 1.0 | 2 | 65.3 |
+| SG13G2 | `nwell_ring_l` | 4 PMOS units in an n-well ring | 2.0 x 0.5 | 2.0 | 3 | 93.6 |
+| SG13G2 | `resistor_string_s` | 8 rppd segments and 2 dummies | 0.5 x 4.0 | 2.0 | 1 | 98.7 |
+| SG13G2 | `resistor_string_m` | 8 rppd segments and 2 dummies | 1.0 x 8.0 | 8.0 | 1 | 199.1 |
+| SG13G2 | `resistor_string_l` | 8 rppd segments and 2 dummies | 2.0 x 16.0 | 32.0 | 1 | 531.1 |
 
-The areas are those of `signoff run signoff/primitives_sky130.toml` at commit b1c3e2c, which ended in SIGNOFF PASS with all 21 cells.
+The SKY130 areas are those of `signoff run signoff/primitives_sky130.toml` at commit b1c3e2c, and the SG13G2 areas those of `signoff run signoff/primitives_sg13g2.toml` at commit COMMIT, each of which ended in SIGNOFF PASS with all 21 cells of its kit.
 
 The pairs are two rows of four fingers in the order ABBA and BAAB, so both devices share one centroid. The cross-coupled pair runs at the kit's minimum length, and its two cross wires are one wire placed twice, the second a half turn about the centre. The cascode mirror has its mirror devices in one row, each branch in two units mirrored about the reference in the middle, and its cascodes in a row above. The MOS array is a row of units with a common gate and source and a drain port for each unit, each unit on a diffusion of its own. The resistor string is a row of eight res_high_po segments in an interleaved order, with a port on each of its nine nodes. Every row ends in a dummy finger on its own diffusion, with gate, source and drain tied to the ring's rail, or in a dummy segment with both ends on it. Every cell is closed by a p-tap ring on VSS, or for PMOS an n-tap ring on VDD in its n-well, because Magic's full rules fail a cell without taps. The ring cells are signed off around a MOS array, since a cell with no device can't be matched in LVS. Ports and layouts are described in `doc/diff_pair.rst`, `doc/cross_coupled_pair.rst`, `doc/cascode_mirror.rst`, `doc/mos_array.rst` and `doc/resistor_string.rst`.
-
-The SG13G2 cells of the differential pair, the MOS array and both rings have the sizes of the SKY130 ones. Their areas are in `doc/diff_pair.rst` and `doc/mos_array.rst`.
 
 The sizes come from `snalt/sizing/primitives.py`, which writes `build/params/primitives_<kit>.json`. The layout generator reads that file, so a size is changed in one place. Sizes below the kit's minimum, sizes off the 5 nm grid and unknown kit names are refused with an error, and on SG13G2 so are fingers under 0.3 um that are not a whole number of 10 nm, for which the kit's PCells draw broken devices. The SG13G2 layouts are drawn inside the klayout program with `KLAYOUT_PATH` set to the kit's `libs.tech/klayout`, which `make` does for you.
 
