@@ -152,5 +152,5 @@ The same generator draws the mirror on SG13G2 with the sizes of SKY130, each fin
      - 617.2
      - 100.9
 
-In ``signoff run signoff/primitives_sg13g2.toml`` at commit COMMIT, which ended in SIGNOFF PASS, ``ratio_error_pct`` was +0.0008 to +0.0011 % for ``_s``, +0.0016 to +0.0025 % for ``_m`` and +0.059 to +0.095 % for ``_l`` over the five corners, the largest at ff, which leaves 0.405 % of margin to the ±0.5 % limit. As on SKY130, the outermost output of ``_l`` carries the most, from the source bus.
+In ``signoff run signoff/primitives_sg13g2.toml`` at commit 482760b, which ended in SIGNOFF PASS, ``ratio_error_pct`` was +0.0008 to +0.0011 % for ``_s``, +0.0016 to +0.0025 % for ``_m`` and +0.059 to +0.095 % for ``_l`` over the five corners, the largest at ff, which leaves 0.405 % of margin to the ±0.5 % limit. As on SKY130, the outermost output of ``_l`` carries the most, from the source bus.
 

@@ -194,5 +194,5 @@ The same generator draws the pair on SG13G2 at the kit's minimum length of 0.13 
      - 47.0
      - 11.7
 
-Areas, wiring capacitances and figures are those of ``signoff run signoff/primitives_sg13g2.toml`` at commit COMMIT, which ended in SIGNOFF PASS with all 21 SG13G2 cells. The imbalance was −0.64 to −1.10 uV over the five corners and three sizes, the largest −1.10 uV for ``cross_coupled_pair_s`` at ss, which leaves 98.9 uV of margin to the ±100 uV limit. It is not at the numerical floor as on SKY130, because the PCells are placed unturned: the project's own shapes map onto each other under the half turn, but the inside of each PCell does not. The transconductance at tt was 344, 749 and 1653 uS at 32, 72 and 165 uA.
+Areas, wiring capacitances and figures are those of ``signoff run signoff/primitives_sg13g2.toml`` at commit 482760b, which ended in SIGNOFF PASS with all 21 SG13G2 cells. The imbalance was −0.64 to −1.10 uV over the five corners and three sizes, the largest −1.10 uV for ``cross_coupled_pair_s`` at ss, which leaves 98.9 uV of margin to the ±100 uV limit. It is not at the numerical floor as on SKY130, because the PCells are placed unturned: the project's own shapes map onto each other under the half turn, but the inside of each PCell does not. The transconductance at tt was 344, 749 and 1653 uS at 32, 72 and 165 uA.
 

@@ -165,5 +165,5 @@ On SG13G2 the segments are the kit's ``rppd`` PCells, placed inside the klayout 
      - 531.1
      - 63.9
 
-In ``signoff run signoff/primitives_sg13g2.toml`` at commit COMMIT, which ended in SIGNOFF PASS, ``tap_error_pct`` was +0.0050 to +0.0061 % for ``_s``, +0.0064 to +0.0080 % for ``_m`` and +0.0104 to +0.0130 % for ``_l`` over the five corners, the largest at ff, which leaves 0.087 % of margin to the ±0.1 % limit. The string current was 45.0, 46.4 and 47.0 uA at tt, so each segment is about 2.1 kOhm. The sf and fs corners set only the transistors and give the figures of tt.
+In ``signoff run signoff/primitives_sg13g2.toml`` at commit 482760b, which ended in SIGNOFF PASS, ``tap_error_pct`` was +0.0050 to +0.0061 % for ``_s``, +0.0064 to +0.0080 % for ``_m`` and +0.0104 to +0.0130 % for ``_l`` over the five corners, the largest at ff, which leaves 0.087 % of margin to the ±0.1 % limit. The string current was 45.0, 46.4 and 47.0 uA at tt, so each segment is about 2.1 kOhm. The sf and fs corners set only the transistors and give the figures of tt.
 

@@ -78,7 +78,7 @@ On both kits signoff runs LVS with Magic's extraction and Netgen. The specificat
 | SG13G2 | `resistor_string_m` | 8 rppd segments and 2 dummies | 1.0 x 8.0 | 8.0 | 1 | 199.1 |
 | SG13G2 | `resistor_string_l` | 8 rppd segments and 2 dummies | 2.0 x 16.0 | 32.0 | 1 | 531.1 |
 
-The SKY130 areas are those of `signoff run signoff/primitives_sky130.toml` at commit b1c3e2c, and the SG13G2 areas those of `signoff run signoff/primitives_sg13g2.toml` at commit COMMIT, each of which ended in SIGNOFF PASS with all 21 cells of its kit.
+The SKY130 areas are those of `signoff run signoff/primitives_sky130.toml` at commit b1c3e2c, and the SG13G2 areas those of `signoff run signoff/primitives_sg13g2.toml` at commit 482760b, each of which ended in SIGNOFF PASS with all 21 cells of its kit.
 
 The pairs are two rows of four fingers in the order ABBA and BAAB, so both devices share one centroid. The cross-coupled pair runs at the kit's minimum length, and its two cross wires are one wire placed twice, the second a half turn about the centre. The cascode mirror has its mirror devices in one row, each branch in two units mirrored about the reference in the middle, and its cascodes in a row above. The MOS array is a row of units with a common gate and source and a drain port for each unit, each unit on a diffusion of its own. The resistor string is a row of eight res_high_po segments in an interleaved order, with a port on each of its nine nodes. Every row ends in a dummy finger on its own diffusion, with gate, source and drain tied to the ring's rail, or in a dummy segment with both ends on it. Every cell is closed by a p-tap ring on VSS, or for PMOS an n-tap ring on VDD in its n-well, because Magic's full rules fail a cell without taps. The ring cells are signed off around a MOS array, since a cell with no device can't be matched in LVS. Ports and layouts are described in `doc/diff_pair.rst`, `doc/cross_coupled_pair.rst`, `doc/cascode_mirror.rst`, `doc/mos_array.rst` and `doc/resistor_string.rst`.
 
