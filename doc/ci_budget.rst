@@ -79,6 +79,6 @@ Bench times
      - 5 (one for each corner)
      - 0.2 to 0.4 s
 
-Each run is one ngspice process on one core, on the extracted netlists of all three sizes. The times were measured on the tt, ss and ff decks that signoff wrote in its run at commit 79ea378 (at commit 3a5d587 for ``cross_coupled_pair`` and ``cascode_mirror``, at commit b1c3e2c for ``resistor_string``, at commit 701e799 for the SG13G2 ``diff_pair`` and ``mos_array`` benches and at commit 361eb92 for the other SG13G2 benches, these run with the kit's ngspice start-up file for its OSDI models), with ``taskset -c <core> ngspice -b run.sp``, twice, and the table gives the range of both passes. The ``diff_pair`` run makes one coarse sweep of 41 points and one fine sweep of about 100 points for each size when the offset is within ±20 mV. A single sweep of ±20 mV in 10 µV steps took about 17 s a run and was replaced by this search. The ``cross_coupled_pair`` run is one dc sweep of nine points for each size. The ``cascode_mirror``, ``mos_array`` and ``resistor_string`` runs are one operating point each.
+Each run is one ngspice process on one core, on the extracted netlists of all three sizes. The times were measured on the tt, ss and ff decks that signoff wrote in its run at commit 79ea378 (at commit 3a5d587 for ``cross_coupled_pair`` and ``cascode_mirror``, at commit b1c3e2c for ``resistor_string``, at commit 701e799 for the SG13G2 ``diff_pair`` and ``mos_array`` benches and at commit 361eb92 for the other SG13G2 benches; the SG13G2 ones run with the kit's ngspice start-up file for its OSDI models), with ``taskset -c <core> ngspice -b run.sp``, twice, and the table gives the range of both passes. The ``diff_pair`` run makes one coarse sweep of 41 points and one fine sweep of about 100 points for each size when the offset is within ±20 mV. A single sweep of ±20 mV in 10 µV steps took about 17 s a run and was replaced by this search. The ``cross_coupled_pair`` run is one dc sweep of nine points for each size. The ``cascode_mirror``, ``mos_array`` and ``resistor_string`` runs are one operating point each.
 
 Besides the benches, signoff plants the same three layout faults in copies of the project for each kit, builds that kit's layouts and runs its layout check on each.
