@@ -12,13 +12,13 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - Measured
    * - Install, build, layout check and unit tests
      - 5 min
-     - 130 s
+     - 157 s
    * - ``primitives_sky130``
      - 5 min, shared with the other primitives
      - 46 s
    * - ``primitives_sg13g2``
      - 5 min
-     - 35 s
+     - 59 s
    * - ``comparator_sky130``, ``comparator_sg13g2``
      - 12 min each
      - not built yet
@@ -26,7 +26,7 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - 10 min each
      - not built yet
 
-The measured times are those printed by ``.ci/run`` on a clean clone of commit 07c4b90, run under ``taskset -c 0,1`` with an empty HOME. The whole run took 211 s, of which the build of both kits took 10 s and the unit tests 118 s. The tests build the cells and netlists once for the whole run, the SG13G2 cells inside the klayout program, which takes about 6 s.
+The measured times are those printed by ``.ci/run`` on a clean clone of commit a0df2ff, run under ``taskset -c 0,1`` with an empty HOME, with all 21 cells of each kit. The whole run took 262 s, of which the build of both kits took 11 s and the unit tests 143 s. The tests build the cells and netlists once for the whole run, the SG13G2 cells inside the klayout program, which takes about 6 s.
 
 Bench times
 ===========
