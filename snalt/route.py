@@ -98,14 +98,19 @@ class Canvas:
             return self.rect("met1", x - side, y - end, x + side, y + end)
         return self.rect("met1", x - end, y - side, x + end, y + side)
 
-    def cover(self, center, low, high, vertical):
-        """li under a run of mcons from low to high at center, with the kit's enclosure at the sides and ends."""
+    def cover(self, center, low, high, vertical, draw=True):
+        """li under a run of mcons from low to high at center, with the kit's enclosure at the sides and ends.
+
+        Returns the box, drawn unless draw is false.
+        """
         rules = self.rules
         half = rules["mcon"] // 2
         side, end = half + rules.get("li_mcon_enc", 0), half + rules.get("li_mcon_enc_end", 0)
         if vertical:
-            return self.rect("li", center - side, low - end, center + side, high + end)
-        return self.rect("li", low - end, center - side, high + end, center + side)
+            box = db.Box(center - side, low - end, center + side, high + end)
+        else:
+            box = db.Box(low - end, center - side, high + end, center + side)
+        return self.box("li", box) if draw else box
 
     def via1(self, x, y, met1_vertical=True, met2_vertical=False):
         """One via1 with landings on both metals, each extended along its wire."""
@@ -134,6 +139,11 @@ class Canvas:
         merged = self.region(name).merged().sized(half).sized(-half)
         self.cell.shapes(index).clear()
         self.cell.shapes(index).insert(merged)
+
+
+def track_pitch(rules):
+    """Pitch in nm of parallel met2 tracks, each as wide as a via1 landing, one met2 spacing apart."""
+    return 2 * (rules["via1"] // 2 + rules["met2_via1_enc"]) + rules["met2_space"]
 
 
 def snap(value, grid):

@@ -64,7 +64,11 @@ def edited(drawn, folder, name, edit):
 
 def erase(drawn, name, box):
     """Clear a box out of one layer, keeping its labels."""
-    shapes = drawn.cell.shapes(drawn.layout.layer(*drawn.kit.LAYERS[name]))
+    erase_shapes(drawn.cell.shapes(drawn.layout.layer(*drawn.kit.LAYERS[name])), box)
+
+
+def erase_shapes(shapes, box):
+    """Clear a box out of one layer's shapes of a cell, keeping its labels."""
     texts = [shape.text for shape in shapes.each() if shape.is_text()]
     kept = db.Region(shapes) - db.Region(box)
     shapes.clear()

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+from drawn_cells import erase_shapes
 
 from snalt import kits, layout_check
 from snalt.sizing import primitives as sizing
@@ -74,13 +75,7 @@ class Cut:
         else:
             indexes = [self.layout.layer(*self.kit.LAYERS[name]) for name in names if name in self.kit.LAYERS]
         for index in indexes:
-            shapes = self.cell.shapes(index)
-            texts = [shape.text for shape in shapes.each() if shape.is_text()]
-            kept = db.Region(shapes) - db.Region(box)
-            shapes.clear()
-            shapes.insert(kept)
-            for text in texts:
-                shapes.insert(text)
+            erase_shapes(self.cell.shapes(index), box)
 
     def resistive(self):
         """Whether the cell's rows are resistor segments rather than MOS fingers."""

@@ -83,13 +83,8 @@ def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0, joined=(), near=None):
     device = Device(kind, kit.DEVICES[kind], width, length, fingers, box=db.Box(x0, y0, x0 + total, y0 + width))
 
     # one PCell a finger, each on the last one's right column
-    pcell = canvas.layout.create_cell(kit.PCELLS[kind], kit.PCELL_LIBRARY,
-                                      {"w": width * 1e-9, "l": length * 1e-9, "ng": 1})
-    if pcell is None:
-        raise SizeError(f"the kit's {kit.PCELL_LIBRARY} library is not loaded: run the SG13G2 build inside klayout "
-                        f"with KLAYOUT_PATH set to the kit's libs.tech/klayout")
     for finger in range(fingers):
-        canvas.cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(x0 + finger * pitch, y0)))
+        place_pcell(canvas, kit.PCELLS[kind], {"w": width * 1e-9, "l": length * 1e-9, "ng": 1}, x0 + finger * pitch, y0)
     for column in range(fingers + 1):
         left = x0 + COLUMN_OFFSET + column * pitch
         device.terminals[f"sd{column}"] = ("li", db.Box(left, y0, left + COLUMN, y0 + width))
@@ -112,6 +107,16 @@ def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0, joined=(), near=None):
             canvas.rect("poly", left, bottom, left + length, top)
         device.terminals[f"poly{finger}"] = ("poly", db.Box(left, bottom, left + length, top))
     return device
+
+
+def place_pcell(canvas, name, params, x, y):
+    """Place one of the kit's PCells with its origin at (x, y); refused outside the klayout program."""
+    kit = canvas.kit
+    pcell = canvas.layout.create_cell(name, kit.PCELL_LIBRARY, params)
+    if pcell is None:
+        raise SizeError(f"the kit's {kit.PCELL_LIBRARY} library is not loaded: run the SG13G2 build inside klayout "
+                        f"with KLAYOUT_PATH set to the kit's libs.tech/klayout")
+    canvas.cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(x, y)))
 
 
 # rings that refuse any other kit
@@ -141,11 +146,7 @@ def resistor(canvas, w_um, l_um, x0=0, y0=0):
     kit = canvas.kit
     width, length = res_size(kit, w_um, l_um)
     rules, res = kit.RULES, kit.RES_RULES
-    pcell = canvas.layout.create_cell(kit.RES_PCELL, kit.PCELL_LIBRARY, {"w": width * 1e-9, "l": length * 1e-9, "b": 0})
-    if pcell is None:
-        raise SizeError(f"the kit's {kit.PCELL_LIBRARY} library is not loaded: run the SG13G2 build inside klayout "
-                        f"with KLAYOUT_PATH set to the kit's libs.tech/klayout")
-    canvas.cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(x0, y0)))
+    place_pcell(canvas, kit.RES_PCELL, {"w": width * 1e-9, "l": length * 1e-9, "b": 0}, x0, y0)
     device = Device("res", kit.RES_MODEL, width, length, 1,
                     box=db.Box(x0, y0 - res["head"], x0 + width, y0 + length + res["head"]))
     device.terminals["body"] = ("poly_res", db.Box(x0, y0, x0 + width, y0 + length))
@@ -153,7 +154,7 @@ def resistor(canvas, w_um, l_um, x0=0, y0=0):
 
     # a row of Via1 along each head's Metal1, under one Metal2 pad
     near, far = res["head_li"]
-    inset = 20
+    inset = res["head_li_inset"]
     for side, (low, high) in (("bottom", (y0 - far, y0 - near)), ("top", (y0 + length + near, y0 + length + far))):
         li = db.Box(x0 + inset, low, x0 + width - inset, high)
         centre = (low + high) // 2

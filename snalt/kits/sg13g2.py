@@ -119,6 +119,7 @@ RES_RULES = {
     "length_min": 500,
     "head": 430,               # GatPoly of each head beyond the body
     "head_li": (130, 430),     # the head's Metal1, from and to this far beyond the body
+    "head_li_inset": 20,       # the head's Metal1 inside the body's sides
     "res_space": 360,          # between bodies side by side: 0.40 to 0.70 um is a window that pSD, SalBlock and EXTBlock forbid
     "res_tap_space": 480,      # from resistor poly to tap
 }

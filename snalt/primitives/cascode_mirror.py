@@ -4,7 +4,7 @@ import klayout.db as db
 
 from snalt.devices import SizeError, for_kit
 from snalt.primitives import ptap_ring
-from snalt.route import new_cell, snap
+from snalt.route import new_cell, snap, track_pitch
 
 # Space between the mirror row and the cascode row, over the cascode gate strap
 CHANNEL = 900
@@ -72,8 +72,8 @@ def draw(kit, name, cell):
     bus_top = straps["G"].bottom - BUS_CLEARANCE
     bus = db.Box(centres[0] - pitch // 2, bus_top - SOURCE_BUS, centres[-1] + pitch // 2, bus_top)
     track_base = cascode_y + width + TRACK_CLEARANCE
-    track_pitch = 2 * (rules["via1"] // 2 + rules["met2_via1_enc"]) + rules["met2_space"]
-    tracks = {branch: track_base + branch * track_pitch + met1_half for branch in range(outputs + 1)}
+    pitch_of_tracks = track_pitch(rules)
+    tracks = {branch: track_base + branch * pitch_of_tracks + met1_half for branch in range(outputs + 1)}
     drains = {branch: [] for branch in range(outputs + 1)}
     for branch, x, low, high in zip(branches, centres, mirror["units"], cascode["units"]):
         columns = {}

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from snalt.devices import SizeError, for_kit
 from snalt.primitives import ptap_ring
-from snalt.route import new_cell as new
+from snalt.route import new_cell as new, track_pitch
 
 # Finger order of each row, upper row first; the rows are crossed
 ROWS = (("A", "B", "B", "A"), ("B", "A", "A", "B"))
@@ -87,11 +87,11 @@ def draw(canvas, w_um, l_um, sides, gap, joined=((), ()), near=None):
     # source and drain columns on met1, with m2 tracks two to a row, one track width and one space apart
     column_x = [rows[0].terminal(f"sd{column}").center().x for column in range(5)]
     met1_half = rules["via1"] // 2 + rules["met1_via1_enc"]
-    track_pitch = 2 * (rules["via1"] // 2 + rules["met2_via1_enc"]) + rules["met2_space"]
+    pitch_of_tracks = track_pitch(rules)
     tracks = {}
     for index, row in enumerate(rows):
         middle = row.box.center().y
-        tracks[index] = {"upper": middle + track_pitch // 2, "lower": middle - track_pitch // 2}
+        tracks[index] = {"upper": middle + pitch_of_tracks // 2, "lower": middle - pitch_of_tracks // 2}
     reach = rules["via1"] // 2 + rules["met1_via1_enc_end"]
     columns = {}
     for index, row in enumerate(rows):

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from snalt.devices import for_kit
 from snalt.primitives import centroid
-from snalt.route import Canvas
+from snalt.route import Canvas, track_pitch
 
 PORTS = ("DP", "DN", "S", "VSS")
 
@@ -24,8 +24,8 @@ def head_near(kit, width, length):
     heads keeps its spacing to them.
     """
     rules = kit.RULES
-    track_pitch = 2 * (rules["via1"] // 2 + rules["met2_via1_enc"]) + rules["met2_space"]
-    beyond = max(0, track_pitch // 2 + rules["via1"] // 2 + rules["met1_via1_enc_end"] - width // 2)
+    pitch_of_tracks = track_pitch(rules)
+    beyond = max(0, pitch_of_tracks // 2 + rules["via1"] // 2 + rules["met1_via1_enc_end"] - width // 2)
     landing = rules["mcon"] // 2 + rules["met1_mcon_enc_end"]
     near = for_kit(kit).head_clearance(kit, length)
     return max(near, beyond + rules["met1_space"] + landing - rules["licon"] // 2)
@@ -85,7 +85,7 @@ def cross_wires(canvas, quad):
     draw_wire.via1(x, y)
 
     # grow the head's li and met1 towards the gap's middle where the kit has a least area for them
-    for layer, box in (("li", head + draw_wire.cover(x, y, y, True)), ("met1", landing)):
+    for layer, box in (("li", head + draw_wire.cover(x, y, y, True, draw=False)), ("met1", landing)):
         draw_wire.stretch(layer, box, towards="up")
     draw_wire.via1(right_x, y)
     met2_half = rules["via1"] // 2 + rules["met2_via1_enc"]

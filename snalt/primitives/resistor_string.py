@@ -4,7 +4,7 @@ import klayout.db as db
 
 from snalt.devices import for_kit
 from snalt.primitives import ptap_ring
-from snalt.route import new_cell
+from snalt.route import new_cell, track_pitch
 
 SEGMENTS = 8
 
@@ -74,7 +74,7 @@ def draw(kit, name, cell):
     met1_half = rules["via1"] // 2 + rules["met1_via1_enc"]
     met2_reach = rules["via1"] // 2 + rules["met2_via1_enc_end"]
     met1_reach = rules["via1"] // 2 + rules["met1_via1_enc_end"]
-    track_pitch = 2 * (rules["via1"] // 2 + rules["met2_via1_enc"]) + rules["met2_space"]
+    pitch_of_tracks = track_pitch(rules)
     edge = {"top": max(device.terminal("top").top for device in drawn.values()),
             "bottom": min(device.terminal("bottom").bottom for device in drawn.values())}
     lanes = {}
@@ -82,7 +82,7 @@ def draw(kit, name, cell):
         spans = {node: (min(slot for slot, _ in places), max(slot for slot, _ in places))
                  for node, places in heads.items() if places[0][1] == side}
         for node, index in tracks(spans).items():
-            lanes[node] = edge[side] + sign * (TRACK_CLEARANCE + met1_half + index * track_pitch)
+            lanes[node] = edge[side] + sign * (TRACK_CLEARANCE + met1_half + index * pitch_of_tracks)
 
     # each head rises or drops on first metal to its node's track, with one via1
     pins = {}
