@@ -1,4 +1,4 @@
-"""Guard rings"""
+"""Guard ring kinds"""
 
 import dataclasses
 
@@ -21,12 +21,6 @@ class GuardRing:
     def declare(self, ring, inner, rows):
         """The ring's entry in a cell's structure, for the layout check."""
         return {"kind": self.kind, "net": self.net, "contact_rows": rows, "hole": box_um(inner), "outer": box_um(ring.box)}
-
-    def draw(self, kit, name, cell):
-        """Draw the signed-off ring cell: a MOS array of the guarded kind, sources on the rail, inside the ring."""
-        from snalt.primitives import mos_array
-
-        return mos_array.build(kit, name, cell, self, source=self.net)
 
 
 PTAP = GuardRing("ptap", "VSS", "nfet")
