@@ -6,7 +6,7 @@ All seven primitives are built on both kits, each at three sizes, from one gener
 
 ## Set-up
 
-You need the tools that the flow calls: Python 3.11 with numpy and klayout, ngspice, Magic, Netgen, the klayout program, xschem, the SKY130 and IHP SG13G2 kits under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`. Two commands do the rest.
+You need the tools that the flow calls: Python 3.11 or later with numpy, klayout, matplotlib and pytest, ngspice, Magic, Netgen, the klayout program, xschem, the SKY130 and IHP SG13G2 kits under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`. Two commands do the rest.
 
 ```
 make          # sizes, layouts (GDS), schematic netlists and testbench decks of both kits, all under build/
@@ -16,6 +16,8 @@ make test     # the layout check on every cell, then the unit tests
 To build one kit, name it: `make gds-sky130` or `make gds-sg13g2` draws that kit's layouts, `make check-sg13g2` runs the layout check on them, and `make build/netlist/sg13g2/.built` netlists its schematics and benches.
 
 Nothing under `build/` is committed. `bash .ci/run` installs the Python packages, runs both commands, runs `signoff run` on every configuration, and prints the open items and the test misses, with the time of each step.
+
+Where `python3` is externally managed (PEP 668), as Debian's own is, pip refuses to install into it, so `.ci/run` makes a virtual environment in `build/venv` (installing Debian's `python3-venv` if needed) and runs every later step with its interpreter. To do the same by hand, run `python3 -m venv build/venv`, install the packages above with `build/venv/bin/pip install`, and give make that interpreter, as in `make test PYTHON=build/venv/bin/python3` (`make clean` removes the environment too).
 
 ## Sign-off
 
