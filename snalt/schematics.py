@@ -18,6 +18,9 @@ SYMBOLS = SOURCE / "symbols"
 
 # Ring cells are judged by DRC, LVS and the layout check, and have no figure of their own
 WITHOUT_BENCH = ("ptap_ring", "nwell_ring")
+
+# Benches of the sizing code, which signoff does not run
+SIZING_BENCHES = ("avt", "avt_diff_pair")
 XSCHEM_MINUTES = 2
 PLACEHOLDER = re.compile(r"\$\{(\w+)\}")
 
@@ -175,6 +178,15 @@ def build(args):
         bench = work / template.name
         bench.write_text(substitute(template, bench_values(cells)))
         out = Path(args.benches) / f"{primitive}.spice"
+        netlister.run(bench, out, subcircuit=False)
+        print(f"schematics: netlisted {out}")
+
+    # netlist the sizing code's benches, filled with the primitives' sizes
+    for name in SIZING_BENCHES:
+        template = library / f"tb_{name}.sch"
+        bench = work / template.name
+        bench.write_text(substitute(template, bench_values(data["cells"])))
+        out = Path(args.benches) / f"{name}.spice"
         netlister.run(bench, out, subcircuit=False)
         print(f"schematics: netlisted {out}")
 
