@@ -12,14 +12,33 @@ SOURCES := $(shell find snalt -name '*.py')
 KLAYOUT_SG13G2 := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 	$(KLAYOUT) -zz -r snalt/inside_klayout.py
 
-.PHONY: all params gds netlists check test signoff clean $(KITS:%=gds-%) $(KITS:%=check-%)
+.PHONY: all params gds netlists sizing avt-plots check test signoff clean $(KITS:%=gds-%) $(KITS:%=check-%)
 .SECONDEXPANSION:
 
-all: gds netlists
+all: gds netlists sizing
 
 params: $(KITS:%=build/params/primitives_%.json)
 gds: $(KITS:%=gds-%)
 netlists: $(KITS:%=build/netlist/%/.built)
+
+# A_VT fits, gm/Id tables and the comparator's preamplifier, from the kits' models
+sizing: $(KITS:%=build/params/comparator_%.json)
+
+build/sizing/%/gmid.json: $(SOURCES) signoff/comparator_%.limits.toml
+	$(PYTHON) -m snalt.sizing.gmid $* --out $@
+
+build/sizing/%/avt.json: build/netlist/%/.built $(SOURCES)
+	$(PYTHON) -m snalt.sizing.avt $* --out $@
+
+build/params/comparator_%.json: build/sizing/%/avt.json build/sizing/%/gmid.json
+	$(PYTHON) -m snalt.sizing.comparator $* --out $@
+
+# redraw the committed plots of the A_VT fits from the samples of the last build
+avt-plots: $(KITS:%=build/sizing/%/avt.json)
+	for kit in $(KITS); do \
+		$(PYTHON) -m snalt.sizing.avt $$kit --samples build/sizing/$$kit/avt_samples.json --no-check \
+			--out build/sizing/$$kit/avt_plotted.json --plot doc/figures/avt_$$kit.png || exit 1; \
+	done
 
 # one kit's layouts, and the layout check on them
 $(KITS:%=gds-%): gds-%: build/gds/%/.built
