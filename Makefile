@@ -22,7 +22,7 @@ gds: $(KITS:%=gds-%)
 netlists: $(KITS:%=build/netlist/%/.built)
 
 # A_VT fits, gm/Id tables and the comparator's preamplifier, from the kits' models
-sizing: $(KITS:%=build/params/comparator_%.json)
+sizing: $(KITS:%=build/sizing/%/avt.json) $(KITS:%=build/sizing/%/gmid.json) $(KITS:%=build/params/comparator_%.json)
 
 build/sizing/%/gmid.json: $(SOURCES) signoff/comparator_%.limits.toml
 	$(PYTHON) -m snalt.sizing.gmid $* --out $@

@@ -211,7 +211,7 @@ def fit_variance(variances, count, matrix, names):
     """Fit variances to a linear model, weighted by the fitted variance, with every component at least zero.
 
     Returns {name: (value, standard error)}, the fitted variances, chi-square and degrees of freedom. A
-    component below zero by more than NEGATIVE_LIMIT standard errors fails; one within it is held at zero.
+    component below zero by more than NEGATIVE_LIMIT standard errors fails, and one within it is held at zero.
     """
     variances = np.asarray(variances, float)
     free = list(range(matrix.shape[1]))

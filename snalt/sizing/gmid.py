@@ -237,7 +237,7 @@ def crossing(entry, gm_id):
                         f"which spans {min(falling):.3f} to {values[peak]:.3f} /V above its peak")
 
     # Search down from VDD and take the highest crossing. SKY130's short PMOS has a hump in weak inversion
-    # (near 14 /V at L = 0.15 um), so gm/Id falls through a value near the hump twice; the higher one is the
+    # (near 14 /V at L = 0.15 um), so gm/Id falls through a value near the hump twice, and the higher one is the
     # moderate-inversion point that sizing wants.
     for index in range(len(values) - 2, peak - 1, -1):
         upper, lower = values[index], values[index + 1]

@@ -13,7 +13,7 @@ from snalt import kits
 ROOT = Path(__file__).resolve().parents[2]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-# A run that hangs is stopped and fails; no run of the sizing code comes near this.
+# A run that hangs is stopped and fails. No run of the sizing code comes near this.
 RUN_MINUTES = 5
 
 # Files of one SKY130 corner, as the kit's combined library lists them for its sections
@@ -22,7 +22,7 @@ SKY130_MODELS = ("models_global", "models_fet", "models_bjt", "models_diodes", "
 SKY130_PASSIVES = {"low": "low", "high": "high", None: "nom"}
 SKY130_RESCAP = {None: "typical", "low": "low", "high": "high"}
 
-# Libraries of one SG13G2 corner; each takes the corner's section, with _mismatch for a mismatch run
+# Libraries of one SG13G2 corner, each taken at the corner's section, with _mismatch for a mismatch run
 SG13G2_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 SG13G2_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 

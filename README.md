@@ -9,7 +9,7 @@ All seven primitives are built on both kits, each at three sizes, from one gener
 You need the tools that the flow calls: Python 3.11 or later with numpy, klayout, matplotlib and pytest, ngspice, Magic, Netgen, the klayout program, xschem, the SKY130 and IHP SG13G2 kits under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`. Two commands do the rest.
 
 ```
-make          # sizes, layouts (GDS), schematic netlists and testbench decks of both kits, all under build/
+make          # sizes, layouts (GDS), netlists, testbench decks, A_VT fits, gm/Id tables and the preamplifier of both kits, under build/
 make test     # the layout check on every cell, then the unit tests
 ```
 
@@ -86,6 +86,18 @@ The pairs are two rows of four fingers in the order ABBA and BAAB, so both devic
 
 The sizes come from `snalt/sizing/primitives.py`, which writes `build/params/primitives_<kit>.json`. The layout generator reads that file, so a size is changed in one place. Sizes below the kit's minimum, sizes off the 5 nm grid and unknown kit names are refused with an error, and on SG13G2 so are fingers under 0.3 um that are not a whole number of 10 nm, for which the kit's PCells draw broken devices. The SG13G2 layouts are drawn inside the klayout program with `KLAYOUT_PATH` set to the kit's `libs.tech/klayout`, which `make` does for you.
 
+## Comparator sizing
+
+The comparator is sized in code from the kits' own models. `make` fits A_VT of each device type and length from 40 fixed-seed samples of a pair sweep, checks each fit against the model card and against a 40-sample run of the landed diff pair, sweeps each device into gm/Id tables at every corner, and sizes the preamplifier from both. Each step has its own command.
+
+```
+python3 -m snalt.sizing.avt sky130          # build/sizing/sky130/avt.json
+python3 -m snalt.sizing.gmid sky130         # build/sizing/sky130/gmid.json
+python3 -m snalt.sizing.comparator sky130   # build/params/comparator_sky130.json
+```
+
+The method, the fitted values and both cross-checks are in `doc/avt.rst`. The sizing fails, naming the budget, when one does not close. Only the preamplifier is sized so far. The budgets that depend on the latch wait for the latch study, as `signoff/pending` says.
+
 ## Layout check
 
 LVS drops shorted dummies and can't see a guard ring, so the project's own check finds an opened ring or a missing dummy. `make check` runs it on every built cell, and `make test` runs `make check` first. You can run it on one cell.
@@ -120,9 +132,9 @@ Bias points are on each schematic. The ring cells have no bench of their own.
 | `snalt/inside_klayout.py` | The SG13G2 build, run by the klayout program, which loads the kit's PCells |
 | `snalt/route.py` | Straps, vias and pins |
 | `snalt/layout_check.py` | The ring and dummy check |
-| `snalt/sizing/` | Sizes of each cell |
-| `xschem/sky130/`, `xschem/sg13g2/` | Schematics and testbenches of each kit |
+| `snalt/sizing/` | Sizes of each primitive, the A_VT fit and its cross-checks, the gm/Id tables and the comparator's sizing |
+| `xschem/sky130/`, `xschem/sg13g2/` | Schematics and testbenches of each kit, with the pair sweep of the A_VT fit (`tb_avt.sch`) |
 | `xschem/symbols/` | Symbols of the primitives, shared by both kits |
 | `signoff/` | Configurations, the locked limits and the open items |
 | `tests/` | Unit tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Datasheets of the primitives, the design review table and the CI time budget |
+| `doc/` | Datasheets of the primitives, the A_VT fit and sizing (`avt.rst`), the design review table and the CI time budget |
