@@ -99,6 +99,10 @@ def beta_mismatch_pct(figures):
     At equal currents ΔV_GS = ΔVT − δβ/g_m, and at equal V_GS ΔI/I = δβ − g_s ΔVT, with g the gm/Id of each
     point, so δβ = (ΔI/I + g_s ΔV_GS) / (1 − g_s/g_m).
     """
+    if figures["vgs_a_step"] <= figures["vgs_a"] or figures["id_a"] <= 0 or figures["id_a_step"] <= 0:
+        raise AvtError("V_GS must rise with the current and both strong-inversion currents must be positive, "
+                       f"got V_GS {figures['vgs_a']:g} and {figures['vgs_a_step']:g} V, "
+                       f"I_D {figures['id_a']:g} and {figures['id_a_step']:g} A")
     moderate = math.log(CURRENT_STEP) / (figures["vgs_a_step"] - figures["vgs_a"])
     strong = math.log(figures["id_a_step"] / figures["id_a"]) / GATE_STEP_V
     if not (moderate > strong > 0):
@@ -154,11 +158,16 @@ def groups(table):
             finger_w, fingers, length = float(size["finger_w_um"]), int(size["fingers"]), float(size["l_um"])
         except (KeyError, TypeError, ValueError):
             raise AvtError(f"size {name} has no readable finger_w_um, fingers and l_um") from None
+        if not (finger_w > 0 and fingers >= 1 and length > 0) or not math.isfinite(finger_w * length):
+            raise AvtError(f"size {name} has a finger width, finger count or length that is not positive")
         for device in DEVICES:
             dvgs, dbeta = [], []
             for sample in table["samples"]:
                 seed = sample.get("seed", "?") if isinstance(sample, dict) else "?"
-                figures = sample.get("pairs", {}).get(f"{name}:{device}") if isinstance(sample, dict) else None
+                pairs = sample.get("pairs") if isinstance(sample, dict) else None
+                if not isinstance(pairs, dict):
+                    raise AvtError(f"seed {seed}: the sample has no table of pairs")
+                figures = pairs.get(f"{name}:{device}")
                 if not isinstance(figures, dict):
                     raise AvtError(f"seed {seed}: no figures of pair {name} ({device})")
                 try:
@@ -247,7 +256,7 @@ def fit_group(kit_name, device, length, entries, samples):
     widths = np.array([entry[0] * entry[1] for entry in entries])
     areas = widths * length
     if areas.max() / areas.min() < MIN_AREA_SPAN:
-        raise AvtError(f"{label}: gate areas span {areas.max() / areas.min():.3g}, at least {MIN_AREA_SPAN:g} is needed")
+        raise AvtError(f"{label}: gate areas span {areas.max() / areas.min():.6g}, at least {MIN_AREA_SPAN:g} is needed")
     counts = {len(entry[3]) for entry in entries} | {len(entry[4]) for entry in entries}
     if counts != {samples}:
         raise AvtError(f"{label}: {sorted(counts)} samples a size, {samples} are needed at every size")
@@ -256,7 +265,10 @@ def fit_group(kit_name, device, length, entries, samples):
     dvgs_variances = np.array([np.var(entry[3], ddof=1) for entry in entries])
     coefficients = narrow_factor(kit_name, device) if "narrow_finger" in terms else None
     matrix = design(areas, finger_widths, length, coefficients)
-    result, fitted, chi2, dof = fit_variance(dvgs_variances, samples, matrix, names)
+    try:
+        result, fitted, chi2, dof = fit_variance(dvgs_variances, samples, matrix, names)
+    except (AvtError, stats.StatsError) as error:
+        raise AvtError(f"{label}: {error}") from None
     limit = stats.chi2_quantile(MISFIT, dof)
     if chi2 > limit:
         raise AvtError(f"{label}: chi-square {chi2:.2f} over {dof} degrees of freedom is past the {MISFIT:.1%} point "
@@ -380,7 +392,7 @@ def main(argv=None):
 
             avt_plot.draw(document, args.plot)
             print(f"avt: drew {args.plot}")
-    except (kits.KitError, AvtError, spice.SpiceError) as error:
+    except (kits.KitError, AvtError, spice.SpiceError, stats.StatsError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -29,9 +29,9 @@ def card_parameter(path, name):
         text = Path(path).read_text()
     except OSError as error:
         raise AvtError(f"{path}: the card can't be read ({error.strerror})") from None
-    match = re.search(rf"(?m)^\+?\s*(?:\.param\s+)?{re.escape(name)}\s*=\s*\{{?\s*([-+\d.eE]+)", text)
+    match = re.search(rf"(?m)^\+?\s*(?:\.param\s+)?{re.escape(name)}\s*=\s*\{{?\s*({spice.NUMBER})(?![\w.])", text)
     if not match:
-        raise AvtError(f"{path}: no parameter {name}")
+        raise AvtError(f"{path}: no readable number for parameter {name}")
     return float(match[1])
 
 
@@ -41,7 +41,11 @@ def sky130_length_factor(device):
         return lambda length: 1.0
     path = spice.pdk_root() / "sky130A/libs.tech/combined/continuous/models_fet.spice"
     model = kits.load("sky130").DEVICES[device]
-    block = re.search(rf"(?ms)^\.subckt\s+{model}\s.*?^\.ends", path.read_text())
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise AvtError(f"{path}: the card can't be read ({error.strerror})") from None
+    block = re.search(rf"(?ms)^\.subckt\s+{model}\s.*?^\.ends", text)
     delvto = re.search(r"(?m)^\+\s*delvto\s*=\s*\{(.*)\}\s*$", block[0]) if block else None
     factor = SKY130_LENGTH_FACTOR.search(delvto[1]) if delvto else None
     if not factor:

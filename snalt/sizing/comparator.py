@@ -92,13 +92,20 @@ def preamplifier(kit_name, fits, tables, ohms_per_um):
     choice = plan(kit_name)
     corners = spice.corners(kit_name)
     fit = avt.fit_at(fits, "nfet", PAIR_LENGTH_UM)
+    try:
+        avt.sigma_dvt_mv(fit, 1.0, PAIR_LENGTH_UM, 1.0)
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"the A_VT fit of nfet at L = {PAIR_LENGTH_UM:g} um lacks a readable field ({error})") from None
     budgets = []
 
     def budget(name, value, low=None, high=None, unit=""):
         budgets.append({"budget": name, "value": value, "min": low, "max": high, "unit": unit})
+        suffix = f" {unit}" if unit else ""
+        if not math.isfinite(value):
+            raise SizingError(f"budget '{name}' does not close: its value is {value}")
         if (low is not None and value < low) or (high is not None and value > high):
             bound = f"at least {low:g}" if low is not None and value < low else f"at most {high:g}"
-            raise SizingError(f"budget '{name}' does not close: {value:.4g} {unit}, {bound} {unit}".rstrip())
+            raise SizingError(f"budget '{name}' does not close: {value:.4g}{suffix}, {bound}{suffix}")
 
     # input pair: the fewest quads of fingers whose pair sigma is within its share
     finger_w = choice["finger_w_um"]
@@ -108,7 +115,8 @@ def preamplifier(kit_name, fits, tables, ohms_per_um):
     width = finger_w * fingers
     sigma = avt.sigma_dvt_mv(fit, width, PAIR_LENGTH_UM, finger_w)
     budget("input pair sigma", sigma, high=PAIR_SIGMA_MV, unit="mV")
-    budget("sigma left for the latch, referred to the input", math.sqrt(TOTAL_SIGMA_MV ** 2 - sigma ** 2), low=0.0, unit="mV")
+    left = TOTAL_SIGMA_MV ** 2 - sigma ** 2
+    budget("sigma left for the latch, referred to the input", math.copysign(math.sqrt(abs(left)), left), low=0.0, unit="mV")
 
     # current at the pair's gm/Id at tt, and the load for the middle of the gain band
     tt = gmid.at(tables, "nfet", PAIR_LENGTH_UM, "tt", gm_id=choice["gm_id"])
