@@ -108,3 +108,45 @@ A second review was raised as an issue against the plan. It was made by reading 
      - Not given
      - Current for the flash's strings, bias and clock must be reserved before the comparator is sized. Each comparator is then held to one eighth of the rest, as a design budget below its locked limit.
      - The comparator supply budget in the A_VT fit and Pelgrom sizing step, then ``flash_<kit>:spec:supply_current`` and ``flash_<kit>:spec:ladder_kickback`` in the flash quantizer step. Not built yet.
+
+Findings of the release 0.2 review
+==================================
+
+The plan for release 0.2 (the A_VT fit, the sizing code, the comparator composed from the primitives, the latch study and sign-off at schematic level) was reviewed again, by reading alone. Its one reviewer had the requirements, the plan and the landed project. Each of the five findings D1 to D5 was checked against the landed files before the plan was changed. D1 and the first step of D2 are built in this release step, and each of the others names the issue that will build it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+   * - D1
+     - The form σ² = A_VT²/(W L) + B² can't follow SKY130 at L = 0.15 um. The landed cross-coupled pair's 40-sample sigmas (33.6, 15.5 and 8.0 mV at 0.3, 0.6 and 1.2 um2, given in its own page) fall as 1/W, and the fit returns a B² below zero. A 90 % interval would also fail a correct fit one time in ten on fixed seeds.
+     - Serious
+     - Each length is fitted on its own, weighted by the fitted variance, and a term the kit's card needs beyond this form is added by name. The fit fails on a chi-square misfit beyond the 99.9 % point or on a B² below zero. Besides the hand value from the model card, a separate 40-sample run of the landed diff pair must lie within the fit's 99.9 % band.
+     - The fit's tests, in which a synthetic misfit and a negative B² must both fail, and the comparison with the diff pair run. Built in this release step.
+   * - D2
+     - The sizing code was planned ahead of the latch form, although the offset split, the settling, the supply current and the output common mode all depend on the latch. It also read an operating point from the schematic that it fills itself. On SG13G2 each preamplifier output may carry only 18 to 24 fF, and the latch input and a cascode as wide as the pair take most of that.
+     - Serious
+     - Sizing runs in two steps. The first sizes the preamplifier alone from gm/Id tables that the build makes from the kit's models, and it reads no operating point of the comparator's own schematic. The second closes the budgets that depend on the latch, after the latch study. The cascode may be narrower than the pair, and an equalizing switch is pulsed at the start of reset.
+     - The sizing tests, each with a case just past one budget. The first step is built in this release step. The second is not built yet and belongs to the latch study issue.
+   * - D3
+     - The landed layout check fails every block made of separately ringed primitives. It requires every device inside every declared ring's hole, counts the tap polygons against the rings, and joins gates of equal height into one row.
+     - Serious
+     - The check learns blocks before the comparator layout is drawn. Each ring lists the boxes of the devices it guards, one tap polygon may close several holes, and rows are declared by their boxes.
+     - New tests with two rings, a shared ring and a ring opened inside a block. Not built yet, with the comparator layout issue.
+   * - D4
+     - A Gaussian fitted to the fraction of ones has a relative error near 1.65/√N. At 100 decisions a true 0.7 mV therefore prints above 0.8 mV in 19 % of realisations. Because trnoise repeats its draw, any change to the netlist may flip a met row. The CI shares left no room for a long noise bench.
+     - Serious
+     - The noise bench's length is set from its error (about 5 %, near 1000 decisions). The CI shares are divided again from measured times before all the comparator benches are written.
+     - The noise bench prints its own error beside its figure, and ``doc/ci_budget.rst`` holds the new shares. Not built yet, with the SKY130 comparator schematic and its benches.
+   * - D5
+     - At schematic level signoff marks the drc, lvs, pex, lef and rebuilt rows N/A. A pending row under which nothing fails is itself a failure, so keeping those rows pending ends the run in SIGNOFF FAIL.
+     - Minor
+     - The project's copy leaves those rows out while their part is missing and takes them back when it lands. A failing row is narrowed to its ``ROW/schematic`` item.
+     - ``signoff run`` in CI on the first comparator landing. Not built yet.
+
+The review also noted that the tau cross-check is off by a factor of 2 for a current-steered latch, because its loop gain near 2 makes tau about twice C/gm, and the cross-check's formula now follows the chosen latch form.
