@@ -12,7 +12,7 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - Measured
    * - Install, build, layout check and unit tests
      - 5 min
-     - 157 s
+     - 266 s
    * - ``primitives_sky130``
      - 5 min, shared with the other primitives
      - 46 s
@@ -26,7 +26,9 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - 10 min each
      - not built yet
 
-The measured times are those printed by ``.ci/run`` on a clean clone of commit a0df2ff, run under ``taskset -c 0,1`` with an empty HOME, with all 21 cells of each kit. The whole run took 262 s, of which the build of both kits took 11 s and the unit tests 143 s. The tests build the cells and netlists once for the whole run, the SG13G2 cells inside the klayout program, which takes about 6 s.
+The measured times are those printed by ``.ci/run`` on a clean clone of commit b20516a, run under ``taskset -c 0,1`` with an empty HOME. The whole run took 390 s. The build took 87 s, the unit tests 176 s, ``primitives_sg13g2`` 69 s and ``primitives_sky130`` 55 s. A second run on the same commit, with Debian's own ``python3`` first on PATH, so that CI installed into ``build/venv`` (23 s), took 399 s. The tests build the cells and netlists once for the whole run, the SG13G2 cells inside the klayout program, which takes about 6 s.
+
+Most of the build is the sizing code, which runs ngspice on both cores. The A_VT fit took 35 s on SKY130 and 25 s on SG13G2, each 40 runs of its pair sweep and 40 runs of the diff pair cross-check, and the gm/Id tables 4.5 s and 2.9 s. A pair sweep run takes about 2 s on one core and a diff pair run about 0.6 s. The tests of the fit, its statistics, its cross-checks and the preamplifier's sizing take about 18 s on one core.
 
 Bench times
 ===========
