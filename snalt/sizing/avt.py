@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from snalt import kits
+from snalt import kits, params
 from snalt.sizing import spice, stats
 
 SAMPLES = 40
@@ -20,7 +20,7 @@ MIN_AREA_SPAN = 16.0
 DEVICES = ("nfet", "pfet")
 ANALOG_LENGTH_UM = 0.5
 
-# One-sided confidence of the interval reported for A_VT, and the chi-square point at which a fit fails
+# Two-sided confidence of the interval reported for A_VT, and the chi-square point at which a fit fails
 INTERVAL = 0.90
 MISFIT = 0.999
 
@@ -136,13 +136,7 @@ def collect(kit_name, bench, runs, seeds, workers):
 
 def read_samples(path):
     """Read a sample table, failing with a plain message when it is missing or garbled."""
-    path = Path(path)
-    try:
-        table = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise AvtError(f"{path}: sample file is missing") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise AvtError(f"{path}: not a readable sample file ({error})") from None
+    table = params.read_json(path, "sample file", AvtError)
     if not isinstance(table, dict) or not isinstance(table.get("sizes"), dict) or not isinstance(table.get("samples"), list):
         raise AvtError(f"{path}: a sample file needs 'sizes' and 'samples'")
     kits.load(table.get("kit"))
@@ -185,19 +179,25 @@ def groups(table):
     return found
 
 
-def narrow_factor(kit_name, device):
-    """Coefficients (a, b, c, d) of the card's narrow-finger factor (a/w + b)(c/(w l) + d) of one device."""
-    if (kit_name, device) not in EXTRA_TERMS:
-        raise AvtError(f"kit {kit_name} has no narrow-finger factor for {device}")
+def sky130_delvto(device):
+    """The card path, model name and delvto expression of one SKY130 device, as the card writes it."""
     path = spice.pdk_root() / SKY130_CARD
     try:
         text = path.read_text()
     except OSError as error:
         raise AvtError(f"{path}: the card can't be read ({error.strerror})") from None
-    model = kits.load(kit_name).DEVICES[device]
+    model = kits.load("sky130").DEVICES[device]
     block = re.search(rf"(?ms)^\.subckt\s+{model}\s.*?^\.ends", text)
     delvto = re.search(r"(?m)^\+\s*delvto\s*=\s*\{(.*)\}\s*$", block[0]) if block else None
-    factor = NARROW_FACTOR.search(delvto[1]) if delvto else None
+    return path, model, delvto[1] if delvto else ""
+
+
+def narrow_factor(kit_name, device):
+    """Coefficients (a, b, c, d) of the card's narrow-finger factor (a/w + b)(c/(w l) + d) of one device."""
+    if (kit_name, device) not in EXTRA_TERMS:
+        raise AvtError(f"kit {kit_name} has no narrow-finger factor for {device}")
+    path, model, delvto = sky130_delvto(device)
+    factor = NARROW_FACTOR.search(delvto)
     if not factor:
         raise AvtError(f"{path}: no narrow-finger factor (a*x/w+b)*(c*y/(w*l)+d) in the delvto of {model}")
     numbers = [float(value) for value in factor.groups()]

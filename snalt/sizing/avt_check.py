@@ -8,7 +8,8 @@ import numpy as np
 
 from snalt import kits, params
 from snalt.sizing import spice, stats
-from snalt.sizing.avt import ANALOG_LENGTH_UM, MISFIT, SAMPLES, AvtError, fit_at, narrow_factor, sigma_dvt_mv
+from snalt.sizing.avt import (ANALOG_LENGTH_UM, MISFIT, SAMPLES, AvtError, fit_at, narrow_factor, sigma_dvt_mv,
+                              sky130_delvto)
 
 # Size of each hand calculation: one device of 8 fingers of 1 um at the analog length
 HAND_FINGER_W_UM = 1.0
@@ -39,15 +40,8 @@ def sky130_length_factor(device):
     """The card's factor (x*y/l + z) on the nfet threshold mismatch; the pfet's mismatch term has none."""
     if device == "pfet":
         return lambda length: 1.0
-    path = spice.pdk_root() / "sky130A/libs.tech/combined/continuous/models_fet.spice"
-    model = kits.load("sky130").DEVICES[device]
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise AvtError(f"{path}: the card can't be read ({error.strerror})") from None
-    block = re.search(rf"(?ms)^\.subckt\s+{model}\s.*?^\.ends", text)
-    delvto = re.search(r"(?m)^\+\s*delvto\s*=\s*\{(.*)\}\s*$", block[0]) if block else None
-    factor = SKY130_LENGTH_FACTOR.search(delvto[1]) if delvto else None
+    path, model, delvto = sky130_delvto(device)
+    factor = SKY130_LENGTH_FACTOR.search(delvto)
     if not factor:
         raise AvtError(f"{path}: no length factor (x*y/l+z) in the delvto of {model}")
     slope, offset = float(factor[1]) * float(factor[2]), float(factor[3])
