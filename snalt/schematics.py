@@ -8,10 +8,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from snalt import kits, params
+from snalt import kits, params, pdk
 
 SOURCE = Path(__file__).resolve().parents[1] / "xschem"
-RCFILES = {"sky130": "sky130A/libs.tech/xschem/xschemrc", "sg13g2": "ihp-sg13g2/libs.tech/xschem/xschemrc"}
+RCFILE = "libs.tech/xschem/xschemrc"
 
 # Symbols of the primitives, the same for every kit
 SYMBOLS = SOURCE / "symbols"
@@ -33,11 +33,10 @@ class SchematicError(RuntimeError):
 
 
 def rcfile(kit_name):
-    if kit_name not in RCFILES:
-        raise SchematicError(f"no xschemrc known for kit '{kit_name}'")
-    if not os.environ.get("PDK_ROOT"):
-        raise SchematicError("PDK_ROOT is not set, so the kit's xschemrc can't be found")
-    path = Path(os.environ["PDK_ROOT"]) / RCFILES[kit_name]
+    try:
+        path = pdk.kit_file(kit_name, RCFILE)
+    except pdk.PdkError as error:
+        raise SchematicError(str(error)) from None
     if not path.is_file():
         raise SchematicError(f"{path}: the kit's xschemrc is missing")
     return path

@@ -8,8 +8,9 @@ from pathlib import Path
 import pytest
 from decks import ROOT, netlist_all, run_module
 
+from snalt import pdk
+
 KIT = "sky130"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
 @pytest.fixture(scope="session")
@@ -42,7 +43,7 @@ def built_sg13g2(tmp_path_factory):
     table = work / "primitives_sg13g2.json"
     run_module("snalt.build", "params", "--kit", "sg13g2", "--out", table)
     (work / "tmp").mkdir()
-    environment = os.environ | {"KLAYOUT_PATH": str(PDK_ROOT / "ihp-sg13g2/libs.tech/klayout"), "TMPDIR": str(work / "tmp")}
+    environment = os.environ | {"KLAYOUT_PATH": str(pdk.kit_folder("sg13g2") / "libs.tech/klayout"), "TMPDIR": str(work / "tmp")}
     args = f"gds --params {table} --out {work / 'gds' / 'sg13g2'} --structure {work / 'params' / 'sg13g2'}"
     done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "snalt" / "inside_klayout.py"), "-rd", f"args={args}"],
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)

@@ -8,8 +8,10 @@ import sys
 import time
 from pathlib import Path
 
+from snalt import pdk
+
 ROOT = Path(__file__).resolve().parents[1]
-KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+KIT_LIBRARY = pdk.root() / pdk.FOLDERS["sky130"] / "libs.tech/combined/sky130.lib.spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # Start-up file for each run. The kit's models need the hsa compatibility mode.

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from snalt.sizing import avt, avt_check, spice, stats
+from snalt import pdk
+from snalt.sizing import avt_check, avt_fit, spice, stats
 
 ROOT = Path(__file__).resolve().parents[1]
 KITS = ("sky130", "sg13g2")
@@ -54,18 +55,18 @@ def test_hand_sigma_from_the_card(kit, device, finger_w, fingers, length, expect
 
 
 def test_hand_sigma_of_an_unknown_kit():
-    with pytest.raises(avt.AvtError, match="no hand calculation for kit 'nokit'"):
+    with pytest.raises(avt_fit.AvtError, match="no hand calculation for kit 'nokit'"):
         avt_check.hand_sigma_mv("nokit", "nfet", 1.0, 8, 0.5)
 
 
 def test_card_parameter_missing_or_absent(tmp_path):
-    with pytest.raises(avt.AvtError, match="the card can't be read \\(No such file or directory\\)") as caught:
+    with pytest.raises(avt_fit.AvtError, match="the card can't be read \\(No such file or directory\\)") as caught:
         avt_check.card_parameter(tmp_path / "none.lib", "sg13g2_lv_nmos_delvto_mm")
     print(f"missing: {caught.value}")
     card = tmp_path / "mismatch.lib"
     card.write_text(".param sg13g2_lv_pmos_delvto_mm = 0.0022\n")
     assert avt_check.card_parameter(card, "sg13g2_lv_pmos_delvto_mm") == 0.0022
-    with pytest.raises(avt.AvtError, match="no readable number for parameter sg13g2_lv_nmos_delvto_mm") as caught:
+    with pytest.raises(avt_fit.AvtError, match="no readable number for parameter sg13g2_lv_nmos_delvto_mm") as caught:
         avt_check.card_parameter(card, "sg13g2_lv_nmos_delvto_mm")
     print(f"absent: {caught.value}")
 
@@ -73,31 +74,31 @@ def test_card_parameter_missing_or_absent(tmp_path):
 def test_card_parameter_garbled_number(tmp_path):
     card = tmp_path / "mismatch.lib"
     card.write_text(".param sg13g2_lv_nmos_delvto_mm = 0.00.39\n")
-    with pytest.raises(avt.AvtError, match="sg13g2_lv_nmos_delvto_mm"):
+    with pytest.raises(avt_fit.AvtError, match="sg13g2_lv_nmos_delvto_mm"):
         avt_check.card_parameter(card, "sg13g2_lv_nmos_delvto_mm")
 
 
 @pytest.fixture
 def card_copy(tmp_path, monkeypatch):
-    """A copy of the SKY130 cards under a kit root of its own, which spice.pdk_root() then returns."""
+    """A copy of the SKY130 cards under a kit root of its own, which PDK_ROOT then names."""
     folder = tmp_path / CARD_FOLDER
     folder.mkdir(parents=True)
-    source = spice.pdk_root() / CARD_FOLDER
+    source = pdk.root() / CARD_FOLDER
     shutil.copy(source / "models_global.spice", folder)
     text = (source / "models_fet.spice").read_text()
     assert text.count(NFET_DELVTO) == 1
-    monkeypatch.setattr(spice, "pdk_root", lambda: tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     return folder, text
 
 
 def test_narrow_factor_from_the_card(card_copy):
     folder, text = card_copy
     (folder / "models_fet.spice").write_text(text)
-    assert avt.narrow_factor("sky130", "nfet") == pytest.approx((0.245, 0.965, 0.056, 0.999), rel=1e-12)
-    with pytest.raises(avt.AvtError, match="kit sky130 has no narrow-finger factor for pfet"):
-        avt.narrow_factor("sky130", "pfet")
-    with pytest.raises(avt.AvtError, match="kit sg13g2 has no narrow-finger factor"):
-        avt.narrow_factor("sg13g2", "nfet")
+    assert avt_fit.narrow_factor("sky130", "nfet") == pytest.approx((0.245, 0.965, 0.056, 0.999), rel=1e-12)
+    with pytest.raises(avt_fit.AvtError, match="kit sky130 has no narrow-finger factor for pfet"):
+        avt_fit.narrow_factor("sky130", "pfet")
+    with pytest.raises(avt_fit.AvtError, match="kit sg13g2 has no narrow-finger factor"):
+        avt_fit.narrow_factor("sg13g2", "nfet")
     print("the copy gives the card's factor")
 
 
@@ -109,32 +110,32 @@ def test_narrow_factor_from_the_card(card_copy):
 def test_narrow_factor_of_a_garbled_card(card_copy, garbled):
     folder, text = card_copy
     (folder / "models_fet.spice").write_text(text.replace(NFET_DELVTO, garbled))
-    with pytest.raises(avt.AvtError, match="no narrow-finger factor .* in the delvto of sky130_fd_pr__nfet_01v8") as caught:
-        avt.narrow_factor("sky130", "nfet")
+    with pytest.raises(avt_fit.AvtError, match="no narrow-finger factor .* in the delvto of sky130_fd_pr__nfet_01v8") as caught:
+        avt_fit.narrow_factor("sky130", "nfet")
     print(f"'{garbled[:40]}...': {caught.value}")
 
     # reach it through the fit and the hand calculation too
-    with pytest.raises(avt.AvtError, match="no narrow-finger factor|no length factor"):
+    with pytest.raises(avt_fit.AvtError, match="no narrow-finger factor|no length factor"):
         avt_check.hand_sigma_mv("sky130", "nfet", 1.0, 8, 0.5)
 
 
 def test_length_factor_of_a_garbled_card(card_copy):
     folder, text = card_copy
     (folder / "models_fet.spice").write_text(text.replace(NFET_DELVTO, NFET_DELVTO.replace("8/l+", "8/L+")))
-    with pytest.raises(avt.AvtError, match="no length factor \\(x\\*y/l\\+z\\) in the delvto of sky130_fd_pr__nfet_01v8"):
+    with pytest.raises(avt_fit.AvtError, match="no length factor \\(x\\*y/l\\+z\\) in the delvto of sky130_fd_pr__nfet_01v8"):
         avt_check.hand_sigma_mv("sky130", "nfet", 1.0, 8, 0.5)
     assert avt_check.hand_sigma_mv("sky130", "pfet", 1.0, 8, 0.5) == pytest.approx(math.sqrt(2) * 5.856 / 2)
 
 
 def test_narrow_factor_of_a_missing_card(card_copy, monkeypatch, tmp_path):
-    monkeypatch.setattr(avt, "SKY130_CARD", str(tmp_path / "none.spice"))
-    with pytest.raises(avt.AvtError, match="none.spice: the card can't be read") as caught:
-        avt.narrow_factor("sky130", "nfet")
+    monkeypatch.setattr(avt_fit, "SKY130_CARD", str(tmp_path / "none.spice"))
+    with pytest.raises(avt_fit.AvtError, match="none.spice: the card can't be read") as caught:
+        avt_fit.narrow_factor("sky130", "nfet")
     print(f"missing card: {caught.value}")
 
 
 def test_hand_sigma_with_the_fet_card_missing(card_copy):
-    with pytest.raises(avt.AvtError, match="models_fet.spice"):
+    with pytest.raises(avt_fit.AvtError, match="models_fet.spice"):
         avt_check.hand_sigma_mv("sky130", "nfet", 1.0, 8, 0.5)
 
 
@@ -142,7 +143,7 @@ def test_hand_sigma_with_the_fet_card_missing(card_copy):
 
 def expected_sigmas(kit):
     """What the fit gives for each landed diff pair, written out from the fit's figures: {size: mV}."""
-    fit = avt.fit_at(fits_of(kit), "nfet", 0.5)
+    fit = avt_fit.fit_at(fits_of(kit), "nfet", 0.5)
     cells = json.loads((ROOT / "build" / "params" / f"primitives_{kit}.json").read_text())["cells"]
     found = {}
     for size in avt_check.DIFF_PAIR_SIZES:
@@ -178,7 +179,7 @@ def test_diff_pair_at_the_edges_of_the_band(kit):
         for edge in (low * (1 + 1e-9), high * (1 - 1e-9)):
             avt_check.diff_pair_check(kit, fits, expected | {size: edge})
         for edge in (low * (1 - 1e-9), high * (1 + 1e-9), sigma / 2, sigma * 2):
-            with pytest.raises(avt.AvtError, match=f"diff_pair_{size}: .* lies outside the 99.9% band") as caught:
+            with pytest.raises(avt_fit.AvtError, match=f"diff_pair_{size}: .* lies outside the 99.9% band") as caught:
                 avt_check.diff_pair_check(kit, fits, expected | {size: edge})
             print(f"{kit}: {caught.value}")
 
@@ -214,13 +215,13 @@ def test_servo_agrees_with_the_sweep(tmp_path):
     path = ROOT / "build" / "benches" / kit / "avt.spice"
     assert path.is_file(), f"{path} is missing; make all writes it"
     bench = path.read_text()
-    sizes = avt.bench_sizes(bench)
+    sizes = avt_fit.bench_sizes(bench)
     assert sizes["xlong1"] == (0.5, 1, 0.5)
     header = spice.header(kit, spice.corner(kit, "tt"), mismatch=True, seed=SERVO_SEED)
 
     # run the sweep once
     swept = spice.run(kit, "\n".join([f"* A_VT pair sweep, seed {SERVO_SEED}", *header, bench]), tmp_path / "sweep")
-    sweep = avt.parse_run(swept, sizes, SERVO_SEED)[("xlong1", "nfet")]
+    sweep = avt_fit.parse_run(swept, sizes, SERVO_SEED)[("xlong1", "nfet")]
 
     # hold each gate at the sweep's current instead
     output = spice.run(kit, "\n".join([f"* A_VT pair servo, seed {SERVO_SEED}", *header, servo_deck(bench)]),

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from snalt import kits
-from snalt.sizing import avt, comparator, gmid, spice
+from snalt.sizing import avt_fit, comparator, gmid, spice
 from snalt.sizing.comparator import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -93,7 +93,7 @@ def test_hand_calculation(kit, inputs):
     current = sized["current_ua"] * 1e-6
 
     # rebuild the pair sigma from the fit, and miss it with one quad fewer
-    fit = avt.fit_at(fits, "nfet", 0.5)
+    fit = avt_fit.fit_at(fits, "nfet", 0.5)
 
     def sigma(fingers):
         factor = 1.0
@@ -126,19 +126,19 @@ def test_hand_calculation(kit, inputs):
 
 @pytest.mark.parametrize("kit", KITS)
 def test_input_pair_sigma(kit, inputs, monkeypatch):
-    fit = avt.fit_at(inputs[kit][0], "nfet", 0.5)
+    fit = avt_fit.fit_at(inputs[kit][0], "nfet", 0.5)
     finger_w = comparator.PLAN[kit]["finger_w_um"]
 
     # ask just below and just above the sigma of the planned fingers
     planned = size(kit, inputs)["input_pair"]
-    reached = avt.sigma_dvt_mv(fit, finger_w * planned["fingers"], 0.5, finger_w)
+    reached = avt_fit.sigma_dvt_mv(fit, finger_w * planned["fingers"], 0.5, finger_w)
     monkeypatch.setattr(comparator, "PAIR_SIGMA_MV", reached * (1 + NUDGE))
     assert size(kit, inputs)["input_pair"]["fingers"] == planned["fingers"]
     monkeypatch.setattr(comparator, "PAIR_SIGMA_MV", reached * (1 - NUDGE))
     assert size(kit, inputs)["input_pair"]["fingers"] == planned["fingers"] + comparator.QUAD
 
     # fail the budget itself, which happens only at the loop's finger cap
-    capped = avt.sigma_dvt_mv(fit, finger_w * FINGER_CAP, 0.5, finger_w)
+    capped = avt_fit.sigma_dvt_mv(fit, finger_w * FINGER_CAP, 0.5, finger_w)
     print(f"{kit}: {reached:.4f} mV at {planned['fingers']} fingers, {capped:.4f} mV at {FINGER_CAP}")
     monkeypatch.setattr(comparator, "PAIR_SIGMA_MV", capped * (1 + NUDGE))
     assert size(kit, inputs)["input_pair"]["fingers"] == FINGER_CAP
@@ -224,13 +224,13 @@ def test_nan_fit_fails(inputs):
 
 def test_fit_without_its_figures_fails(inputs):
     _, tables, ohms = inputs["sg13g2"]
-    with pytest.raises((SizingError, avt.AvtError)):
+    with pytest.raises((SizingError, avt_fit.AvtError)):
         comparator.preamplifier("sg13g2", [{"device": "nfet", "l_um": 0.5}], tables, ohms)
 
 
 def test_fit_of_another_length_fails(inputs):
     fits, tables, ohms = inputs["sg13g2"]
-    with pytest.raises(avt.AvtError, match="no A_VT fit of nfet at L = 0.5 um"):
+    with pytest.raises(avt_fit.AvtError, match="no A_VT fit of nfet at L = 0.5 um"):
         comparator.preamplifier("sg13g2", [fit for fit in fits if fit["l_um"] != 0.5], tables, ohms)
 
 

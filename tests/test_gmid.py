@@ -194,8 +194,9 @@ def test_wrong_kit():
 
 
 def test_ngspice_failure(tmp_path):
+    (tmp_path / "empty_pdk" / "sky130A").mkdir(parents=True)
     done = run_command("sky130", "--out", tmp_path / "gmid.json",
-                       environment=os.environ | {"PDK_ROOT": str(tmp_path / "no_pdk")})
+                       environment=os.environ | {"PDK_ROOT": str(tmp_path / "empty_pdk")})
     assert done.returncode == 1
     assert done.stderr.startswith("error: ") and "ngspice exited" in done.stderr
     assert not (tmp_path / "gmid.json").exists()

@@ -6,10 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from snalt import kits, params
+from snalt import kits, params, pdk
 from snalt.sizing import spice, stats
-from snalt.sizing.avt import (ANALOG_LENGTH_UM, MISFIT, SAMPLES, AvtError, fit_at, narrow_factor, sigma_dvt_mv,
-                              sky130_delvto)
+from snalt.sizing.avt_fit import (ANALOG_LENGTH_UM, MISFIT, SAMPLES, AvtError, fit_at, narrow_factor, sigma_dvt_mv,
+                                  sky130_delvto)
 
 # Size of each hand calculation: one device of 8 fingers of 1 um at the analog length
 HAND_FINGER_W_UM = 1.0
@@ -19,8 +19,8 @@ HAND_FINGERS = 8
 DIFF_PAIR_SEED = 1001
 DIFF_PAIR_SIZES = ("s", "m", "l")
 
-SKY130_GLOBALS = "sky130A/libs.tech/combined/continuous/models_global.spice"
-SG13G2_MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+SKY130_GLOBALS = "libs.tech/combined/continuous/models_global.spice"
+SG13G2_MISMATCH = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 SKY130_LENGTH_FACTOR = re.compile(r"\(([\d.]+)\*([\d.]+)/l\+([\d.]+)\)")
 
 
@@ -57,12 +57,12 @@ def hand_sigma_mv(kit_name, device, finger_w_um, fingers, l_um):
     area = finger_w_um * fingers * l_um
     if kit_name == "sg13g2":
         model = "nmos" if device == "nfet" else "pmos"
-        device_mv_um = card_parameter(spice.pdk_root() / SG13G2_MISMATCH, f"sg13g2_lv_{model}_delvto_mm") * 1000
+        device_mv_um = card_parameter(pdk.kit_file("sg13g2", SG13G2_MISMATCH), f"sg13g2_lv_{model}_delvto_mm") * 1000
         return math.sqrt(2) * device_mv_um / math.sqrt(area)
     if kit_name != "sky130":
         raise AvtError(f"no hand calculation for kit '{kit_name}'")
     model = kits.load(kit_name).DEVICES[device]
-    device_mv_um = card_parameter(spice.pdk_root() / SKY130_GLOBALS, f"sw_mm_vth0_{model}") * 1000
+    device_mv_um = card_parameter(pdk.kit_file("sky130", SKY130_GLOBALS), f"sw_mm_vth0_{model}") * 1000
     factor = sky130_length_factor(device)(l_um)
     if device == "nfet":
         a, b, c, d = narrow_factor(kit_name, device)

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from snalt.sizing.avt import sigma_dvt_mv
+from snalt.sizing.avt_fit import sigma_dvt_mv
 
 
 def draw(document, path):

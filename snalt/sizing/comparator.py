@@ -8,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from snalt import kits
+from snalt import kits, pdk
 from snalt.devices import for_kit
-from snalt.sizing import avt, gmid, spice
+from snalt.sizing import avt_fit, gmid, spice
 
 # Offset split of the total 3.7 mV sigma, and the input pair's length
 TOTAL_SIGMA_MV = 3.7
@@ -91,9 +91,9 @@ def preamplifier(kit_name, fits, tables, ohms_per_um):
     """Size the preamplifier; every budget is recorded, and the first that does not close raises SizingError."""
     choice = plan(kit_name)
     corners = spice.corners(kit_name)
-    fit = avt.fit_at(fits, "nfet", PAIR_LENGTH_UM)
+    fit = avt_fit.fit_at(fits, "nfet", PAIR_LENGTH_UM)
     try:
-        avt.sigma_dvt_mv(fit, 1.0, PAIR_LENGTH_UM, 1.0)
+        avt_fit.sigma_dvt_mv(fit, 1.0, PAIR_LENGTH_UM, 1.0)
     except (KeyError, TypeError, ValueError) as error:
         raise SizingError(f"the A_VT fit of nfet at L = {PAIR_LENGTH_UM:g} um lacks a readable field ({error})") from None
     budgets = []
@@ -110,10 +110,10 @@ def preamplifier(kit_name, fits, tables, ohms_per_um):
     # input pair: the fewest quads of fingers whose pair sigma is within its share
     finger_w = choice["finger_w_um"]
     fingers = QUAD
-    while avt.sigma_dvt_mv(fit, finger_w * fingers, PAIR_LENGTH_UM, finger_w) > PAIR_SIGMA_MV and fingers < 64 * QUAD:
+    while avt_fit.sigma_dvt_mv(fit, finger_w * fingers, PAIR_LENGTH_UM, finger_w) > PAIR_SIGMA_MV and fingers < 64 * QUAD:
         fingers += QUAD
     width = finger_w * fingers
-    sigma = avt.sigma_dvt_mv(fit, width, PAIR_LENGTH_UM, finger_w)
+    sigma = avt_fit.sigma_dvt_mv(fit, width, PAIR_LENGTH_UM, finger_w)
     budget("input pair sigma", sigma, high=PAIR_SIGMA_MV, unit="mV")
     left = TOTAL_SIGMA_MV ** 2 - sigma ** 2
     budget("sigma left for the latch, referred to the input", math.copysign(math.sqrt(abs(left)), left), low=0.0, unit="mV")
@@ -198,7 +198,7 @@ def main(argv=None):
               f"({load['w_um']:g} x {load['l_um']:g} um), gain {sized['gain']['tt']:.2f} at tt, "
               f"output common mode {sized['output_cm_v']['ss']:.3f} V at ss")
         print(f"comparator: wrote {out}")
-    except (kits.KitError, SizingError, gmid.GmIdError, spice.SpiceError, avt.AvtError) as error:
+    except (kits.KitError, pdk.PdkError, SizingError, gmid.GmIdError, spice.SpiceError, avt_fit.AvtError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from snalt import kits
+from snalt import kits, pdk
 from snalt.sizing import spice
 
 WIDTH_UM = 1.0
@@ -274,7 +274,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         build(arguments.kit, arguments.out or default_path(arguments.kit))
-    except (GmIdError, spice.SpiceError, kits.KitError, OSError) as error:
+    except (GmIdError, spice.SpiceError, kits.KitError, pdk.PdkError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

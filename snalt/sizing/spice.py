@@ -8,7 +8,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from snalt import kits
+from snalt import kits, pdk
 
 ROOT = Path(__file__).resolve().parents[2]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -17,13 +17,13 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RUN_MINUTES = 5
 
 # Files of one SKY130 corner, as the kit's combined library lists them for its sections
-SKY130_LIBRARY = "sky130A/libs.tech/combined"
+SKY130_LIBRARY = "libs.tech/combined"
 SKY130_MODELS = ("models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")
 SKY130_PASSIVES = {"low": "low", "high": "high", None: "nom"}
 SKY130_RESCAP = {None: "typical", "low": "low", "high": "high"}
 
 # Libraries of one SG13G2 corner, each taken at the corner's section, with _mismatch for a mismatch run
-SG13G2_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+SG13G2_MODELS = "libs.tech/ngspice/models"
 SG13G2_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 START_UP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
@@ -31,10 +31,6 @@ START_UP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set num
 
 class SpiceError(RuntimeError):
     pass
-
-
-def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
 def corners(kit_name, block="comparator"):
@@ -68,7 +64,7 @@ def header(kit_name, at, mismatch=False, seed=None):
     process = at["process"]
     lines = [f"* {kit_name} at {at['name']}, {at['vdd']} V, {at['temp']} C"]
     if kit_name == "sky130":
-        library = pdk_root() / SKY130_LIBRARY
+        library = pdk.kit_file(kit_name, SKY130_LIBRARY)
         lines += [f".param MC_MM_SWITCH={int(mismatch)}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
                   ".param process_mc_factor=1", ".param mismatch_factor=1"]
         lines += [f".include {library}/continuous/parameters_fet_{process}.spice",
@@ -80,7 +76,7 @@ def header(kit_name, at, mismatch=False, seed=None):
                   f".include {library}/corners/{process}/specialized_cells.spice",
                   f".include {library}/rescap/{rescap}.spice", f".include {library}/rescap/{rescap}__lin.spice"]
     else:
-        models = pdk_root() / SG13G2_MODELS
+        models = pdk.kit_file(kit_name, SG13G2_MODELS)
         suffix = "_mismatch" if mismatch else ""
         passive = {"res": at.get("res", "typ"), "cap": at.get("cap", "typ")}
         lines += [f".lib {models}/cornerMOSlv.lib mos_{process}{suffix}",
@@ -96,7 +92,7 @@ def start_up(kit_name):
     """Lines of the .spiceinit of a run: one thread, and the OSDI models that SG13G2 needs."""
     lines = list(START_UP)
     if kit_name == "sg13g2":
-        osdi = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        osdi = pdk.kit_file(kit_name, "libs.tech/ngspice/osdi")
         lines += [f"osdi '{osdi / name}'" for name in SG13G2_OSDI]
     else:
         lines.append("set ngbehavior=hsa")

@@ -129,6 +129,7 @@ Bias points are on each schematic. The ring cells have no bench of their own.
 | `snalt/kits/` | Layers, rules and grid of each kit, under drawing roles named after SKY130's layers |
 | `snalt/devices/` | MOSFET rows and resistors of each kit, and the tap rings both share |
 | `snalt/primitives/` | One generator for each primitive, the same for both kits |
+| `snalt/pdk.py` | The kits' root, `$PDK_ROOT` or `/opt/pdk` where it is unset, and each kit's folder under it |
 | `snalt/inside_klayout.py` | The SG13G2 build, run by the klayout program, which loads the kit's PCells |
 | `snalt/route.py` | Straps, vias and pins |
 | `snalt/layout_check.py` | The ring and dummy check |
