@@ -13,7 +13,7 @@ SOURCES := $(shell find snalt -name '*.py')
 KLAYOUT_SG13G2 := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 	$(KLAYOUT) -zz -r snalt/inside_klayout.py
 
-.PHONY: all params gds netlists sizing avt-plots check test signoff clean $(KITS:%=gds-%) $(KITS:%=check-%)
+.PHONY: all params gds netlists sizing latch-study avt-plots check test signoff clean $(KITS:%=gds-%) $(KITS:%=check-%)
 .SECONDEXPANSION:
 
 all: gds netlists sizing
@@ -31,8 +31,17 @@ build/sizing/%/gmid.json: $(SOURCES) signoff/comparator_%.limits.toml
 build/sizing/%/avt.json: build/netlist/%/.built $(SOURCES)
 	$(PYTHON) -m snalt.sizing.avt $* --out $@
 
-build/params/comparator_%.json: build/sizing/%/avt.json build/sizing/%/gmid.json
-	$(PYTHON) -m snalt.sizing.comparator $* --out $@
+# the preamplifier, then the budgets that depend on the latch, simulated with the study's chosen form. SG13G2's
+# latch budgets do not close yet (signoff/pending, release-0.2:pelgrom_sizing), so its build stops after the first
+# step, and tests/test_latch_budgets.py keeps the failing second step as a listed miss.
+SIZING_STEPS_sg13g2 := --preamplifier-only
+build/params/comparator_%.json: build/sizing/%/avt.json build/sizing/%/gmid.json $$(wildcard xschem/$$*/study/*.sch) \
+		$(wildcard xschem/study/*)
+	$(PYTHON) -m snalt.sizing.comparator $* --out $@ $(SIZING_STEPS_$*)
+
+# the latch study's chosen form on both kits at ss, tt and ff, one line a kit and corner
+latch-study: sizing
+	$(PYTHON) -m snalt.sizing.latch_study
 
 # redraw the committed plots of the A_VT fits from the samples of the last build
 avt-plots: $(KITS:%=build/sizing/%/avt.json)

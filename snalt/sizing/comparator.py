@@ -1,4 +1,4 @@
-"""Comparator sizing, first step: the preamplifier"""
+"""Comparator sizing: the preamplifier, then the budgets that depend on the latch"""
 
 import argparse
 import json
@@ -8,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from snalt import kits, pdk
+from snalt import kits, measure, pdk, schematics
 from snalt.devices import for_kit
-from snalt.sizing import avt_fit, gmid, spice
+from snalt.sizing import avt_fit, gmid, latch_study, spice
 
 # Offset split of the total 3.7 mV sigma, and the input pair's length
 TOTAL_SIGMA_MV = 3.7
@@ -24,9 +24,9 @@ TAIL_SHARE = 2
 # one body width, whose sheet resistance at each corner comes from the kit's own model.
 PLAN = {
     "sky130": {"finger_w_um": 2.0, "gm_id": 15.0, "gain": (4.0, 5.0), "cm_ss_min_v": 1.1, "vcm_v": 0.9,
-               "load_w_um": 1.41, "cascode_share": 2},
+               "clock_hz": 500e6, "load_w_um": 1.41, "cascode_share": 2, "supply_budget_ua": 275.0},
     "sg13g2": {"finger_w_um": 2.0, "gm_id": 13.0, "gain": (3.0, 3.6), "cm_ss_min_v": 0.7, "vcm_v": 0.6,
-               "load_w_um": 1.0, "cascode_share": 2},
+               "clock_hz": 1e9, "load_w_um": 1.0, "cascode_share": 2, "supply_budget_ua": 375.0},
 }
 
 # Headroom left above the saturation voltages of the pair and cascode at ss, taken as the larger of
@@ -34,6 +34,21 @@ PLAN = {
 HEADROOM_MIN_V = 0.05
 PROBE_LENGTH_UM = 20.0
 BOLTZMANN_V_PER_K = 8.617333e-5
+
+
+# Second step. The latch's own offset comes from 40 fixed seeds at tt, and it is referred to the input through the
+# preamplifier's least gain over the corners. A full-scale input of the opposite sign in the previous cycle must
+# leave less than half of the 1 mV signal unsettled when the latch evaluates, at ss where the loads are largest.
+# The settling run's time constant is reported beside it but not held to a limit, because the residue is what the
+# decision needs. The tail is checked at the slow and cold crossing: slow devices, the low supply and -40 C.
+OFFSET_CORNER = "tt"
+OFFSET_SAMPLES = 40
+SETTLING_CORNER = "ss"
+RESIDUE_MAX = 0.5
+TAIL_MIN_V = 0.1
+TAIL_HOLD_MIN = 0.9
+COLD_C = -40
+SUPPLY_CORNERS = ("ss", "tt", "ff")
 
 
 class SizingError(RuntimeError):
@@ -83,6 +98,17 @@ def density(tables, device, length, corner, current_per_um):
     return point["gm_id"], vgs
 
 
+def check(budgets, name, value, low=None, high=None, unit=""):
+    """Record one budget, and raise SizingError when it does not close."""
+    budgets.append({"budget": name, "value": value, "min": low, "max": high, "unit": unit})
+    suffix = f" {unit}" if unit else ""
+    if not math.isfinite(value):
+        raise SizingError(f"budget '{name}' does not close: its value is {value}")
+    if (low is not None and value < low) or (high is not None and value > high):
+        bound = f"at least {low:g}" if low is not None and value < low else f"at most {high:g}"
+        raise SizingError(f"budget '{name}' does not close: {value:.4g}{suffix}, {bound}{suffix}")
+
+
 def saturation(gm_id, temp_c):
     return max(2 / gm_id, 4 * BOLTZMANN_V_PER_K * (temp_c + 273.15))
 
@@ -99,13 +125,7 @@ def preamplifier(kit_name, fits, tables, ohms_per_um):
     budgets = []
 
     def budget(name, value, low=None, high=None, unit=""):
-        budgets.append({"budget": name, "value": value, "min": low, "max": high, "unit": unit})
-        suffix = f" {unit}" if unit else ""
-        if not math.isfinite(value):
-            raise SizingError(f"budget '{name}' does not close: its value is {value}")
-        if (low is not None and value < low) or (high is not None and value > high):
-            bound = f"at least {low:g}" if low is not None and value < low else f"at most {high:g}"
-            raise SizingError(f"budget '{name}' does not close: {value:.4g}{suffix}, {bound}{suffix}")
+        check(budgets, name, value, low, high, unit)
 
     # input pair: the fewest quads of fingers whose pair sigma is within its share
     finger_w = choice["finger_w_um"]
@@ -154,6 +174,7 @@ def preamplifier(kit_name, fits, tables, ohms_per_um):
     drain = choice["vcm_v"] - pair_vgs_tt + saturation(pair_gm_id_tt, corners["tt"]["temp"]) + headroom / 2
     return {
         "kit": kit_name, "block": "comparator", "step": "preamplifier",
+        "input_cm_v": choice["vcm_v"], "clock_hz": choice["clock_hz"],
         "input_pair": {"finger_w_um": finger_w, "fingers": fingers, "w_um": width, "l_um": PAIR_LENGTH_UM,
                        "area_um2": width * PAIR_LENGTH_UM, "sigma_mv": sigma, "gm_id_tt": choice["gm_id"],
                        "vgs_tt_v": pair_vgs_tt},
@@ -168,13 +189,75 @@ def preamplifier(kit_name, fits, tables, ohms_per_um):
     }
 
 
+def crossing(kit_name):
+    """The slow and cold crossing: the ss corner's devices, supply and passives at -40 C."""
+    at = dict(spice.corner(kit_name, "ss"))
+    return at | {"name": "ss_cold", "temp": COLD_C}
+
+
+def latch_figures(kit_name, sized, work, workers):
+    """Simulate the chosen latch behind the sized preamplifier: everything the second step's budgets need."""
+    attempt = latch_study.Attempt(kit_name, latch_study.CHOSEN, sized, work / "latch")
+    samples = latch_study.latch_offsets(attempt, [OFFSET_CORNER], OFFSET_SAMPLES, workers)[OFFSET_CORNER]
+    settled = latch_study.settling(attempt, SETTLING_CORNER)
+    currents = {corner: latch_study.supply(attempt, corner, 0.0) * 1e6 for corner in SUPPLY_CORNERS}
+    slow, typical = latch_study.bias(attempt, "ss"), latch_study.bias(attempt, "tt")
+    cold = latch_study.bias(attempt, crossing(kit_name))
+    return {"attempt": attempt.name, "offset": latch_study.offset_summary(samples), "settling": settled,
+            "supply_ua": currents, "bias_ss": slow, "bias_tt": typical, "bias_cold": cold}
+
+
+def latch_budgets(kit_name, sized, figures):
+    """Close the budgets that depend on the chosen latch; the first that does not close raises SizingError."""
+    choice = plan(kit_name)
+    budgets = list(sized["budgets"])
+    try:
+        offset = {name: figures["offset"][name] for name in ("sigma_mv", "mean_mv", "samples", "clipped")}
+        residue, load_tau_ps = figures["settling"]["residue"], figures["settling"]["tau_s"] * 1e12
+        currents = dict(figures["supply_ua"])
+        output_cm = figures["bias_ss"]["output_cm_v"]
+        tail_v, tail_ua, tail_tt_ua = (figures["bias_cold"]["tail_v"], figures["bias_cold"]["tail_ua"],
+                                       figures["bias_tt"]["tail_ua"])
+        left = next(entry["value"] for entry in budgets
+                    if entry["budget"] == "sigma left for the latch, referred to the input")
+        least_gain = min(sized["gain"].values())
+        pair_sigma = sized["input_pair"]["sigma_mv"]
+    except (KeyError, TypeError, StopIteration) as error:
+        raise SizingError(f"the latch figures or the first step's results lack a field ({error!r})") from None
+
+    # offset split
+    referred = offset["sigma_mv"] / least_gain
+    check(budgets, "latch sigma at tt, referred to the input", referred, high=left, unit="mV")
+    total = math.hypot(pair_sigma, referred)
+    check(budgets, "total sigma", total, high=TOTAL_SIGMA_MV, unit="mV")
+
+    # preamplifier settling after a full-scale input
+    check(budgets, "residue of the 1 mV signal after a full-scale input, ss", residue, high=RESIDUE_MAX)
+
+    # supply current at its worst corner
+    worst = max(currents, key=currents.get)
+    check(budgets, f"supply current, worst corner ({worst})", currents[worst], high=choice["supply_budget_ua"],
+          unit="uA")
+
+    # output common mode at ss, and the tail at the slow and cold crossing
+    check(budgets, "output common mode at ss, simulated", output_cm, low=choice["cm_ss_min_v"], unit="V")
+    check(budgets, "tail node at the slow and cold crossing", tail_v, low=TAIL_MIN_V, unit="V")
+    check(budgets, "tail current at the slow and cold crossing, against tt", tail_ua / tail_tt_ua, low=TAIL_HOLD_MIN)
+
+    latch = {"attempt": figures["attempt"], **offset, "corner": OFFSET_CORNER, "referred_sigma_mv": referred,
+             "total_sigma_mv": total, "settling_residue": residue, "load_tau_ps": load_tau_ps, "supply_ua": currents,
+             "output_cm_ss_v": output_cm, "tail_cold_v": tail_v, "tail_cold_ua": tail_ua, "tail_tt_ua": tail_tt_ua}
+    return sized | {"step": "latch", "latch": latch, "budgets": budgets}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m snalt.sizing.comparator",
-                                     description="size the comparator's preamplifier from the A_VT fit and gm/Id tables")
+                                     description="size the comparator from the A_VT fit, the gm/Id tables and the chosen latch")
     parser.add_argument("kit")
     parser.add_argument("--avt", help="A_VT fit (default build/sizing/<kit>/avt.json)")
     parser.add_argument("--gmid", help="gm/Id tables (default build/sizing/<kit>/gmid.json)")
     parser.add_argument("--out", help="parameter file (default build/params/comparator_<kit>.json)")
+    parser.add_argument("--preamplifier-only", action="store_true", help="stop after the first step")
     args = parser.parse_args(argv)
     try:
         plan(args.kit)
@@ -189,6 +272,8 @@ def main(argv=None):
         tables = gmid.load(args.kit, args.gmid)
         ohms = sheet(args.kit, plan(args.kit)["load_w_um"], work / "runs")
         sized = preamplifier(args.kit, fits, tables, ohms)
+        if not args.preamplifier_only:
+            sized = latch_budgets(args.kit, sized, latch_figures(args.kit, sized, work, spice.workers()))
         out = Path(args.out) if args.out else spice.ROOT / "build" / "params" / f"comparator_{args.kit}.json"
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(json.dumps(sized, indent=2) + "\n")
@@ -197,8 +282,17 @@ def main(argv=None):
               f"sigma {pair['sigma_mv']:.2f} mV, {sized['current_ua']:.1f} uA a side, load {load['ohms_tt'] / 1e3:.2f} kOhm "
               f"({load['w_um']:g} x {load['l_um']:g} um), gain {sized['gain']['tt']:.2f} at tt, "
               f"output common mode {sized['output_cm_v']['ss']:.3f} V at ss")
+        if "latch" in sized:
+            latch = sized["latch"]
+            print(f"comparator: {args.kit} latch {latch['attempt']}: own sigma {latch['sigma_mv']:.2f} mV at tt, "
+                  f"{latch['referred_sigma_mv']:.2f} mV at the input, total {latch['total_sigma_mv']:.2f} mV; "
+                  f"settling residue {latch['settling_residue']:.3f}, load tau {latch['load_tau_ps']:.1f} ps at ss; "
+                  f"supply " + ", ".join(f"{corner} {value:.1f}" for corner, value in latch["supply_ua"].items())
+                  + f" uA; tail {latch['tail_cold_v']:.3f} V and {latch['tail_cold_ua']:.1f} uA at the slow and cold "
+                  f"crossing ({latch['tail_tt_ua']:.1f} uA at tt)")
         print(f"comparator: wrote {out}")
-    except (kits.KitError, pdk.PdkError, SizingError, gmid.GmIdError, spice.SpiceError, avt_fit.AvtError) as error:
+    except (kits.KitError, pdk.PdkError, SizingError, gmid.GmIdError, spice.SpiceError, avt_fit.AvtError,
+            latch_study.StudyError, schematics.SchematicError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

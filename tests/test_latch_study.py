@@ -1,0 +1,263 @@
+"""Latch study tests"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from snalt import measure
+from snalt.sizing import latch_study
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 1e-9
+
+
+def liberty(tmp_path, text):
+    path = tmp_path / "cells.lib"
+    path.write_text(text)
+    return path
+
+
+CELL = """library (test) {
+  cell (other_cell) { pin (D) { capacitance : 0.009 ; } }
+  cell (sky130_fd_sc_hd__dfxtp_1) {
+    pin (CLK) { capacitance : 0.0017 ; }
+    pin ("D") {
+      capacitance : 0.0016780000;
+    }
+  }
+}
+"""
+
+
+# Liberty reader
+
+def test_flip_flop_capacitance_of_the_kits():
+    """The D pins of the installed typical libraries, read by hand from the files: 1.678 fF and 1.54954 fF."""
+    for kit, expected in (("sky130", 1.678e-15), ("sg13g2", 1.54954e-15)):
+        found = latch_study.flip_flop_capacitance(kit)
+        print(f"{kit}: D pin {found * 1e15:.5f} fF, load {latch_study.load_capacitance(kit) * 1e15:.5f} fF")
+        assert found == pytest.approx(expected, rel=1e-9)
+        assert latch_study.load_capacitance(kit) == pytest.approx(expected + 2e-15, rel=1e-9)
+
+
+def test_flip_flop_capacitance_reads_its_own_cell(tmp_path):
+    """The reader takes pin D of the named cell, not of the cell before it nor another pin of its own."""
+    assert latch_study.flip_flop_capacitance("sky130", liberty(tmp_path, CELL)) == pytest.approx(1.678e-15)
+
+
+@pytest.mark.parametrize("case, text, message", [
+    ("no cell", CELL.replace("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfxtp_2"), "no cell sky130_fd_sc_hd__dfxtp_1"),
+    ("no pin", CELL.replace('pin ("D")', 'pin ("Q")'), "has no pin D"),
+    ("no value", CELL.replace("capacitance : 0.0016780000;", "direction : input;"), "no positive capacitance"),
+    ("zero", CELL.replace("0.0016780000", "0.0"), "no positive capacitance"),
+    ("garbled", CELL.replace("0.0016780000", "0.00x16"), "no positive capacitance"),
+])
+def test_flip_flop_capacitance_refuses(case, text, message, tmp_path):
+    with pytest.raises(latch_study.StudyError, match=message):
+        latch_study.flip_flop_capacitance("sky130", liberty(tmp_path, text))
+    print(f"{case}: refused")
+
+
+def test_flip_flop_capacitance_of_a_missing_file(tmp_path):
+    with pytest.raises(latch_study.StudyError, match="the Liberty file can't be read"):
+        latch_study.flip_flop_capacitance("sky130", tmp_path / "none.lib")
+
+
+# Stimulus
+
+def test_pwl_steps_as_the_clock_falls():
+    text = latch_study.pwl([-1e-3, 1e-3, -2e-3], PERIOD)
+    values = [float(value) for value in text.split()]
+    points = list(zip(values[0::2], values[1::2]))
+    print(f"points: {points}")
+    assert points == [(0.0, -1e-3), (1e-9, -1e-3), (1.02e-9, 1e-3), (2e-9, 1e-3), (2.02e-9, -2e-3), (4e-9, -2e-3)]
+
+
+def test_levels_alternate_about_the_trip_point():
+    levels, signs = latch_study.alternating(30e-6, 1e-3, 4)
+    assert signs == [-1, 1, -1, 1]
+    assert levels == pytest.approx([-0.97e-3, 1.03e-3, -0.97e-3, 1.03e-3])
+
+
+def test_overdrives_are_evenly_spaced_in_log():
+    found = latch_study.overdrives()
+    steps = np.diff(np.log(found))
+    print(f"overdrives from {found[0] * 1e3:g} mV to {found[-1] * 1e6:.3g} uV")
+    assert found[0] == pytest.approx(10e-3) and len(found) == latch_study.OVERDRIVES
+    assert np.allclose(steps, -math.log(math.sqrt(10)), rtol=1e-12)
+    levels, signs = latch_study.regeneration_levels(-20e-6)
+    assert signs[:3] == [1, -1, 1] and levels[1] == pytest.approx(-20e-6 - 10e-3)
+
+
+# Reading decisions
+
+def clocked_waves(decided, delays, period=PERIOD, vdd=1.2):
+    """CLK rising at the middle of each period, and outputs that flip in each cycle listed in decided, after its
+    delay; cycle 0 ends with OUTP low. decided maps a cycle to the sign the outputs take."""
+    time = np.arange(0, (len(delays) + 1) * period, 1e-12)
+    clock = np.where((time % period) >= period / 2, vdd, 0.0)
+    outp = np.zeros_like(time)
+    state = -1
+    for cycle in range(len(delays)):
+        edge = cycle * period + period / 2
+        if decided.get(cycle, state) != state:
+            state = decided[cycle]
+        level = vdd if state > 0 else 0.0
+        outp = np.where(time >= edge + delays[cycle], level, outp)
+    return time, {"clk": clock, "outp": outp, "outn": vdd - outp}
+
+
+def test_regeneration_points_stop_at_the_first_wrong_overdrive():
+    """Overdrives decided right from the largest down are kept; a wrong one ends the list, even if a smaller one
+    decides right again."""
+    signs = latch_study.regeneration_levels(0.0)[1]
+    delays = [100e-12] + [200e-12 + 10e-12 * cycle for cycle in range(1, len(signs))]
+    decided = {cycle: sign for cycle, sign in enumerate(signs)}
+    decided[7] = 1
+    decided[9] = -1
+    time, waves = clocked_waves(decided, delays)
+    points = latch_study.regeneration_points(time, waves, 1.2, PERIOD, signs)
+    print(f"{len(points)} points: {[round(moment * 1e12, 1) for _, moment in points]} ps")
+    assert len(points) == 3
+    assert points[0][1] == pytest.approx((210e-12 + 220e-12) / 2, abs=2e-12)
+
+
+def test_regeneration_points_keep_every_right_overdrive():
+    signs = latch_study.regeneration_levels(0.0)[1]
+    delays = [100e-12] + [300e-12] * (len(signs) - 1)
+    time, waves = clocked_waves(dict(enumerate(signs)), delays)
+    assert len(latch_study.regeneration_points(time, waves, 1.2, PERIOD, signs)) == latch_study.OVERDRIVES
+
+
+# Settling
+
+def settling_file(tmp_path, tau, signal=3e-3, swing=-0.3):
+    """A wrdata file of the settling bench whose preamplifier difference settles with time constant tau."""
+    time = np.arange(0, 4 * PERIOD, 1e-12)
+    start = PERIOD + latch_study.EDGE_S
+    difference = np.where(time < start, swing, signal + (swing - signal) * np.exp(-(time - start) / tau))
+    columns = {"clk": np.zeros_like(time), "outp": np.zeros_like(time), "outn": np.zeros_like(time),
+               "ivdd": np.zeros_like(time), "ivbias": np.zeros_like(time), "pp": 0.8 + difference / 2,
+               "pn": 0.8 - difference / 2}
+    path = tmp_path / "settling.txt"
+    np.savetxt(path, np.column_stack([value for column in columns.values() for value in (time, column)]))
+    return path
+
+
+class FakeAttempt:
+    kit, name, period = "sg13g2", "fake", PERIOD
+
+    def __init__(self, path):
+        self.path = path
+
+    def clocked(self, bench, corner, trip):
+        return self.path
+
+
+def test_settling_recovers_a_known_time_constant(tmp_path):
+    """A hand case: 60 ps settling from -0.3 V to 3 mV over 480 ps leaves 3.03 * exp(-8) = 1.02 mV unsettled."""
+    found = latch_study.settling(FakeAttempt(settling_file(tmp_path, 60e-12)), "ss")
+    expected = 0.303 * math.exp(-480 / 60) / 3e-3
+    print(f"tau {found['tau_s'] * 1e12:.2f} ps, residue {found['residue']:.4f} (hand {expected:.4f})")
+    assert found["tau_s"] == pytest.approx(60e-12, rel=1e-3)
+    assert found["residue"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_settling_refuses_outputs_that_move_away(tmp_path):
+    with pytest.raises(latch_study.StudyError, match="did not settle"):
+        latch_study.settling(FakeAttempt(settling_file(tmp_path, 60e-12, signal=-3e-3)), "ss")
+
+
+def test_settling_of_a_garbled_file(tmp_path):
+    path = tmp_path / "settling.txt"
+    path.write_text("0 1 0 1\n1e-9 x 1e-9 2\n")
+    with pytest.raises(measure.MeasureError):
+        latch_study.settling(FakeAttempt(path), "ss")
+
+
+# Offset summary and parameter files
+
+def test_offset_summary_of_known_samples():
+    samples = [{"offset_v": value * 1e-3, "clipped": value > 100} for value in (-2.0, 0.0, 2.0, 4.0, 128.0)]
+    found = latch_study.offset_summary(samples)
+    expected = np.std([-2.0, 0.0, 2.0, 4.0, 128.0], ddof=1)
+    print(f"sigma {found['sigma_mv']:.3f} mV (numpy {expected:.3f}), {found['clipped']} clipped")
+    assert found["sigma_mv"] == pytest.approx(expected) and found["mean_mv"] == pytest.approx(26.4)
+    assert found["clipped"] == 1 and found["samples"] == 5
+    with pytest.raises(latch_study.StudyError, match="at least 2 samples"):
+        latch_study.offset_summary(samples[:1])
+
+
+def test_preamplifier_values_need_every_field():
+    with pytest.raises(latch_study.StudyError, match="lacks a preamplifier field"):
+        latch_study.preamplifier_values({"kit": "sky130", "input_pair": {}})
+
+
+def test_missing_parameter_file(tmp_path):
+    with pytest.raises(latch_study.StudyError, match="no comparator parameters"):
+        latch_study.load_sized("sky130", tmp_path / "none.json")
+    path = tmp_path / "garbled.json"
+    path.write_text("{not json")
+    with pytest.raises(latch_study.StudyError, match="not a readable parameter file"):
+        latch_study.load_sized("sky130", path)
+
+
+# Simulated checks of the chosen form on SKY130
+
+@pytest.fixture(scope="module")
+def chosen_sky130(tmp_path_factory):
+    """The chosen attempt on SKY130, netlisted behind the preamplifier of the build."""
+    sized = latch_study.load_sized("sky130")
+    return latch_study.Attempt("sky130", latch_study.CHOSEN, sized, tmp_path_factory.mktemp("chosen_sky130"))
+
+
+def test_tau_against_c_over_gm(chosen_sky130):
+    """The fitted tau at ss against C/gm at the latch's balanced point, with the factor 1 of cross-coupled inverters;
+    they must agree within 35 %."""
+    after_p, after_n = chosen_sky130.trip("ss")
+    fitted = latch_study.regeneration(chosen_sky130, "ss", (after_p + after_n) / 2)["tau_s"]
+    estimate = latch_study.balance(chosen_sky130, "ss")
+    print(f"fitted tau {fitted * 1e12:.1f} ps; C/gm {estimate['c_f'] * 1e15:.2f} fF / {estimate['gm_s'] * 1e6:.0f} uS "
+          f"= {estimate['tau_s'] * 1e12:.1f} ps at {estimate['balance_v']:.3f} V")
+    assert abs(fitted / estimate["tau_s"] - 1) <= 0.35
+
+
+def test_latch_offset_against_direct_decisions(chosen_sky130):
+    """A second simulation of one latch offset: at the searched offset plus and minus two steps of the search, the
+    latch must decide OUTP and OUTN, which a swapped sense or a wrong input scale would break."""
+    samples = latch_study.latch_offsets(chosen_sky130, ["tt"], 1, 1)["tt"]
+    offset = samples[0]["offset_v"]
+    step = 2 * latch_study.OFFSET_RANGE_V / 2 ** latch_study.OFFSET_STEPS
+    deck = chosen_sky130.decks["latch_offset"]
+    decided = {}
+    for side in (1, -1):
+        near = offset + side * 2 * step
+        low, high = (near, near + 1e-3) if side > 0 else (near - 1e-3, near)
+        text = deck.replace(f"let low = -{latch_study.spice_number(latch_study.OFFSET_RANGE_V)}", f"let low = {low!r}")
+        text = text.replace(f"let high = {latch_study.spice_number(latch_study.OFFSET_RANGE_V)}", f"let high = {high!r}")
+        assert text != deck
+        lines = chosen_sky130.header("tt", "direct decision", {"cm_pre": chosen_sky130.sized["output_cm_v"]["tt"]},
+                                     latch_study.OFFSET_FIRST_SEED)
+        stdout = latch_study.spice.run("sky130", "\n".join([*lines, text]),
+                                       chosen_sky130.folder / "runs" / "direct" / str(side))
+        found = dict(latch_study.spice.figures(stdout))["latch_offset_mv"] * 1e-3
+        decided[side] = found
+        print(f"offset {offset * 1e3:.3f} mV; a search from {low * 1e3:.3f} to {high * 1e3:.3f} mV "
+              f"ends at {found * 1e3:.4f} mV")
+    # a search in a 1 mV window wholly on one side of the offset decides the same way at every step, so it ends at
+    # the window's edge nearest the offset; a swapped sense would end it at the far edge
+    assert decided[1] == pytest.approx(offset + 2 * step, abs=2e-6)
+    assert decided[-1] == pytest.approx(offset - 2 * step, abs=2e-6)
+
+
+def test_printed_line_names_what_failed():
+    """A bench the design fails prints 'none' with its reason; one that was not asked for prints nothing."""
+    result = {"kit": "sg13g2", "attempt": "strongarm_saff", "corner": "ss", "delay_ps": 609.14, "current_ua": 247.2,
+              "hysteresis_uv": 393.55, "regeneration": "no decision: only 2 overdrives decided right"}
+    text = latch_study.line(result, ["delay", "regeneration", "supply"])
+    print(text)
+    assert text == ("sg13g2 strongarm_saff ss: delay_ps=609.1 tau_ps=none current_ua=247.2 hysteresis_uv=393.6 "
+                    "(regeneration: no decision: only 2 overdrives decided right)")
+    assert "kickback" not in text

@@ -1,0 +1,112 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Comparator at study level, SG13G2} 0 -620 0 0 0.5 0.5 {}
+T {The preamplifier as snalt/sizing/comparator.py sizes it, and one latch attempt behind it. IBIAS sinks 10 uA into the
+diode of xbias, one mirror unit of 2 um / 0.5 um, and the tail MT is ${tail_units} such units. The cascodes MCA and MCB have their
+gates on VDD. The input pair drains pull PN down when INP rises, so PP follows INP. Sizes in um.} 0 -570 0 0 0.25 0.25 {}
+C {devices/ipin.sym} 0 -480 0 0 {name=p1 lab=INP}
+C {devices/ipin.sym} 0 -450 0 0 {name=p2 lab=INN}
+C {devices/ipin.sym} 0 -420 0 0 {name=p3 lab=CLK}
+C {devices/ipin.sym} 0 -390 0 0 {name=p4 lab=IBIAS}
+C {devices/opin.sym} 0 -360 0 0 {name=p5 lab=OUTP}
+C {devices/opin.sym} 0 -330 0 0 {name=p6 lab=OUTN}
+C {devices/iopin.sym} 0 -300 0 0 {name=p7 lab=VDD}
+C {devices/iopin.sym} 0 -270 0 0 {name=p8 lab=VSS}
+C {sg13g2_pr/rppd.sym} 300 -180 0 0 {name=RA
+w=${load_w}u
+l=${load_l}u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 300 -210 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 300 -150 0 1 {name=l2 lab=PN}
+C {sg13g2_pr/rppd.sym} 500 -180 0 0 {name=RB
+w=${load_w}u
+l=${load_l}u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 500 -210 0 1 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 500 -150 0 1 {name=l4 lab=PP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -40 0 0 {name=MCA
+l=${cas_l}u
+w=${cas_w}u
+ng=${cas_fingers}
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 300 -70 0 1 {name=l5 lab=PN}
+C {devices/lab_pin.sym} 260 -40 0 0 {name=l6 lab=VDD}
+C {devices/lab_pin.sym} 300 -10 0 1 {name=l7 lab=CA}
+C {devices/lab_pin.sym} 300 -40 0 1 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -40 0 0 {name=MCB
+l=${cas_l}u
+w=${cas_w}u
+ng=${cas_fingers}
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 -70 0 1 {name=l9 lab=PP}
+C {devices/lab_pin.sym} 460 -40 0 0 {name=l10 lab=VDD}
+C {devices/lab_pin.sym} 500 -10 0 1 {name=l11 lab=CB}
+C {devices/lab_pin.sym} 500 -40 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 100 0 0 {name=MA
+l=${pair_l}u
+w=${pair_w}u
+ng=${pair_fingers}
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 300 70 0 1 {name=l13 lab=CA}
+C {devices/lab_pin.sym} 260 100 0 0 {name=l14 lab=INP}
+C {devices/lab_pin.sym} 300 130 0 1 {name=l15 lab=TAIL}
+C {devices/lab_pin.sym} 300 100 0 1 {name=l16 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 100 0 0 {name=MB
+l=${pair_l}u
+w=${pair_w}u
+ng=${pair_fingers}
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 70 0 1 {name=l17 lab=CB}
+C {devices/lab_pin.sym} 460 100 0 0 {name=l18 lab=INN}
+C {devices/lab_pin.sym} 500 130 0 1 {name=l19 lab=TAIL}
+C {devices/lab_pin.sym} 500 100 0 1 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 240 0 0 {name=MT
+l=0.5u
+w=${tail_w}u
+ng=${tail_units}
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 400 210 0 1 {name=l21 lab=TAIL}
+C {devices/lab_pin.sym} 360 240 0 0 {name=l22 lab=IBIAS}
+C {devices/lab_pin.sym} 400 270 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 400 240 0 1 {name=l24 lab=VSS}
+C {bias_reference.sym} 180 240 0 0 {name=xbias}
+C {devices/lab_pin.sym} 180 180 0 0 {name=l25 lab=IBIAS}
+C {devices/lab_pin.sym} 180 300 0 0 {name=l26 lab=VSS}
+C {latch.sym} 800 0 0 0 {name=x1}
+C {devices/lab_pin.sym} 700 -45 0 0 {name=l29 lab=PP}
+C {devices/lab_pin.sym} 700 -15 0 0 {name=l30 lab=PN}
+C {devices/lab_pin.sym} 700 15 0 0 {name=l31 lab=CLK}
+C {devices/lab_pin.sym} 700 45 0 0 {name=l32 lab=IBIAS}
+C {devices/lab_pin.sym} 900 -45 0 1 {name=l33 lab=OUTP}
+C {devices/lab_pin.sym} 900 -15 0 1 {name=l34 lab=OUTN}
+C {devices/lab_pin.sym} 900 15 0 1 {name=l35 lab=VDD}
+C {devices/lab_pin.sym} 900 45 0 1 {name=l36 lab=VSS}

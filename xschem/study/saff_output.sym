@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname win=@win wip=@wip wsn=@wsn wsp=@wsp wdn=@wdn wdp=@wdp wkn=@wkn wkp=@wkp"
+template="name=x1 win=0.5 wip=1 wsn=0.5 wsp=1 wdn=0.6 wdp=1.5 wkn=0.3 wkp=0.3"
+}
+V {}
+S {}
+E {}
+L 4 -80 -40 80 -40 {}
+L 4 80 -40 80 70 {}
+L 4 80 70 -80 70 {}
+L 4 -80 70 -80 -40 {}
+L 4 -100 -15 -80 -15 {}
+B 5 -102.5 -17.5 -97.5 -12.5 {name=LP dir=in}
+T {LP} -75 -20 0 0 0.15 0.15 {}
+L 4 -100 15 -80 15 {}
+B 5 -102.5 12.5 -97.5 17.5 {name=LN dir=in}
+T {LN} -75 10 0 0 0.15 0.15 {}
+L 4 80 -15 100 -15 {}
+B 5 97.5 -17.5 102.5 -12.5 {name=OUTP dir=out}
+T {OUTP} 75 -20 0 1 0.15 0.15 {}
+L 4 80 15 100 15 {}
+B 5 97.5 12.5 102.5 17.5 {name=OUTN dir=out}
+T {OUTN} 75 10 0 1 0.15 0.15 {}
+L 4 -100 45 -80 45 {}
+B 5 -102.5 42.5 -97.5 47.5 {name=VDD dir=inout}
+T {VDD} -75 40 0 0 0.15 0.15 {}
+L 4 80 45 100 45 {}
+B 5 97.5 42.5 102.5 47.5 {name=VSS dir=inout}
+T {VSS} 75 40 0 1 0.15 0.15 {}
+T {@name} -80 -65 0 0 0.2 0.2 {}
+T {@symname} -60 75 0 0 0.2 0.2 {}

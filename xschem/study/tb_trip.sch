@@ -1,0 +1,90 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {${title}} -400 -560 0 0 0.5 0.5 {}
+T {The comparator is clocked at a period of ${period}, CLK rising at the middle of each period with ${edge} edges.
+The differential input is PREV for the first two periods and X from then on, switched over ${edge} as CLK falls.
+For each sign of PREV a successive-approximation search of X, one transient of ${trip_periods} periods a step,
+finds the input at which the decision of the third period turns from OUTN to OUTP. With mismatch off this is the trip point
+of the schematic after a decision of each sign, and the two differ by the hysteresis. INP and INN sit at ${vcm} V plus and minus
+half of the input, IBIAS is fed 10 uA from its own supply, and each output carries ${cload}.} -400 -510 0 0 0.25 0.25 {}
+C {comparator_study.sym} 300 0 0 0 {name=x1}
+C {devices/lab_pin.sym} 200 -45 0 0 {name=l1 lab=INP}
+C {devices/lab_pin.sym} 200 -15 0 0 {name=l2 lab=INN}
+C {devices/lab_pin.sym} 200 15 0 0 {name=l3 lab=CLK}
+C {devices/lab_pin.sym} 200 45 0 0 {name=l4 lab=IBIAS}
+C {devices/lab_pin.sym} 400 -45 0 1 {name=l5 lab=OUTP}
+C {devices/lab_pin.sym} 400 -15 0 1 {name=l6 lab=OUTN}
+C {devices/lab_pin.sym} 400 15 0 1 {name=l7 lab=VDD}
+C {devices/gnd.sym} 400 45 0 0 {name=l8 lab=GND}
+C {devices/capa.sym} 600 -20 0 0 {name=CP value=${cload}}
+C {devices/lab_pin.sym} 600 -50 0 1 {name=l9 lab=OUTP}
+C {devices/gnd.sym} 600 10 0 0 {name=l10 lab=GND}
+C {devices/capa.sym} 700 -20 0 0 {name=CN value=${cload}}
+C {devices/lab_pin.sym} 700 -50 0 1 {name=l11 lab=OUTN}
+C {devices/gnd.sym} 700 10 0 0 {name=l12 lab=GND}
+C {devices/vsource.sym} -300 -200 0 0 {name=VDD value="\{vdd\}" savecurrent=false}
+C {devices/lab_pin.sym} -300 -230 0 0 {name=l13 lab=VDD}
+C {devices/gnd.sym} -300 -170 0 0 {name=l14 lab=GND}
+C {devices/vsource.sym} -150 -200 0 0 {name=VIBIAS value="\{vdd\}" savecurrent=false}
+C {devices/lab_pin.sym} -150 -230 0 0 {name=l15 lab=VIB}
+C {devices/gnd.sym} -150 -170 0 0 {name=l16 lab=GND}
+C {devices/isource.sym} 0 -200 0 0 {name=IBIAS value=10u}
+C {devices/lab_pin.sym} 0 -230 0 0 {name=l17 lab=VIB}
+C {devices/lab_pin.sym} 0 -170 0 0 {name=l18 lab=IBIAS}
+C {devices/vsource.sym} -300 100 0 0 {name=VCLK value="PULSE(0 \{vdd\} ${half} ${edge} ${edge} ${high} ${period})" savecurrent=false}
+C {devices/lab_pin.sym} -300 70 0 0 {name=l19 lab=CLK}
+C {devices/gnd.sym} -300 130 0 0 {name=l20 lab=GND}
+C {devices/vsource.sym} -150 100 0 0 {name=VW value="PWL(0 0 ${switch} 0 ${switch_end} 1)" savecurrent=false}
+C {devices/lab_pin.sym} -150 70 0 0 {name=l21 lab=W}
+C {devices/gnd.sym} -150 130 0 0 {name=l22 lab=GND}
+C {devices/vsource.sym} 0 100 0 0 {name=VPREV value=0 savecurrent=false}
+C {devices/lab_pin.sym} 0 70 0 0 {name=l23 lab=PREV}
+C {devices/gnd.sym} 0 130 0 0 {name=l24 lab=GND}
+C {devices/vsource.sym} 150 100 0 0 {name=VX value=0 savecurrent=false}
+C {devices/lab_pin.sym} 150 70 0 0 {name=l25 lab=X}
+C {devices/gnd.sym} 150 130 0 0 {name=l26 lab=GND}
+C {devices/bsource.sym} -400 300 0 0 {name=BINP VAR=V FUNC="${vcm} + (V(PREV) * (1 - V(W)) + V(X) * V(W)) / 2"}
+C {devices/lab_pin.sym} -400 270 0 0 {name=lb1 lab=INP}
+C {devices/gnd.sym} -400 330 0 0 {name=lb2 lab=GND}
+C {devices/bsource.sym} -250 300 0 0 {name=BINN VAR=V FUNC="${vcm} - (V(PREV) * (1 - V(W)) + V(X) * V(W)) / 2"}
+C {devices/lab_pin.sym} -250 270 0 0 {name=lb3 lab=INN}
+C {devices/gnd.sym} -250 330 0 0 {name=lb4 lab=GND}
+C {devices/code_shown.sym} 200 450 0 0 {name=RUN only_toplevel=true
+value=".option method=gear reltol=1e-4
+.control
+* search X after a decision of each sign; the third period's decision is read just before CLK rises again
+let side = 0
+foreach previous ${trip_previous} -${trip_previous}
+  alter vprev dc = $previous
+  let low = -${trip_range}
+  let high = ${trip_range}
+  let step = 0
+  while step < ${trip_steps}
+    let middle = (low + high) / 2
+    alter vx dc = middle
+    tran 1p ${trip_stop} 0 ${max_step}
+    meas tran held_p find v(outp) at=${trip_read}
+    meas tran held_n find v(outn) at=${trip_read}
+    if held_p > held_n
+      setplot const
+      let high = middle
+    else
+      setplot const
+      let low = middle
+    end
+    destroy all
+    let step = step + 1
+  end
+  let trip_uv = (low + high) / 2 * 1e6
+  if side = 0
+    echo trip_after_p_uv = $&trip_uv
+  else
+    echo trip_after_n_uv = $&trip_uv
+  end
+  let side = side + 1
+end
+.endc"}
