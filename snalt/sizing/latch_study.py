@@ -11,6 +11,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from snalt import kits, measure, pdk, schematics
 from snalt.devices import SizeError, for_kit
 from snalt.sizing import gmid, spice
@@ -218,7 +220,7 @@ class Attempt:
         clocked["settling"] = (settling_levels(0.0), "Preamplifier settling after a full-scale input")
         for bench, (levels, title) in clocked.items():
             stop = (len(levels) + 1) * self.period
-            probes = "v(x1.pp) v(x1.pn)" if bench == "settling" else ""
+            probes = {"settling": "v(x1.pp) v(x1.pn)", "delay": "v(x1.x1.lp) v(x1.x1.ln)"}.get(bench, "")
             values = self.values(title, f"{bench}.txt", stop) | {"diff_pwl": pwl(levels, self.period), "probes": probes}
             self.decks[bench] = self.deck(bench, "tb_kickback.sch" if bench == "kickback" else "tb_clocked.sch", values)
 
@@ -298,15 +300,24 @@ def read_clocked(attempt, path, corner):
 
 
 def delay(attempt, corner, trip):
+    """Worst delay to the later output, and for the worst cycle the part the latch takes: the time until its
+    nodes are VDD/2 apart. What is left is the output stage's."""
     _, signs = alternating(trip, DELAY_V, DELAY_CYCLES + 1)
     path = attempt.clocked("delay", corner, trip)
-    time_s, waves, vdd = read_clocked(attempt, path, corner)
+    time_s, waves = measure.read_wrdata(path, CLOCKED + ["lp", "ln"])
+    vdd = spice.corner(attempt.kit, corner)["vdd"]
     expected = {cycle: signs[cycle] for cycle in range(1, len(signs))}
     try:
         found = measure.decisions(time_s, waves["clk"], waves["outp"], waves["outn"], vdd, attempt.period, expected)
-        return measure.worst_delay(found)
+        worst = measure.worst_delay(found)
     except measure.MeasureError as error:
         raise NoDecision(f"delay bench: {error}") from None
+    cycle = max(found, key=lambda decision: decision["later_s"])
+    apart = [moment for moment in measure.crossings(time_s, np.abs(waves["lp"] - waves["ln"]), vdd / 2, rising=True)
+             if moment > cycle["clock_s"]]
+    if not apart:
+        raise StudyError(f"{attempt.kit} {attempt.name} at {corner}: the latch nodes never came VDD/2 apart")
+    return worst, apart[0] - cycle["clock_s"]
 
 
 def regeneration_points(time_s, waves, vdd, clock_period, signs):
@@ -452,7 +463,8 @@ def study(attempt, corner, benches):
     for bench in benches:
         try:
             if bench == "delay":
-                result["delay_ps"] = delay(attempt, corner, trip) * 1e12
+                worst, latch = delay(attempt, corner, trip)
+                result |= {"delay_ps": worst * 1e12, "latch_ps": latch * 1e12, "output_stage_ps": (worst - latch) * 1e12}
             elif bench == "regeneration":
                 fit = regeneration(attempt, corner, trip)
                 result |= {"tau_ps": fit["tau_s"] * 1e12, "tau_points": [fit["first"], fit["last"]],
