@@ -150,7 +150,7 @@ def test_crossing_is_slow_and_cold():
 
 @pytest.mark.xfail(raises=SizingError, strict=True,
                    reason="SG13G2's StrongARM latch has about 13.6 mV of own offset sigma at tt, 4.8 mV at the input, "
-                          "against the 3.2 mV that the split leaves it")
+                          "against the 3.2 mV that the split leaves it, and a settling residue of 0.82 against 0.5")
 def test_sg13g2_second_step_closes(tmp_path):
     """The second step on SG13G2, simulated from the preamplifier of the build; the build stops after the first."""
     sized = latch_study.load_sized("sg13g2")

@@ -1,0 +1,223 @@
+============
+Latch study
+============
+
+The comparator's latch is a StrongARM latch followed by an output stage that switches both outputs together, on both kits. On SKY130 it meets the delay and regeneration rows at ss on the schematic with a quarter of each limit in hand. On SG13G2 no form the study tried meets 250 ps or 20 ps at ss, so those two rows stay open as out of reach. This page gives the bound that limits the regeneration time constant, every attempt with its figures, and the reasons for the choice.
+
+You can run the chosen form's delay, regeneration and supply benches on both kits at ss, tt and ff, which prints one line a kit and corner.
+
+.. code-block:: sh
+
+   make latch-study
+
+The whole record below was made by one run at commit eb96fcd, which took 248 s on 8 cores.
+
+.. code-block:: sh
+
+   python3 -m snalt.sizing.latch_study --attempt all --bench delay --bench regeneration --bench supply \
+       --bench kickback --bench latch_offset --out build/study/results.json
+
+Schematics
+==========
+
+Each attempt is one xschem schematic under ``xschem/<kit>/study/``. It implements the symbol ``latch`` and holds the local clock buffer, a latch core and an output stage, each a block of its own with its sizes written on the instance. The study comparator ``comparator_study.sch`` puts the attempt behind the preamplifier that ``snalt/sizing/comparator.py`` sizes, so that swapping the latch means pointing ``latch`` at another attempt. No ideal element is inside the comparator. IBIAS feeds one diode of 2 um / 0.5 um, and the preamplifier's tail and every bias of the latch are mirrored from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - ``clock_buffer``
+     - Two inverters from CLK to CLKI, so every delay is measured from the CLK pin
+   * - ``strongarm``
+     - Clocked tail, input pair, NMOS and PMOS cross-coupled pairs, four precharge switches. The input pair is ``li`` long and the cross-coupled pairs ``ll``
+   * - ``nmos_latch``
+     - NMOS cross-coupled pair on PMOS current-source loads mirrored from IBIAS, its sources switched to VSS by CLKI, an equalizing switch across the latch nodes while CLK is low, and an input pair whose tail current is steered into the latch nodes all the time
+   * - ``saff_output``
+     - Matched inverters on both latch nodes, then each output pulled up by one side and pulled down by the other, with a weak keeper, so that both outputs switch in the same gate delay (the output stage of the improved sense-amplifier flip-flop of Nikolić and others, JSSC 2000)
+   * - ``nor_sr_output``
+     - Matched inverters and an SR latch of NOR gates, whose second output switches one gate after the first
+
+Every latch core here precharges its nodes high, and the node that falls marks the decision. Each output carries 3.678 fF on SKY130 and 3.550 fF on SG13G2, the D-pin capacitance of ``sky130_fd_sc_hd__dfxtp_1`` and ``sg13g2_dfrbp_1`` in the kits' typical Liberty files plus 2 fF of wiring. The study reads both values from the Liberty files and writes them on each bench.
+
+Benches
+=======
+
+The benches are shared by both kits (``xschem/study/tb_*.sch``) and filled with each kit's clock, common mode and load. Each run's header gives the corner. Every figure is measured about the schematic's own trip point, which ``tb_trip.sch`` finds first with a successive-approximation search after a decision of each sign. The two trip points differ by the hysteresis, which is printed with the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench and method
+   * - Delay
+     - ``tb_clocked.sch``: the input alternates between 1 mV below and above the trip point for five cycles. The worst time from CLK rising through VDD/2 to the later of OUTP and OUTN crossing VDD/2, every decision right
+   * - Tau
+     - ``tb_clocked.sch``: eight overdrives from 10 mV down, each a factor of √10 below the last, each decided with both signs. Tau is the least-squares slope of the mean decision time against −ln(overdrive) over the longest run of points whose local slopes lie within 25 % of that fit. Overdrives stop counting from the first one decided wrongly
+   * - Supply current
+     - ``tb_clocked.sch``: the average of the VDD and IBIAS currents over 20 periods with the input alternating, after two periods of warm-up
+   * - Kickback
+     - ``tb_kickback.sch``: inputs behind 2 kOhm, held 1 mV below the trip point for four periods and above it for four. The largest distance of either input from its source, from the second period of each hold, so that only what the comparator kicks back is counted
+   * - Latch offset
+     - ``tb_latch_offset.sch``: the latch alone with its inputs at the preamplifier's output common mode of the corner. A successive-approximation search of ten steps over ±128 mV, each step a run from a fresh operating point, on 40 fixed seeds (2001 to 2040). The sigma is that of the 40 offsets
+
+The measurements are in ``snalt/measure.py`` and ``snalt/sizing/latch_study.py``, with their tests in ``tests/test_measure.py`` and ``tests/test_latch_study.py``.
+
+Bound
+=====
+
+Cross-coupled devices loaded only by each other regenerate with two to three times their own Cgg/gm. The table gives Cgg/gm at ss and at the kit's least length from the gm/Id tables that the build makes (``build/sizing/<kit>/gmid.json``, operating points of a dc sweep of each device with the overlaps added).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit, ss
+     - V_GS
+     - NMOS Cgg/gm
+     - PMOS Cgg/gm
+     - Bound for a self-loaded pair
+   * - SG13G2, 1.08 V, 125 °C
+     - 0.54 V, half the supply
+     - 14.8 ps
+     - 20.5 ps
+     - CMOS pair near 17 ps, so 34 to 51 ps
+   * - SG13G2
+     - 0.75 V
+     - 5.3 ps
+     - 8.5 ps
+     - NMOS pair alone, 11 to 16 ps
+   * - SKY130, 1.62 V, 125 °C
+     - 0.81 V, half the supply
+     - 9.4 ps
+     - 17.0 ps
+     - CMOS pair near 11 ps, so 22 to 33 ps
+
+A StrongARM regenerates near half the supply, where both devices of each inverter are barely on at SG13G2's ss corner, because their thresholds take about 0.9 V of the 1.08 V supply. Only an NMOS pair held higher in the supply can get near 20 ps there, which is why the first attempts are NMOS latches on current-source loads.
+
+Attempts
+========
+
+All figures are from the run at commit eb96fcd named above. Delay is to the later output at 1 mV. The latch's share of the delay is the time until its nodes are VDD/2 apart, and the output stage's share is the rest. Current includes the preamplifier, whose tail is 150 uA on SG13G2 and 80 uA on SKY130 by design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Corner
+     - Delay (ps)
+     - Latch, output stage (ps)
+     - Tau (ps)
+     - Current (uA)
+     - Latch offset sigma (mV)
+     - Kickback (mV)
+     - Hysteresis (uV)
+   * - SG13G2 ``nmos_latch_nor``
+     - ss / tt / ff
+     - 561.5 / 353.4 / 245.7
+     - 295, 267 / 193, 160 / 150, 96
+     - 28.1 / 18.3 / 14.1
+     - 284 / 310 / 345
+     - 77.5 / 81.7 / 88.2, 7 to 13 samples clipped
+     - 0.84 / 1.42 / 2.23
+     - −11 / −34 / −46
+   * - SG13G2 ``nmos_latch_saff``
+     - ss / tt / ff
+     - 450.0 / 282.8 / 199.5
+     - 295, 155 / 194, 89 / 150, 49
+     - 29.7 / 18.4 / 14.9
+     - 284 / 309 / 344
+     - 77.5 / 81.7 / 87.6, 7 to 12 samples clipped
+     - 0.84 / 1.42 / 2.23
+     - 7 / −17 / −22
+   * - SG13G2 ``strongarm_saff``
+     - ss / tt / ff
+     - 609.1 / 360.9 / 231.3
+     - 515, 95 / 304, 57 / 196, 35
+     - 55.7 / 31.0 / 18.3
+     - 247 / 266 / 290
+     - 11.7 / 13.6 / 15.9
+     - 1.30 / 1.86 / 3.22
+     - 394 / 13 / 19
+   * - SG13G2 ``strongarm_matched_saff``
+     - ss / tt / ff
+     - no decision / 607.6 / 354.0
+     - none / 573, 35 / 333, 21
+     - none / none / 45.5
+     - none / 398 / 451
+     - 8.2 / 9.5 / 11.1
+     - none / 2.44 / 4.51
+     - none / 1821 / 71
+   * - SKY130 ``strongarm_saff``
+     - ss / tt / ff
+     - 361.7 / 255.9 / 178.2
+     - 278, 84 / 200, 56 / 141, 37
+     - 29.5 / 17.6 / 9.1
+     - 213 / 224 / 236
+     - 10.8 / 12.4 / 13.5
+     - 0.14 / 0.18 / 0.26
+     - 17 / 1 / 1
+
+``nmos_latch_nor`` and ``nmos_latch_saff`` are the latch sized at the NMOS bound: a pair of 1.5 um at 0.13 um carrying about 50 uA each from PMOS loads of 2 um at 0.2 um, with an input pair of 0.3 um, an equalizer of 0.3 um and first inverters of 0.3 and 0.6 um, so that each latch node is loaded by its own devices more than by anything else. It reaches 28 to 30 ps at ss, about 5.5 times the NMOS Cgg/gm of 5.3 ps, against 2 to 3 times for a pair loaded only by itself. The PMOS loads' drains and the equalizer make up most of the difference, and the loads can't be narrower without leaving the current-source region. This is the only form that decides at ss within the half period and the only one that meets tau at tt (18.3 ps) and ff (14.1 ps). Its offset rules it out: the input pair's gm is small against the latch pair's, so the latch pair's own mismatch reaches the input multiplied, and its sigma is 78 to 88 mV with up to 13 of the 40 samples at the ±128 mV end of the search, so those figures are lower bounds.
+
+The two ``nmos_latch`` attempts differ only in the output stage. Switching both outputs together takes the output stage at ss from 267 to 155 ps and the delay from 561.5 to 450.0 ps, and the same holds at tt and ff. The output stage therefore stays in every later attempt.
+
+``strongarm_saff`` is the best dynamic form of the planning probes, resized within the design budget with an input pair of 3 um at 0.2 um. Its latch spends 515 ps at ss near half the supply, and its tau there is 55.7 ps, close to the CMOS bound. Its hysteresis at ss is 394 uV, past the 0.3 mV budget for systematic offset and hysteresis. Its own offset of 13.6 mV at tt is above the 9.2 mV that the offset split leaves it. ``strongarm_matched_saff`` widens the input pair to 4 um and the cross-coupled pairs to 4 um at 0.3 um to bring the offset within that share (9.5 mV at tt). It then no longer decides at ss, carries 1.8 mV of hysteresis at tt and draws 451 uA at ff.
+
+Out of reach on SG13G2
+======================
+
+The delay row (250 ps) and the tau row (20 ps) are not met on SG13G2 at ss by any attempt. The best figures there are 450.0 ps (``nmos_latch_saff``) and 28.1 ps (``nmos_latch_nor``), and both NMOS latches fail the offset row by a wide margin. The analysis behind the record is this.
+
+- Tau. A StrongARM, which regenerates at half the supply, can't go below its bound of 34 to 51 ps at ss and reaches 55.7 ps. An NMOS pair held at 0.75 V has a bound of 11 to 16 ps, but its loads, equalizer and input devices put 5.5 times its own Cgg/gm on each node, so it reaches 28 to 30 ps. Narrowing them moves the loads out of saturation and the equalizer's on-resistance past the pair's 1/gm.
+- Delay. At ss the best latch takes 295 ps until its nodes are VDD/2 apart: the clock buffer, the fall from precharge to the balanced point, and regeneration from the 3 mV that the preamplifier delivers, about 5 tau of 30 ps. The output stage then adds 155 ps, three gates of about 50 ps each at ss, so 450 ps is near the floor of this form.
+- Offset. Meeting the offset split on SG13G2 needs input and latch pairs whose area loads the preamplifier outputs and the latch nodes past what the settling budget and tau allow, as ``strongarm_matched_saff`` shows.
+
+What holds at tt and ff: the NMOS latch meets tau at tt and ff, and the delay row only at ff (199.5 ps). The StrongARM meets tau at ff (18.3 ps) and the delay row at ff (231.3 ps), and misses both at tt. Every attempt meets the kickback row (10 mV) at every corner. ``strongarm_saff`` and both NMOS latches stay within the supply row (400 uA) and the 375 uA design budget at every corner.
+
+The rows ``comparator_sg13g2:spec:delay`` and ``comparator_sg13g2:spec:tau`` stay open in ``signoff/pending`` with these best figures.
+
+Choice
+======
+
+The StrongARM latch with the output stage that switches both outputs together is chosen for both kits. It is the only form whose offset can meet the offset split, and on SKY130 it meets delay and tau at ss with the required margin. The NMOS latch regenerates faster on SG13G2, but its offset is an order of magnitude past the offset row, and no attempt meets the SG13G2 speed rows at ss anyway.
+
+On SKY130 (``xschem/sky130/study/strongarm_saff.sch``) the latch has a clocked tail of 16 um, an input pair of 5 um at 0.15 um, an NMOS pair of 4 um and a PMOS pair of 2 um, with a clock buffer of 4/8 um and 8/16 um and output devices of at most 2 um. At ss the delay is 361.7 ps against 500 ps, 27.7 % in hand, and tau is 29.5 ps against 40 ps, 26.3 % in hand. Tau lies at the top of the pair's bound, so extraction, which adds capacitance on the latch nodes, will take it past the 25 % margin. The fit at ss spans overdrives from 10 mV to 10 uV, whose local slopes run from 24 ps to 37 ps.
+
+The fitted tau was compared with C/gm at the latch's balanced point by ``tests/test_latch_study.py::test_tau_against_c_over_gm``. At ss the latch nodes balance at 0.752 V, the NMOS and PMOS driving LN from LP have 522 uS together, and LN carries 13.72 fF (the gates on it with their overlaps, the drains on it with their junctions and overlaps). C/gm is 26.3 ps, 11 % below the fitted 29.5 ps, within the 35 % that the check allows. Cross-coupled inverters regenerate with a factor of 1 on C/gm.
+
+Second step of the sizing
+=========================
+
+``snalt/sizing/comparator.py`` sizes the preamplifier first, then simulates the chosen latch behind it and closes the budgets that depend on the latch. On SKY130 all of them close, as ``make`` printed at commit eb96fcd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - SKY130
+     - Limit
+   * - Latch offset sigma at tt over 40 seeds, referred through the least preamplifier gain (4.43 at ss)
+     - 12.44 mV, 2.81 mV at the input
+     - 3.01 mV, what the input pair leaves of 3.7 mV
+   * - Total sigma
+     - 3.53 mV
+     - 3.7 mV
+   * - Residue of the 1 mV signal at the latch after a full-scale input of the opposite sign, ss
+     - 0.316
+     - 0.5
+   * - Supply current, worst of ss, tt and ff
+     - 236.0 uA at ff
+     - 275 uA design budget
+   * - Preamplifier output common mode at ss, simulated
+     - 1.32 V
+     - 1.1 V
+   * - Tail node at the slow and cold crossing (ss devices, 1.62 V, −40 °C)
+     - 0.116 V
+     - 0.1 V
+   * - Tail current there, against tt
+     - 65.3 of 69.4 uA, 0.94
+     - 0.9
+
+The residue comes from a settling run at ss: 200 mV below the trip point for one period, then 1 mV above it for two, reading the preamplifier outputs as CLK rises. The outputs recover from 550 mV with about 160 ps of effective time constant. A run of the same bench on the working tree before commit acfb8cd, with the input pair at 8 um and 0.2 um, left a residue of 1.55, a wrong decision, so the pair was narrowed to 5 um at 0.15 um. The tail mirror delivers 69 uA at tt instead of its 80 uA, because its drain sits near 0.2 V while the reference diode's sits near 0.7 V.
+
+On SG13G2 two budgets do not close with ``strongarm_saff``: the latch's own sigma of 13.6 mV at tt is 4.8 mV at the input against 3.2 mV, and the residue after a full-scale input is 0.82 against 0.5. The wider latch of ``strongarm_matched_saff`` would close the first and stops deciding at ss. The SG13G2 build therefore stops after the first step (``--preamplifier-only``), ``release-0.2:pelgrom_sizing`` stays in ``signoff/pending`` for SG13G2, and ``tests/test_latch_budgets.py::test_sg13g2_second_step_closes`` keeps the failing second step as a listed miss.

@@ -9,7 +9,7 @@ All seven primitives are built on both kits, each at three sizes, from one gener
 You need the tools that the flow calls: Python 3.11 or later with numpy, klayout, matplotlib and pytest, ngspice, Magic, Netgen, the klayout program, xschem, the SKY130 and IHP SG13G2 kits under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`. Two commands do the rest.
 
 ```
-make          # sizes, layouts (GDS), netlists, testbench decks, A_VT fits, gm/Id tables and the preamplifier of both kits, under build/
+make          # sizes, layouts (GDS), netlists, testbench decks, A_VT fits, gm/Id tables and the comparator sizing, under build/
 make test     # the layout check on every cell, then the unit tests
 ```
 
@@ -88,7 +88,7 @@ The sizes come from `snalt/sizing/primitives.py`, which writes `build/params/pri
 
 ## Comparator sizing
 
-The comparator is sized in code from the kits' own models. `make` fits A_VT of each device type and length from 40 fixed-seed samples of a pair sweep, checks each fit against the model card and against a 40-sample run of the landed diff pair, sweeps each device into gm/Id tables at every corner, and sizes the preamplifier from both. Each step has its own command.
+The comparator is sized in code from the kits' own models. `make` fits A_VT of each device type and length from 40 fixed-seed samples of a pair sweep, checks each fit against the model card and against a 40-sample run of the landed diff pair, sweeps each device into gm/Id tables at every corner, and sizes the comparator from both in two steps. Each step has its own command.
 
 ```
 python3 -m snalt.sizing.avt sky130          # build/sizing/sky130/avt.json
@@ -96,7 +96,18 @@ python3 -m snalt.sizing.gmid sky130         # build/sizing/sky130/gmid.json
 python3 -m snalt.sizing.comparator sky130   # build/params/comparator_sky130.json
 ```
 
-The method, the fitted values and both cross-checks are in `doc/avt.rst`. The sizing fails, naming the budget, when one does not close. Only the preamplifier is sized so far. The budgets that depend on the latch wait for the latch study, as `signoff/pending` says.
+The first step sizes the preamplifier from the fit and the tables. The second simulates the latch that the latch study chose behind that preamplifier, and closes the offset split, the settling after a full-scale input, the supply current, the output common mode at ss and the tail at the slow and cold crossing. The command fails, naming the budget, when one does not close. On SG13G2 two of them do not close yet, so its build runs the first step alone (`--preamplifier-only`), as `signoff/pending` says. The method, the fitted values and both cross-checks of the fit are in `doc/avt.rst`, and the second step's figures in `doc/latch_study.rst`.
+
+## Latch study
+
+The latch form was chosen by a study of several attempts on SG13G2 at ss, tt and ff, and the chosen form was then sized on SKY130. Each attempt is an xschem schematic under `xschem/<kit>/study/`, placed behind the sized preamplifier by `comparator_study.sch`, and the benches under `xschem/study/` measure its delay, regeneration time constant, supply current, kickback, trip point and hysteresis, and the latch's own offset over 40 fixed seeds. `make latch-study` runs the chosen form's delay, regeneration and supply benches on both kits at ss, tt and ff and prints one line a kit and corner. The whole record, with every attempt and bench, is made by one command.
+
+```
+python3 -m snalt.sizing.latch_study --attempt all --bench delay --bench regeneration --bench supply \
+    --bench kickback --bench latch_offset --out build/study/results.json
+```
+
+The attempts, the bound they were sized against, the choice and the SG13G2 rows that stay out of reach are in `doc/latch_study.rst`.
 
 ## Layout check
 
@@ -133,9 +144,11 @@ Bias points are on each schematic. The ring cells have no bench of their own.
 | `snalt/inside_klayout.py` | The SG13G2 build, run by the klayout program, which loads the kit's PCells |
 | `snalt/route.py` | Straps, vias and pins |
 | `snalt/layout_check.py` | The ring and dummy check |
-| `snalt/sizing/` | Sizes of each primitive, the A_VT fit and its cross-checks, the gm/Id tables and the comparator's sizing |
+| `snalt/sizing/` | Sizes of each primitive, the A_VT fit and its cross-checks, the gm/Id tables, the comparator's sizing and the latch study |
+| `snalt/measure.py` | Crossings, decisions, delay, the tau fit, average current and peak deviation, read from ngspice waveforms |
 | `xschem/sky130/`, `xschem/sg13g2/` | Schematics and testbenches of each kit, with the pair sweep of the A_VT fit (`tb_avt.sch`) |
 | `xschem/symbols/` | Symbols of the primitives, shared by both kits |
+| `xschem/<kit>/study/`, `xschem/study/` | The latch study's blocks and attempts of each kit, and its symbols and benches, shared by both kits |
 | `signoff/` | Configurations, the locked limits and the open items |
 | `tests/` | Unit tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | Datasheets of the primitives, the A_VT fit and sizing (`avt.rst`), the design review table and the CI time budget |
