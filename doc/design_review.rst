@@ -112,7 +112,7 @@ A second review was raised as an issue against the plan. It was made by reading 
 Findings of the release 0.2 review
 ==================================
 
-The plan for release 0.2 (the A_VT fit, the sizing code, the comparator composed from the primitives, the latch study and sign-off at schematic level) was reviewed again, by reading alone. Its one reviewer had the requirements, the plan and the landed project. Each of the five findings D1 to D5 was checked against the landed files before the plan was changed. D1 and the first step of D2 are built in this release step, and each of the others names the issue that will build it.
+The plan for release 0.2 (the A_VT fit, the sizing code, the comparator composed from the primitives, the latch study and sign-off at schematic level) was reviewed again, by reading alone. Its one reviewer had the requirements, the plan and the landed project. Each of the five findings D1 to D5 was checked against the landed files before the plan was changed. D1 and both steps of D2 are built, and each of the others names the issue that will build it.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +132,7 @@ The plan for release 0.2 (the A_VT fit, the sizing code, the comparator composed
      - The sizing code was planned ahead of the latch form, although the offset split, the settling, the supply current and the output common mode all depend on the latch. It also read an operating point from the schematic that it fills itself. On SG13G2 each preamplifier output may carry only 18 to 24 fF, and the latch input and a cascode as wide as the pair take most of that.
      - Serious
      - Sizing runs in two steps. The first sizes the preamplifier alone from gm/Id tables that the build makes from the kit's models, and it reads no operating point of the comparator's own schematic. The second closes the budgets that depend on the latch, after the latch study. The cascode may be narrower than the pair, and an equalizing switch is pulsed at the start of reset.
-     - The sizing tests, each with a case just past one budget. The first step is built in this release step. The second is not built yet and belongs to the latch study issue.
+     - The sizing tests, each with a case just past one budget (``tests/test_comparator_sizing.py`` for the first step, ``tests/test_latch_budgets.py`` for the second). Both steps are built. The second closes on SKY130, and on SG13G2 its offset split and settling do not close (``doc/latch_study.rst``), which stays a listed miss. No equalizing switch was needed on SKY130, where a narrower input pair brought the settling residue to 0.32.
    * - D3
      - The landed layout check fails every block made of separately ringed primitives. It requires every device inside every declared ring's hole, counts the tap polygons against the rings, and joins gates of equal height into one row.
      - Serious

@@ -41,9 +41,7 @@ def first_step(sized):
 def figures_of(sized):
     """Latch figures that reproduce the ones the build closed on."""
     latch = sized["latch"]
-    return {"attempt": latch["attempt"],
-            "offset": {"sigma_mv": latch["sigma_mv"], "mean_mv": latch["mean_mv"], "samples": latch["samples"],
-                       "clipped": latch["clipped"]},
+    return {"attempt": latch["attempt"], "offset": copy.deepcopy(latch["offsets"]),
             "settling": {"residue": latch["settling_residue"], "tau_s": latch["load_tau_ps"] * 1e-12},
             "supply_ua": dict(latch["supply_ua"]),
             "bias_ss": {"output_cm_v": latch["output_cm_ss_v"]},
@@ -67,8 +65,8 @@ def test_build_closes_again(kit, built):
 
 # each budget with the figure that sets it, and how to set that figure to a given budget value
 SETTERS = {
-    "latch sigma at tt": lambda figures, sized, value: figures["offset"].update(
-        sigma_mv=value * min(sized["gain"].values())),
+    "latch sigma referred to the input": lambda figures, sized, value: [
+        offset.update(sigma_mv=value * sized["gain"][corner]) for corner, offset in figures["offset"].items()],
     "residue of the 1 mV signal": lambda figures, sized, value: figures["settling"].update(residue=value),
     "supply current": lambda figures, sized, value: figures["supply_ua"].update(tt=value),
     "output common mode at ss, simulated": lambda figures, sized, value: figures["bias_ss"].update(output_cm_v=value),
@@ -100,7 +98,7 @@ def test_total_sigma_past_its_limit(built):
     sized = first_step(built["sky130"])
     left = next(entry["value"] for entry in sized["budgets"] if entry["budget"].startswith("sigma left"))
     figures = figures_of(built["sky130"])
-    figures["offset"]["sigma_mv"] = left * min(sized["gain"].values()) * (1 - NUDGE)
+    SETTERS["latch sigma referred to the input"](figures, sized, left * (1 - NUDGE))
     comparator.latch_budgets("sky130", sized, figures)
     bigger = sized | {"input_pair": sized["input_pair"] | {"sigma_mv": sized["input_pair"]["sigma_mv"] * 1.01}}
     with pytest.raises(SizingError, match="^budget 'total sigma' does not close"):
@@ -118,20 +116,29 @@ def test_worst_supply_corner_in_either_order(built):
             comparator.latch_budgets("sky130", sized, figures)
 
 
-def test_referral_takes_the_least_gain(built):
-    """The latch's sigma is referred through the smallest preamplifier gain over the corners."""
-    sized = comparator.latch_budgets("sky130", first_step(built["sky130"]), figures_of(built["sky130"]))
-    referred = next(entry["value"] for entry in sized["budgets"] if entry["budget"].startswith("latch sigma"))
-    assert referred == pytest.approx(sized["latch"]["sigma_mv"] / min(sized["gain"].values()))
-    assert min(sized["gain"].values()) < max(sized["gain"].values())
+def test_referral_takes_the_worst_corner_in_either_order(built):
+    """Each corner's latch sigma is referred through that corner's gain, and the largest result is held to the split,
+    whichever corner carries it."""
+    sized = first_step(built["sky130"])
+    left = next(entry["value"] for entry in sized["budgets"] if entry["budget"].startswith("sigma left"))
+    for worst, other in (("ss", "ff"), ("ff", "ss")):
+        figures = figures_of(built["sky130"])
+        SETTERS["latch sigma referred to the input"](figures, sized, left * 0.5)
+        figures["offset"][worst]["sigma_mv"] = left * (1 + NUDGE) * sized["gain"][worst]
+        with pytest.raises(SizingError, match=rf"^budget 'latch sigma referred to the input, worst corner \({worst}\)'"):
+            comparator.latch_budgets("sky130", sized, figures)
+        figures["offset"][worst]["sigma_mv"] = left * (1 - NUDGE) * sized["gain"][worst]
+        closed = comparator.latch_budgets("sky130", sized, figures)
+        assert closed["latch"]["worst_offset_corner"] == worst
+        print(f"worst corner {worst}, other {other}: referred {closed['latch']['referred_sigma_mv']:.4f} mV")
 
 
 @pytest.mark.parametrize("damage", ["no offset", "nan residue", "no tail"])
 def test_garbled_figures_fail(damage, built):
     figures = copy.deepcopy(figures_of(built["sky130"]))
     if damage == "no offset":
-        del figures["offset"]
-        message = "lack a field"
+        figures["offset"] = {}
+        message = "no offset of any corner"
     elif damage == "nan residue":
         figures["settling"]["residue"] = math.nan
         message = "its value is nan"
@@ -149,13 +156,14 @@ def test_crossing_is_slow_and_cold():
 
 
 @pytest.mark.xfail(raises=SizingError, strict=True,
-                   reason="SG13G2's StrongARM latch has about 13.6 mV of own offset sigma at tt, 4.8 mV at the input, "
+                   reason="SG13G2's StrongARM latch has about 15.9 mV of own offset sigma at ff, 4.5 mV at the input, "
                           "against the 3.2 mV that the split leaves it, and a settling residue of 0.82 against 0.5")
 def test_sg13g2_second_step_closes(tmp_path):
     """The second step on SG13G2, simulated from the preamplifier of the build; the build stops after the first."""
     sized = latch_study.load_sized("sg13g2")
     assert sized["step"] == "preamplifier"
     figures = comparator.latch_figures("sg13g2", sized, tmp_path, spice.workers())
-    print(f"sg13g2: latch sigma {figures['offset']['sigma_mv']:.2f} mV at tt, settling residue "
+    print(f"sg13g2: latch sigma " + ", ".join(f"{corner} {offset['sigma_mv']:.2f}" for corner, offset in figures["offset"].items())
+          + f" mV, settling residue "
           f"{figures['settling']['residue']:.3f}, supply {figures['supply_ua']}")
     comparator.latch_budgets("sg13g2", sized, figures)

@@ -261,3 +261,34 @@ def test_printed_line_names_what_failed():
     assert text == ("sg13g2 strongarm_saff ss: delay_ps=609.1 tau_ps=none current_ua=247.2 hysteresis_uv=393.6 "
                     "(regeneration: no decision: only 2 overdrives decided right)")
     assert "kickback" not in text
+
+
+class FakeTrip:
+    """Stands in for an attempt whose trip bench printed the given figures."""
+    kit, name = "sky130", "fake"
+
+    def __init__(self, stdout):
+        self.stdout = stdout
+
+    def run(self, bench, corner, parameters=None):
+        return None, self.stdout
+
+
+def test_trip_point_at_the_end_of_its_range():
+    """A trip point at the end of the search's range is no decision; one just inside it is a figure."""
+    end = latch_study.TRIP_RANGE_V * 1e6 * (1 - 2 ** (1 - latch_study.TRIP_STEPS))
+    for value, decided in ((end * (1 - 1e-6), True), (end, False), (-end, False)):
+        fake = FakeTrip(f"trip_after_p_uv = {value!r}\ntrip_after_n_uv = 1.5\n")
+        if decided:
+            after_p, after_n = latch_study.Attempt.trip(fake, "ss")
+            assert after_p == pytest.approx(value * 1e-6) and after_n == pytest.approx(1.5e-6)
+        else:
+            with pytest.raises(latch_study.NoDecision, match="end of its"):
+                latch_study.Attempt.trip(fake, "ss")
+    print(f"trip points refused from {end:.1f} uV")
+
+
+def test_trip_bench_without_its_figures():
+    for stdout in ("trip_after_p_uv = 3.0\n", "trip_after_p_uv = 3.0\ntrip_after_n_uv = x1\n"):
+        with pytest.raises(latch_study.StudyError, match="printed no trip_after_n_uv"):
+            latch_study.Attempt.trip(FakeTrip(stdout), "ss")

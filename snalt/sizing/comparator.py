@@ -36,12 +36,12 @@ PROBE_LENGTH_UM = 20.0
 BOLTZMANN_V_PER_K = 8.617333e-5
 
 
-# Second step. The latch's own offset comes from 40 fixed seeds at tt, and it is referred to the input through the
-# preamplifier's least gain over the corners. A full-scale input of the opposite sign in the previous cycle must
+# Second step. The latch's own offset comes from 40 fixed seeds at each of ss, tt and ff, and each is referred to the
+# input through the preamplifier's gain at the same corner; the worst of the three must fit the split. A full-scale input of the opposite sign in the previous cycle must
 # leave less than half of the 1 mV signal unsettled when the latch evaluates, at ss where the loads are largest.
 # The settling run's time constant is reported beside it but not held to a limit, because the residue is what the
 # decision needs. The tail is checked at the slow and cold crossing: slow devices, the low supply and -40 C.
-OFFSET_CORNER = "tt"
+OFFSET_CORNERS = ("ss", "tt", "ff")
 OFFSET_SAMPLES = 40
 SETTLING_CORNER = "ss"
 RESIDUE_MAX = 0.5
@@ -198,12 +198,14 @@ def crossing(kit_name):
 def latch_figures(kit_name, sized, work, workers):
     """Simulate the chosen latch behind the sized preamplifier: everything the second step's budgets need."""
     attempt = latch_study.Attempt(kit_name, latch_study.CHOSEN, sized, work / "latch")
-    samples = latch_study.latch_offsets(attempt, [OFFSET_CORNER], OFFSET_SAMPLES, workers)[OFFSET_CORNER]
+    samples = latch_study.latch_offsets(attempt, OFFSET_CORNERS, OFFSET_SAMPLES, workers)
     settled = latch_study.settling(attempt, SETTLING_CORNER)
     currents = {corner: latch_study.supply(attempt, corner, 0.0) * 1e6 for corner in SUPPLY_CORNERS}
     slow, typical = latch_study.bias(attempt, "ss"), latch_study.bias(attempt, "tt")
     cold = latch_study.bias(attempt, crossing(kit_name))
-    return {"attempt": attempt.name, "offset": latch_study.offset_summary(samples), "settling": settled,
+    return {"attempt": attempt.name,
+            "offset": {corner: latch_study.offset_summary(samples[corner]) for corner in OFFSET_CORNERS},
+            "settling": settled,
             "supply_ua": currents, "bias_ss": slow, "bias_tt": typical, "bias_cold": cold}
 
 
@@ -212,7 +214,9 @@ def latch_budgets(kit_name, sized, figures):
     choice = plan(kit_name)
     budgets = list(sized["budgets"])
     try:
-        offset = {name: figures["offset"][name] for name in ("sigma_mv", "mean_mv", "samples", "clipped")}
+        offsets = {corner: {name: summary[name] for name in ("sigma_mv", "mean_mv", "samples", "clipped")}
+                   for corner, summary in figures["offset"].items()}
+        referred_by_corner = {corner: offset["sigma_mv"] / sized["gain"][corner] for corner, offset in offsets.items()}
         residue, load_tau_ps = figures["settling"]["residue"], figures["settling"]["tau_s"] * 1e12
         currents = dict(figures["supply_ua"])
         output_cm = figures["bias_ss"]["output_cm_v"]
@@ -220,14 +224,16 @@ def latch_budgets(kit_name, sized, figures):
                                        figures["bias_tt"]["tail_ua"])
         left = next(entry["value"] for entry in budgets
                     if entry["budget"] == "sigma left for the latch, referred to the input")
-        least_gain = min(sized["gain"].values())
         pair_sigma = sized["input_pair"]["sigma_mv"]
-    except (KeyError, TypeError, StopIteration) as error:
+    except (KeyError, TypeError, AttributeError, StopIteration) as error:
         raise SizingError(f"the latch figures or the first step's results lack a field ({error!r})") from None
+    if not referred_by_corner:
+        raise SizingError("the latch figures hold no offset of any corner")
 
-    # offset split
-    referred = offset["sigma_mv"] / least_gain
-    check(budgets, "latch sigma at tt, referred to the input", referred, high=left, unit="mV")
+    # offset split at the corner where the latch's share is largest
+    worst_offset = max(referred_by_corner, key=referred_by_corner.get)
+    referred = referred_by_corner[worst_offset]
+    check(budgets, f"latch sigma referred to the input, worst corner ({worst_offset})", referred, high=left, unit="mV")
     total = math.hypot(pair_sigma, referred)
     check(budgets, "total sigma", total, high=TOTAL_SIGMA_MV, unit="mV")
 
@@ -244,9 +250,10 @@ def latch_budgets(kit_name, sized, figures):
     check(budgets, "tail node at the slow and cold crossing", tail_v, low=TAIL_MIN_V, unit="V")
     check(budgets, "tail current at the slow and cold crossing, against tt", tail_ua / tail_tt_ua, low=TAIL_HOLD_MIN)
 
-    latch = {"attempt": figures["attempt"], **offset, "corner": OFFSET_CORNER, "referred_sigma_mv": referred,
-             "total_sigma_mv": total, "settling_residue": residue, "load_tau_ps": load_tau_ps, "supply_ua": currents,
-             "output_cm_ss_v": output_cm, "tail_cold_v": tail_v, "tail_cold_ua": tail_ua, "tail_tt_ua": tail_tt_ua}
+    latch = {"attempt": figures["attempt"], "offsets": offsets, "worst_offset_corner": worst_offset,
+             "referred_sigma_mv": referred, "total_sigma_mv": total, "settling_residue": residue,
+             "load_tau_ps": load_tau_ps, "supply_ua": currents, "output_cm_ss_v": output_cm, "tail_cold_v": tail_v,
+             "tail_cold_ua": tail_ua, "tail_tt_ua": tail_tt_ua}
     return sized | {"step": "latch", "latch": latch, "budgets": budgets}
 
 
@@ -284,8 +291,11 @@ def main(argv=None):
               f"output common mode {sized['output_cm_v']['ss']:.3f} V at ss")
         if "latch" in sized:
             latch = sized["latch"]
-            print(f"comparator: {args.kit} latch {latch['attempt']}: own sigma {latch['sigma_mv']:.2f} mV at tt, "
-                  f"{latch['referred_sigma_mv']:.2f} mV at the input, total {latch['total_sigma_mv']:.2f} mV; "
+            worst = latch["worst_offset_corner"]
+            print(f"comparator: {args.kit} latch {latch['attempt']}: own sigma "
+                  + ", ".join(f"{corner} {offset['sigma_mv']:.2f}" for corner, offset in latch["offsets"].items())
+                  + f" mV, worst at the input {latch['referred_sigma_mv']:.2f} mV ({worst}), "
+                  f"total {latch['total_sigma_mv']:.2f} mV; "
                   f"settling residue {latch['settling_residue']:.3f}, load tau {latch['load_tau_ps']:.1f} ps at ss; "
                   f"supply " + ", ".join(f"{corner} {value:.1f}" for corner, value in latch["supply_ua"].items())
                   + f" uA; tail {latch['tail_cold_v']:.3f} V and {latch['tail_cold_ua']:.1f} uA at the slow and cold "

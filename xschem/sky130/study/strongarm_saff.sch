@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 100 85 0 0 {name=l1 lab=CLK}
 C {devices/lab_pin.sym} 100 115 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 300 85 0 1 {name=l3 lab=CLKI}
 C {devices/lab_pin.sym} 300 115 0 1 {name=l4 lab=VSS}
-C {strongarm.sym} 500 100 0 0 {name=x2 wt=16 wi=5 li=0.15 wl=4 wx=2 ll=0.15 wr=1 wrx=1}
+C {strongarm.sym} 500 100 0 0 {name=x2 wt=16 wi=6 li=0.15 wl=4 wx=2 ll=0.15 wr=1 wrx=1}
 C {devices/lab_pin.sym} 400 55 0 0 {name=l5 lab=PP}
 C {devices/lab_pin.sym} 400 85 0 0 {name=l6 lab=PN}
 C {devices/lab_pin.sym} 400 115 0 0 {name=l7 lab=CLKI}
