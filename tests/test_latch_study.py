@@ -292,3 +292,29 @@ def test_trip_bench_without_its_figures():
     for stdout in ("trip_after_p_uv = 3.0\n", "trip_after_p_uv = 3.0\ntrip_after_n_uv = x1\n"):
         with pytest.raises(latch_study.StudyError, match="printed no trip_after_n_uv"):
             latch_study.Attempt.trip(FakeTrip(stdout), "ss")
+
+
+def kickback_file(tmp_path, spikes):
+    """A wrdata file of the kickback bench with flat inputs and a spike of INP above SP at each (time, size)."""
+    time = np.arange(0, 2 * latch_study.KICK_CYCLES * PERIOD + PERIOD, 1e-12)
+    deviation = np.zeros_like(time)
+    for moment, size in spikes:
+        deviation = np.where(np.abs(time - moment) < 5e-12, size, deviation)
+    flat = np.zeros_like(time)
+    columns = [flat, flat, flat, 0.6 + deviation, np.full_like(time, 0.6), np.full_like(time, 0.6),
+               np.full_like(time, 0.6)]
+    path = tmp_path / "kickback.txt"
+    np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]))
+    return path
+
+
+def test_kickback_counts_the_flip_and_skips_the_source_step(tmp_path):
+    """A kick at the clock edge of the period in which the decision flips is counted; the 2 kOhm source's own step,
+    before that edge, is not, and a later kick larger than both is the figure."""
+    step = latch_study.KICK_CYCLES * PERIOD
+    flip = (latch_study.KICK_CYCLES + 0.5) * PERIOD + 20e-12
+    found = latch_study.kickback(FakeAttempt(kickback_file(tmp_path, [(step + 10e-12, 5e-3), (flip, 2e-3)])), "ss", 0.0)
+    print(f"kick at the flip 2 mV, source step 5 mV: {found * 1e3:.3f} mV")
+    assert found == pytest.approx(2e-3)
+    found = latch_study.kickback(FakeAttempt(kickback_file(tmp_path, [(flip, 2e-3), (2 * PERIOD, 3e-3)])), "ss", 0.0)
+    assert found == pytest.approx(3e-3)

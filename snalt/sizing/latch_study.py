@@ -43,8 +43,9 @@ OVERDRIVE_FACTOR = math.sqrt(10)
 OVERDRIVES = 8
 SUPPLY_PERIODS = 20
 
-# The kickback bench holds each input for KICK_CYCLES periods and reads the inputs from the second period of each
-# hold, so that the 2 kOhm source's own step has settled and only what the comparator kicks back remains
+# The kickback bench holds each input for KICK_CYCLES periods. It reads the inputs from the second period of the first
+# hold, and from the clock edge of the period in which the second hold begins, half a period after the 2 kOhm
+# source steps, so that the decision that flips is counted and the source's own step has settled
 KICK_CYCLES = 4
 TRIP_PREVIOUS_V = 5e-3
 TRIP_RANGE_V = 2e-3
@@ -362,8 +363,8 @@ def kickback(attempt, corner, trip):
     path = attempt.clocked("kickback", corner, trip)
     time_s, waves = measure.read_wrdata(path, ["clk", "outp", "outn", "inp", "inn", "sp", "sn"])
     found = []
-    for first in (1, KICK_CYCLES + 1):
-        start, stop = first * attempt.period, (first - 1 + KICK_CYCLES) * attempt.period
+    for start, stop in ((attempt.period, KICK_CYCLES * attempt.period),
+                        ((KICK_CYCLES + 0.5) * attempt.period, 2 * KICK_CYCLES * attempt.period)):
         found += [measure.peak_deviation(time_s, waves["inp"] - waves["sp"], start, stop, 0.0),
                   measure.peak_deviation(time_s, waves["inn"] - waves["sn"], start, stop, 0.0)]
     return max(found)
@@ -467,7 +468,9 @@ def study(attempt, corner, benches):
                 result |= {"delay_ps": worst * 1e12, "latch_ps": latch * 1e12, "output_stage_ps": (worst - latch) * 1e12}
             elif bench == "regeneration":
                 fit = regeneration(attempt, corner, trip)
+                local = fit["slopes_s"][fit["first"]:fit["last"]]
                 result |= {"tau_ps": fit["tau_s"] * 1e12, "tau_points": [fit["first"], fit["last"]],
+                           "tau_local_max_ps": max(local) * 1e12,
                            "decision_ps": [moment * 1e12 for moment in fit["times_s"]],
                            "overdrive_mv": [value * 1e3 for value in fit["overdrives_v"]]}
             elif bench == "supply":
@@ -488,6 +491,8 @@ def line(result, benches=BENCHES):
     for bench in benches:
         key, digits = figures[bench]
         text.append(f"{key}={result[key]:.{digits}f}" if key in result else f"{key}=none")
+    if "tau_local_max_ps" in result:
+        text.append(f"tau_local_max_ps={result['tau_local_max_ps']:.1f}")
     if "hysteresis_uv" in result:
         text.append(f"hysteresis_uv={result['hysteresis_uv']:.1f}")
     failures = [f"{key}: {result[key]}" for key in ("trip", *BENCHES) if isinstance(result.get(key), str)]
