@@ -150,9 +150,10 @@ def test_garbled_figures_fail(damage, built):
 
 
 def test_crossing_is_slow_and_cold():
-    at = comparator.crossing("sg13g2")
+    at = latch_study.corner_of("sg13g2", latch_study.CROSSING)
     print(f"crossing: {at}")
     assert at["process"] == "ss" and at["temp"] == -40 and at["vdd"] == pytest.approx(1.08)
+    assert at["res"] == latch_study.corner_of("sg13g2", "ss")["res"]
 
 
 @pytest.mark.xfail(raises=SizingError, strict=True,

@@ -47,7 +47,6 @@ SETTLING_CORNER = "ss"
 RESIDUE_MAX = 0.5
 TAIL_MIN_V = 0.1
 TAIL_HOLD_MIN = 0.9
-COLD_C = -40
 SUPPLY_CORNERS = ("ss", "tt", "ff")
 
 
@@ -189,12 +188,6 @@ def preamplifier(kit_name, fits, tables, ohms_per_um):
     }
 
 
-def crossing(kit_name):
-    """The slow and cold crossing: the ss corner's devices, supply and passives at -40 C."""
-    at = dict(spice.corner(kit_name, "ss"))
-    return at | {"name": "ss_cold", "temp": COLD_C}
-
-
 def latch_figures(kit_name, sized, work, workers):
     """Simulate the chosen latch behind the sized preamplifier: everything the second step's budgets need."""
     attempt = latch_study.Attempt(kit_name, latch_study.CHOSEN, sized, work / "latch")
@@ -202,7 +195,7 @@ def latch_figures(kit_name, sized, work, workers):
     settled = latch_study.settling(attempt, SETTLING_CORNER)
     currents = {corner: latch_study.supply(attempt, corner, 0.0) * 1e6 for corner in SUPPLY_CORNERS}
     slow, typical = latch_study.bias(attempt, "ss"), latch_study.bias(attempt, "tt")
-    cold = latch_study.bias(attempt, crossing(kit_name))
+    cold = latch_study.bias(attempt, latch_study.CROSSING)
     return {"attempt": attempt.name,
             "offset": {corner: latch_study.offset_summary(samples[corner]) for corner in OFFSET_CORNERS},
             "settling": settled,

@@ -22,6 +22,10 @@ SHARED = SOURCE / "study"
 
 CORNERS = ("ss", "tt", "ff")
 
+# The slow and cold crossing, which the locked corners don't hold: ss devices, supply and passives at -40 C
+CROSSING = "ss_cold"
+COLD_C = -40
+
 # The flash quantizer's load on each output: one flip-flop D input of the kit's typical Liberty file and its wiring
 FLIP_FLOPS = {"sky130": ("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib", "sky130_fd_sc_hd__dfxtp_1"),
               "sg13g2": ("libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib", "sg13g2_dfrbp_1")}
@@ -78,6 +82,13 @@ class StudyError(RuntimeError):
 
 class NoDecision(StudyError):
     """The comparator did not decide as the bench asked: a result of the design, not a failure of the tools."""
+
+
+def corner_of(kit_name, name):
+    """A corner of the locked limits by name, or the slow and cold crossing."""
+    if name == CROSSING:
+        return dict(spice.corner(kit_name, "ss")) | {"name": CROSSING, "temp": COLD_C}
+    return spice.corner(kit_name, name)
 
 
 def flip_flop_capacitance(kit_name, path=None):
@@ -264,13 +275,13 @@ class Attempt:
         return self.netlister.run(schematic, self.folder / "decks" / f"{bench}.spice", subcircuit=False)
 
     def header(self, corner, tag, parameters=None, seed=None):
-        at = corner if isinstance(corner, dict) else spice.corner(self.kit, corner)
+        at = corner_of(self.kit, corner)
         lines = [f"* latch study, {self.kit} {self.name}, {tag}",
                  *spice.header(self.kit, at, mismatch=seed is not None, seed=seed)]
         return lines + [f".param {name}={spice_number(value)}" for name, value in (parameters or {}).items()]
 
     def run(self, bench, corner, parameters=None):
-        folder = self.folder / "runs" / (corner["name"] if isinstance(corner, dict) else corner) / bench
+        folder = self.folder / "runs" / corner / bench
         stdout = spice.run(self.kit, "\n".join([*self.header(corner, bench, parameters), self.decks[bench]]), folder)
         return folder, stdout
 
@@ -297,7 +308,7 @@ CLOCKED = ["clk", "outp", "outn", "ivdd", "ivbias"]
 
 def read_clocked(attempt, path, corner):
     time_s, waves = measure.read_wrdata(path, CLOCKED)
-    return time_s, waves, spice.corner(attempt.kit, corner)["vdd"]
+    return time_s, waves, corner_of(attempt.kit, corner)["vdd"]
 
 
 def delay(attempt, corner, trip):
@@ -306,7 +317,7 @@ def delay(attempt, corner, trip):
     _, signs = alternating(trip, DELAY_V, DELAY_CYCLES + 1)
     path = attempt.clocked("delay", corner, trip)
     time_s, waves = measure.read_wrdata(path, CLOCKED + ["lp", "ln"])
-    vdd = spice.corner(attempt.kit, corner)["vdd"]
+    vdd = corner_of(attempt.kit, corner)["vdd"]
     expected = {cycle: signs[cycle] for cycle in range(1, len(signs))}
     try:
         found = measure.decisions(time_s, waves["clk"], waves["outp"], waves["outn"], vdd, attempt.period, expected)
@@ -370,12 +381,17 @@ def kickback(attempt, corner, trip):
     return max(found)
 
 
+def output_common_mode(attempt, corner):
+    """The preamplifier's output common mode that the first sizing step found at a corner; the crossing takes ss's."""
+    return attempt.sized["output_cm_v"]["ss" if corner == CROSSING else corner]
+
+
 def latch_offsets(attempt, corners, samples, workers):
     """The latch's own offset in volts on each fixed seed, for each corner, with the preamplifier's output common mode."""
     deck = attempt.decks["latch_offset"]
     jobs, keys = [], []
     for corner in corners:
-        common_mode = {"cm_pre": attempt.sized["output_cm_v"][corner]}
+        common_mode = {"cm_pre": output_common_mode(attempt, corner)}
         for seed in range(OFFSET_FIRST_SEED, OFFSET_FIRST_SEED + samples):
             lines = attempt.header(corner, f"latch offset, seed {seed}", common_mode, seed)
             jobs.append((attempt.kit, "\n".join([*lines, deck]), attempt.folder / "runs" / corner / f"offset_{seed}"))
@@ -424,7 +440,7 @@ def balance(attempt, corner):
     LN from LP. Cross-coupled inverters regenerate with tau = C / (gm_n + gm_p), a factor of 1."""
     if "balance" not in attempt.decks:
         raise StudyError(f"{attempt.kit} {attempt.name}: no balanced-point bench for this form")
-    _, stdout = attempt.run("balance", corner, {"cm_pre": attempt.sized["output_cm_v"][corner]})
+    _, stdout = attempt.run("balance", corner, {"cm_pre": output_common_mode(attempt, corner)})
     found = dict(spice.figures(stdout))
     values = {}
     for role in BALANCE_DEVICES:
@@ -515,7 +531,8 @@ def main(argv=None):
                                      description="run the latch study's benches on its attempts at ss, tt and ff")
     parser.add_argument("--kit", action="append", choices=sorted(ATTEMPTS), help="kit (default both)")
     parser.add_argument("--attempt", action="append", help=f"attempt (default {CHOSEN}); 'all' runs every attempt")
-    parser.add_argument("--corner", action="append", choices=CORNERS, help="corner (default ss, tt and ff)")
+    parser.add_argument("--corner", action="append", choices=(*CORNERS, CROSSING),
+                        help=f"corner (default ss, tt and ff; {CROSSING} is the slow and cold crossing)")
     parser.add_argument("--bench", action="append", choices=BENCHES,
                         help="bench (default delay, regeneration and supply)")
     parser.add_argument("--samples", type=int, default=OFFSET_SAMPLES, help="mismatch samples of the latch offset")
