@@ -318,3 +318,14 @@ def test_kickback_counts_the_flip_and_skips_the_source_step(tmp_path):
     assert found == pytest.approx(2e-3)
     found = latch_study.kickback(FakeAttempt(kickback_file(tmp_path, [(flip, 2e-3), (2 * PERIOD, 3e-3)])), "ss", 0.0)
     assert found == pytest.approx(3e-3)
+
+
+@pytest.mark.xfail(raises=AssertionError, strict=True,
+                   reason="after the 800 mV input that the flash quantizer's outer comparators can see, the SKY130 "
+                          "preamplifier is still far from the next 1 mV when the latch evaluates at ss; a 400 mV "
+                          "input already leaves 1.73 of the signal, a wrong decision")
+def test_settling_after_the_largest_input(chosen_sky130):
+    found = latch_study.settling(chosen_sky130, "ss", "settling_largest")
+    print(f"residue {found['residue']:.3f} after {latch_study.LARGEST_INPUT_V * 1e3:g} mV, swing "
+          f"{found['swing_v'] * 1e3:.0f} mV")
+    assert found["residue"] <= 0.5

@@ -60,8 +60,10 @@ OFFSET_STEPS = 10
 OFFSET_SAMPLES = 40
 OFFSET_FIRST_SEED = 2001
 
-# The preamplifier steers its whole tail beyond about 100 mV, so any larger input leaves the same swing behind
+# The full-scale input of the second review's case S1, and the largest input that a comparator of the flash quantizer
+# sees: the quantizer's input of up to 450 mV less the outermost threshold of 350 mV of the other sign
 FULL_SCALE_V = 0.2
+LARGEST_INPUT_V = 0.8
 TAU_TOLERANCE = 0.25
 
 # Devices around LN at the StrongARM's balanced point: the pair that drives LN from LP (gm), the gates on LN and the
@@ -161,9 +163,9 @@ def kickback_levels(trip):
     return [trip - DELAY_V] * KICK_CYCLES + [trip + DELAY_V] * KICK_CYCLES
 
 
-def settling_levels(trip):
+def settling_levels(trip, full_scale):
     """A full-scale input below the trip point, then two cycles 1 mV above it."""
-    return [trip - FULL_SCALE_V, trip + DELAY_V, trip + DELAY_V]
+    return [trip - full_scale, trip + DELAY_V, trip + DELAY_V]
 
 
 def preamplifier_values(sized):
@@ -229,10 +231,13 @@ class Attempt:
                    "supply": (alternating(0.0, DELAY_V, SUPPLY_PERIODS + 2)[0],
                               "Supply current with the input alternating"),
                    "kickback": (kickback_levels(0.0), "Kickback at the inputs behind 2 kOhm")}
-        clocked["settling"] = (settling_levels(0.0), "Preamplifier settling after a full-scale input")
+        clocked["settling"] = (settling_levels(0.0, FULL_SCALE_V), "Preamplifier settling after a full-scale input")
+        clocked["settling_largest"] = (settling_levels(0.0, LARGEST_INPUT_V),
+                                       "Preamplifier settling after the largest input of the flash quantizer")
         for bench, (levels, title) in clocked.items():
             stop = (len(levels) + 1) * self.period
-            probes = {"settling": "v(x1.pp) v(x1.pn)", "delay": "v(x1.x1.lp) v(x1.x1.ln)"}.get(bench, "")
+            probes = {"settling": "v(x1.pp) v(x1.pn)", "settling_largest": "v(x1.pp) v(x1.pn)",
+                      "delay": "v(x1.x1.lp) v(x1.x1.ln)"}.get(bench, "")
             values = self.values(title, f"{bench}.txt", stop) | {"diff_pwl": pwl(levels, self.period), "probes": probes}
             self.decks[bench] = self.deck(bench, "tb_kickback.sch" if bench == "kickback" else "tb_clocked.sch", values)
 
@@ -406,10 +411,10 @@ def latch_offsets(attempt, corners, samples, workers):
     return found
 
 
-def settling(attempt, corner):
+def settling(attempt, corner, bench="settling"):
     """The preamplifier outputs' difference as the latch starts to evaluate, after a full-scale input of the opposite
     sign and after the same 1 mV: the residue left of the 1 mV signal, and the outputs' time constant it implies."""
-    path = attempt.clocked("settling", corner, 0.0)
+    path = attempt.clocked(bench, corner, 0.0)
     time_s, waves = measure.read_wrdata(path, CLOCKED + ["pp", "pn"])
     difference = waves["pp"] - waves["pn"]
     start, after, settled = (attempt.period, 1.5 * attempt.period, 2.5 * attempt.period)
