@@ -150,3 +150,58 @@ The plan for release 0.2 (the A_VT fit, the sizing code, the comparator composed
      - ``signoff run`` in CI on the first comparator landing. Not built yet.
 
 The review also noted that the tau cross-check is off by a factor of 2 for a current-steered latch, because its loop gain near 2 makes tau about twice C/gm, and the cross-check's formula now follows the chosen latch form.
+
+Latch study review
+==================
+
+The latch study (``doc/latch_study.rst``) was reviewed before the chosen form goes further, by one reviewer who had no part in it and who was given only the specification's rows, the SNALT architecture and the study's record. The reviewer read those and ran short SKY130 probes of a latch rebuilt from the record's sizes, which approximates the study's schematic but is not it. Each finding was then checked here against the project's own schematics where a run could check it, and the entry says which run did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LS1
+     - At the slow and cold crossing (ss devices, 1.62 V, −40 °C) the latch regenerates near half the supply, where both devices are barely on. The reviewer's probe gave tau 157 ps and 469 ps of delay. The study's schematic gives tau 162.1 ps and 451.7 ps (``--corner ss_cold`` at commit 59d58b2).
+     - Serious
+     - The locked corners don't hold the crossing, and the delay stays within 500 ps. The corner crossings are run with the comparator's benches, which decide between resizing and keeping the crossing listed.
+     - ``release-0.2:crossings_sky130`` in ``signoff/pending``, and the corner crossings of the SKY130 comparator schematic issue.
+   * - LS2
+     - The latch cell that the layout plans adds about 5.4 fF to each latch node, 1.3 fF of it between the nodes (layout review L2). On the study's balanced point that takes C/gm from 26.2 ps to about 39 ps, and the fitted tau of 28.8 ps at ss to about 43 ps, past 40 ps.
+     - Serious
+     - The margin on the schematic is held as the study records it. Before the layout is drawn the latch is run with the primitives' extracted wiring added, and resized if tau loses its margin.
+     - The wiring-loaded run of the SKY130 comparator layout issue (its step 1), then ``regeneration`` on the extracted comparator.
+   * - LS3
+     - The 200 mV case of S1 leaves a residue of 0.462 of 0.5 at ss, and the flash quantizer's outer comparators see up to 800 mV. A run at commit 59d58b2 with 400 mV left 1.73 and the 800 mV case leaves about 19, both wrong decisions, because the preamplifier's outputs and its cascode nodes carry the last input's swing into the next evaluation. An equalizing switch across the preamplifier outputs alone, tried on the working tree, did not remove it.
+     - Serious
+     - Not fixed in the study. The SKY130 comparator schematic issue's delay bench makes every 1 mV decision right after a full-scale input of the opposite sign, and the preamplifier must recover there, with its internal nodes reset as well as its outputs or with a limited swing.
+     - ``tests/test_latch_study.py::test_settling_after_the_largest_input``, a listed miss, and the delay bench with full-scale history.
+   * - LS4
+     - The tau fit's rule takes the longest run of local slopes within 25 % of its own fit, so a run can hold a local slope well above the figure, and points near the hysteresis bias the mean of the two signs.
+     - Moderate
+     - The largest local slope of the fitted run is printed beside tau (30.4 ps against 28.8 ps at ss on SKY130). The fit's range rule stays as the issue defines it.
+     - ``tau_local_max_ps`` in the study's output, from commit d13d03e.
+   * - LS5
+     - The latch's offset was referred through the least gain using its sigma at tt only. At ff its sigma is larger, and 13.5 mV over a gain of 4.43 is 3.05 mV against the 3.01 mV the split leaves. sf and fs were not measured.
+     - Moderate
+     - Each corner's sigma is now referred through that corner's gain at ss, tt and ff and the worst is held to the split, and the SKY130 input pair was widened to 6 um, which gives 2.82 mV at ff. sf and fs stay unmeasured, because the study runs ss, tt and ff.
+     - ``tests/test_latch_budgets.py`` (the worst corner in either order, a case just past the split), from commit 7e0e800.
+   * - LS6
+     - The SG13G2 StrongARM's hysteresis is 394 uV at ss against 13 to 19 uV at tt and ff, which suggests decisions lost at reset and held by the keeper.
+     - Moderate
+     - None now. The SG13G2 speed rows are out of reach and its second sizing step does not close, and the SG13G2 comparator step will take this up with its own benches.
+     - The hysteresis figure of the study's record, and the SG13G2 comparator issue.
+   * - LS7
+     - The supply current at ff is 239.4 uA on the schematic, and the latch nodes' wiring alone adds about 11 uA, close to the 248 uA that layout review L5 allows. sf and fs were not run.
+     - Minor
+     - None in the study. The supply budget is checked with the primitives' wiring added before the layout.
+     - ``supply`` at ff on the extracted comparator, in the SKY130 comparator layout issues.
+   * - LS8
+     - The record called 9.5 mV within a 9.2 mV share, the SG13G2 preamplifier gain of 2.84 at ss lies below the plan's 3 to 3.6, and the kickback bench skipped the period in which the decision flips.
+     - Minor
+     - The text now gives the matched StrongARM's offset as just past the share. The gain band of the plan is held at tt (3.30), and the split refers the offset through each corner's own gain. The kickback bench now reads the flipping period from its clock edge.
+     - The record at commit d13d03e, and ``tests/test_latch_study.py::test_kickback_counts_the_flip_and_skips_the_source_step``.

@@ -10,7 +10,7 @@ You can run the chosen form's delay, regeneration and supply benches on both kit
 
    make latch-study
 
-The whole record below was made by one run at commit eb96fcd, which took 248 s on 8 cores.
+The whole record below was made by one run at commit d13d03e, which took 282 s on 8 cores.
 
 .. code-block:: sh
 
@@ -53,11 +53,11 @@ The benches are shared by both kits (``xschem/study/tb_*.sch``) and filled with 
    * - Delay
      - ``tb_clocked.sch``: the input alternates between 1 mV below and above the trip point for five cycles. The worst time from CLK rising through VDD/2 to the later of OUTP and OUTN crossing VDD/2, every decision right
    * - Tau
-     - ``tb_clocked.sch``: eight overdrives from 10 mV down, each a factor of √10 below the last, each decided with both signs. Tau is the least-squares slope of the mean decision time against −ln(overdrive) over the longest run of points whose local slopes lie within 25 % of that fit. Overdrives stop counting from the first one decided wrongly
+     - ``tb_clocked.sch``: eight overdrives from 10 mV down, each a factor of √10 below the last, each decided with both signs. Tau is the least-squares slope of the mean decision time against −ln(overdrive) over the longest run of points whose local slopes lie within 25 % of that fit, and the largest local slope in that run is printed beside it. Overdrives stop counting from the first one decided wrongly
    * - Supply current
      - ``tb_clocked.sch``: the average of the VDD and IBIAS currents over 20 periods with the input alternating, after two periods of warm-up
    * - Kickback
-     - ``tb_kickback.sch``: inputs behind 2 kOhm, held 1 mV below the trip point for four periods and above it for four. The largest distance of either input from its source, from the second period of each hold, so that only what the comparator kicks back is counted
+     - ``tb_kickback.sch``: inputs behind 2 kOhm, held 1 mV below the trip point for four periods and above it for four. The largest distance of either input from its source, from the second period of the first hold and from the clock edge of the period in which the second hold begins, so that the flipping decision is counted and the source's own step has settled
    * - Latch offset
      - ``tb_latch_offset.sch``: the latch alone with its inputs at the preamplifier's output common mode of the corner. A successive-approximation search of ten steps over ±128 mV, each step a run from a fresh operating point, on 40 fixed seeds (2001 to 2040). The sigma is that of the 40 offsets
 
@@ -97,7 +97,7 @@ A StrongARM regenerates near half the supply, where both devices of each inverte
 Attempts
 ========
 
-All figures are from the run at commit eb96fcd named above. Delay is to the later output at 1 mV. The latch's share of the delay is the time until its nodes are VDD/2 apart, and the output stage's share is the rest. Current includes the preamplifier, whose tail is 150 uA on SG13G2 and 80 uA on SKY130 by design.
+All figures are from the run at commit d13d03e named above. Delay is to the later output at 1 mV. The latch's share of the delay is the time until its nodes are VDD/2 apart, and the output stage's share is the rest. Current includes the preamplifier, whose tail is 150 uA on SG13G2 and 80 uA on SKY130 by design.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ All figures are from the run at commit eb96fcd named above. Delay is to the late
      - 55.7 / 31.0 / 18.3
      - 247 / 266 / 290
      - 11.7 / 13.6 / 15.9
-     - 1.30 / 1.86 / 3.22
+     - 1.31 / 1.87 / 3.24
      - 394 / 13 / 19
    * - SG13G2 ``strongarm_matched_saff``
      - ss / tt / ff
@@ -145,23 +145,23 @@ All figures are from the run at commit eb96fcd named above. Delay is to the late
      - none / none / 45.5
      - none / 398 / 451
      - 8.2 / 9.5 / 11.1
-     - none / 2.44 / 4.51
+     - none / 2.44 / 4.52
      - none / 1821 / 71
    * - SKY130 ``strongarm_saff``
      - ss / tt / ff
-     - 361.7 / 255.9 / 178.2
-     - 278, 84 / 200, 56 / 141, 37
-     - 29.5 / 17.6 / 9.1
-     - 213 / 224 / 236
-     - 10.8 / 12.4 / 13.5
-     - 0.14 / 0.18 / 0.26
-     - 17 / 1 / 1
+     - 357.9 / 253.2 / 174.9
+     - 273, 85 / 196, 57 / 136, 39
+     - 28.8 / 17.6 / 8.8
+     - 216 / 227 / 239
+     - 10.1 / 11.8 / 12.5
+     - 0.17 / 0.22 / 0.31
+     - 24 / 3 / 1
 
 ``nmos_latch_nor`` and ``nmos_latch_saff`` are the latch sized at the NMOS bound: a pair of 1.5 um at 0.13 um carrying about 50 uA each from PMOS loads of 2 um at 0.2 um, with an input pair of 0.3 um, an equalizer of 0.3 um and first inverters of 0.3 and 0.6 um, so that each latch node is loaded by its own devices more than by anything else. It reaches 28 to 30 ps at ss, about 5.5 times the NMOS Cgg/gm of 5.3 ps, against 2 to 3 times for a pair loaded only by itself. The PMOS loads' drains and the equalizer make up most of the difference, and the loads can't be narrower without leaving the current-source region. This is the only form that decides at ss within the half period and the only one that meets tau at tt (18.3 ps) and ff (14.1 ps). Its offset rules it out: the input pair's gm is small against the latch pair's, so the latch pair's own mismatch reaches the input multiplied, and its sigma is 78 to 88 mV with up to 13 of the 40 samples at the ±128 mV end of the search, so those figures are lower bounds.
 
 The two ``nmos_latch`` attempts differ only in the output stage. Switching both outputs together takes the output stage at ss from 267 to 155 ps and the delay from 561.5 to 450.0 ps, and the same holds at tt and ff. The output stage therefore stays in every later attempt.
 
-``strongarm_saff`` is the best dynamic form of the planning probes, resized within the design budget with an input pair of 3 um at 0.2 um. Its latch spends 515 ps at ss near half the supply, and its tau there is 55.7 ps, close to the CMOS bound. Its hysteresis at ss is 394 uV, past the 0.3 mV budget for systematic offset and hysteresis. Its own offset of 13.6 mV at tt is above the 9.2 mV that the offset split leaves it. ``strongarm_matched_saff`` widens the input pair to 4 um and the cross-coupled pairs to 4 um at 0.3 um to bring the offset within that share (9.5 mV at tt). It then no longer decides at ss, carries 1.8 mV of hysteresis at tt and draws 451 uA at ff.
+``strongarm_saff`` is the best dynamic form of the planning probes, resized within the design budget with an input pair of 3 um at 0.2 um. Its latch spends 515 ps at ss near half the supply, and its tau there is 55.7 ps, close to the CMOS bound. Its hysteresis at ss is 394 uV, past the 0.3 mV budget for systematic offset and hysteresis. Its own offset of 15.9 mV at ff is 4.5 mV at the input, above the 3.2 mV that the offset split leaves it. ``strongarm_matched_saff`` widens the input pair to 4 um and the cross-coupled pairs to 4 um at 0.3 um, which brings the offset down to 8.2 to 11.1 mV, 3.1 mV at the input at ff, still just past the share. It then no longer decides at ss, carries 1.8 mV of hysteresis at tt and draws 451 uA at ff.
 
 Out of reach on SG13G2
 ======================
@@ -181,14 +181,14 @@ Choice
 
 The StrongARM latch with the output stage that switches both outputs together is chosen for both kits. It is the only form whose offset can meet the offset split, and on SKY130 it meets delay and tau at ss with the required margin. The NMOS latch regenerates faster on SG13G2, but its offset is an order of magnitude past the offset row, and no attempt meets the SG13G2 speed rows at ss anyway.
 
-On SKY130 (``xschem/sky130/study/strongarm_saff.sch``) the latch has a clocked tail of 16 um, an input pair of 5 um at 0.15 um, an NMOS pair of 4 um and a PMOS pair of 2 um, with a clock buffer of 4/8 um and 8/16 um and output devices of at most 2 um. At ss the delay is 361.7 ps against 500 ps, 27.7 % in hand, and tau is 29.5 ps against 40 ps, 26.3 % in hand. Tau lies at the top of the pair's bound, so extraction, which adds capacitance on the latch nodes, will take it past the 25 % margin. The fit at ss spans overdrives from 10 mV to 10 uV, whose local slopes run from 24 ps to 37 ps.
+On SKY130 (``xschem/sky130/study/strongarm_saff.sch``) the latch has a clocked tail of 16 um, an input pair of 6 um at 0.15 um, an NMOS pair of 4 um and a PMOS pair of 2 um, with a clock buffer of 4/8 um and 8/16 um and output devices of at most 2 um. At ss on the schematic the delay is 357.9 ps against 500 ps, 28.4 % in hand, and tau is 28.8 ps against 40 ps, 28.0 % in hand. The fit at ss spans overdrives from 10 mV to 32 uV, and its largest local slope is 30.4 ps. Tau lies at the top of the pair's bound, and the latch nodes' wiring after extraction will eat most of that margin (finding LS2 below).
 
-The fitted tau was compared with C/gm at the latch's balanced point by ``tests/test_latch_study.py::test_tau_against_c_over_gm``. At ss the latch nodes balance at 0.752 V, the NMOS and PMOS driving LN from LP have 522 uS together, and LN carries 13.72 fF (the gates on it with their overlaps, the drains on it with their junctions and overlaps). C/gm is 26.3 ps, 11 % below the fitted 29.5 ps, within the 35 % that the check allows. Cross-coupled inverters regenerate with a factor of 1 on C/gm.
+The fitted tau was compared with C/gm at the latch's balanced point by ``tests/test_latch_study.py::test_tau_against_c_over_gm``. At commit 0338e51, at ss, the latch nodes balance at 0.751 V, the NMOS and PMOS driving LN from LP have 525 uS together, and LN carries 13.72 fF (the gates on it with their overlaps, the drains on it with their junctions and overlaps). C/gm is 26.2 ps, 9 % below the fitted 28.8 ps, within the 35 % that the check allows. Cross-coupled inverters regenerate with a factor of 1 on C/gm.
 
 Second step of the sizing
 =========================
 
-``snalt/sizing/comparator.py`` sizes the preamplifier first, then simulates the chosen latch behind it and closes the budgets that depend on the latch. On SKY130 all of them close, as ``make`` printed at commit eb96fcd.
+``snalt/sizing/comparator.py`` sizes the preamplifier first, then simulates the chosen latch behind it and closes the budgets that depend on the latch. The offset split is that of the first step, which leaves the latch what the input pair does not use of the 3.7 mV total, 3.01 mV on SKY130 and 3.22 mV on SG13G2 at the input, instead of the plan's 2 mV (8 mV and 6 mV of the latch's own). Each corner's latch sigma is referred through that corner's preamplifier gain, and the worst is held to the split. On SKY130 every budget closes, as the build printed at commit 7e0e800.
 
 .. list-table::
    :header-rows: 1
@@ -196,17 +196,17 @@ Second step of the sizing
    * - Budget
      - SKY130
      - Limit
-   * - Latch offset sigma at tt over 40 seeds, referred through the least preamplifier gain (4.43 at ss)
-     - 12.44 mV, 2.81 mV at the input
-     - 3.01 mV, what the input pair leaves of 3.7 mV
+   * - Latch offset sigma over 40 seeds at ss, tt and ff, referred through each corner's gain, worst corner
+     - 10.14, 11.84 and 12.49 mV, 2.82 mV at the input at ff (gain 4.43)
+     - 3.01 mV
    * - Total sigma
-     - 3.53 mV
+     - 3.54 mV
      - 3.7 mV
-   * - Residue of the 1 mV signal at the latch after a full-scale input of the opposite sign, ss
-     - 0.316
+   * - Residue of the 1 mV signal at the latch after a 200 mV input of the opposite sign (second review case S1), ss
+     - 0.462
      - 0.5
    * - Supply current, worst of ss, tt and ff
-     - 236.0 uA at ff
+     - 239.4 uA at ff
      - 275 uA design budget
    * - Preamplifier output common mode at ss, simulated
      - 1.32 V
@@ -218,6 +218,19 @@ Second step of the sizing
      - 65.3 of 69.4 uA, 0.94
      - 0.9
 
-The residue comes from a settling run at ss: 200 mV below the trip point for one period, then 1 mV above it for two, reading the preamplifier outputs as CLK rises. The outputs recover from 550 mV with about 160 ps of effective time constant. A run of the same bench on the working tree before commit acfb8cd, with the input pair at 8 um and 0.2 um, left a residue of 1.55, a wrong decision, so the pair was narrowed to 5 um at 0.15 um. The tail mirror delivers 69 uA at tt instead of its 80 uA, because its drain sits near 0.2 V while the reference diode's sits near 0.7 V.
+The residue comes from a settling run at ss: 200 mV below the trip point for one period, then 1 mV above it for two, reading the preamplifier outputs as CLK rises. The outputs recover from 550 mV with about 170 ps of effective time constant. A run of the same bench on the working tree before commit acfb8cd, with the input pair at 8 um and 0.2 um, left a residue of 1.55, a wrong decision, so the pair was narrowed, and the worst-corner offset referral then set it at 6 um and 0.15 um. The tail mirror delivers 69 uA at tt instead of its 80 uA, because its drain sits near 0.2 V while the reference diode's sits near 0.7 V.
 
-On SG13G2 two budgets do not close with ``strongarm_saff``: the latch's own sigma of 13.6 mV at tt is 4.8 mV at the input against 3.2 mV, and the residue after a full-scale input is 0.82 against 0.5. The wider latch of ``strongarm_matched_saff`` would close the first and stops deciding at ss. The SG13G2 build therefore stops after the first step (``--preamplifier-only``), ``release-0.2:pelgrom_sizing`` stays in ``signoff/pending`` for SG13G2, and ``tests/test_latch_budgets.py::test_sg13g2_second_step_closes`` keeps the failing second step as a listed miss.
+The flash quantizer's outer comparators can see up to 800 mV, and after such an input the preamplifier does not recover in time: ``tests/test_latch_study.py::test_settling_after_the_largest_input`` leaves a residue of about 19, and a run at commit 59d58b2 with the full-scale input set to 400 mV left 1.73, both wrong decisions. The test stays as a listed miss (finding LS3 below).
+
+On SG13G2 two budgets do not close with ``strongarm_saff``: the latch's own sigma of 15.9 mV at ff is 4.5 mV at the input against 3.2 mV, and the residue after a 200 mV input is 0.82 against 0.5. The wider latch of ``strongarm_matched_saff`` lowers the first and stops deciding at ss. The SG13G2 build therefore stops after the first step (``--preamplifier-only``), ``release-0.2:pelgrom_sizing`` stays in ``signoff/pending`` for SG13G2, and ``tests/test_latch_budgets.py::test_sg13g2_second_step_closes`` keeps the failing second step as a listed miss.
+
+Slow and cold crossing
+======================
+
+The chosen form was also run at the slow and cold crossing (ss devices, 1.62 V, −40 °C) at commit 59d58b2.
+
+.. code-block:: sh
+
+   python3 -m snalt.sizing.latch_study --kit sky130 --corner ss_cold
+
+The delay at 1 mV is 451.7 ps, within 500 ps, but tau is 162.1 ps, because both devices of each inverter are barely on at half the supply when cold. The locked corners don't hold the crossings, and the corner crossings are run with the comparator's benches, so the miss stays listed under ``release-0.2:crossings_sky130`` until that run decides whether the crossing is mended or kept listed.
