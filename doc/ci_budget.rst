@@ -11,14 +11,14 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - Budget on two cores
      - Measured
    * - Install, build, layout check and unit tests
-     - 5 min
-     - 266 s
+     - 10 min
+     - 476 s
    * - ``primitives_sky130``
      - 5 min, shared with the other primitives
-     - 46 s
+     - 36 s
    * - ``primitives_sg13g2``
      - 5 min
-     - 59 s
+     - 42 s
    * - ``comparator_sky130``, ``comparator_sg13g2``
      - 12 min each
      - not built yet
@@ -26,9 +26,11 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - 10 min each
      - not built yet
 
-The measured times are those printed by ``.ci/run`` on a clean clone of commit b20516a, run under ``taskset -c 0,1`` with an empty HOME. The whole run took 390 s. The build took 87 s, the unit tests 176 s, ``primitives_sg13g2`` 69 s and ``primitives_sky130`` 55 s. A second run on the same commit, with Debian's own ``python3`` first on PATH, so that CI installed into ``build/venv`` (23 s), took 399 s. The tests build the cells and netlists once for the whole run, the SG13G2 cells inside the klayout program, which takes about 6 s.
+The measured times are those printed by ``.ci/run`` on a clean clone of commit ddd0bf6, run under ``taskset -c 0,1`` with an empty HOME and PDK_ROOT unset. The whole run took 554 s. The build took 169 s and the unit tests 305 s. A second run of the same commit at the same time, on two other cores with PDK_ROOT set to ``/opt/pdk``, took 537 s.
 
-Most of the build is the sizing code, which runs ngspice on both cores. The A_VT fit took 35 s on SKY130 and 25 s on SG13G2, each 40 runs of its pair sweep and 40 runs of the diff pair cross-check, and the gm/Id tables 4.5 s and 2.9 s. A pair sweep run takes about 2 s on one core and a diff pair run about 0.6 s. The tests of the fit, its statistics, its cross-checks and the preamplifier's sizing take about 18 s on one core.
+The build and its tests outgrew their first share of 5 minutes with the latch study. The build's sizing now simulates the chosen latch behind the SKY130 preamplifier, 40 latch-offset samples at each of ss, tt and ff and a few short runs, which added about 80 s to the build. The study's tests simulate the SKY130 latch again and keep SG13G2's failing second step as a listed miss, which added about 130 s to the tests. The share of the build and tests was therefore raised to 10 minutes, taken from the 6 minutes that the other shares left unused, so the shares add up to 59 of the 60 minutes. They are divided again from measured times before the comparator benches are all written (release 0.2 review, D4).
+
+Most of the build is the sizing code, which runs ngspice on both cores: the A_VT fits (35 s on SKY130 and 25 s on SG13G2 in the run at commit b20516a) and the second sizing step. The study's whole record, every attempt and bench with 40 samples at three corners (``doc/latch_study.rst``), is not part of CI; it took 282 s on 8 cores at commit d13d03e.
 
 Bench times
 ===========

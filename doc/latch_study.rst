@@ -168,7 +168,7 @@ Out of reach on SG13G2
 
 The delay row (250 ps) and the tau row (20 ps) are not met on SG13G2 at ss by any attempt. The best figures there are 450.0 ps (``nmos_latch_saff``) and 28.1 ps (``nmos_latch_nor``), and both NMOS latches fail the offset row by a wide margin. The analysis behind the record is this.
 
-- Tau. A StrongARM, which regenerates at half the supply, can't go below its bound of 34 to 51 ps at ss and reaches 55.7 ps. An NMOS pair held at 0.75 V has a bound of 11 to 16 ps, but its loads, equalizer and input devices put 5.5 times its own Cgg/gm on each node, so it reaches 28 to 30 ps. Narrowing them moves the loads out of saturation and the equalizer's on-resistance past the pair's 1/gm.
+- Tau. A StrongARM, which regenerates at half the supply, can't go below its bound of 34 to 51 ps at ss and reaches 55.7 ps. An NMOS pair held at 0.75 V has a bound of 11 to 16 ps, but its loads, equalizer and input devices put 5.5 times its own Cgg/gm on each node, so it reaches 28 to 30 ps. Narrowing them would take the loads out of saturation and the equalizer's on-resistance past the pair's 1/gm, which this study reasoned but did not run.
 - Delay. At ss the best latch takes 295 ps until its nodes are VDD/2 apart: the clock buffer, the fall from precharge to the balanced point, and regeneration from the 3 mV that the preamplifier delivers, about 5 tau of 30 ps. The output stage then adds 155 ps, three gates of about 50 ps each at ss, so 450 ps is near the floor of this form.
 - Offset. Meeting the offset split on SG13G2 needs input and latch pairs whose area loads the preamplifier outputs and the latch nodes past what the settling budget and tau allow, as ``strongarm_matched_saff`` shows.
 
