@@ -329,3 +329,39 @@ def test_settling_after_the_largest_input(chosen_sky130):
     print(f"residue {found['residue']:.3f} after {latch_study.LARGEST_INPUT_V * 1e3:g} mV, swing "
           f"{found['swing_v'] * 1e3:.0f} mV")
     assert found["residue"] <= 0.5
+
+
+def test_trip_point_against_direct_decisions(chosen_sky130):
+    """A second simulation of the trip points: a search held in a 200 uV window wholly on one side of the searched trip
+    point decides the same way at every step and ends at the window's near edge, after a decision of each sign."""
+    after_p, after_n = chosen_sky130.trip("tt")
+    deck = chosen_sky130.decks["trip"]
+    limit = latch_study.spice_number(latch_study.TRIP_RANGE_V)
+    assert f"let low = -{limit}" in deck and f"let high = {limit}" in deck
+    for side in (1, -1):
+        # both searches of the bench in one window, so each trip point is checked against its own history
+        centre = (after_p + after_n) / 2
+        gap = abs(after_p - after_n) / 2 + 20e-6
+        low, high = (centre + gap, centre + gap + 200e-6) if side > 0 else (centre - gap - 200e-6, centre - gap)
+        text = deck.replace(f"let low = -{limit}", f"let low = {low!r}").replace(f"let high = {limit}",
+                                                                                 f"let high = {high!r}")
+        lines = chosen_sky130.header("tt", f"direct trip {side}")
+        stdout = latch_study.spice.run("sky130", "\n".join([*lines, text]),
+                                       chosen_sky130.folder / "runs" / "direct_trip" / str(side))
+        found = dict(latch_study.spice.figures(stdout))
+        near = low if side > 0 else high
+        print(f"trip points {after_p * 1e6:.1f} and {after_n * 1e6:.1f} uV; window {low * 1e6:.1f} to "
+              f"{high * 1e6:.1f} uV ends at {found['trip_after_p_uv']:.2f} and {found['trip_after_n_uv']:.2f} uV")
+        assert found["trip_after_p_uv"] == pytest.approx(near * 1e6, abs=0.5)
+        assert found["trip_after_n_uv"] == pytest.approx(near * 1e6, abs=0.5)
+
+
+def test_tail_current_against_the_load_drops(chosen_sky130):
+    """A hand check of the bias bench: in reset with equal inputs the tail current flows through both loads, so it
+    equals twice the drop across one load over its resistance at tt, within 3 %."""
+    found = latch_study.bias(chosen_sky130, "tt")
+    ohms = chosen_sky130.sized["load"]["ohms"]["tt"]
+    vdd = latch_study.corner_of("sky130", "tt")["vdd"]
+    hand = 2 * (vdd - found["output_cm_v"]) / ohms * 1e6
+    print(f"tail {found['tail_ua']:.2f} uA from the device, {hand:.2f} uA from the loads ({ohms:.0f} ohm each)")
+    assert found["tail_ua"] == pytest.approx(hand, rel=0.03)
