@@ -230,10 +230,10 @@ class Attempt:
                    "regeneration": (regeneration_levels(0.0)[0], "Decision time against overdrive"),
                    "supply": (alternating(0.0, DELAY_V, SUPPLY_PERIODS + 2)[0],
                               "Supply current with the input alternating"),
-                   "kickback": (kickback_levels(0.0), "Kickback at the inputs behind 2 kOhm")}
-        clocked["settling"] = (settling_levels(0.0, FULL_SCALE_V), "Preamplifier settling after a full-scale input")
-        clocked["settling_largest"] = (settling_levels(0.0, LARGEST_INPUT_V),
-                                       "Preamplifier settling after the largest input of the flash quantizer")
+                   "kickback": (kickback_levels(0.0), "Kickback at the inputs behind 2 kOhm"),
+                   "settling": (settling_levels(0.0, FULL_SCALE_V), "Preamplifier settling after a full-scale input"),
+                   "settling_largest": (settling_levels(0.0, LARGEST_INPUT_V),
+                                        "Preamplifier settling after the largest input of the flash quantizer")}
         for bench, (levels, title) in clocked.items():
             stop = (len(levels) + 1) * self.period
             probes = {"settling": "v(x1.pp) v(x1.pn)", "settling_largest": "v(x1.pp) v(x1.pn)",
@@ -254,8 +254,7 @@ class Attempt:
                 for quantity in BALANCE_QUANTITIES:
                     vector = f"@m.x1.{device}.msky130_fd_pr__{kind}_01v8[{quantity}]"
                     saves.append(vector)
-                    prints += [f"let {role}_{quantity} = {vector}", f"echo {role}_{quantity} = ${role}_{quantity}"
-                               .replace("= $", "= $&")]
+                    prints += [f"let {role}_{quantity} = {vector}", f"echo {role}_{quantity} = $&{role}_{quantity}"]
             values = self.values("Balanced point of the latch", "", self.period) | {
                 "devices": ", ".join(BALANCE_DEVICES), "saves": " ".join(saves), "prints": "\n".join(prints)}
             self.decks["balance"] = self.deck("balance", "tb_balance.sch", values)
