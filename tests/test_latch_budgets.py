@@ -164,7 +164,7 @@ def test_sg13g2_second_step_closes(tmp_path):
     sized = latch_study.load_sized("sg13g2")
     assert sized["step"] == "preamplifier"
     figures = comparator.latch_figures("sg13g2", sized, tmp_path, spice.workers())
-    print(f"sg13g2: latch sigma " + ", ".join(f"{corner} {offset['sigma_mv']:.2f}" for corner, offset in figures["offset"].items())
+    print("sg13g2: latch sigma " + ", ".join(f"{corner} {offset['sigma_mv']:.2f}" for corner, offset in figures["offset"].items())
           + f" mV, settling residue "
           f"{figures['settling']['residue']:.3f}, supply {figures['supply_ua']}")
     comparator.latch_budgets("sg13g2", sized, figures)

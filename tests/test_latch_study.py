@@ -365,3 +365,32 @@ def test_tail_current_against_the_load_drops(chosen_sky130):
     hand = 2 * (vdd - found["output_cm_v"]) / ohms * 1e6
     print(f"tail {found['tail_ua']:.2f} uA from the device, {hand:.2f} uA from the loads ({ohms:.0f} ohm each)")
     assert found["tail_ua"] == pytest.approx(hand, rel=0.03)
+
+
+class FakeBalance:
+    """Stands in for an attempt whose balanced-point bench printed the given figures."""
+    kit, name, sized = "sky130", "fake", {"output_cm_v": {"ss": 1.3}}
+    decks = {"balance": ""}
+
+    def __init__(self, stdout):
+        self.stdout = stdout
+
+    def run(self, bench, corner, parameters=None):
+        return None, self.stdout
+
+
+def balance_text(lp, ln):
+    lines = [f"{role}_{quantity} = 1e-15" for role in latch_study.BALANCE_DEVICES
+             for quantity in latch_study.BALANCE_QUANTITIES]
+    lines += [f"balance_lp_v = {lp}" if lp is not None else "", f"balance_ln_v = {ln}" if ln is not None else ""]
+    return "\n".join(lines) + "\n"
+
+
+def test_balance_refuses_an_unbalanced_or_missing_point():
+    """The latch nodes must sit within 1 mV of each other; a node voltage the bench did not print is no balance."""
+    found = latch_study.balance(FakeBalance(balance_text(0.7505, 0.7510)), "ss")
+    assert found["balance_v"] == pytest.approx(0.7510)
+    for lp, ln in ((0.7500, 0.7511), (None, 0.75), (0.75, None), ("x", 0.75)):
+        with pytest.raises(latch_study.StudyError, match="balanced point"):
+            latch_study.balance(FakeBalance(balance_text(lp, ln)), "ss")
+    print("unbalanced and missing node voltages refused")

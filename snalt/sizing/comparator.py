@@ -37,17 +37,18 @@ BOLTZMANN_V_PER_K = 8.617333e-5
 
 
 # Second step. The latch's own offset comes from 40 fixed seeds at each of ss, tt and ff, and each is referred to the
-# input through the preamplifier's gain at the same corner; the worst of the three must fit the split. A full-scale input of the opposite sign in the previous cycle must
-# leave less than half of the 1 mV signal unsettled when the latch evaluates, at ss where the loads are largest.
+# input through the preamplifier's gain at the same corner; the worst of the three must fit the split. A full-scale
+# input of the opposite sign in the previous cycle must leave less than half of the 1 mV signal unsettled when the
+# latch evaluates, at ss where the loads are largest.
 # The settling run's time constant is reported beside it but not held to a limit, because the residue is what the
 # decision needs. The tail is checked at the slow and cold crossing: slow devices, the low supply and -40 C.
-OFFSET_CORNERS = ("ss", "tt", "ff")
+OFFSET_CORNERS = latch_study.CORNERS
 OFFSET_SAMPLES = 40
 SETTLING_CORNER = "ss"
 RESIDUE_MAX = 0.5
 TAIL_MIN_V = 0.1
 TAIL_HOLD_MIN = 0.9
-SUPPLY_CORNERS = ("ss", "tt", "ff")
+SUPPLY_CORNERS = latch_study.CORNERS
 
 
 class SizingError(RuntimeError):

@@ -310,11 +310,6 @@ class Attempt:
 CLOCKED = ["clk", "outp", "outn", "ivdd", "ivbias"]
 
 
-def read_clocked(attempt, path, corner):
-    time_s, waves = measure.read_wrdata(path, CLOCKED)
-    return time_s, waves, corner_of(attempt.kit, corner)["vdd"]
-
-
 def delay(attempt, corner, trip):
     """Worst delay to the later output, and for the worst cycle the part the latch takes: the time until its
     nodes are VDD/2 apart. What is left is the output stage's."""
@@ -355,8 +350,8 @@ def regeneration_points(time_s, waves, vdd, clock_period, signs):
 def regeneration(attempt, corner, trip):
     _, signs = regeneration_levels(trip)
     path = attempt.clocked("regeneration", corner, trip)
-    time_s, waves, vdd = read_clocked(attempt, path, corner)
-    points = regeneration_points(time_s, waves, vdd, attempt.period, signs)
+    time_s, waves = measure.read_wrdata(path, CLOCKED)
+    points = regeneration_points(time_s, waves, corner_of(attempt.kit, corner)["vdd"], attempt.period, signs)
     if len(points) < 3:
         raise NoDecision(f"regeneration bench: only {len(points)} overdrives decided right")
     try:
@@ -432,8 +427,8 @@ def bias(attempt, corner):
     _, stdout = attempt.run("bias", corner)
     found = dict(spice.figures(stdout))
     names = ("tail_v", "tail_ua", "output_cm_v", "supply_ua")
-    if not all(math.isfinite(found.get(name, math.nan)) for name in names):
-        missing = [name for name in names if not math.isfinite(found.get(name, math.nan))]
+    missing = [name for name in names if not math.isfinite(found.get(name, math.nan))]
+    if missing:
         raise StudyError(f"{attempt.kit} {attempt.name}: the bias bench printed no {missing[0]}")
     return {name: found[name] for name in names}
 
@@ -453,8 +448,10 @@ def balance(attempt, corner):
             if not math.isfinite(value):
                 raise StudyError(f"{attempt.kit} {attempt.name}: the balance bench printed no {role}_{quantity}")
             values[role, quantity] = value
-    if abs(found.get("balance_lp_v", math.nan) - found.get("balance_ln_v", math.nan)) > 1e-3:
-        raise StudyError(f"{attempt.kit} {attempt.name}: the latch did not sit at its balanced point")
+    apart = abs(found.get("balance_lp_v", math.nan) - found.get("balance_ln_v", math.nan))
+    if not apart <= 1e-3:
+        raise StudyError(f"{attempt.kit} {attempt.name}: the latch did not sit at its balanced point, or the bench "
+                         f"printed no node voltage")
     gates = sum(values[role, name] for role in ("gate_n", "gate_p", "inverter_n", "inverter_p")
                 for name in ("cgg", "cgso", "cgdo", "cgbo"))
     drains = sum(values[role, "capbd"] + values[role, "cgdo"] + abs(values[role, "cdd"])
