@@ -8,6 +8,12 @@ KITS := sky130 sg13g2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(shell find snalt -name '*.py')
 
+# kits whose comparator has a schematic of its own, and the comparator's sources of a kit, which the primitives'
+# netlists and the sizing don't read
+COMPARATOR_KITS := $(patsubst xschem/%/comparator.sch,%,$(wildcard xschem/*/comparator.sch))
+COMPARATOR_BENCHES := offset delay regeneration kickback supply noise noise_density
+comparator_sources = xschem/$(1)/comparator.sch xschem/$(1)/comparator.sym $(COMPARATOR_BENCHES:%=xschem/$(1)/tb_%.sch)
+
 # SG13G2's devices are the kit's PCells, which only the klayout program loads. The kit's PCell library writes
 # files to the temporary folder while it loads, so each build has a folder of its own.
 KLAYOUT_SG13G2 := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
@@ -20,7 +26,7 @@ all: gds netlists sizing
 
 params: $(KITS:%=build/params/primitives_%.json)
 gds: $(KITS:%=gds-%)
-netlists: $(KITS:%=build/netlist/%/.built)
+netlists: $(KITS:%=build/netlist/%/.built) $(COMPARATOR_KITS:%=build/benches/%/.comparator)
 
 # A_VT fits, gm/Id tables and the comparator's preamplifier, from the kits' models
 sizing: $(KITS:%=build/sizing/%/avt.json) $(KITS:%=build/sizing/%/gmid.json) $(KITS:%=build/params/comparator_%.json)
@@ -70,8 +76,16 @@ build/gds/sg13g2/.built: build/params/primitives_sg13g2.json $(SOURCES)
 	$(KLAYOUT_SG13G2) -rd args="gds --params $< --out build/gds/sg13g2 --structure build/params/sg13g2"
 	touch $@
 
-build/netlist/%/.built: build/params/primitives_%.json $(SOURCES) $$(wildcard xschem/$$*/*.sch) $(wildcard xschem/symbols/*.sym)
+build/netlist/%/.built: build/params/primitives_%.json $(SOURCES) \
+		$$(filter-out $$(call comparator_sources,$$*),$$(wildcard xschem/$$*/*.sch)) $(wildcard xschem/symbols/*.sym)
 	$(PYTHON) -m snalt.schematics --params $< --work build/xschem/$* --netlist build/netlist/$* --benches build/benches/$*
+	touch $@
+
+# the comparator and its testbenches, from the sizing code's parameter file
+build/benches/%/.comparator: build/params/comparator_%.json $(SOURCES) $$(call comparator_sources,$$*) \
+		$$(wildcard xschem/$$*/study/*.sch) $(wildcard xschem/study/*)
+	$(PYTHON) -m snalt.comparator_schematics $* --params $< --work build/xschem/$*/comparator --netlist build/netlist/$* \
+		--benches build/benches/$*
 	touch $@
 
 check: gds
@@ -85,3 +99,6 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# the CACE datasheet of the SKY130 comparator, outside make and make test
+include cace/datasheet.mk

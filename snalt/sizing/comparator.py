@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -49,6 +50,12 @@ RESIDUE_MAX = 0.5
 TAIL_MIN_V = 0.1
 TAIL_HOLD_MIN = 0.9
 SUPPLY_CORNERS = latch_study.CORNERS
+
+
+# Blocks of the chosen latch, whose sizes the study set on the chosen attempt's schematic, and the size fields of each
+LATCH_BLOCKS = {"clock_buffer": ("wn1", "wp1", "wn2", "wp2"),
+                "strongarm": ("wt", "wi", "li", "wl", "wx", "ll", "wr", "wrx"),
+                "saff_output": ("win", "wip", "wsn", "wsp", "wdn", "wdp", "wkn", "wkp")}
 
 
 class SizingError(RuntimeError):
@@ -189,6 +196,29 @@ def preamplifier(kit_name, fits, tables, ohms_per_um):
     }
 
 
+def latch_sizes(kit_name, path=None):
+    """Sizes in um of each block of the chosen latch, read from the instances of the chosen attempt's schematic."""
+    kit = kits.load(kit_name)
+    path = Path(path) if path else latch_study.SOURCE / kit.NAME / "study" / f"{latch_study.CHOSEN}.sch"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"{path}: the chosen latch's schematic can't be read ({error.strerror})") from None
+    sizes = {}
+    for block, fields in LATCH_BLOCKS.items():
+        found = re.findall(rf"^C \{{{block}\.sym\}} [-\d. ]+\{{name=\w+ ([^}}]*)\}}", text, re.MULTILINE)
+        if len(found) != 1:
+            raise SizingError(f"{path}: expected one instance of {block}, found {len(found)}")
+        values = dict(pair.split("=", 1) for pair in found[0].split() if "=" in pair)
+        try:
+            sizes[block] = {field: float(values[field]) for field in fields}
+        except (KeyError, ValueError) as error:
+            raise SizingError(f"{path}: {block} has no readable size {error}") from None
+        if not all(value > 0 for value in sizes[block].values()):
+            raise SizingError(f"{path}: {block} has a size that is not positive")
+    return sizes
+
+
 def latch_figures(kit_name, sized, work, workers):
     """Simulate the chosen latch behind the sized preamplifier: everything the second step's budgets need."""
     attempt = latch_study.Attempt(kit_name, latch_study.CHOSEN, sized, work / "latch")
@@ -248,7 +278,7 @@ def latch_budgets(kit_name, sized, figures):
              "referred_sigma_mv": referred, "total_sigma_mv": total, "settling_residue": residue,
              "load_tau_ps": load_tau_ps, "supply_ua": currents, "output_cm_ss_v": output_cm, "tail_cold_v": tail_v,
              "tail_cold_ua": tail_ua, "tail_tt_ua": tail_tt_ua}
-    return sized | {"step": "latch", "latch": latch, "budgets": budgets}
+    return sized | {"step": "latch", "latch": latch, "budgets": budgets, "latch_sizes": latch_sizes(kit_name)}
 
 
 def main(argv=None):

@@ -1,0 +1,186 @@
+"""Regeneration time constant against C/gm"""
+
+import argparse
+import json
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from snalt import measure
+from snalt.benches import clocked, stimulus
+from snalt.sizing import latch_study, spice
+
+KIT = "sky130"
+CORNER = "ss"
+TOLERANCE = 0.35
+BALANCED_V = 1e-3
+JOBS = 2
+
+BENCHES = spice.ROOT / "build" / "benches" / KIT
+NETLIST = spice.ROOT / "build" / "netlist" / KIT / "comparator.spice"
+PARAMS = spice.ROOT / "build" / "params" / f"comparator_{KIT}.json"
+FOLDER = spice.ROOT / "build" / "checks" / KIT / "balance"
+
+# The comparator holds the latch attempt's blocks under the same instance names, so the study's devices around LN
+# apply here unchanged
+DEVICES = latch_study.BALANCE_DEVICES
+QUANTITIES = latch_study.BALANCE_QUANTITIES
+GATES = ("gate_n", "gate_p", "inverter_n", "inverter_p")
+DRAINS = ("drive_n", "drive_p", "reset")
+DRIVES = ("drive_n", "drive_p")
+
+
+class BalanceError(RuntimeError):
+    pass
+
+
+def vector(device, kind, quantity):
+    return f"@m.xdut.{device}.msky130_fd_pr__{kind}_01v8[{quantity}]"
+
+
+def balance_deck(netlist, at, cload, vcm):
+    """The comparator held in evaluation with both inputs at the common mode; with mismatch off the operating point
+    is the latch's balanced point, and the run prints every device quantity that C/gm needs."""
+    number = stimulus.spice_number
+    saves, prints = [], []
+    for role, (device, kind) in DEVICES.items():
+        for quantity in QUANTITIES:
+            saves.append(vector(device, kind, quantity))
+            prints += [f"let {role}_{quantity} = {vector(device, kind, quantity)}",
+                       f"echo {role}_{quantity} = $&{role}_{quantity}"]
+    lines = ["* balanced point of the latch", *spice.header(KIT, at), f".include {Path(netlist).resolve()}",
+             "",
+             "* comparator in evaluation, both inputs at the common mode",
+             "xdut inp inn clk ibias outp outn vdd 0 comparator",
+             f"cp outp 0 {number(cload)}",
+             f"cn outn 0 {number(cload)}",
+             "vdd vdd 0 {vdd}",
+             "vibias vib 0 {vdd}",
+             f"ibias vib ibias {number(latch_study.IBIAS_UA * 1e-6)}",
+             "vclk clk 0 {vdd}",
+             f"vinp inp 0 {number(vcm)}",
+             f"vinn inn 0 {number(vcm)}",
+             "",
+             ".control",
+             f"save all {' '.join(saves)}",
+             "op",
+             *prints,
+             "let balance_lp_v = v(xdut.lp)",
+             "let balance_ln_v = v(xdut.ln)",
+             "echo balance_lp_v = $&balance_lp_v",
+             "echo balance_ln_v = $&balance_ln_v",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def estimate(found):
+    """C/gm at the balanced point from the printed figures: the gates on LN with their overlaps and the drains on LN
+    with their junction and overlap, over the gm of the NMOS and PMOS that drive LN from LP. Cross-coupled inverters
+    regenerate with tau = C / (gm_n + gm_p), a factor of 1."""
+    values = {}
+    for role in DEVICES:
+        for quantity in QUANTITIES:
+            value = found.get(f"{role}_{quantity}", math.nan)
+            if not math.isfinite(value):
+                raise BalanceError(f"the balance bench printed no {role}_{quantity}")
+            values[role, quantity] = value
+    apart = abs(found.get("balance_lp_v", math.nan) - found.get("balance_ln_v", math.nan))
+    if not apart <= BALANCED_V:
+        raise BalanceError("the latch did not sit at its balanced point, or the bench printed no node voltage")
+    gates = sum(values[role, name] for role in GATES for name in ("cgg", "cgso", "cgdo", "cgbo"))
+    drains = sum(values[role, "capbd"] + values[role, "cgdo"] + abs(values[role, "cdd"]) for role in DRAINS)
+    gm = sum(values[role, "gm"] for role in DRIVES)
+    if not gm > 0:
+        raise BalanceError(f"the devices that drive LN have no positive gm ({gm:.3g} S)")
+    return {"c_f": gates + drains, "gm_s": gm, "tau_s": (gates + drains) / gm, "balance_v": found["balance_ln_v"]}
+
+
+def compare(fitted_s, estimated_s, tolerance=TOLERANCE):
+    """Ratio of the fitted tau to C/gm; 'failure' says why they don't agree, or is None."""
+    ratio = fitted_s / estimated_s if math.isfinite(estimated_s) and estimated_s > 0 else math.nan
+    if not math.isfinite(fitted_s) or not fitted_s > 0:
+        failure = "the regeneration bench gave no tau"
+    elif not math.isfinite(ratio):
+        failure = "the balance bench gave no C/gm"
+    elif not abs(ratio - 1) <= tolerance:
+        failure = f"tau is {ratio:.3f} times C/gm, more than {tolerance:.0%} away"
+    else:
+        failure = None
+    return {"ratio": ratio, "failure": failure}
+
+
+def timed_run(deck, folder, name):
+    start = time.monotonic()
+    return spice.run(KIT, deck, folder, name), time.monotonic() - start
+
+
+def cross_check(folder=FOLDER, benches=BENCHES, netlist=NETLIST, params=PARAMS, workers=JOBS):
+    """The regeneration bench's tau and C/gm at the balanced point, both at ss, run side by side."""
+    at = spice.corner(KIT, CORNER)
+    description = stimulus.read_description(Path(benches) / "regeneration.json")
+    try:
+        vcm = float(json.loads(Path(params).read_text())["input_cm_v"])
+        cload = float(description["cload_f"])
+    except FileNotFoundError:
+        raise BalanceError(f"{params}: no comparator parameters") from None
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BalanceError(f"{params} or the regeneration bench's description lacks a readable field "
+                           f"({error!r})") from None
+    folder = Path(folder)
+
+    # run the regeneration bench and the balanced point side by side
+    regeneration = "\n".join(["* regeneration bench", *spice.header(KIT, at),
+                              (Path(benches) / "regeneration.spice").read_text()])
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        bench = pool.submit(timed_run, regeneration, folder / "regeneration", "regeneration")
+        point = pool.submit(timed_run, balance_deck(netlist, at, cload, vcm), folder / "balance", "balance")
+        (_, bench_s), (stdout, point_s) = bench.result(), point.result()
+    found = estimate(dict(spice.figures(stdout)))
+
+    # read tau from the waveforms; a bench that gives none fails the comparison
+    missing = None
+    try:
+        fitted = clocked.figures(description, folder / "regeneration", at["vdd"])["tau_ps"] * 1e-12
+    except measure.MeasureError as error:
+        fitted, missing = math.nan, f"regeneration bench: {error}"
+    result = {"tau_s": fitted, "c_over_gm_s": found["tau_s"], "c_f": found["c_f"], "gm_s": found["gm_s"],
+              "balance_v": found["balance_v"], "regeneration_s": bench_s, "balance_s": point_s}
+    result |= compare(fitted, found["tau_s"])
+    if missing:
+        result["failure"] = missing
+    return result
+
+
+def line(result):
+    text = (f"tau {result['tau_s'] * 1e12:.2f} ps, C/gm {result['c_f'] * 1e15:.2f} fF / {result['gm_s'] * 1e6:.0f} uS "
+            f"= {result['c_over_gm_s'] * 1e12:.2f} ps at LN {result['balance_v']:.3f} V, ratio {result['ratio']:.3f} "
+            f"({result['regeneration_s']:.0f} s and {result['balance_s']:.0f} s)")
+    return text + (f" FAIL: {result['failure']}" if result["failure"] else "")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m snalt.benches.balance",
+                                     description="check the regeneration bench's tau against C/gm at the latch's "
+                                                 "balanced point, at ss")
+    parser.add_argument("--benches", default=BENCHES, help="folder of the comparator's bench decks")
+    parser.add_argument("--netlist", default=NETLIST, help="the comparator's netlist")
+    parser.add_argument("--params", default=PARAMS, help="the comparator's parameter file")
+    parser.add_argument("--folder", default=FOLDER, help="folder for the runs")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="runs at once")
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error(f"--jobs must be at least 1, got {args.jobs}")
+    try:
+        result = cross_check(args.folder, args.benches, args.netlist, args.params, args.jobs)
+    except (BalanceError, stimulus.StimulusError, spice.SpiceError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(line(result), flush=True)
+    return 1 if result["failure"] else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

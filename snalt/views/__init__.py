@@ -1,0 +1,1 @@
+"""Views written from the layout and the characterised figures"""

@@ -1,0 +1,71 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Preamplifier noise and the latch's balanced point} -400 -560 0 0 0.5 0.5 {}
+T {CLK is held low, so the preamplifier drives the latch's inputs in reset, and .noise gives the noise at PP - PN and its
+input-referred density from the differential source VD. CLK is then held high with INP and INN equal, and the operating
+point is the latch's balanced point, where the gm and capacitances of the devices around the latch nodes are read.
+A last transient at ${window_input} V of input times the latch from CLK rising until its nodes are VDD/2 apart, and
+records the gm of the latch's input device over that window.
+snalt/benches/noise.py turns both into the densities of the transient noise sources and into the separate estimate.} -400 -510 0 0 0.25 0.25 {}
+C {comparator.sym} 300 0 0 0 {name=xdut}
+C {devices/lab_pin.sym} 200 -45 0 0 {name=l1 lab=INP}
+C {devices/lab_pin.sym} 200 -15 0 0 {name=l2 lab=INN}
+C {devices/lab_pin.sym} 200 15 0 0 {name=l3 lab=CLK}
+C {devices/lab_pin.sym} 200 45 0 0 {name=l4 lab=IBIAS}
+C {devices/lab_pin.sym} 400 -45 0 1 {name=l5 lab=OUTP}
+C {devices/lab_pin.sym} 400 -15 0 1 {name=l6 lab=OUTN}
+C {devices/lab_pin.sym} 400 15 0 1 {name=l7 lab=VDD}
+C {devices/gnd.sym} 400 45 0 0 {name=l8 lab=GND}
+C {devices/capa.sym} 600 -20 0 0 {name=CP value=${cload}}
+C {devices/lab_pin.sym} 600 -50 0 1 {name=l9 lab=OUTP}
+C {devices/gnd.sym} 600 10 0 0 {name=l10 lab=GND}
+C {devices/capa.sym} 700 -20 0 0 {name=CN value=${cload}}
+C {devices/lab_pin.sym} 700 -50 0 1 {name=l11 lab=OUTN}
+C {devices/gnd.sym} 700 10 0 0 {name=l12 lab=GND}
+C {devices/vsource.sym} -300 -200 0 0 {name=VDD value="\{vdd\}" savecurrent=false}
+C {devices/lab_pin.sym} -300 -230 0 0 {name=l13 lab=VDD}
+C {devices/gnd.sym} -300 -170 0 0 {name=l14 lab=GND}
+C {devices/vsource.sym} -150 -200 0 0 {name=VIBIAS value="\{vdd\}" savecurrent=false}
+C {devices/lab_pin.sym} -150 -230 0 0 {name=l15 lab=VIB}
+C {devices/gnd.sym} -150 -170 0 0 {name=l16 lab=GND}
+C {devices/isource.sym} 0 -200 0 0 {name=IBIAS value=10u}
+C {devices/lab_pin.sym} 0 -230 0 0 {name=l17 lab=VIB}
+C {devices/lab_pin.sym} 0 -170 0 0 {name=l18 lab=IBIAS}
+C {devices/vsource.sym} -300 100 0 0 {name=VCLK value="DC 0 PULSE(0 \{vdd\} ${half} ${edge} ${edge} ${high} ${period})" savecurrent=false}
+C {devices/lab_pin.sym} -300 70 0 0 {name=l19 lab=CLK}
+C {devices/gnd.sym} -300 130 0 0 {name=l20 lab=GND}
+C {devices/vsource.sym} -150 100 0 0 {name=VD value="dc 0 ac 1" savecurrent=false}
+C {devices/lab_pin.sym} -150 70 0 0 {name=l21 lab=D}
+C {devices/gnd.sym} -150 130 0 0 {name=l22 lab=GND}
+C {devices/bsource.sym} -400 300 0 0 {name=BINP VAR=V FUNC="vcm + V(D) / 2"}
+C {devices/lab_pin.sym} -400 270 0 0 {name=lb1 lab=INP}
+C {devices/gnd.sym} -400 330 0 0 {name=lb2 lab=GND}
+C {devices/bsource.sym} -250 300 0 0 {name=BINN VAR=V FUNC="vcm - V(D) / 2"}
+C {devices/lab_pin.sym} -250 270 0 0 {name=lb3 lab=INN}
+C {devices/gnd.sym} -250 330 0 0 {name=lb4 lab=GND}
+C {devices/code_shown.sym} 200 300 0 0 {name=STIMULUS only_toplevel=true
+value=".param vcm=${vcm}"}
+C {devices/code_shown.sym} 200 600 0 0 {name=RUN only_toplevel=true
+value=".control
+save all ${saves}
+noise v(xdut.pp, xdut.pn) vd dec 20 ${low} ${high_frequency}
+setplot noise1
+wrdata noise_density.txt inoise_spectrum onoise_spectrum
+setplot const
+let clock_level = @vdd[dc]
+alter vclk dc = clock_level
+op
+${prints}
+let balance_lp_v = v(xdut.lp)
+let balance_ln_v = v(xdut.ln)
+echo balance_lp_v = $&balance_lp_v
+echo balance_ln_v = $&balance_ln_v
+alter vd dc = ${window_input}
+save v(clk) v(xdut.lp) v(xdut.ln) @m.xdut.x2.xmi1.msky130_fd_pr__nfet_01v8[gm]
+tran 1p ${window_stop} 0 ${max_step}
+wrdata latch_window.txt v(clk) v(xdut.lp) v(xdut.ln) @m.xdut.x2.xmi1.msky130_fd_pr__nfet_01v8[gm]
+.endc"}

@@ -2,7 +2,7 @@
 
 SNALT is a Python library of analog layout primitives for SKY130 and IHP SG13G2, and the clocked comparator and 9-level flash quantizer built from them. The comparator follows the preamplifier and regenerative latch of the thesis on the building blocks of a 250 MHz, 10-bit continuous-time delta-sigma ADC (chapter 4.2). Every cell is drawn by the project's own code with klayout.db, has a schematic written apart from its layout, and is judged after parasitic extraction at five corners.
 
-All seven primitives are built on both kits, each at three sizes, from one generator each: the common-centroid differential pair, the cross-coupled pair, the cascode current mirror, the MOS array, the p-tap and n-well guard rings, and the resistor string. `signoff run signoff/primitives_sky130.toml` and `signoff run signoff/primitives_sg13g2.toml` both end in SIGNOFF PASS. Both comparators and both flash quantizers are open items in `signoff/pending`.
+All seven primitives are built on both kits, each at three sizes, from one generator each: the common-centroid differential pair, the cross-coupled pair, the cascode current mirror, the MOS array, the p-tap and n-well guard rings, and the resistor string. `signoff run signoff/primitives_sky130.toml` and `signoff run signoff/primitives_sg13g2.toml` both end in SIGNOFF PASS. The SKY130 comparator exists as a schematic and meets every binding row on it. Its layout, the SG13G2 comparator and both flash quantizers are open items in `signoff/pending`.
 
 ## Set-up
 
@@ -109,6 +109,19 @@ python3 -m snalt.sizing.latch_study --attempt all --bench delay --bench regenera
 
 The attempts, the bound they were sized against, the choice and the SG13G2 rows that stay out of reach are in `doc/latch_study.rst`.
 
+## SKY130 comparator
+
+The SKY130 comparator is a schematic, `xschem/sky130/comparator.sch`, filled with the sizes of `build/params/comparator_sky130.json` and netlisted with its six testbenches by `make`. `signoff/comparator_sky130.toml` holds every row of the specification on the schematic's netlist at the five corners, with 40 fixed seeds for the offset, and plants two faults in the schematic, which signoff must catch. The layout is not drawn yet, so signoff ends in SIGNOFF OPEN with the spec rows pending. The design, the benches, the figures and the cross-checks are in `doc/comparator.rst`.
+
+```
+signoff run signoff/comparator_sky130.toml
+signoff sim signoff/comparator_sky130.toml noise --corner ss
+make datasheet-sky130                         # the CACE datasheet, 40 samples at every corner, about 15 minutes
+python3 -m snalt.benches.crossings            # the corner crossings, outside CI
+```
+
+The benches' stimulus and measurements are in `snalt/benches/`. The cross-checks have commands of their own: `python3 -m snalt.benches.servo` (the offset against an integrating servo), `python3 -m snalt.benches.balance` (tau against C/gm) and `python3 -m snalt.benches.estimates` (delay and supply current against hand estimates). Each prints its figures and fails outside its tolerance.
+
 ## Layout check
 
 LVS drops shorted dummies and can't see a guard ring, so the project's own check finds an opened ring or a missing dummy. `make check` runs it on every built cell, and `make test` runs `make check` first. You can run it on one cell.
@@ -146,7 +159,11 @@ Bias points are on each schematic. The ring cells have no bench of their own.
 | `snalt/layout_check.py` | The ring and dummy check |
 | `snalt/sizing/` | Sizes of each primitive, the A_VT fit and its cross-checks, the gm/Id tables, the comparator's sizing and the latch study |
 | `snalt/measure.py` | Crossings, decisions, delay, the tau fit, average current and peak deviation, read from ngspice waveforms |
-| `xschem/sky130/`, `xschem/sg13g2/` | Schematics and testbenches of each kit, with the pair sweep of the A_VT fit (`tb_avt.sch`) |
+| `snalt/comparator_schematics.py` | Fills the comparator's schematic and testbenches and netlists them |
+| `snalt/benches/` | The comparator benches' stimulus and measurements, the noise bench, the cross-checks and the corner crossings |
+| `snalt/views/` | The datasheet's glue between CACE and the benches |
+| `cace/` | The CACE datasheet of the SKY130 comparator and its make target |
+| `xschem/sky130/`, `xschem/sg13g2/` | Schematics and testbenches of each kit, with the pair sweep of the A_VT fit (`tb_avt.sch`) and the SKY130 comparator (`comparator.sch`, `tb_<bench>.sch`) |
 | `xschem/symbols/` | Symbols of the primitives, shared by both kits |
 | `xschem/<kit>/study/`, `xschem/study/` | The latch study's blocks and attempts of each kit, and its symbols and benches, shared by both kits |
 | `signoff/` | Configurations, the locked limits and the open items |
