@@ -11,14 +11,14 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - Budget on two cores
      - Measured
    * - Install, build, layout check and unit tests
-     - 10 min
-     - 476 s at commit ddd0bf6, before the comparator's tests
+     - 12 min
+     - 674 s
    * - ``primitives_sky130``, ``primitives_sg13g2``
      - 2 min together
-     - 36 s and 42 s
+     - 44 s and 43 s
    * - ``comparator_sky130``
-     - 22 min
-     - 27 min 14 s, of which 6 min were a rebuild that CI does not make (below)
+     - 20 min
+     - 1176 s
    * - ``comparator_sg13g2``
      - 12 min
      - not built yet
@@ -26,11 +26,11 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - 7 min each
      - not built yet
 
-The measured times are those printed by ``.ci/run`` on a clean clone of commit ddd0bf6, run under ``taskset -c 0,1`` with an empty HOME and PDK_ROOT unset. The whole run took 554 s. The build took 169 s and the unit tests 305 s. A second run of the same commit at the same time, on two other cores with PDK_ROOT set to ``/opt/pdk``, took 537 s.
+The measured times are those printed by ``.ci/run`` on a clean clone of commit d9a583d, run under ``taskset -c 0,1`` with an empty HOME and PDK_ROOT unset. The whole run took 1937 s. The build took 187 s and the unit tests 485 s. The comparator's spec check took 867 s and its two planted faults 309 s.
 
 The build and its tests outgrew their first share of 5 minutes with the latch study. The build's sizing now simulates the chosen latch behind the SKY130 preamplifier, 40 latch-offset samples at each of ss, tt and ff and a few short runs, which added about 80 s to the build. The study's tests simulate the SKY130 latch again and keep SG13G2's failing second step as a listed miss, which added about 130 s to the tests. The share of the build and tests was therefore raised to 10 minutes.
 
-The shares were divided again when the SKY130 comparator's six benches were written (release 0.2 review, D4), from the run of ``signoff run signoff/comparator_sky130.toml`` under ``taskset -c 0,1`` on the working tree of this change. Its spec check took 927 s and its two planted faults 705 s. Each fault's build in that run remade the A_VT fits and the sizing, about 6 minutes, because the sources had changed since the tree's last ``make``. On a fresh build, as in CI, a fault's build netlists the comparator alone. The comparator's share is therefore 22 minutes, taken from the primitives, which use under 2 of their 5, and from the flash quantizers, which are not built. Together the shares make 60 minutes. The SG13G2 comparator's benches will cost about what the SKY130 ones do, so the two comparators and the flash quantizers can't all fit at today's cost a run. The measures of the comparator layout review (L1: a noise bench of two fixed inputs, an offset search started at the nominal trip point, the KLU solver) have to take the cost down before the SG13G2 comparator's benches are added.
+The shares were divided again when the SKY130 comparator's six benches were written (release 0.2 review, D4), from the measured times above. The comparator takes 20 minutes, and its tests took the build and tests past their 10 minutes, to 12. The time comes from the primitives, which use under 2 of their 5 minutes, and from the flash quantizers, which are not built. Together the shares make 60 minutes. The SG13G2 comparator's benches will cost about what the SKY130 ones do, so the two comparators and the flash quantizers can't all fit at today's cost a run. The measures of the comparator layout review (L1: a noise bench of two fixed inputs, an offset search started at the nominal trip point, the KLU solver) have to take the cost down before the SG13G2 comparator's benches are added.
 
 The comparator's spec check is made of these runs, each on one core.
 
@@ -42,7 +42,7 @@ The comparator's spec check is made of these runs, each on one core.
      - Time a run
    * - ``offset``
      - 200 for the row (40 seeds at five corners), 240 for the stretch common-mode row, 200 more for the half-W fault
-     - 1.2 s with a 10 ps step (1.8 s with 5 ps)
+     - 1.2 s with a 10 ps step, 1.8 s with 5 ps (one core each, four at once)
    * - ``noise``
      - 5, one for each corner
      - 150 to 225 s, 1091 decisions

@@ -81,12 +81,12 @@ The latch is clocked through two inverters from CLK. While CLK is low, its four 
      - matched inverters, inverters, drivers, keepers
      - 0.5 and 1.2, 0.7 and 1.4, 0.8 and 2, 0.42 and 0.42 / 0.15
 
-The preamplifier's sizes come from the first sizing step: the pair's width from the fitted A_VT and its 2.5 mV share of the offset, its current from gm/Id of 15 at tt, and its loads for a gain of 4.5 from gm/Id tables at every corner. The latch's sizes are those of the chosen attempt of the latch study, which the second sizing step reads from the attempt's schematic and writes into ``build/params/comparator_sky130.json``, after checking the offset split, the settling after a full-scale input, the supply current, the output common mode at ss and the tail at the slow and cold crossing.
+The preamplifier's sizes come from the first sizing step: the pair's width from the fitted A_VT and its 2.5 mV share of the offset, its current from gm/Id of 15 at tt, and its loads for a gain of 4.5 from gm/Id tables at every corner. The simulated gain is lower, 3.93 at tt and 3.89 at ss in the noise bench's ``.noise``, because the tail delivers 69 uA of the 83 uA that the sizing asks. The latch's sizes are those of the chosen attempt of the latch study, which the second sizing step reads from the attempt's schematic and writes into ``build/params/comparator_sky130.json``, after checking the offset split, the settling after a full-scale input, the supply current, the output common mode at ss and the tail at the slow and cold crossing.
 
 Testbenches
 ===========
 
-Each row of the specification has one testbench, ``xschem/sky130/tb_<bench>.sch``. Every bench clocks the comparator at 500 MHz with 20 ps edges, feeds IBIAS 10 uA from a supply of its own, and loads each output with 3.678 fF, the D pin of ``sky130_fd_sc_hd__dfxtp_1`` and 2 fF of wiring. The input moves one edge after CLK falls, so the preamplifier has half a period to settle before the latch evaluates. Each bench uses ``{vdd}`` and ``{vcm}``, so the corners and the common-mode rows reach it. The stimulus is made by ``snalt/benches/stimulus.py``, and the waveforms are read by ``snalt/benches/clocked.py`` and ``snalt/benches/noise.py``.
+Each row of the specification has one testbench, ``xschem/sky130/tb_<bench>.sch``. Every bench clocks the comparator at 500 MHz with 20 ps edges, feeds IBIAS 10 uA from a supply of its own, and loads each output with 3.678 fF, the D pin of ``sky130_fd_sc_hd__dfxtp_1`` and 2 fF of wiring. The patterns move the input one edge after CLK falls, so the preamplifier has half a period to settle before the latch evaluates. Each bench uses ``{vdd}`` and ``{vcm}``, so the corners and the common-mode rows reach it. The stimulus is made by ``snalt/benches/stimulus.py``, and the waveforms are read by ``snalt/benches/clocked.py`` and ``snalt/benches/noise.py``.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ Each row of the specification has one testbench, ``xschem/sky130/tb_<bench>.sch`
      - Method
    * - offset
      - ``tb_offset``
-     - A successive-approximation search of the input in one transient: ten decisions over ±32 mV, one a period, each held on a capacitor just before CLK falls. The input after the tenth decision is the offset, to 31 uV. A search whose every decision had one sign prints the end of its range and ``offset_clipped = 1``. 40 fixed seeds at each corner.
+     - A successive-approximation search of the input in one transient: eleven decisions over ±128 mV, one a period, each held on a capacitor 250 ps before CLK falls, which moves the input for the next. The input after the eleventh decision is the offset, to 125 uV. A search whose every decision had one sign prints the end of its range and ``offset_clipped = 1``. 40 fixed seeds at each corner, with a 10 ps step.
    * - delay
      - ``tb_delay``
      - A trip search of 13 decisions over ±4 mV first, to 0.5 uV. The input then alternates 1 mV about the trip point for five decisions, and makes two more 1 mV decisions each right after a 200 mV input of the opposite sign (the second review's case S1). The delay runs from CLK rising through VDD/2 to the later output crossing VDD/2. The worst of both signs, both histories and both outputs is printed. A decision that is wrong, or not made before the next clock edge, counts as the whole period and is counted in ``delay_wrong``.
@@ -114,3 +114,179 @@ Each row of the specification has one testbench, ``xschem/sky130/tb_<bench>.sch`
      - The average current from VDD and the IBIAS supply over 20 periods after two of warm-up, the input alternating 1 mV about the trip point, every decision right.
 
 The noise bench takes its source densities from the schematic at the same corner. ``.noise`` of the preamplifier with CLK low gives its input-referred density at the clock frequency (11.5 nV/√Hz at tt), which drives the input through a Gaussian draw held for 50 ps. The latch's balanced point (CLK high, both inputs equal) gives the gm of the cross-coupled devices on each latch node, and a short transient at 1 mV gives the input pair's gm over the time it integrates the input, until the latch nodes are VDD/2 apart. Each node carries a current of 4 k T gm, gamma taken as 1 for these 0.15 um devices, as a draw held for 20 ps and gated by CLK, because it matters only while the latch evaluates. ngspice's ``trnoise`` draws differ from run to run whatever the seed, so the sources are ``trrandom`` of Gaussian type with the seed 4001, which repeats. A test holds a source alone in ngspice to its rms and low-frequency density.
+
+Figures
+=======
+
+Every row is met on the schematic at every corner. The figures are those of ``signoff run signoff/comparator_sky130.toml`` in the CI run of commit d9a583d on a clean clone, on two cores, which took 1176 s. The offset is the mean plus and minus three sigma of 40 seeds (signoff's seeds 1 to 40), and the noise is printed with the fit's own relative error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Offset, mean − 3σ / + 3σ (mV)
+     - ±15
+     - −9.16 / 10.08
+     - −9.22 / 10.00
+     - −9.26 / 10.26
+     - −9.16 / 10.15
+     - −9.29 / 10.21
+   * - Delay at 1 mV, worst (ps)
+     - 500
+     - 254.7
+     - 365.5
+     - 175.4
+     - 258.7
+     - 254.5
+   * - Tau (ps)
+     - 40
+     - 17.5
+     - 28.8
+     - 8.8
+     - 20.5
+     - 16.2
+   * - Noise (mV), error
+     - 0.8
+     - 0.650, 5.0 %
+     - 0.639, 4.9 %
+     - 0.684, 5.1 %
+     - 0.657, 4.9 %
+     - 0.651, 5.0 %
+   * - Kickback (mV)
+     - 10
+     - 0.22
+     - 0.17
+     - 0.31
+     - 0.32
+     - 0.16
+   * - Supply current (uA)
+     - 300
+     - 227.2
+     - 215.9
+     - 239.4
+     - 223.9
+     - 228.9
+
+The delay is worst after a full-scale input at every corner, by 0.6 to 7.6 ps over the alternating inputs, and OUTP and OUTN switch within 0.1 ps of each other. Tau at ss is fitted from 10 mV down to 32 uV, where seven of the eight overdrives are decided right, and its largest local slope is 30.4 ps. The trip point that the search finds lies within 1.3 uV of zero at every corner, so the schematic's systematic offset is far inside the 0.3 mV budget for systematic offset and hysteresis, and the latch study measured the hysteresis at 24 uV at ss. The supply current stays under the 275 uA design budget at every corner, and at ff it is 239.4 uA, under the 248 uA that the budget table leaves for the primitives' wiring (comparator layout review, L5).
+
+The noise is about 0.65 mV at every corner, 15 % under its limit, and well above the 0.4 mV of the first budget. The preamplifier gives about 0.6 mV of it, its output noise over a band of about 2 GHz referred through its gain of 3.9, and the latch about 0.2 mV. The bench's figure lies within 18 % of the estimate that integrates the preamplifier's whole band, so the latch's aperture narrows that band little. A lower figure needs a narrower preamplifier band, which the settling after a full-scale input does not allow, or more gain, which costs current.
+
+Stretch rows
+============
+
+The common-mode rows are measured at 0.6 V and 1.2 V, at tt, ss and ff for the offset and at every corner for the delay. At 1.2 V both are met: the offset's three sigma is under 9.9 mV, and the delay is at most 364.7 ps at ss. At 0.6 V the NMOS input pair leaves the tail no voltage, as the architecture expects. The offset's three sigma then reaches 51.7 mV at tt and 100.3 mV at ff, and no 1 mV input is decided, which the delay bench prints as the whole period, 2000 ps. The area row waits for the layout.
+
+Cross-checks
+============
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Cross-check
+     - Tolerance
+     - Result
+   * - Offset
+     - An integrating servo on the input, ``python3 -m snalt.benches.servo``: the decision steers the input through an ideal integrator, geared down from 1 mV to 20 uV a cycle, and the mean of the last 40 cycles is the offset. Seeds 1 to 5 at tt.
+     - 0.3 mV
+     - The two differ by −0.020 to +0.046 mV on seeds 1 to 5, with offsets from −5.82 to 1.44 mV (run at commit d9a583d)
+   * - Tau
+     - C over gm at the latch's balanced point at ss, ``python3 -m snalt.benches.balance``, with the factor of 1 of cross-coupled inverters: 13.72 fF on LN over 526 uS of the NMOS and PMOS that drive it, 26.1 ps
+     - 35 %
+     - 28.8 ps is 1.10 times C/gm
+   * - Noise
+     - The preamplifier's output noise from ``.noise`` integrated from 100 kHz to 100 GHz and referred through its gain, and the kT/C of both latch nodes referred through the same gain, in quadrature. The noise bench prints this estimate and the ratio at every corner.
+     - 35 %
+     - 0.945, 0.817, 1.083, 0.932 and 0.958 at tt, ss, ff, sf and fs
+   * - Delay
+     - A hand estimate, ``python3 -m snalt.benches.estimates``: the clock buffer, the latch's common-mode fall to the PMOS threshold, regeneration with C/gm from 13.4 mV at ss (the preamplifier's gain, 1 mV and the latch's integration gain), and three gate delays of the output stage
+     - 35 %
+     - 286.6 ps against 365.5 ps at ss (0.78), 201.0 ps against 254.7 ps at tt (0.79)
+   * - Supply current
+     - A hand estimate by the same command: the preamplifier's tail and the IBIAS branch from an operating point, and f C VDD of every node that swings once a cycle, from the devices' operating-point capacitances
+     - 25 %
+     - 192.8 uA against 215.9 uA at ss (0.89), 201.1 uA against 227.2 uA at tt (0.89)
+
+The servo, the balanced point and both hand estimates were run at commit d9a583d, and the noise ratios are those of the CI run. The delay estimate is low by about a fifth at every corner. Each term set against the simulated waveforms at tt and ss shows why: the latch's local time constant grows from about 19 to 31 ps as its nodes separate, and the output stage's gates see slow inputs, neither of which the step-input formulas hold. The tolerance of 35 % still fails an estimate off by a factor of 2 or a delay taken from the wrong clock edge. The tests ``tests/test_comparator_cross_checks.py``, ``tests/test_noise_bench.py`` and ``tests/test_estimates.py`` run each cross-check at one corner in ``make test``, the noise one with 273 decisions, whose fit has 10 % of error.
+
+The noise sources were checked on their own in ngspice: a Gaussian draw held for 50 ps has the rms it is given within 5 % and the low-frequency density that sets it within 30 % over 400 ns (``tests/test_noise_bench.py::test_source_in_ngspice``). That test found that ``trrandom`` of type 1 draws from a uniform distribution, whose rms is the parameter over √3; the bench uses type 2, the Gaussian.
+
+Planted faults
+==============
+
+Both faults are patches of the schematic in ``tests/faults/``, planted by signoff in a copy of the project, which remakes the comparator's netlist and runs the one item that each must fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+     - Result
+   * - One input device at half W
+     - ``half_width_input.patch``: MA's finger width halved, MB unchanged
+     - ``spec:offset/schematic``
+     - Caught. The offset over 40 seeds is 55.9 mV on average at tt, within 2 % of the 57 mV that the comparator layout review worked out by hand (L4), and from 41.1 mV at ff to 75.1 mV at ss, all within the search's ±128 mV.
+   * - Preamplifier tail at a quarter of its current
+     - ``quarter_tail.patch``: each tail unit 0.5 um wide against the diode's 2 um
+     - ``spec:delay/schematic``
+     - Caught. The preamplifier no longer recovers from the 200 mV input in time, and the next 1 mV decision is wrong at tt, ss, sf and fs, which the delay bench prints as the whole period.
+
+The offset search's range was widened from ±32 mV to ±128 mV for the first fault. At ±32 mV every sample clipped at the range's end, and a figure that is the same on all 40 seeds shows no mismatch, which signoff reports as unmeasured rather than failed.
+
+Corner crossings
+================
+
+The crossings were run once outside CI on the comparator's schematic at commit d9a583d with ``python3 -m snalt.benches.crossings``, which runs the delay, regeneration, kickback and supply benches and the offset search with mismatch off at each crossing. The systematic offsets lie within one step of the search, 125 uV, of zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Delay (ps)
+     - Tau (ps)
+     - Kickback (mV)
+     - Current (uA)
+     - Systematic offset (mV)
+   * - ss devices, 1.62 V, −40 °C, passives high
+     - 466.1
+     - 161.8, missed
+     - 0.11
+     - 200.1
+     - 0.00
+   * - ff devices, 1.62 V, 125 °C, passives low
+     - 267.0
+     - 15.0
+     - 0.26
+     - 223.1
+     - 0.06
+   * - ss devices, 1.62 V, 125 °C, passives low
+     - 364.6
+     - 28.9
+     - 0.15
+     - 217.6
+     - −0.06
+   * - ff devices, 1.98 V, −40 °C, passives high
+     - 173.6
+     - 9.0
+     - 0.36
+     - 238.2
+     - −0.06
+
+The slow and cold crossing misses the tau row. At −40 °C the NMOS and PMOS thresholds add to 1.68 V, more than the 1.62 V supply, so at the latch's balanced point (0.70 V) the NMOS sits 95 mV below its threshold and the PMOS 36 mV above its own, and the latch current falls to 2.4 uA against 29 uA at ss. The nodes separate to 100 mV as fast as at ss, and only the step from there to half the supply is slow, so the delay still meets its row with 7 % to spare. The miss is listed under ``release-0.2:crossings_sky130`` and kept as the strict xfail ``tests/test_crossings.py::test_tau_at_the_slow_cold_crossing``. Mending it needs a latch that regenerates with one device type near the supply's middle, which the latch study's NMOS latch does at the cost of its offset.
+
+Known limits
+============
+
+After an input of 400 mV or more the preamplifier does not recover within the half period, and the next 1 mV decision is wrong. The pair's common source follows the higher input up to 0.45 V at 800 mV, both input devices turn off when the input returns, and the tail discharges that node with its own current alone while both outputs drift up. The delay bench takes the 200 mV of the second review's case S1 as its full scale. The flash quantizer's outer comparators can see 800 mV, so this stays a listed miss (finding LS3 of ``doc/design_review.rst``, ``tests/test_latch_study.py::test_settling_after_the_largest_input``).
+
+Datasheet
+=========
+
+``make datasheet-sky130`` runs the long form of the same testbenches in CACE 2.13.0, which it installs into ``build/venv-cace``: the offset over 40 seeds at every corner with its histogram, the decision-time sweep with its fit, and the noise bench at every corner with its S-curve. It writes ``build/datasheet/sky130/comparator_sky130.md`` and its plots, and it fails when any parameter lacks a result at any corner. It takes about 14 minutes on two cores and is not part of CI.

@@ -1,1 +1,1 @@
-"""Comparator testbenches: stimulus, and the measurements that signoff runs after each deck"""
+"""Comparator testbenches"""

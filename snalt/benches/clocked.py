@@ -1,4 +1,4 @@
-"""Figures of the clocked comparator benches, read from the waveforms that each deck writes"""
+"""Clocked comparator bench figures"""
 
 import argparse
 import os
@@ -72,9 +72,9 @@ def delay(description, time, waves, vdd):
             "delay_outn_ps": max(decision["outn_s"] for decision in found) * 1e12, "delay_wrong": wrong}
 
 
-def regeneration(description, time, waves, vdd):
-    """Slope of the decision time, the mean of both signs, against ln(overdrive), over the overdrives decided right
-    from the largest down; the first pair with a wrong or missing decision ends the list."""
+def regeneration_points(description, time, waves, vdd):
+    """Each overdrive and its decision time, the mean of both signs, for the overdrives decided right from the largest
+    down; the first pair with a wrong or missing decision ends the list."""
     period = description["period_s"]
     expected = cycles(description)
     ordered = sorted(expected)
@@ -90,6 +90,12 @@ def regeneration(description, time, waves, vdd):
             break
         overdrive = abs(levels[first - description["start_cycle"]])
         points.append((overdrive, sum(decision["later_s"] for decision in found) / 2))
+    return points
+
+
+def regeneration(description, time, waves, vdd):
+    """Slope of the decision time against ln(overdrive), over the overdrives decided right from the largest down."""
+    points = regeneration_points(description, time, waves, vdd)
     if len(points) < 3:
         raise measure.MeasureError(f"only {len(points)} overdrives were decided right, at least 3 are needed")
     fit = measure.tau_fit([value for value, _ in points], [moment for _, moment in points], TAU_TOLERANCE)

@@ -1,1 +1,1 @@
-"""Views written from the layout and the characterised figures"""
+"""Views of the blocks"""

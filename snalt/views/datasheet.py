@@ -185,21 +185,7 @@ def sweep(description, folder, vdd):
     The points are read as clocked.regeneration reads them, and the slope must match the tau that it prints.
     """
     time, waves = clocked.read(description, folder)
-    period, start, levels = description["period_s"], description["start_cycle"], description["levels_v"]
-    expected = clocked.cycles(description)
-    ordered = sorted(expected)
-
-    # read each pair of signs, largest overdrive first
-    points = []
-    for first, second in zip(ordered[0::2], ordered[1::2]):
-        pair = {first: expected[first], second: expected[second]}
-        try:
-            found = measure.decisions(time, waves["clk"], waves["outp"], waves["outn"], vdd, period, pair)
-        except measure.MeasureError:
-            break
-        if not all(decision["right"] for decision in found):
-            break
-        points.append((abs(levels[first - start]), sum(decision["later_s"] for decision in found) / 2))
+    points = clocked.regeneration_points(description, time, waves, vdd)
     overdrives = np.array([value for value, _ in points])
     times = np.array([moment for _, moment in points])
     fit = measure.tau_fit(overdrives, times, clocked.TAU_TOLERANCE)
