@@ -15,7 +15,6 @@ from snalt.sizing import latch_study, spice
 KIT = "sky130"
 CORNER = "ss"
 TOLERANCE = 0.35
-BALANCED_V = 1e-3
 JOBS = 2
 
 BENCHES = spice.ROOT / "build" / "benches" / KIT
@@ -27,9 +26,6 @@ FOLDER = spice.ROOT / "build" / "checks" / KIT / "balance"
 # apply here unchanged
 DEVICES = latch_study.BALANCE_DEVICES
 QUANTITIES = latch_study.BALANCE_QUANTITIES
-GATES = ("gate_n", "gate_p", "inverter_n", "inverter_p")
-DRAINS = ("drive_n", "drive_p", "reset")
-DRIVES = ("drive_n", "drive_p")
 
 
 class BalanceError(RuntimeError):
@@ -77,25 +73,11 @@ def balance_deck(netlist, at, cload, vcm):
 
 
 def estimate(found):
-    """C/gm at the balanced point from the printed figures: the gates on LN with their overlaps and the drains on LN
-    with their junction and overlap, over the gm of the NMOS and PMOS that drive LN from LP. Cross-coupled inverters
-    regenerate with tau = C / (gm_n + gm_p), a factor of 1."""
-    values = {}
-    for role in DEVICES:
-        for quantity in QUANTITIES:
-            value = found.get(f"{role}_{quantity}", math.nan)
-            if not math.isfinite(value):
-                raise BalanceError(f"the balance bench printed no {role}_{quantity}")
-            values[role, quantity] = value
-    apart = abs(found.get("balance_lp_v", math.nan) - found.get("balance_ln_v", math.nan))
-    if not apart <= BALANCED_V:
-        raise BalanceError("the latch did not sit at its balanced point, or the bench printed no node voltage")
-    gates = sum(values[role, name] for role in GATES for name in ("cgg", "cgso", "cgdo", "cgbo"))
-    drains = sum(values[role, "capbd"] + values[role, "cgdo"] + abs(values[role, "cdd"]) for role in DRAINS)
-    gm = sum(values[role, "gm"] for role in DRIVES)
-    if not gm > 0:
-        raise BalanceError(f"the devices that drive LN have no positive gm ({gm:.3g} S)")
-    return {"c_f": gates + drains, "gm_s": gm, "tau_s": (gates + drains) / gm, "balance_v": found["balance_ln_v"]}
+    """C/gm at the balanced point from the printed figures, with the factor of 1 of cross-coupled inverters."""
+    try:
+        return latch_study.c_over_gm(found, DEVICES)
+    except latch_study.StudyError as error:
+        raise BalanceError(str(error)) from None
 
 
 def compare(fitted_s, estimated_s, tolerance=TOLERANCE):

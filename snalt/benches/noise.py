@@ -11,7 +11,7 @@ import numpy as np
 
 from snalt import measure
 from snalt.benches import stimulus
-from snalt.sizing import spice
+from snalt.sizing import latch_study, spice
 
 BOLTZMANN = 1.380649e-23
 
@@ -88,22 +88,12 @@ def read_density(path, clock_hz):
 
 
 def balance(found):
-    """gm of the latch devices and the capacitance on LN at the latch's balanced point."""
-    values = {}
-    for role in stimulus.BALANCE_DEVICES:
-        for quantity in stimulus.BALANCE_QUANTITIES:
-            value = found.get(f"{role}_{quantity}", math.nan)
-            if not math.isfinite(value):
-                raise NoiseError(f"the balanced point printed no {role}_{quantity}")
-            values[role, quantity] = value
-    apart = abs(found.get("balance_lp_v", math.nan) - found.get("balance_ln_v", math.nan))
-    if not apart <= 1e-3:
-        raise NoiseError("the latch did not sit at its balanced point, or the deck printed no node voltage")
-    gates = sum(values[role, name] for role in ("gate_n", "gate_p", "inverter_n", "inverter_p")
-                for name in ("cgg", "cgso", "cgdo", "cgbo"))
-    drains = sum(values[role, "capbd"] + values[role, "cgdo"] + abs(values[role, "cdd"])
-                 for role in ("drive_n", "drive_p", "reset"))
-    return {"latch_gm": values["drive_n", "gm"] + values["drive_p", "gm"], "latch_c": gates + drains}
+    """gm of the latch devices that drive LN and the capacitance on LN at the latch's balanced point."""
+    try:
+        point = latch_study.c_over_gm(found, stimulus.BALANCE_DEVICES)
+    except latch_study.StudyError as error:
+        raise NoiseError(str(error)) from None
+    return {"latch_gm": point["gm_s"], "latch_c": point["c_f"]}
 
 
 def latch_window(path, vdd, period):

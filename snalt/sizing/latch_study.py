@@ -72,6 +72,7 @@ BALANCE_DEVICES = {"drive_n": ("x2.xmn1", "nfet"), "drive_p": ("x2.xmx1", "pfet"
                    "gate_n": ("x2.xmn2", "nfet"), "gate_p": ("x2.xmx2", "pfet"), "inverter_n": ("x3.xmin1", "nfet"),
                    "inverter_p": ("x3.xmip1", "pfet")}
 BALANCE_QUANTITIES = ("gm", "cgg", "cgso", "cgdo", "cgbo", "capbd", "cdd")
+BALANCED_V = 1e-3
 
 # Mirror unit of the IBIAS reference, which every mirror of the comparator copies
 IBIAS_UA = 10.0
@@ -433,32 +434,40 @@ def bias(attempt, corner):
     return {name: found[name] for name in names}
 
 
-def balance(attempt, corner):
-    """Regeneration time constant estimated as C/gm at the StrongARM's balanced point: the capacitance on LN (gates on
-    it with their overlaps, drains on it with their junction and overlap) over the gm of the NMOS and PMOS that drive
-    LN from LP. Cross-coupled inverters regenerate with tau = C / (gm_n + gm_p), a factor of 1."""
-    if "balance" not in attempt.decks:
-        raise StudyError(f"{attempt.kit} {attempt.name}: no balanced-point bench for this form")
-    _, stdout = attempt.run("balance", corner, {"cm_pre": output_common_mode(attempt, corner)})
-    found = dict(spice.figures(stdout))
+def c_over_gm(found, devices=BALANCE_DEVICES):
+    """Regeneration time constant estimated as C/gm at the StrongARM's balanced point, from the printed figures of a
+    balanced-point bench: the capacitance on LN (gates on it with their overlaps, drains on it with their junction and
+    overlap) over the gm of the NMOS and PMOS that drive LN from LP. Cross-coupled inverters regenerate with
+    tau = C / (gm_n + gm_p), a factor of 1."""
     values = {}
-    for role in BALANCE_DEVICES:
+    for role in devices:
         for quantity in BALANCE_QUANTITIES:
             value = found.get(f"{role}_{quantity}", math.nan)
             if not math.isfinite(value):
-                raise StudyError(f"{attempt.kit} {attempt.name}: the balance bench printed no {role}_{quantity}")
+                raise StudyError(f"the balance bench printed no {role}_{quantity}")
             values[role, quantity] = value
     apart = abs(found.get("balance_lp_v", math.nan) - found.get("balance_ln_v", math.nan))
-    if not apart <= 1e-3:
-        raise StudyError(f"{attempt.kit} {attempt.name}: the latch did not sit at its balanced point, or the bench "
-                         f"printed no node voltage")
+    if not apart <= BALANCED_V:
+        raise StudyError("the latch did not sit at its balanced point, or the bench printed no node voltage")
     gates = sum(values[role, name] for role in ("gate_n", "gate_p", "inverter_n", "inverter_p")
                 for name in ("cgg", "cgso", "cgdo", "cgbo"))
     drains = sum(values[role, "capbd"] + values[role, "cgdo"] + abs(values[role, "cdd"])
                  for role in ("drive_n", "drive_p", "reset"))
     gm = values["drive_n", "gm"] + values["drive_p", "gm"]
-    return {"c_f": gates + drains, "gm_s": gm, "tau_s": (gates + drains) / gm,
-            "balance_v": found["balance_ln_v"]}
+    if not gm > 0:
+        raise StudyError(f"the devices that drive LN have no positive gm ({gm:.3g} S)")
+    return {"c_f": gates + drains, "gm_s": gm, "tau_s": (gates + drains) / gm, "balance_v": found["balance_ln_v"]}
+
+
+def balance(attempt, corner):
+    """C/gm at the balanced point of an attempt's latch, from its balanced-point bench."""
+    if "balance" not in attempt.decks:
+        raise StudyError(f"{attempt.kit} {attempt.name}: no balanced-point bench for this form")
+    _, stdout = attempt.run("balance", corner, {"cm_pre": output_common_mode(attempt, corner)})
+    try:
+        return c_over_gm(dict(spice.figures(stdout)))
+    except StudyError as error:
+        raise StudyError(f"{attempt.kit} {attempt.name}: {error}") from None
 
 
 def offset_summary(samples):
