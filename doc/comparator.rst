@@ -215,7 +215,7 @@ Cross-checks
 
 The servo, the balanced point and both hand estimates were run at commit d9a583d, and the noise ratios are those of the CI run. The delay estimate is low by about a fifth at every corner. Each term set against the simulated waveforms at tt and ss shows why: the latch's local time constant grows from about 19 to 31 ps as its nodes separate, and the output stage's gates see slow inputs, neither of which the step-input formulas hold. The tolerance of 35 % still fails an estimate off by a factor of 2 or a delay taken from the wrong clock edge. The tests ``tests/test_comparator_cross_checks.py``, ``tests/test_noise_bench.py`` and ``tests/test_estimates.py`` run each cross-check at one corner in ``make test``, the noise one with 273 decisions, whose fit has 10 % of error.
 
-The noise sources were checked on their own in ngspice: a Gaussian draw held for 50 ps has the rms it is given within 5 % and the low-frequency density that sets it within 30 % over 400 ns (``tests/test_noise_bench.py::test_source_in_ngspice``). That test found that ``trrandom`` of type 1 draws from a uniform distribution, whose rms is the parameter over √3; the bench uses type 2, the Gaussian.
+The noise sources were checked on their own in ngspice: a Gaussian draw held for 50 ps has the rms it is given within 5 % and the low-frequency density that sets it within 30 % over 400 ns (``tests/test_noise_bench.py::test_source_in_ngspice``). That test found that ``trrandom`` of type 1 draws from a uniform distribution, whose rms is the parameter over √3, so the bench uses type 2, the Gaussian.
 
 Planted faults
 ==============
@@ -284,7 +284,33 @@ The slow and cold crossing misses the tau row. At −40 °C the NMOS and PMOS th
 Known limits
 ============
 
-After an input of 400 mV or more the preamplifier does not recover within the half period, and the next 1 mV decision is wrong. The pair's common source follows the higher input up to 0.45 V at 800 mV, both input devices turn off when the input returns, and the tail discharges that node with its own current alone while both outputs drift up. The delay bench takes the 200 mV of the second review's case S1 as its full scale. The flash quantizer's outer comparators can see 800 mV, so this stays a listed miss (finding LS3 of ``doc/design_review.rst``, ``tests/test_latch_study.py::test_settling_after_the_largest_input``).
+After an input of 400 mV or more the preamplifier does not recover within the half period, and the next 1 mV decision is wrong. The pair's common source follows the higher input up to 0.45 V at 800 mV, both input devices turn off when the input returns, and the tail discharges that node with its own current alone while both outputs drift up, so the outputs and the cascode sources CA and CB still carry the last input's swing when the latch evaluates. The delay bench takes the 200 mV of the second review's case S1 as its full scale. The flash quantizer's outer comparators can see 800 mV, so this stays a listed miss (finding LS3 of ``doc/design_review.rst``, ``tests/test_latch_study.py::test_settling_after_the_largest_input``).
+
+Probes of the comparator's schematic after commit f536b87, none of which is in the block, show the remedy and its cost. Each ran 1 mV after −800 mV and read PP − PN as CLK rose, where the settled 1 mV gives about 3.96 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Probe
+     - At ss
+     - Cost
+   * - An ideal switch across PP and PN alone, held for 150 ps from CLK falling (the study's attempt)
+     - −11.8 mV, wrong
+     - None
+   * - Ideal switches of 0.2 to 3 kOhm across PP and PN and across CA and CB, for 150 ps
+     - 3.46 to 3.66 mV, right
+     - None
+   * - A PMOS of 2 or 4 um across PP and PN and an NMOS of 2 to 8 um across CA and CB, driven by ideal pulses of 130 or 250 ps
+     - −3.8 to −7.0 mV, wrong, because CA and CB sit near 1 V and the NMOS barely turns on at 1.62 V
+     - None
+   * - The same with a transmission gate of 4 and 4 um across CA and CB, pulses of 250 to 350 ps
+     - 2.80 to 3.26 mV, right
+     - None
+   * - That block with its pulse made from CLK by five inverters of L = 0.3 um and a NOR (512 ps at ss, 349 ps at tt, 231 ps at ff)
+     - 2.64 mV, right, and right at every corner (3.40 to 3.72 mV at tt, ff, sf and fs)
+     - The supply current rose by 37 to 44 uA, to 283 uA at ff, past the 275 uA design budget and the 248 uA that layout review L5 leaves, and the kickback from 0.22 to 3.1 mV at tt
+
+The equalizer of the last probe therefore stays out of the block. A smaller pulse generator and smaller switches, or a pulse taken from the latch's own reset, have to bring its current under the budget first.
 
 Datasheet
 =========

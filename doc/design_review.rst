@@ -179,7 +179,7 @@ The latch study (``doc/latch_study.rst``) was reviewed before the chosen form go
      - The 200 mV case of S1 leaves a residue of 0.462 of 0.5 at ss, and the flash quantizer's outer comparators see up to 800 mV. A run at commit 59d58b2 with 400 mV left 1.73 and the 800 mV case leaves about 19, both wrong decisions, because the preamplifier's outputs and its cascode nodes carry the last input's swing into the next evaluation. An equalizing switch across the preamplifier outputs alone, tried on the working tree, did not remove it.
      - Serious
      - Not fixed in the study. The SKY130 comparator schematic issue's delay bench makes every 1 mV decision right after a full-scale input of the opposite sign, and the preamplifier must recover there, with its internal nodes reset as well as its outputs or with a limited swing.
-     - ``tests/test_latch_study.py::test_settling_after_the_largest_input``, a listed miss. The comparator's delay bench decides 1 mV right after 200 mV at every corner (``doc/comparator.rst``), and a probe of the comparator's schematic at ss on the working tree of commit d9a583d, 1 mV after −400 mV and after −800 mV, held −1.3 mV and −13.2 mV of the wrong sign at the latch's inputs as CLK rose, so the larger inputs stay a listed miss.
+     - ``tests/test_latch_study.py::test_settling_after_the_largest_input``, a listed miss. The comparator's delay bench decides 1 mV right after 200 mV at every corner (``doc/comparator.rst``), and a probe of the comparator's schematic at ss on the working tree of commit d9a583d, 1 mV after −400 mV and after −800 mV, held −1.3 mV and −13.2 mV of the wrong sign at the latch's inputs as CLK rose, so the larger inputs stay a listed miss. The remedy that the probes after commit f536b87 found, and why it is not yet in the block, is in ``doc/comparator.rst`` (Known limits).
    * - LS4
      - The tau fit's rule takes the longest run of local slopes within 25 % of its own fit, so a run can hold a local slope well above the figure, and points near the hysteresis bias the mean of the two signs.
      - Moderate
