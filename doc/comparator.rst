@@ -309,8 +309,11 @@ Probes of the comparator's schematic after commit f536b87, none of which is in t
    * - That block with its pulse made from CLK by five inverters of L = 0.3 um and a NOR (512 ps at ss, 349 ps at tt, 231 ps at ff)
      - 2.64 mV, right, and right at every corner (3.40 to 3.72 mV at tt, ff, sf and fs)
      - The supply current rose by 37 to 44 uA, to 283 uA at ff, past the 275 uA design budget and the 248 uA that layout review L5 leaves, and the kickback from 0.22 to 3.1 mV at tt
+   * - The same block at the least widths (chain and NOR 0.42 um, PMOS 1 um across PP and PN, gate of 2 and 2 um across CA and CB), on a supply of its own
+     - 2.39 mV, right, and 3.45 and 3.62 mV at tt and ff
+     - The block draws 22.4 uA at ff, and the comparator 3.4 uA more from its clock, 265 uA in all
 
-The equalizer of the last probe therefore stays out of the block. A smaller pulse generator and smaller switches, or a pulse taken from the latch's own reset, have to bring its current under the budget first.
+The equalizer therefore stays out of the block. At its least widths it still takes the current at ff from 239 uA to 265 uA, past the 248 uA that L5 allows before the layout's wiring, because its pulse generator and switch gates charge about 25 fF each cycle. A pulse taken from the latch's own reset, with no delay chain, is the next attempt, traded against the supply current.
 
 Datasheet
 =========
