@@ -313,7 +313,7 @@ Probes of the comparator's schematic after commit f536b87, none of which is in t
      - 2.39 mV, right, and 3.45 and 3.62 mV at tt and ff
      - The block draws 22.4 uA at ff, and the comparator 3.4 uA more from its clock, 265 uA in all
 
-The equalizer therefore stays out of the block. At its least widths it still takes the current at ff from 239 uA to 265 uA, past the 248 uA that L5 allows before the layout's wiring, because its pulse generator and switch gates charge about 25 fF each cycle. A pulse taken from the latch's own reset, with no delay chain, is the next attempt, traded against the supply current.
+The equalizer therefore stays out of the block. At its least widths it still takes the current at ff from 239 uA to 265 uA, past the 248 uA that L5 allows before the layout's wiring, because its pulse generator and switch gates charge about 23 fF to the supply each cycle (22.4 uA at 1.98 V and 500 MHz). A pulse taken from the latch's own reset, with no delay chain, is the next attempt, traded against the supply current.
 
 Datasheet
 =========
