@@ -13,10 +13,11 @@ DATASHEET_JOBS ?= 2
 
 .PHONY: $(DATASHEET_KITS:%=datasheet-%)
 
-$(CACE_VENV)/.installed:
+# The runs import the project's own modules too, so the environment also takes the packages that they import
+$(CACE_VENV)/.installed: cace/datasheet.mk
 	rm -rf $(CACE_VENV)
 	$(PYTHON) -m venv $(CACE_VENV)
-	$(CACE_VENV)/bin/pip install --quiet cace==$(CACE_VERSION)
+	$(CACE_VENV)/bin/pip install --quiet cace==$(CACE_VERSION) numpy klayout matplotlib
 	touch $@
 
 # Run CACE on the filled testbenches and check its run. CACE exits 0 on a datasheet that it can't read and on a
