@@ -268,3 +268,25 @@ def test_noise_against_the_estimate_at_tt(tmp_path, monkeypatch):
           f"latch {found['noise_estimate_latch_mv']:.4f}), ratio {found['noise_estimate_ratio']:.3f}")
     assert found["noise_decisions"] < 400
     assert found["noise_estimate_within"] == 1
+
+
+def test_decisions_need_the_supply(tmp_path):
+    """Without the supply the read can't tell a held decision from none, so it refuses."""
+    period, count = 2e-9, 2
+    about = {"period_s": period, "decisions": count, "stop_s": (count + 1) * period}
+    time = np.arange(count + 2) * period
+    (tmp_path / "noise.txt").write_text("".join(f"{t:.9e} 1.8 {t:.9e} 0.0\n" for t in time))
+    with pytest.raises(KeyError):
+        noise.decisions(tmp_path / "noise.txt", about, (-1e-3, 1e-3))
+    print("read without the supply refused")
+
+
+def test_main_without_a_description_key(tmp_path, capsys):
+    description = tmp_path / "noise.json"
+    noise.stimulus.write_description("noise", 2e-9, 3e-15, description,
+                                     {"kit": "sky130", "schematic": "x", "density_deck": "y", "deck": "z"})
+    description.write_text(description.read_text().replace('"noise_input_step_s"', '"other"'))
+    assert noise.main([str(description)]) == 1
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert "has no noise_input_step_s" in error

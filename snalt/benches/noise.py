@@ -19,8 +19,7 @@ BOLTZMANN = 1.380649e-23
 # long-channel 2/3, because velocity saturation raises it.
 GAMMA = 1.0
 
-# The input-referred density of the preamplifier is read at the clock frequency, where its flicker noise has fallen
-# well below its thermal floor
+# Iterations of the Gaussian fit, which converges in under ten on the bench's decisions
 ITERATIONS = 100
 
 
@@ -74,7 +73,8 @@ def run(kit_name, header, netlist, deck, folder, parameters=None, seed=None):
 
 def read_density(path, clock_hz):
     """Input-referred density at the clock frequency (V^2/Hz), the output noise integrated over the band (V^2), and
-    the gain at the lowest frequency, from the .noise spectra of the density deck."""
+    the gain at the lowest frequency, from the .noise spectra of the density deck. The density is read at the clock
+    frequency, where the preamplifier's flicker noise has fallen well below its thermal floor."""
     time, waves = measure.read_wrdata(path, ["inoise", "onoise"])
     frequency, inoise, onoise = time, waves["inoise"], waves["onoise"]
     if not frequency[0] < clock_hz < frequency[-1]:
@@ -199,7 +199,7 @@ def decisions(path, about, ramp):
         if index.size != 1:
             raise NoiseError(f"{path}: no sample at {moment:.9g} s, where cycle {cycle} is read")
         apart = waves["outp"][index[0]] - waves["outn"][index[0]]
-        if abs(apart) < about.get("vdd", 0.0) / 2:
+        if abs(apart) < about["vdd"] / 2:
             raise NoiseError(f"{path}: at {moment:.9g} s the outputs are {apart:.3g} V apart, which holds no decision")
         edge = cycle * period + period / 2
         levels.append(low + (high - low) * edge / about["stop_s"])
@@ -248,7 +248,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         about = stimulus.read_description(args.description)
-        for key in ("kit", "schematic", "density_deck", "deck", "decisions", "noise_step_s", "span_sigmas", "seed"):
+        for key in ("kit", "schematic", "density_deck", "deck", "decisions", "noise_step_s", "noise_input_step_s",
+                    "span_sigmas", "seed"):
             if key not in about:
                 raise NoiseError(f"{args.description}: the description has no {key}")
         found = measure_noise(about, os.environ)
