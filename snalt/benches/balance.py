@@ -9,18 +9,16 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from snalt import measure
-from snalt.benches import clocked, stimulus
+from snalt.benches import runs, clocked, stimulus
 from snalt.sizing import latch_study, spice
 
 KIT = "sky130"
 CORNER = "ss"
 TOLERANCE = 0.35
-JOBS = 2
+JOBS = runs.JOBS
 
-BENCHES = spice.ROOT / "build" / "benches" / KIT
-NETLIST = spice.ROOT / "build" / "netlist" / KIT / "comparator.spice"
-PARAMS = spice.ROOT / "build" / "params" / f"comparator_{KIT}.json"
-FOLDER = spice.ROOT / "build" / "checks" / KIT / "balance"
+BENCHES, NETLIST, PARAMS = runs.BENCHES, runs.NETLIST, runs.PARAMS
+FOLDER = runs.CHECKS / "balance"
 
 # The comparator holds the latch attempt's blocks under the same instance names, so the study's devices around LN
 # apply here unchanged
@@ -147,14 +145,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m snalt.benches.balance",
                                      description="check the regeneration bench's tau against C/gm at the latch's "
                                                  "balanced point, at ss")
-    parser.add_argument("--benches", default=BENCHES, help="folder of the comparator's bench decks")
-    parser.add_argument("--netlist", default=NETLIST, help="the comparator's netlist")
-    parser.add_argument("--params", default=PARAMS, help="the comparator's parameter file")
-    parser.add_argument("--folder", default=FOLDER, help="folder for the runs")
-    parser.add_argument("--jobs", type=int, default=JOBS, help="runs at once")
-    args = parser.parse_args(argv)
-    if args.jobs < 1:
-        parser.error(f"--jobs must be at least 1, got {args.jobs}")
+    runs.add_options(parser, FOLDER)
+    args = runs.parse(parser, argv)
     try:
         result = cross_check(args.folder, args.benches, args.netlist, args.params, args.jobs)
     except (BalanceError, stimulus.StimulusError, spice.SpiceError, OSError) as error:

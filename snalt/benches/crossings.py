@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import re
 import sys
 import time
 import tomllib
@@ -11,16 +10,15 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from snalt import measure
-from snalt.benches import clocked, stimulus
+from snalt.benches import clocked, runs, stimulus
 from snalt.sizing import spice
 
 KIT = "sky130"
-JOBS = 2
+JOBS = runs.JOBS
 
-BENCHES = spice.ROOT / "build" / "benches" / KIT
-NETLIST = spice.ROOT / "build" / "netlist" / KIT / "comparator.spice"
+BENCHES, NETLIST = runs.BENCHES, runs.NETLIST
 LIMITS = spice.ROOT / "signoff" / f"comparator_{KIT}.limits.toml"
-FOLDER = spice.ROOT / "build" / "checks" / KIT / "crossings"
+FOLDER = runs.CHECKS / "crossings"
 BUILD = (f"python3 -m snalt.comparator_schematics {KIT} --params build/params/comparator_{KIT}.json "
          f"--work build/xschem/{KIT}/comparator --netlist build/netlist/{KIT} --benches build/benches/{KIT}")
 
@@ -83,28 +81,8 @@ def limits(path=LIMITS):
 
 def deck(bench, at, benches=BENCHES, netlist=NETLIST):
     """The model header of a corner, the comparator netlist and a bench deck, as one run."""
-    cell = Path(netlist).read_text().splitlines()
-    bench_lines = (Path(benches) / f"{bench}.spice").read_text().splitlines()
-
-    # strip the netlist's own end
-    while cell and not cell[-1].strip():
-        cell.pop()
-    if cell and cell[-1].strip().lower() == ".end":
-        cell.pop()
-
-    # Drop the deck's copy of the cell. ngspice keeps the first definition of a subcircuit and warns on each later
-    # one, so the netlist's copy is used either way.
-    defined = {match[1].lower() for line in cell if (match := re.match(r"\s*\.subckt\s+(\S+)", line, re.I))}
-    kept, inside = [], False
-    for line in bench_lines:
-        match = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
-        if match and match[1].lower() in defined:
-            inside = True
-        elif inside and re.match(r"\s*\.ends\b", line, re.I):
-            inside = False
-            continue
-        if not inside:
-            kept.append(line)
+    cell = runs.cell_lines(netlist)
+    kept = runs.bench_lines(Path(benches) / f"{bench}.spice", cell)
     title = f"* {bench} bench, {KIT} comparator at the {at['name']} crossing"
     return "\n".join([title, *spice.header(KIT, at), "", *cell, "", *kept]) + "\n"
 
@@ -231,13 +209,8 @@ def main(argv=None):
     parser.add_argument("--crossing", action="extend", nargs="+", choices=[row["name"] for row in CROSSINGS],
                         metavar="NAME", help="crossing to run, repeatable (default all)")
     parser.add_argument("--out", help="JSON file for the rows")
-    parser.add_argument("--benches", default=BENCHES, help="folder of the comparator's bench decks")
-    parser.add_argument("--netlist", default=NETLIST, help="the comparator's netlist")
-    parser.add_argument("--folder", default=FOLDER, help="folder for the runs")
-    parser.add_argument("--jobs", type=int, default=JOBS, help=f"runs at once (default {JOBS})")
-    args = parser.parse_args(argv)
-    if args.jobs < 1:
-        parser.error(f"--jobs must be at least 1, got {args.jobs}")
+    runs.add_options(parser, FOLDER, params=False)
+    args = runs.parse(parser, argv)
 
     start = time.monotonic()
     try:

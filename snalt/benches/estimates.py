@@ -10,12 +10,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from snalt import measure
-from snalt.benches import balance, clocked, stimulus
+from snalt.benches import runs, balance, clocked, stimulus
 from snalt.sizing import latch_study, spice
 
 KIT = "sky130"
 CORNERS = ("tt", "ss")
-JOBS = 2
+JOBS = runs.JOBS
 
 # Each estimate runs under its bench, because it leaves out what a hand count can't see. The supply estimate misses
 # short-circuit current and the keepers' fight, about 11 to 13 % at ss, tt and ff. The delay estimate misses the
@@ -25,10 +25,8 @@ JOBS = 2
 SUPPLY_TOLERANCE = 0.25
 DELAY_TOLERANCE = 0.35
 
-BENCHES = spice.ROOT / "build" / "benches" / KIT
-NETLIST = spice.ROOT / "build" / "netlist" / KIT / "comparator.spice"
-PARAMS = spice.ROOT / "build" / "params" / f"comparator_{KIT}.json"
-FOLDER = spice.ROOT / "build" / "checks" / KIT / "estimates"
+BENCHES, NETLIST, PARAMS = runs.BENCHES, runs.NETLIST, runs.PARAMS
+FOLDER = runs.CHECKS / "estimates"
 
 # Input of the decided operating point, far past any offset, and its clock edge and the time after it at which every
 # node of the comparator has settled at a rail
@@ -481,14 +479,8 @@ def main(argv=None):
                                                  f"of the budget table, within {DELAY_TOLERANCE:.0%} and "
                                                  f"{SUPPLY_TOLERANCE:.0%}")
     parser.add_argument("--corner", action="append", help=f"corner to check, repeatable (default {', '.join(CORNERS)})")
-    parser.add_argument("--benches", default=BENCHES, help="folder of the comparator's bench decks")
-    parser.add_argument("--netlist", default=NETLIST, help="the comparator's netlist")
-    parser.add_argument("--params", default=PARAMS, help="the comparator's parameter file")
-    parser.add_argument("--folder", default=FOLDER, help="folder for the runs")
-    parser.add_argument("--jobs", type=int, default=JOBS, help="runs at once")
-    args = parser.parse_args(argv)
-    if args.jobs < 1:
-        parser.error(f"--jobs must be at least 1, got {args.jobs}")
+    runs.add_options(parser, FOLDER)
+    args = runs.parse(parser, argv)
     failed = False
     try:
         for result in cross_check(args.corner or CORNERS, args.folder, args.benches, args.netlist, args.params,

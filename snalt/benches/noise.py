@@ -3,14 +3,13 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from snalt import measure
-from snalt.benches import stimulus
+from snalt.benches import runs, stimulus
 from snalt.sizing import latch_study, spice
 
 BOLTZMANN = 1.380649e-23
@@ -40,33 +39,20 @@ def against_estimate(sigma, estimate, tolerance=ESTIMATE_TOLERANCE):
     return ratio, abs(ratio - 1) <= tolerance
 
 
-def cell_lines(path):
-    """A netlist file's lines for a deck, without the .end that xschem writes after its subcircuits."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise NoiseError(f"{path}: the netlist can't be read ({error.strerror})") from None
-    return [line for line in lines if line.strip().lower() != ".end"]
-
-
-def deck_lines(path):
-    """A bench deck's lines without its own copy of the cells, whose netlist the run includes instead."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise NoiseError(f"{path}: the bench deck can't be read ({error.strerror})") from None
-    return re.sub(r"(?ims)^\.subckt\b.*?^\.ends\b[^\n]*\n", "", text).splitlines()
-
-
 def run(kit_name, header, netlist, deck, folder, parameters=None, seed=None):
     """Run one bench deck after the corner's models and the comparator's netlist; returns its printed figures."""
     if not Path(header).is_file():
         raise NoiseError(f"{header}: the model header is missing")
-    lines = [f"* comparator noise, {Path(deck).stem}", f".include {Path(header).resolve()}", *cell_lines(netlist)]
+    try:
+        cell = runs.cell_lines(netlist)
+        bench = runs.bench_lines(deck, cell)
+    except OSError as error:
+        raise NoiseError(f"{error.filename}: the netlist or bench deck can't be read ({error.strerror})") from None
+    lines = [f"* comparator noise, {Path(deck).stem}", f".include {Path(header).resolve()}", *cell]
     lines += [f".param {name}={value:.6g}" for name, value in (parameters or {}).items()]
     if seed is not None:
         lines.append(f".option seed={seed}")
-    lines += deck_lines(deck)[1:]
+    lines += bench[1:]
     stdout = spice.run(kit_name, "\n".join(lines), folder)
     return dict(spice.figures(stdout))
 

@@ -8,19 +8,17 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from snalt.benches import stimulus
+from snalt.benches import runs, stimulus
 from snalt.sizing import latch_study, spice
 
 KIT = "sky130"
 CORNER = "tt"
 SEEDS = (1, 2, 3, 4, 5)
 TOLERANCE_MV = 0.3
-JOBS = 2
+JOBS = runs.JOBS
 
-BENCHES = spice.ROOT / "build" / "benches" / KIT
-NETLIST = spice.ROOT / "build" / "netlist" / KIT / "comparator.spice"
-PARAMS = spice.ROOT / "build" / "params" / f"comparator_{KIT}.json"
-FOLDER = spice.ROOT / "build" / "checks" / KIT / "servo"
+BENCHES, NETLIST, PARAMS = runs.BENCHES, runs.NETLIST, runs.PARAMS
+FOLDER = runs.CHECKS / "servo"
 
 # Gear the servo down from 1 mV to 20 uV a cycle. It then reaches 20 mV from 0 V on its own, without the offset
 # bench's figure to start from, and each gear travels at least twice as far as the input can lie from the trip point
@@ -189,14 +187,8 @@ def main(argv=None):
                                      description="check the offset bench against an integrating input servo on "
                                                  "fixed seeds at tt")
     parser.add_argument("--seed", type=int, action="append", help="mismatch seed (default 1 to 5)")
-    parser.add_argument("--benches", default=BENCHES, help="folder of the comparator's bench decks")
-    parser.add_argument("--netlist", default=NETLIST, help="the comparator's netlist")
-    parser.add_argument("--params", default=PARAMS, help="the comparator's parameter file")
-    parser.add_argument("--folder", default=FOLDER, help="folder for the runs")
-    parser.add_argument("--jobs", type=int, default=JOBS, help="runs at once")
-    args = parser.parse_args(argv)
-    if args.jobs < 1:
-        parser.error(f"--jobs must be at least 1, got {args.jobs}")
+    runs.add_options(parser, FOLDER)
+    args = runs.parse(parser, argv)
     start = time.monotonic()
     failures = 0
     try:
