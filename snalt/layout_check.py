@@ -18,6 +18,9 @@ ENDS = ("lower end", "upper end")
 # Kinds of row a structure may declare: MOS fingers by default, or resistor segments
 ROW_KINDS = ("mos", "resistor")
 
+# The gates that each kind of ring guards
+GATE_KINDS = {"ptap": "NMOS", "ntap": "PMOS"}
+
 
 class InputError(ValueError):
     pass
@@ -128,6 +131,14 @@ def read_structure(path):
         hole, outer = ring["hole"], ring["outer"]
         if not (outer[0] < hole[0] and outer[1] < hole[1] and hole[2] < outer[2] and hole[3] < outer[3]):
             raise InputError(f"{path}: {where} has its hole {hole} not inside its outer box {outer}")
+        if "guards" in ring:
+            guards = ring["guards"]
+            if not isinstance(guards, list) or not guards:
+                raise InputError(f"{path}: {where} has a bad 'guards': {guards!r}, expected a list of boxes")
+            for index, box in enumerate(guards, start=1):
+                if not is_box(box):
+                    raise InputError(f"{path}: {where} has a bad 'guards' box {index}: {box!r}, "
+                                     f"expected [left, bottom, right, top] in um")
     for number, row in enumerate(data["rows"], start=1):
         where = f"row {number}"
         if not isinstance(row, dict):
@@ -139,6 +150,8 @@ def read_structure(path):
             raise InputError(f"{path}: {where} has a bad 'order': {row['order']!r}, expected one letter per finger")
         if row.get("kind", "mos") not in ROW_KINDS:
             raise InputError(f"{path}: {where} has a bad 'kind': {row['kind']!r}, expected one of {', '.join(ROW_KINDS)}")
+        if "box" in row and not is_box(row["box"]):
+            raise InputError(f"{path}: {where} has a bad 'box': {row['box']!r}, expected [left, bottom, right, top] in um")
     return data, kit
 
 
@@ -153,14 +166,19 @@ def expect(path, where, table, key, kind):
     elif kind == "number":
         good = is_number(value)
     else:
-        good = (isinstance(value, list) and len(value) == 4 and all(is_number(item) for item in value)
-                and value[0] < value[2] and value[1] < value[3])
+        good = is_box(value)
     if not good:
         raise InputError(f"{path}: {where} has a bad '{key}': {value!r}")
 
 
 def is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def is_box(value):
+    """Whether a value is [left, bottom, right, top] with its sides in order."""
+    return (isinstance(value, list) and len(value) == 4 and all(is_number(item) for item in value)
+            and value[0] < value[2] and value[1] < value[3])
 
 
 def um(value, dbu):
@@ -185,15 +203,30 @@ def inner_point(polygon):
     return db.Point(x, y)
 
 
-def hole_around(region, hole):
-    """The hole of a merged polygon of the region that contains the given box, or None."""
+def openings(polygon):
+    """Every hole of a polygon, each as a region of its own."""
+    return [db.Region(db.Polygon(list(polygon.each_point_hole(number)))) for number in range(polygon.holes())]
+
+
+def opening_around(region, hole, outer, others):
+    """The innermost opening of the region around a declared hole, with its polygon and the reason it was refused.
+
+    An opening that holds another declared hole or leaves the ring's outer box is refused, because a cut in the
+    rung between two holes of a shared ring merges their openings into one that holds both.
+    """
     target = db.Region(hole)
-    for polygon in region.merged().each():
-        for number in range(polygon.holes()):
-            opening = db.Region(db.Polygon(list(polygon.each_point_hole(number))))
-            if (target - opening).is_empty():
-                return opening
-    return None
+    around = [(opening, polygon) for polygon in region.merged().each() for opening in openings(polygon)
+              if (target - opening).is_empty()]
+    if not around:
+        return None, None, None
+    opening, polygon = min(around, key=lambda pair: pair[0].area())
+
+    # refuse a merged or oversized opening
+    held = [number for number, other in others if (db.Region(other) - opening).is_empty()]
+    beyond = not (opening - db.Region(outer)).is_empty()
+    if held or beyond:
+        return None, None, (opening.bbox(), held, beyond)
+    return opening, db.Region(polygon), None
 
 
 def gaps(region, outer, hole):
@@ -225,6 +258,7 @@ class Cell:
     def run(self):
         self.connect()
         rings = self.check_rings()
+        self.check_gates(rings)
         rows, dummies = self.check_rows(rings)
         if self.failures:
             return self.failures, ""
@@ -301,47 +335,68 @@ class Cell:
         return found.cluster_id if found is not None else None
 
     def check_rings(self):
-        """Check every declared ring; returns each ring's tap nets and hole."""
+        """Check every declared ring; returns each ring's tap nets and opening."""
         dbu = self.dbu
+        tap_name = self.named("tap")
         taps = self.region("tap")
         declared = self.structure["rings"]
-        if taps.count() != len(declared):
-            where = " at " + ", ".join(place(polygon.bbox(), dbu) for polygon in taps.each()) if taps.count() else ""
-            self.fail(f"{taps.count()} tap polygon(s) in the layout{where}, the structure declares {len(declared)} ring(s)")
+        holes = [(number, self.box(ring["hole"])) for number, ring in enumerate(declared, start=1)]
+        bands = db.Region()
+        for ring in declared:
+            bands += db.Region(self.box(ring["outer"])) - db.Region(self.box(ring["hole"]))
+        bands.merge()
 
+        # check every tap lies in a declared band, and count the openings against the rings
+        for polygon in taps.each():
+            piece = db.Region(polygon)
+            beyond = piece - bands
+            if (piece & bands).is_empty():
+                self.fail(f"{tap_name} at {place(polygon.bbox(), dbu)} lies in the band of no declared ring")
+            elif not beyond.is_empty():
+                self.fail(f"{tap_name} at {place(polygon.bbox(), dbu)} reaches beyond the declared ring bands "
+                          f"at {place(beyond.bbox(), dbu)}")
+        drawn = [opening for polygon in taps.each() for opening in openings(polygon)]
+        if len(drawn) != len(declared):
+            where = " at " + ", ".join(place(opening.bbox(), dbu) for opening in drawn) if drawn else ""
+            self.fail(f"{len(drawn)} {tap_name} opening(s) in the layout{where}, the structure declares {len(declared)} ring(s)")
+
+        poly, diff = self.region("poly"), self.region("diff")
+        devices = self.gates() + self.bodies()
         rings = []
         for number, ring in enumerate(declared, start=1):
             name = f"ring {number} ({ring['kind']} {ring['net']})"
             outer, hole = self.box(ring["outer"]), self.box(ring["hole"])
+            others = [(other, box) for other, box in holes if other != number]
             band = db.Region(outer) - db.Region(hole)
-            tap = taps.interacting(band)
+            tap = taps.overlapping(band)
             if tap.is_empty():
-                self.fail(f"{name}: no {self.named('tap')} in the declared band {place(outer, dbu)} around the hole {place(hole, dbu)}")
-                rings.append({"ring": ring, "nets": set(), "hole": db.Region(hole)})
+                self.fail(f"{name}: no {tap_name} in the declared band {place(outer, dbu)} around the hole {place(hole, dbu)}")
+                rings.append({"ring": ring, "number": number, "nets": set(), "hole": db.Region(hole)})
                 continue
-            for polygon in tap.each():
-                if not outer.contains(polygon.bbox().p1) or not outer.contains(polygon.bbox().p2):
-                    self.fail(f"{name}: {self.named('tap')} at {place(polygon.bbox(), dbu)} reaches beyond the declared outer box {place(outer, dbu)}")
 
-            # find the tap loop
-            opening = hole_around(tap, hole)
+            # find the ring's own tap loop
+            opening, own = self.close(name, "tap", tap, outer, hole, others)
             if opening is None:
-                for gap in gaps(tap, outer, hole):
-                    self.fail(f"{name}: {self.named('tap')} is not closed around the hole, gap at {place(gap, dbu)}")
                 area, opening = band, db.Region(hole)
             else:
-                area = tap
+                area, tap = own, own
 
             # check the ring metals within the tap loop
             for metal in self.kit.RING_METALS:
-                covered = self.region(metal) & area
-                if hole_around(covered, hole) is None:
-                    for gap in gaps(covered, outer, hole):
-                        self.fail(f"{name}: {self.named(metal)} is not closed around the hole, gap at {place(gap, dbu)}")
+                self.close(name, metal, self.region(metal) & area, outer, hole, others)
 
-            # check the devices are inside the hole
-            for layer in ("poly", "diff"):
-                for polygon in self.region(layer).not_inside(opening).each():
+            # check the guarded devices are inside the opening
+            shapes = {"poly": poly, "diff": diff}
+            if "guards" in ring:
+                guarded = db.Region()
+                for values in ring["guards"]:
+                    box = self.box(values)
+                    guarded.insert(box)
+                    if devices.overlapping(db.Region(box)).is_empty():
+                        self.fail(f"{name}: declared box with no device at {place(box, dbu)}")
+                shapes = {layer: region.overlapping(guarded) for layer, region in shapes.items()}
+            for layer, region in shapes.items():
+                for polygon in region.not_inside(opening).each():
                     self.fail(f"{name}: {self.named(layer)} at {place(polygon.bbox(), dbu)} is outside the hole {place(opening.bbox(), dbu)}")
 
             # find the rail net and its label
@@ -351,8 +406,44 @@ class Cell:
                 found = ", ".join(sorted(labels)) or "none"
                 self.fail(f"{name}: the tap's net carries no {ring['net']} label (labels: {found}), "
                           f"tap at {place(tap.bbox(), dbu)}")
-            rings.append({"ring": ring, "nets": nets, "hole": opening})
+            rings.append({"ring": ring, "number": number, "nets": nets, "hole": opening})
         return rings
+
+    def close(self, name, layer, region, outer, hole, others):
+        """Find a ring's own opening on one layer, failing where it is not closed; returns the opening and its polygon."""
+        dbu = self.dbu
+        opening, polygon, refused = opening_around(region, hole, outer, others)
+        if opening is not None:
+            return opening, polygon
+        if refused is not None:
+            box, held, beyond = refused
+            reasons = [f"holds the hole of ring {number}" for number in held]
+            if beyond:
+                reasons.append(f"reaches beyond the outer box {place(outer, dbu)}")
+            self.fail(f"{name}: the {self.named(layer)} opening at {place(box, dbu)} {join(reasons)}")
+        found = gaps(region, outer, hole)
+        for gap in found:
+            self.fail(f"{name}: {self.named(layer)} is not closed around the hole, gap at {place(gap, dbu)}")
+        if not found and refused is None:
+            self.fail(f"{name}: {self.named(layer)} has no opening around the hole {place(hole, dbu)}")
+        return None, None
+
+    def check_gates(self, rings):
+        """Check that every gate lies in the opening of a declared ring of its own type."""
+        dbu = self.dbu
+        gates = self.gates()
+        nwell = self.region("nwell")
+        for kind, mos in GATE_KINDS.items():
+            selected = gates.overlapping(nwell) if mos == "PMOS" else gates.not_overlapping(nwell)
+            own = db.Region()
+            for ring in rings:
+                if ring["ring"]["kind"] == kind:
+                    own += ring["hole"]
+            for gate in selected.not_inside(own).each():
+                where = [ring for ring in rings if ring["ring"]["kind"] != kind and db.Region(gate).inside(ring["hole"]).count()]
+                inside = (f"lies in ring {where[0]['number']} ({where[0]['ring']['kind']} {where[0]['ring']['net']}) and in no {kind} ring"
+                          if where else f"lies in no {kind} ring")
+                self.fail(f"{mos} gate at {place(gate.bbox(), dbu)} {inside}")
 
     def rail(self, rings, net_name):
         """Nets a dummy may tie to: the taps of the rings on its net, or the labelled net when no ring is declared."""
@@ -360,15 +451,23 @@ class Cell:
             return set().union(*(ring["nets"] for ring in rings if ring["ring"]["net"] == net_name))
         return {net for net, labels in self.labels.items() if net_name in labels}
 
+    def gates(self):
+        """Every gate, poly over diffusion."""
+        return (self.region("poly") & self.region("diff")).merged()
+
+    def bodies(self):
+        """Every resistor body, the kit's resistor marker over each body."""
+        if "poly_res" not in self.kit.LAYERS:
+            return db.Region()
+        return self.region("poly_res")
+
     def gate_rows(self):
         """Gates grouped by equal bottom and top, upper row first, each left to right."""
-        return self.rows_of(self.region("poly") & self.region("diff"))
+        return self.rows_of(self.gates())
 
     def segment_rows(self):
-        """Resistor bodies, the kit's resistor marker over each body, grouped like the gates."""
-        if "poly_res" not in self.kit.LAYERS:
-            return []
-        return self.rows_of(self.region("poly_res"))
+        """Resistor bodies grouped like the gates."""
+        return self.rows_of(self.bodies())
 
     @staticmethod
     def rows_of(region):
@@ -397,12 +496,12 @@ class Cell:
 
     def check_rows(self, rings):
         """Check the finger or segment count and the dummies of every row; returns the rows and dummies checked."""
-        declared = self.structure["rows"]
+        declared = list(enumerate(self.structure["rows"], start=1))
         groups = (
-            ([row for row in declared if row.get("kind", "mos") == "mos"], self.gate_rows(), self.terminals,
-             TERMINALS, "gates", "finger"),
-            ([row for row in declared if row.get("kind") == "resistor"], self.segment_rows(), self.ends,
-             ENDS, "resistor segments", "segment"),
+            ([(number, row) for number, row in declared if row.get("kind", "mos") == "mos"], self.gates(),
+             self.terminals, TERMINALS, "gates", "finger"),
+            ([(number, row) for number, row in declared if row.get("kind") == "resistor"], self.bodies(),
+             self.ends, ENDS, "resistor segments", "segment"),
         )
         rows = dummies = 0
         for group in groups:
@@ -410,53 +509,91 @@ class Cell:
             rows, dummies = rows + counted[0], dummies + counted[1]
         return rows, dummies
 
-    def check_group(self, rings, declared, found, probe, terminals, what, item):
-        """Check the declared rows of one kind against the rows found of that kind."""
+    def check_group(self, rings, declared, items, probe, terminals, what, item):
+        """Find the declared rows of one kind, by their boxes and then by height, and judge each one."""
         dbu = self.dbu
-        if len(found) != len(declared):
-            where = ", ".join(f"y {um(row[0].bbox().bottom, dbu)}..{um(row[0].bbox().top, dbu)} um" for row in found) or "none"
-            self.fail(f"{len(found)} row(s) of {what} in the layout ({where}), the structure declares {len(declared)}")
+        found = []
+
+        # take the rows declared by their boxes
+        boxes = db.Region()
+        for number, row in declared:
+            if "box" not in row:
+                continue
+            box = self.box(row["box"])
+            boxes.insert(box)
+            inside = items.inside(db.Region(box))
+            for polygon in items.overlapping(db.Region(box)).not_inside(db.Region(box)).each():
+                self.fail(f"row {number}: {item} at {place(polygon.bbox(), dbu)} crosses the row's box {place(box, dbu)}")
+            if inside.is_empty():
+                self.fail(f"row {number}: declared box with no {what} at {place(box, dbu)}")
+                continue
+            shapes = sorted(inside.each(), key=lambda polygon: polygon.bbox().left)
+            spans = sorted({(polygon.bbox().bottom, polygon.bbox().top) for polygon in shapes})
+            if len(spans) > 1:
+                heights = ", ".join(f"y {um(bottom, dbu)}..{um(top, dbu)} um" for bottom, top in spans)
+                self.fail(f"row {number} in its box {place(box, dbu)}: its {what} do not share one bottom and top ({heights})")
+                continue
+            found.append((number, row, shapes, f"row {number} in its box {place(box, dbu)}"))
+
+        # group the other items by height
+        loose = [(number, row) for number, row in declared if "box" not in row]
+        heights = self.rows_of(items.not_inside(boxes))
+        if len(heights) != len(loose):
+            where = ", ".join(f"y {um(row[0].bbox().bottom, dbu)}..{um(row[0].bbox().top, dbu)} um" for row in heights) or "none"
+            if boxes.is_empty():
+                self.fail(f"{len(heights)} row(s) of {what} in the layout ({where}), the structure declares {len(loose)}")
+            else:
+                self.fail(f"{len(heights)} row(s) of {what} in the layout outside the declared row boxes ({where}), "
+                          f"the structure declares {len(loose)} without a box")
+        for (number, row), shapes in zip(loose, heights):
+            span = shapes[0].bbox()
+            found.append((number, row, shapes, f"row {number} at y {um(span.bottom, dbu)}..{um(span.top, dbu)} um"))
 
         dummies = 0
-        for number, (row, shapes) in enumerate(zip(declared, found), start=1):
-            order, net_name = row["order"], row["dummy_net"]
-            span = shapes[0].bbox()
-            name = f"row {number} at y {um(span.bottom, dbu)}..{um(span.top, dbu)} um"
-            rail = self.rail(rings, net_name)
-            if not rail:
-                self.fail(f"{name}: no ring or labelled net carries the dummy net {net_name}")
-
-            # check the declared ends and the count
-            for side, letter in zip(SIDES, (order[0], order[-1])):
-                if letter != "D":
-                    self.fail(f"{name}: order {order} does not end in a dummy (D) at the {side} end")
-            if len(shapes) != len(order):
-                self.fail(f"{name}: {len(shapes)} {item}(s) in the layout, order {order} declares {len(order)}")
-
-            # check the declared dummies where the count agrees, else only the row ends
-            if len(shapes) == len(order):
-                wanted = [(index, shapes[index]) for index, letter in enumerate(order) if letter == "D"]
-            else:
-                ends = {0: shapes[0], len(order) - 1: shapes[-1]}
-                wanted = [(index, shape) for index, shape in ends.items() if order[index] == "D"]
-            for index, shape in wanted:
-                if index == 0:
-                    label = "left"
-                elif index == len(order) - 1:
-                    label = "right"
-                else:
-                    label = f"{item} {index + 1}"
-                nets = probe(shape)
-                loose = [terminal for terminal in terminals if nets[terminal] is None or nets[terminal] not in rail]
-                where = spot(shape.bbox().center(), dbu)
-                if not loose:
-                    dummies += 1
-                elif label in SIDES and (len(loose) == len(terminals) or len(shapes) != len(order)):
-                    # an end off the rail in a row short of its count is an active one, the dummy is gone
-                    self.fail(f"{name}: no dummy at the {label} end, the end {item} at {where} has its {join(loose)} off {net_name}")
-                else:
-                    self.fail(f"{name}: {label} dummy at {where} has its {join(loose)} not tied to {net_name}")
+        for number, row, shapes, name in found:
+            dummies += self.check_row(rings, row, shapes, name, probe, terminals, item)
         return len(found), dummies
+
+    def check_row(self, rings, row, shapes, name, probe, terminals, item):
+        """Check one row's ends and dummies; returns the dummies tied to the rail."""
+        dbu = self.dbu
+        order, net_name = row["order"], row["dummy_net"]
+        rail = self.rail(rings, net_name)
+        if not rail:
+            self.fail(f"{name}: no ring or labelled net carries the dummy net {net_name}")
+
+        # check the declared ends and the count
+        for side, letter in zip(SIDES, (order[0], order[-1])):
+            if letter != "D":
+                self.fail(f"{name}: order {order} does not end in a dummy (D) at the {side} end")
+        if len(shapes) != len(order):
+            self.fail(f"{name}: {len(shapes)} {item}(s) in the layout, order {order} declares {len(order)}")
+
+        # check the declared dummies where the count agrees, else only the row ends
+        if len(shapes) == len(order):
+            wanted = [(index, shapes[index]) for index, letter in enumerate(order) if letter == "D"]
+        else:
+            ends = {0: shapes[0], len(order) - 1: shapes[-1]}
+            wanted = [(index, shape) for index, shape in ends.items() if order[index] == "D"]
+        dummies = 0
+        for index, shape in wanted:
+            if index == 0:
+                label = "left"
+            elif index == len(order) - 1:
+                label = "right"
+            else:
+                label = f"{item} {index + 1}"
+            nets = probe(shape)
+            loose = [terminal for terminal in terminals if nets[terminal] is None or nets[terminal] not in rail]
+            where = spot(shape.bbox().center(), dbu)
+            if not loose:
+                dummies += 1
+            elif label in SIDES and (len(loose) == len(terminals) or len(shapes) != len(order)):
+                # an end off the rail in a row short of its count is an active one, the dummy is gone
+                self.fail(f"{name}: no dummy at the {label} end, the end {item} at {where} has its {join(loose)} off {net_name}")
+            else:
+                self.fail(f"{name}: {label} dummy at {where} has its {join(loose)} not tied to {net_name}")
+        return dummies
 
 
 def join(words):

@@ -401,3 +401,343 @@ def test_row_kind_must_match(built, tmp_path, name, kind):
     found, declared = ("gates", "resistor segments") if kind == "resistor" else ("resistor segments", "gates")
     assert any(f"1 row(s) of {found} in the layout" in line and "declares 0" in line for line in failures)
     assert any(f"0 row(s) of {declared} in the layout (none)" in line and "declares 1" in line for line in failures)
+
+
+# Blocks drawn in code, in nm: ring band, hole beyond its rows, finger length, pitch, width and diffusion ends
+BAND = 300
+MARGIN = 600
+LENGTH = 200
+PITCH = 800
+WIDTH = 1000
+END = 400
+ORDER = "DUUUUD"
+CONTACT = 170
+
+
+def finger_box(x, y, count):
+    """Diffusion and poly extent of a row of fingers with its bottom left diffusion corner at (x, y)."""
+    return db.Box(x, y - 200, x + 2 * END + (count - 1) * PITCH + LENGTH, y + WIDTH + 600)
+
+
+class Block:
+    """A block of rings and rows drawn in code on one kit, with its declared structure."""
+
+    def __init__(self, kit_name):
+        self.kit = kits.load(kit_name)
+        self.layout = db.Layout()
+        self.layout.dbu = self.kit.DBU
+        self.cell = self.layout.create_cell("block")
+        self.structure = {"cell": "block", "kit": kit_name, "rings": [], "rows": []}
+
+    def draw(self, name, shape):
+        self.cell.shapes(self.layout.layer(*self.kit.LAYERS[name])).insert(shape)
+
+    def named(self, role):
+        return getattr(self.kit, "LAYER_NAMES", {}).get(role, role)
+
+    def um(self, box):
+        return [round(value * self.layout.dbu, 3) for value in (box.left, box.bottom, box.right, box.top)]
+
+    def place(self, box):
+        return layout_check.place(box, self.layout.dbu)
+
+    def contact(self, x, y):
+        self.draw("licon", db.Box(x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2))
+
+    def row(self, x, y, tie, mos="NMOS", order=ORDER, net="VSS", boxed=False):
+        """Draw a row of fingers whose dummies are tied down or up to the ring band at y = tie; returns its box."""
+        box = finger_box(x, y, len(order))
+        diff = db.Box(x, y, box.right, y + WIDTH)
+        self.draw("diff", diff)
+        self.draw("psdm" if mos == "PMOS" else "nsdm", diff.enlarged(100, 100))
+        if mos == "PMOS":
+            self.draw("nwell", diff.enlarged(300, 300))
+
+        # draw the fingers, and tie each dummy's gate and both sides to the rail's li
+        middle = y + WIDTH // 2
+        for index, letter in enumerate(order):
+            left = x + END + index * PITCH
+            self.draw("poly", db.Box(left, y - 200, left + LENGTH, y + WIDTH + 600))
+            if letter != "D":
+                continue
+            head = y + WIDTH + 385
+            before = x + END // 2 if index == 0 else left - (PITCH - LENGTH) // 2
+            after = box.right - END // 2 if index == len(order) - 1 else left + LENGTH + (PITCH - LENGTH) // 2
+            for point in ((left + LENGTH // 2, head), (before, middle), (after, middle)):
+                self.contact(*point)
+            self.draw("li", db.Box(before - 135, min(middle - 135, tie), after + 135, max(head + 135, tie)))
+
+        device = self.kit.DEVICES["pfet" if mos == "PMOS" else "nfet"]
+        row = {"order": order, "device": device, "w_um": WIDTH / 1000, "l_um": LENGTH / 1000, "dummy_net": net}
+        if boxed:
+            row["box"] = self.um(box)
+        self.structure["rows"].append(row)
+        return box
+
+    def ring(self, kind, net, holes, guards=None):
+        """Draw one tap loop around every hole, a ladder where holes are stacked a band apart, and declare a ring for each."""
+        outers = [hole.enlarged(BAND, BAND) for hole in holes]
+        band = db.Region()
+        for outer in outers:
+            band.insert(outer)
+        band.merge()
+        for hole in holes:
+            band -= db.Region(hole)
+        for name in ("tap", "li", "met1"):
+            self.draw(name, band)
+
+        # draw the implant and well, a tap contact on each bottom band and the rail's label
+        self.draw("psdm" if kind == "ptap" else "nsdm", band.sized(100))
+        if kind == "ntap":
+            for outer in outers:
+                self.draw("nwell", outer.enlarged(300, 300))
+        for hole in holes:
+            self.contact(hole.left + 400, hole.bottom - BAND // 2)
+        self.cell.shapes(self.layout.layer(*self.kit.LAYERS["li_label"])).insert(
+            db.Text(net, db.Trans(db.Point(holes[0].left + 200, holes[0].bottom - BAND // 2))))
+
+        for index, (hole, outer) in enumerate(zip(holes, outers)):
+            ring = {"kind": kind, "net": net, "hole": self.um(hole), "outer": self.um(outer)}
+            if guards is not None:
+                ring["guards"] = [self.um(box) for box in guards[index]]
+            self.structure["rings"].append(ring)
+
+    def erase(self, box, names=None):
+        """Clear a box out of the named layers, or out of every layer; labels stay."""
+        if names is None:
+            indexes = self.layout.layer_indexes()
+        else:
+            indexes = [self.layout.layer(*self.kit.LAYERS[name]) for name in names]
+        for index in indexes:
+            erase_shapes(self.cell.shapes(index), box)
+
+    def write(self, folder, name):
+        gds, structure = folder / f"{name}.gds", folder / f"{name}.json"
+        self.layout.write(str(gds))
+        structure.write_text(json.dumps(self.structure, indent=2))
+        return gds, structure
+
+    def check(self, folder, name):
+        failures = layout_check.check(*self.write(folder, name))
+        print(f"{self.kit.NAME} {name}:")
+        report(failures)
+        return failures
+
+
+def two_rings(kit_name):
+    """An NMOS row in a p-tap ring beside a PMOS row in an n-well ring, at the same height; returns the block, holes and rows."""
+    block = Block(kit_name)
+    nmos = finger_box(0, 0, len(ORDER))
+    nmos_hole = nmos.enlarged(MARGIN, MARGIN)
+    pmos = finger_box(nmos_hole.right + 3000 + MARGIN, 0, len(ORDER))
+    pmos_hole = pmos.enlarged(MARGIN, MARGIN)
+    block.row(nmos.left, 0, nmos_hole.bottom - BAND // 2, boxed=True)
+    block.row(pmos.left, 0, pmos_hole.bottom - BAND // 2, "PMOS", net="VDD", boxed=True)
+    block.ring("ptap", "VSS", [nmos_hole], guards=[[nmos]])
+    block.ring("ntap", "VDD", [pmos_hole], guards=[[pmos]])
+    return block, [nmos_hole, pmos_hole], [nmos, pmos]
+
+
+def ladder(kit_name):
+    """Two NMOS rows stacked in one p-tap ladder, a rung between their holes; returns the block, holes and rows."""
+    block = Block(kit_name)
+    lower = finger_box(0, 0, len(ORDER))
+    lower_hole = lower.enlarged(MARGIN, MARGIN)
+    upper_y = lower_hole.top + BAND + MARGIN + 200
+    upper = finger_box(0, upper_y, len(ORDER))
+    upper_hole = upper.enlarged(MARGIN, MARGIN)
+    block.row(0, 0, lower_hole.bottom - BAND // 2)
+    block.row(0, upper_y, upper_hole.bottom - BAND // 2)
+    block.ring("ptap", "VSS", [lower_hole, upper_hole], guards=[[lower], [upper]])
+    return block, [lower_hole, upper_hole], [lower, upper]
+
+
+def rung(holes):
+    """A slot one grid step wide across the rung between two stacked holes, a third of the way along."""
+    lower, upper = holes
+    x = (lower.left + lower.width() // 3) // SLOT * SLOT
+    return db.Box(x, lower.top, x + SLOT, upper.bottom)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_block_with_two_rings_passes(tmp_path, kit_name):
+    block, _, _ = two_rings(kit_name)
+    assert block.check(tmp_path, "two_rings") == []
+
+    # expect the command to pass the block and count both rings and rows
+    gds, structure = block.write(tmp_path, "two_rings")
+    result = check_cli(gds, "--structure", structure)
+    assert result.returncode == 0
+    print(result.stdout.strip())
+    assert "pass, 2 ring(s)" in result.stdout and "2 row(s) with 4 dummies on VDD, VSS" in result.stdout
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_shared_ring_passes(tmp_path, kit_name):
+    block, _, _ = ladder(kit_name)
+    failures = block.check(tmp_path, "ladder")
+    assert failures == []
+    _, summary = layout_check.examine(tmp_path / "ladder.gds", tmp_path / "ladder.json")
+    print(summary)
+    assert "pass, 2 ring(s)" in summary and "2 row(s) with 4 dummies" in summary
+
+
+@pytest.mark.parametrize("number", (1, 2))
+@pytest.mark.parametrize("kit_name", KITS)
+def test_ring_opened_in_block(tmp_path, kit_name, number):
+    block, holes, _ = two_rings(kit_name)
+    hole = holes[number - 1]
+    gap = slot(hole.enlarged(BAND, BAND), hole, "top")
+    block.erase(gap)
+    failures = block.check(tmp_path, f"ring_{number}_opened")
+
+    # expect the cut ring to fail on every layer, and the other ring to pass
+    name = f"ring {number} ({block.structure['rings'][number - 1]['kind']}"
+    where = block.place(gap)
+    for layer in ("tap", *block.kit.RING_METALS):
+        assert any(line.startswith(f"{tmp_path / f'ring_{number}_opened.gds'}: block: {name}") and
+                   f"{block.named(layer)} is not closed around the hole, gap at {where}" in line for line in failures)
+    assert not any(f"ring {3 - number} " in line for line in failures)
+
+
+@pytest.mark.parametrize("layers", [None, ["li"]], ids=["all-layers", "li-only"])
+@pytest.mark.parametrize("kit_name", KITS)
+def test_shared_ring_rung_cut(tmp_path, kit_name, layers):
+    block, holes, _ = ladder(kit_name)
+    gap = rung(holes)
+    block.erase(gap, layers)
+    failures = block.check(tmp_path, "rung_cut")
+
+    # expect both rings to lose their own opening where the rung is cut
+    cut = ("tap", *block.kit.RING_METALS) if layers is None else layers
+    where = block.place(gap)
+    for number in (1, 2):
+        for layer in cut:
+            assert any(f"ring {number} (ptap VSS): {block.named(layer)} is not closed around the hole, gap at {where}" in line
+                       for line in failures)
+    refused = "tap" if layers is None else "li"
+    assert any(f"ring 1 (ptap VSS): the {block.named(refused)} opening at" in line and "holds the hole of ring 2" in line
+               for line in failures)
+    assert any(f"ring 2 (ptap VSS): the {block.named(refused)} opening at" in line and "holds the hole of ring 1" in line
+               for line in failures)
+    if layers is not None:
+        assert not any("tap is not closed" in line for line in failures)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_inverter_outside_every_ring(tmp_path, kit_name):
+    block, holes, _ = two_rings(kit_name)
+
+    # draw an inverter beyond the n-well ring: one poly strip over an n and a p diffusion
+    x = holes[1].right + BAND + 2000
+    nmos, pmos = db.Box(x, 0, x + 1000, 1000), db.Box(x, 2500, x + 1000, 3500)
+    block.draw("diff", nmos)
+    block.draw("nsdm", nmos.enlarged(100, 100))
+    block.draw("diff", pmos)
+    block.draw("psdm", pmos.enlarged(100, 100))
+    block.draw("nwell", pmos.enlarged(300, 300))
+    block.draw("poly", db.Box(x + 400, -200, x + 600, 3700))
+    failures = block.check(tmp_path, "inverter")
+
+    for mos, kind, box in (("NMOS", "ptap", nmos), ("PMOS", "ntap", pmos)):
+        gate = db.Box(x + 400, box.bottom, x + 600, box.top)
+        assert any(line.endswith(f"block: {mos} gate at {block.place(gate)} lies in no {kind} ring") for line in failures)
+
+
+@pytest.mark.parametrize("number, side", [(1, "right"), (2, "left")], ids=["row-1-right", "row-2-left"])
+@pytest.mark.parametrize("kit_name", KITS)
+def test_missing_dummy_in_boxed_row(tmp_path, kit_name, number, side):
+    # draw two rows at one height in one ring, each declared by its box
+    block = Block(kit_name)
+    first = finger_box(0, 0, len(ORDER))
+    second = finger_box(first.right + 1500, 0, len(ORDER))
+    hole = (first + second).enlarged(MARGIN, MARGIN)
+    for box in (first, second):
+        block.row(box.left, 0, hole.bottom - BAND // 2, boxed=True)
+    block.ring("ptap", "VSS", [hole], guards=[[first, second]])
+    assert block.check(tmp_path, "side_by_side") == []
+
+    # erase the dummy that faces the other row, keeping its diffusion and the ring
+    box = (first, second)[number - 1]
+    if side == "right":
+        left = box.right - END - LENGTH - (PITCH - LENGTH) // 2 - 135
+        dummy = db.Box(left, hole.bottom, box.right, box.top)
+    else:
+        dummy = db.Box(box.left, hole.bottom, box.left + END + LENGTH + (PITCH - LENGTH) // 2 + 135, box.top)
+    block.erase(dummy, ["poly", "licon", "li"])
+    failures = block.check(tmp_path, "dummy_missing")
+
+    name = f"row {number} in its box {block.place(box)}"
+    assert any(f"{name}: no dummy at the {side} end" in line for line in failures)
+    assert any(f"{name}: 5 finger(s) in the layout, order {ORDER} declares 6" in line for line in failures)
+    assert not any(f"row {3 - number}" in line for line in failures)
+
+
+@pytest.mark.parametrize("where", ("guard", "row"))
+@pytest.mark.parametrize("kit_name", KITS)
+def test_declared_box_without_device(tmp_path, kit_name, where):
+    block, holes, rows = two_rings(kit_name)
+
+    # declare a box in the empty corner of the p-tap ring's hole
+    hole = holes[0]
+    empty = db.Box(hole.left + 100, hole.bottom + 100, rows[0].left - 100, hole.bottom + 400)
+    if where == "guard":
+        block.structure["rings"][0]["guards"].append(block.um(empty))
+        message = f"ring 1 (ptap VSS): declared box with no device at {block.place(empty)}"
+    else:
+        block.structure["rows"][0]["box"] = block.um(empty)
+        message = f"row 1: declared box with no gates at {block.place(empty)}"
+    failures = block.check(tmp_path, f"empty_{where}")
+    assert any(line.endswith(f"block: {message}") for line in failures)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_pmos_in_ptap_ring(tmp_path, kit_name):
+    block = Block(kit_name)
+    nmos = finger_box(0, 0, len(ORDER))
+    pmos_y = nmos.top + 1500 + 200
+    pmos = finger_box(0, pmos_y, len(ORDER))
+    hole = (nmos + pmos).enlarged(MARGIN, MARGIN)
+    block.row(0, 0, hole.bottom - BAND // 2)
+    block.row(0, pmos_y, hole.top + BAND // 2, "PMOS")
+    block.ring("ptap", "VSS", [hole])
+    failures = block.check(tmp_path, "pmos_in_ptap")
+
+    # expect every PMOS gate and no NMOS gate to be reported
+    wrong = [line for line in failures if "PMOS gate at" in line and "lies in ring 1 (ptap VSS) and in no ntap ring" in line]
+    assert len(wrong) == len(ORDER)
+    assert not any("NMOS gate" in line for line in failures)
+    assert len(failures) == len(wrong)
+
+
+GARBLED = {
+    "guards-text": ("rings", "guards", "0 0 1 1"),
+    "guards-empty": ("rings", "guards", []),
+    "guards-three-numbers": ("rings", "guards", [[0, 0, 1]]),
+    "guards-text-number": ("rings", "guards", [[0, 0, "1", 1]]),
+    "guards-flat": ("rings", "guards", [0, 0, 1, 1]),
+    "box-three-numbers": ("rows", "box", [0, 0, 1]),
+    "box-text": ("rows", "box", "0 0 1 1"),
+    "box-reversed": ("rows", "box", [1, 0, 0, 1]),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_garbled_block_entry(tmp_path, case):
+    block, _, _ = two_rings(KIT)
+    table, key, value = GARBLED[case]
+    block.structure[table][0][key] = value
+    gds, structure = block.write(tmp_path, "garbled")
+
+    # check through the API
+    failures = layout_check.check(gds, structure)
+    print(f"{case}:")
+    report(failures)
+    where = "ring 1" if table == "rings" else "row 1"
+    assert len(failures) == 1
+    assert failures[0].startswith(f"error: {structure}: {where} has a bad '{key}'")
+
+    # check through the command
+    result = check_cli(gds, "--structure", structure)
+    assert result.returncode == 1
+    assert result.stdout == ""

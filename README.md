@@ -132,6 +132,8 @@ python3 -m snalt.layout_check build/gds/sky130/mos_array_m.gds
 
 It reads the rings and rows that the generator declared in `build/params/sky130/<cell>.json`, traces the layout's own connectivity, and fails with the cell and the place when a ring is not closed on its tap, li and met1, when a device lies outside a ring, or when a row of fingers or resistor segments does not end in dummies tied to the rail. Three planted faults in `signoff/primitives_sky130.toml` open the p-tap ring, remove an end dummy finger of the MOS arrays and remove an end dummy segment of the resistor strings, and signoff checks on every run that the layout check catches all three.
 
+A block made of several guarded groups declares two more keys in its structure file. A ring may list in `guards` the boxes of the devices that it guards, each as `[left, bottom, right, top]` in um, and is then judged on the devices in those boxes alone. A ring without `guards` guards every device of the cell. One tap polygon may close several holes, as a ladder-shaped ring shared by stacked groups does, but each ring must find an opening of its own that holds no other declared hole and stays inside its outer box, and its li and met1 must close around that opening. Every gate must also lie inside a ring of its own type (NMOS in a p-tap ring, PMOS in an n-well ring). A row may give its `box`, and is then made of the gates or resistor bodies inside that box, so two arrays at the same height stay two rows.
+
 ## Testbenches
 
 The `diff_pair` testbench (`xschem/sky130/tb_diff_pair.sch`) loads each size with equal ideal resistors and an ideal tail, searches the differential input, and prints the input at which the drains balance as `offset_uv`, once for each size.
