@@ -61,14 +61,16 @@ class Canvas:
         """Number of cuts of one size that fit in a span with an enclosure at both ends."""
         return max(0, (span - 2 * enclosure + space) // (size + space))
 
-    def cut_row(self, name, center, low, high, size, space, vertical):
-        """Draw as many cuts as fit between low and high, centred, along x or y; returns their extent.
+    def cut_row(self, name, center, low, high, size, space, vertical, limit=None):
+        """Draw as many cuts as fit between low and high, or at most limit, centred, along x or y; returns their extent.
 
         mcons keep the kit's li end enclosure, if it has one, inside the range.
         """
         if name == "mcon":
             low, high = low + self.rules.get("li_mcon_enc_end", 0), high - self.rules.get("li_mcon_enc_end", 0)
         count = self.cut_count(high - low, size, space, 0)
+        if limit is not None:
+            count = min(count, limit)
         if count < 1:
             raise ValueError(f"no {name} fits between {low} and {high} nm")
         length = count * size + (count - 1) * space

@@ -186,3 +186,71 @@ def guard_ring(canvas, kind, rows, clearance=RING_CLEARANCE):
     inner = contents.enlarged(clearance, clearance)
     inner = db.Box(snap(inner.left, grid), snap(inner.bottom, grid), snap_up(inner.right, grid), snap_up(inner.top, grid))
     return tap_ring(canvas, inner, width, kind), inner
+
+
+def ladder_ring(canvas, holes, width_nm, kind="ptap", pitch=None):
+    """Draw one tap ring around holes stacked bottom to top, each pair of neighbours parted by one shared rung.
+
+    The holes must have one left and right edge and lie exactly one ring width apart. Every band carries the
+    contact rows that tap_ring draws, and a rung's rows are drawn once. With a pitch in nm, each row has one cut
+    for each pitch of its length instead of as many as fit, which keeps the rail's extracted resistor network
+    small in a large block.
+    Terminals: the hole of each (hole0, hole1, ...), the outer box, and each band (left, right, rung0 for the
+    bottom band, rung1 above hole0, ...).
+    """
+    kit = canvas.kit
+    rules = kit.RULES
+    if kind not in ("ptap", "ntap"):
+        raise SizeError(f"unknown tap kind '{kind}', expected ptap or ntap")
+    least = ring_width(kit, 1)
+    if width_nm < least or width_nm % kit.GRID:
+        raise SizeError(f"ring width {width_nm} nm must be on grid and at least {least} nm")
+    if not holes:
+        raise SizeError("a ladder ring needs at least one hole")
+    for lower, upper in zip(holes, holes[1:]):
+        if (lower.left, lower.right) != (upper.left, upper.right) or upper.bottom - lower.top != width_nm:
+            raise SizeError(f"holes {lower} and {upper} are not stacked one ring width apart")
+    outer = db.Box(holes[0].left - width_nm, holes[0].bottom - width_nm, holes[0].right + width_nm,
+                   holes[-1].top + width_nm)
+    device = Device(kind, "", width_nm, 0, 0, box=outer)
+
+    # tap, implant and well as tap_ring draws them, with every hole cut out
+    opened = db.Region()
+    for hole in holes:
+        opened.insert(hole)
+    ring = db.Region(outer) - opened
+    canvas.cell.shapes(canvas.layer("tap")).insert(ring)
+    for layer, enclosure in kit.TAP_LAYERS[kind]:
+        cover = db.Region(outer.enlarged(enclosure, enclosure))
+        if layer != "nwell":
+            cover -= opened.sized(-enclosure)
+        canvas.cell.shapes(canvas.layer(layer)).insert(cover)
+    for layer in ("li", "met1"):
+        canvas.cell.shapes(canvas.layer(layer)).insert(ring)
+
+    # contact rows: the sides of each hole clear of its corners, then each rung once
+    corner = max(rules["licon_space"], rules["mcon_space"])
+    cuts = (("licon", rules["licon"], rules["licon_space"], rules["tap_licon_enc"]),
+            ("mcon", rules["mcon"], rules["mcon_space"], rules["met1_mcon_enc"]))
+    left, right = holes[0].left, holes[0].right
+    bands = {"left": db.Box(outer.left, outer.bottom, left, outer.top),
+             "right": db.Box(right, outer.bottom, outer.right, outer.top)}
+    if pitch is not None:
+        cuts = tuple((cut, size, max(space, pitch - size), enclosure) for cut, size, space, enclosure in cuts)
+    for index, hole in enumerate(holes):
+        for side, across in (("left", (outer.left, left)), ("right", (right, outer.right))):
+            for cut, size, space, enclosure in cuts:
+                for center in row_centers(canvas, across, size, min(space, rules[f"{cut}_space"]), enclosure):
+                    canvas.cut_row(cut, center, hole.bottom + corner, hole.top - corner, size, space, True)
+        device.terminals[f"hole{index}"] = ("tap", hole)
+    rungs = [holes[0].bottom - width_nm] + [hole.top for hole in holes]
+    for index, bottom in enumerate(rungs):
+        band = db.Box(left, bottom, right, bottom + width_nm)
+        for cut, size, space, enclosure in cuts:
+            for center in row_centers(canvas, (band.bottom, band.top), size, min(space, rules[f"{cut}_space"]), enclosure):
+                canvas.cut_row(cut, center, left, right, size, space, False)
+        bands[f"rung{index}"] = band
+    for name, band in bands.items():
+        device.terminals[name] = ("met1", band)
+    device.terminals["outer"] = ("tap", outer)
+    return device

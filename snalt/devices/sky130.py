@@ -51,13 +51,14 @@ def head_clearance(kit, length):
     return near
 
 
-def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0, joined=(), near=None):
+def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0, joined=(), near=None, contacts=None):
     """Draw a row of fingers on one diffusion, with every source and drain contacted.
 
     sides gives, for each finger, where its poly contact goes: top, bottom or none.
     joined lists fingers f whose gate shares one contact head with finger f + 1, on a poly bar across both;
     the two fingers need the same side. Short gates need this where neighbours take their heads on one side.
     near, where given, keeps the contact cuts further than the kit's least clearance from the diffusion.
+    contacts, where given, is the most licons a source or drain column gets.
     Terminals: sd0..sdN (li columns), g1..gN (li pads, one pad for a joined pair) and poly1..polyN.
     """
     kit = canvas.kit
@@ -76,7 +77,9 @@ def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0, joined=(), near=None):
     near = max(near or 0, head_clearance(kit, length))
     if pitch - length // 2 - head // 2 < rules["poly_space"]:
         for finger in range(1, fingers):
-            if sides[finger - 1] == sides[finger] != "none" and finger not in joined:
+            # two joined heads either side of a pair of fingers stand a gate pitch further apart, and clear
+            shifted = finger - 1 in joined and finger + 1 in joined
+            if sides[finger - 1] == sides[finger] != "none" and finger not in joined and not shifted:
                 raise SizeError(f"at L = {l_um} um the contact heads of fingers {finger} and {finger + 1} "
                                 f"collide on the {sides[finger]} side; put them on alternate sides")
 
@@ -94,7 +97,7 @@ def mos_row(canvas, kind, w_um, l_um, sides, x0=0, y0=0, joined=(), near=None):
     for column in range(fingers + 1):
         center = x0 + rules["licon_diff_enc"] + licon_half + column * pitch
         low, high = canvas.cut_row("licon", center, y0 + rules["licon_diff_enc"], y0 + width - rules["licon_diff_enc"],
-                                   rules["licon"], rules["licon_space"], vertical=True)
+                                   rules["licon"], rules["licon_space"], vertical=True, limit=contacts)
         cover = rules["li_licon_enc_end"]
         li = canvas.rect("li", center - licon_half, low - cover, center + licon_half, high + cover)
         device.terminals[f"sd{column}"] = ("li", li)
@@ -180,6 +183,11 @@ def res_high_po(canvas, w_um, l_um, x0=0, y0=0):
 
 # rings that refuse any other kit
 tap_ring, guard_ring = common.checked_rings(check_kit)
+
+
+def ladder_ring(canvas, holes, width_nm, kind="ptap", pitch=None):
+    check_kit(canvas.kit)
+    return common.ladder_ring(canvas, holes, width_nm, kind, pitch)
 
 
 def res_model(kit, width):

@@ -27,13 +27,22 @@ LAYERS = {
     "met2": (69, 20),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
     "prbndry": (235, 4),
 }
 
 # Conducting layers, the cuts that join them, and the label layer of each
-CONDUCTORS = ("poly", "diff", "tap", "li", "met1", "met2")
-CUTS = (("licon", ("poly", "diff", "tap"), "li"), ("mcon", ("li",), "met1"), ("via1", ("met1",), "met2"))
-LABELS = {"li": "li_label", "met1": "met1_label", "met2": "met2_label"}
+CONDUCTORS = ("poly", "diff", "tap", "li", "met1", "met2", "met3", "met4")
+CUTS = (("licon", ("poly", "diff", "tap"), "li"), ("mcon", ("li",), "met1"), ("via1", ("met1",), "met2"),
+        ("via2", ("met2",), "met3"), ("via3", ("met3",), "met4"))
+LABELS = {"li": "li_label", "met1": "met1_label", "met2": "met2_label", "met3": "met3_label", "met4": "met4_label"}
 
 # Layers that a guard ring closes on, besides its tap
 RING_METALS = ("li", "met1")
@@ -93,6 +102,22 @@ RULES = {
     "met2_via1_enc_end": 85,
     "met2_width": 140,
     "met2_space": 140,
+    "via2": 200,
+    "via2_space": 200,
+    "met2_via2_enc": 40,
+    "met2_via2_enc_end": 85,
+    "met3_via2_enc": 65,
+    "met3_width": 300,
+    "met3_space": 300,
+    "met3_area": 240000,
+    "via3": 200,
+    "via3_space": 200,
+    "met3_via3_enc": 60,
+    "met3_via3_enc_end": 90,
+    "met4_via3_enc": 65,
+    "met4_width": 300,
+    "met4_space": 300,
+    "met4_area": 240000,
 }
 
 # P+ poly resistor (res_high_po): the kit's fixed body widths in nm and their models, and its rules in nm.

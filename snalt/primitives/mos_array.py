@@ -1,5 +1,7 @@
 """Row of matched unit devices"""
 
+import dataclasses
+
 import klayout.db as db
 
 from snalt.devices import SizeError, for_kit
@@ -128,3 +130,115 @@ def build(kit, name, cell, ring_kind, source):
         "ports": ports(units, source == ring_kind.net) + [ring_kind.net],
     }
     return layout, top, structure
+
+
+@dataclasses.dataclass(frozen=True)
+class Unit:
+    """One unit of a block's row: its diffusion's left edge in nm, its fingers and its nets."""
+
+    x0: int
+    fingers: int
+    gate: str
+    source: str
+    drain: str
+
+
+@dataclasses.dataclass
+class Row:
+    """A drawn row of a block: each unit's device and wiring boxes, in nm, and the row's dummies."""
+
+    units: list
+    devices: list
+    gates: list
+    drains: list
+    sources: list
+    dummies: list
+    box: db.Box
+
+
+def unit_row(canvas, kind, w_um, l_um, units, y0, drain_drop=DRAIN_DROP, contacts=None):
+    """Draw a block's row of units of one W and L, each on its own diffusion with its own nets.
+
+    Each unit's gate heads sit above the row on one li strap, its drain columns drop below the row to one met1 bar
+    as wide as the unit, and its source columns meet on a met2 bus at the row's middle. Neighbouring units with one
+    source net share one bus. A dummy finger on its own diffusion ends the row on each side, tied on li; the block
+    ties it out to its ring. Units need not be evenly spaced, so a block can align their wiring with its own.
+    contacts, where given, is the most licons a source or drain column gets.
+    """
+    kit = canvas.kit
+    rules = kit.RULES
+    devices = for_kit(kit)
+    width, length = devices.mos_size(kit, w_um, l_um)
+    space = rules["diff_space"]
+    if not units:
+        raise SizeError("a row needs at least one unit")
+    for unit in units:
+        if isinstance(unit.fingers, bool) or not isinstance(unit.fingers, int) or unit.fingers < 1:
+            raise SizeError(f"a unit needs a whole number of fingers, at least 1, got {unit.fingers!r}")
+    _, pitch, _ = devices.row_geometry(kit, length, 2)
+    head = devices.head_span(kit, length)
+    collide = pitch - length // 2 - head // 2 < rules["poly_space"]
+    for unit in units:
+        if collide and unit.fingers > 1 and unit.fingers % 2:
+            raise SizeError(f"at L = {l_um} um a unit's heads are joined in pairs, so it needs one finger or an even "
+                            f"number, got {unit.fingers}")
+    placed = sorted(units, key=lambda unit: unit.x0)
+    for left, right in zip(placed, placed[1:]):
+        if left.x0 + devices.row_geometry(kit, length, left.fingers)[2] + space > right.x0:
+            raise SizeError(f"units at x {left.x0} and {right.x0} nm are closer than the diffusion spacing")
+
+    # units, with neighbouring heads joined where the gate is too short for a head each
+    drawn, gates = [], []
+    for unit in placed:
+        joined = [finger for finger in range(1, unit.fingers, 2)] if collide else []
+        device = devices.mos_row(canvas, kind, w_um, l_um, ["top"] * unit.fingers, unit.x0, y0, joined, contacts=contacts)
+        strap = db.Box()
+        for finger in range(1, unit.fingers + 1):
+            strap += device.terminal(f"g{finger}")
+        gates.append(canvas.box("li", strap))
+        drawn.append(device)
+
+    # drains down to one bar a unit, sources to the middle of the row on met2
+    middle = snap(y0 + width // 2, kit.GRID)
+    met1_half = rules["via1"] // 2 + rules["met1_via1_enc"]
+    bottom_y = y0 - drain_drop
+    bus_half = SOURCE_BUS // 2
+    drains, columns = [], []
+    for unit, device in zip(placed, drawn):
+        source_x = []
+        for column in range(unit.fingers + 1):
+            li = device.terminal(f"sd{column}")
+            x = li.center().x
+            low, high = canvas.cut_row("mcon", x, li.bottom, li.top, rules["mcon"], rules["mcon_space"], vertical=True)
+            if column % 2:
+                canvas.rect("met1", x - met1_half, bottom_y, x + met1_half, high + rules["met1_mcon_enc_end"])
+            else:
+                canvas.rect("met1", x - met1_half, low - rules["met1_mcon_enc_end"], x + met1_half,
+                            high + rules["met1_mcon_enc_end"])
+                canvas.via1(x, middle)
+                source_x.append(x)
+        drains.append(canvas.rect("met1", device.box.left, bottom_y, device.box.right, bottom_y + 2 * met1_half))
+        columns.append(source_x)
+    sources = []
+    for index, unit in enumerate(placed):
+        start = index
+        while start and placed[start - 1].source == unit.source:
+            start -= 1
+        end = index
+        while end + 1 < len(placed) and placed[end + 1].source == unit.source:
+            end += 1
+        sources.append(db.Box(columns[start][0] - bus_half, middle - bus_half, columns[end][-1] + bus_half,
+                              middle + bus_half))
+    for bus in sorted({(box.left, box.bottom, box.right, box.top) for box in sources}):
+        canvas.rect("met2", *bus)
+
+    # a dummy finger at each end, tied on li
+    _, _, dummy = devices.row_geometry(kit, length, 1)
+    ends = (placed[0].x0 - space - dummy, placed[-1].x0 + devices.row_geometry(kit, length, placed[-1].fingers)[2] + space)
+    dummies = [devices.mos_row(canvas, kind, w_um, l_um, ["top"], x0, y0, contacts=contacts) for x0 in ends]
+    for device in dummies:
+        devices.tie_dummy(canvas, device)
+    box = db.Box()
+    for device in drawn + dummies:
+        box += device.box
+    return Row(placed, drawn, gates, drains, sources, dummies, box)
