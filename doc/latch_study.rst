@@ -2,7 +2,7 @@
 Latch study
 ============
 
-The comparator's latch is a StrongARM latch followed by an output stage that switches both outputs together, on both kits. On SKY130 it meets the delay and regeneration rows at ss on the schematic with a quarter of each limit in hand. On SG13G2 no form the study tried meets 250 ps or 20 ps at ss, so those two rows stay open as out of reach. This page gives the bound that limits the regeneration time constant, every attempt with its figures, and the reasons for the choice.
+The comparator's latch is a StrongARM latch followed by an output stage that switches both outputs together, on both kits. On SKY130 it meets the delay and regeneration rows at ss on the schematic with a quarter of each limit in hand, and six of its sizes were changed so that it keeps that margin with the wiring of the drawn primitives added (see the last section). On SG13G2 no form the study tried meets 250 ps or 20 ps at ss, so those two rows stay open as out of reach. This page gives the bound that limits the regeneration time constant, every attempt with its figures, and the reasons for the choice.
 
 You can run the chosen form's delay, regeneration and supply benches on both kits at ss, tt and ff, which prints one line a kit and corner.
 
@@ -234,3 +234,134 @@ The chosen form was also run at the slow and cold crossing (ss devices, 1.62 V, 
    python3 -m snalt.sizing.latch_study --kit sky130 --corner ss_cold
 
 The delay at 1 mV is 451.7 ps, within 500 ps, but tau is 162.1 ps, because both devices of each inverter are barely on at half the supply when cold. The locked corners don't hold the crossings, and the corner crossings are run with the comparator's benches, so the miss stays listed under ``release-0.2:crossings_sky130`` until that run decides whether the crossing is mended or kept listed.
+
+Wiring of the drawn primitives
+==============================
+
+Before the SKY130 comparator's layout is drawn, the chosen latch is run again on the comparator's schematic with the wiring of the primitive instances that the layout will use added as capacitors (comparator layout review, L2). Each instance is drawn by its own generator at the latch's sizes, netlisted from its schematic and extracted by Magic with rc parasitics through ``signoff extract``. Every capacitor on a drawn net is added between the comparator's net and VSS, except the one between twin nets, which is added between the twins. The layout will draw the NMOS and PMOS devices of each latch node on one drain strap, so the main case adds the wiring of one cross-coupled instance to LP and LN. The second case adds another one for the PMOS pair. You can repeat the run, which draws and extracts the cells, writes the comparator's netlist for each case and runs the delay and regeneration benches at ss and the supply bench at ff as ``snalt.benches.crossings`` does.
+
+.. code-block:: sh
+
+   python3 -m snalt.benches.wiring --jobs 3 --out build/checks/wiring/results.json
+
+The figures below are from that command at commit f7067bd with uncommitted changes, which took 19 s. The drawn cells were the same as those that commit's generators draw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Drawn cell
+     - Nets
+     - On each net
+     - Between the twins
+   * - NMOS cross-coupled pair, 4 um a device
+     - ``cross_coupled_pair``, 4 fingers of 1 um, L 0.15 um
+     - LP, LN
+     - 3.930 fF
+     - 0.985 fF
+   * - PMOS cross-coupled pair, 2 um a device, second case only
+     - ``cross_coupled_pair``, 4 fingers of 0.5 um, L 0.15 um
+     - LP, LN
+     - 3.307 fF
+     - 0.909 fF
+   * - Input pair drains, 6 um a device
+     - ``diff_pair``, 4 fingers of 1.5 um, L 0.5 um
+     - X1, X2
+     - 2.905 fF
+     - 0.671 fF
+   * - Input pair gates, the preamplifier outputs
+     - the same cell
+     - PP, PN
+     - 2.412 fF
+     - 0.468 fF
+
+Two of these cells stand in for ones that can't be drawn yet. The diff pair refuses L = 0.15 um, because the contact heads of its second and third fingers collide, so the input pair's wiring is that of the pair at L = 0.5 um. The cross-coupled pair has no PMOS form, so the PMOS pair's wiring is that of the NMOS form at the PMOS width. A capacitor between a drain and a gate of the diff pair is counted on both of its nets. The schematic draws each device as one finger, so its drain junctions are larger than the drawn ones (1.16 um² against 0.85 um² on each latch node for the NMOS pair), and the run errs on the slow side by that difference. At 4 fingers of 2 um the same generator gives 5.361 fF on each node and 1.257 fF between them, the 5.4 fF and 1.3 fF that review L2 found on ``cross_coupled_pair_l``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Delay at 1 mV, ss (ps)
+     - Tau, ss (ps)
+     - Overdrives decided, ss
+     - Supply current, ff (uA)
+   * - Allowed with 25 % of margin, and 10 % under the 275 uA design budget
+     - 375
+     - 30
+     -
+     - 247.5
+   * - Schematic alone
+     - 365.5, 26.9 % in hand
+     - 28.8, 27.9 % in hand
+     - 7, down to 10 uV
+     - 239.4
+   * - One cross-coupled instance
+     - 426.2, 14.8 % in hand
+     - 36.2, 9.4 % in hand
+     - 5, down to 100 uV
+     - 250.9
+   * - Two cross-coupled instances
+     - 497.2, 0.6 % in hand
+     - 44.1, past the 40 ps row
+     - 4, down to 316 uV
+     - 257.3
+
+The margin does not hold. With one instance the delay is 51 ps past the 375 ps that the margin allows and tau 6 ps past 30 ps, and the supply current at ff is past the 248 uA that review L5 allows before extraction. With two instances tau misses the row itself. The delay is worst after a full-scale input, 426.2 ps against 394.0 ps for the alternating inputs with one instance (365.5 ps and 357.9 ps on the schematic). Probes that added one pair of nets at a time, outside the command, put most of the loss on the latch nodes. LP and LN alone gave 406.3 ps and 38.8 ps, X1 and X2 alone 366.7 ps and 28.8 ps, and PP and PN alone 377.7 ps and 29.2 ps, their loss all after the full-scale input (355.9 ps for the alternating inputs).
+
+The cross-coupled pairs were then resized in copies of the netlist, with the wiring drawn at each size (``--nmos-um`` and ``--pmos-um`` on the same command, folders under ``build/checks/wiring/trials``). Wider pairs are slower in every case. The narrowest pair tried, whose PMOS is the least that four fingers of 0.42 um allow, gains only 6.5 ps of delay and 0.6 ps of tau with one instance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMOS and PMOS pair (um a device)
+     - Case
+     - Delay at 1 mV, ss (ps)
+     - Tau, ss (ps)
+     - Supply current, ff (uA)
+   * - 3.36 and 1.68
+     - schematic / one / two
+     - 362.3 / 419.7 / 480.3
+     - 28.2 / 35.6 / 45.8
+     - 236.3 / 247.2 / 253.6
+   * - 4 and 2, the sizing's
+     - schematic / one / two
+     - 365.5 / 426.2 / 497.2
+     - 28.8 / 36.2 / 44.1
+     - 239.4 / 250.9 / 257.3
+   * - 6 and 3
+     - schematic / one / two
+     - 381.3 / no decision after a full-scale input / no decision
+     - 29.5 / 41.6 / two overdrives decided
+     - 249.6 / 262.0 / 268.9
+   * - 8 and 4
+     - schematic / one / two
+     - 439.9 / no decision / no decision
+     - 36.0 / one overdrive decided / one overdrive decided
+     - 258.8 / 273.1 / 283.0
+
+No size of the cross-coupled pairs brings back the margin. The narrow pair would also raise the latch's own offset, by about 9 % if its area alone sets it, which would take the 2.82 mV at the input at ff past the 3.01 mV of the offset split. That estimate was not run. The margin must therefore come from another part of the sizing.
+
+A search over the latch's other sizes, with the one-instance wiring, ran 43 candidates in copies outside the project (``build/checks/resize``, at the same commit). The output stage's switching thresholds moved the delay most. A stronger PMOS in the first inverters on LP and LN (wip) and a weaker PMOS in the second stage (wsp) let each stage switch while its input is still moving, and both shorten the delay and the fitted tau. Wider precharge switches on the latch nodes (wr) lower tau, and a narrower clocked tail (wt) costs little speed and saves supply current. A larger clock buffer, larger output drivers and any change to the cross-coupled pairs made things worse, and precharge switches under 1 um or an input pair of 8 um stopped deciding.
+
+The second sizing step now takes the chosen attempt's sizes with these six replaced (``WIRED`` in ``snalt/sizing/comparator.py``), and simulates the latch with them when it closes its budgets. The input pair and both cross-coupled pairs are unchanged, so the wiring drawn above is exactly the wiring of the new sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Size
+     - Chosen attempt (um)
+     - For the wiring (um)
+   * - Clocked tail, wt
+     - 16
+     - 10
+   * - Precharge switches of the latch nodes, wr
+     - 1
+     - 1.4
+   * - First inverters on LP and LN, win and wip
+     - 0.5 and 1.2
+     - 0.42 and 2
+   * - Second stage, wsn and wsp
+     - 0.7 and 1.4
+     - 1 and 0.42
+
+With them the wiring run gives 362.8 ps and 26.9 ps at ss with one instance, 27.4 % and 32.8 % in hand, and 243.9 uA at ff, under 247.5 uA. The schematic alone gives 324.9 ps, 23.0 ps and 229.9 uA, and two instances give 384.8 ps, 28.8 ps and 263.0 uA, so the margin holds only if the layout keeps each latch node's wiring near one instance's. The second sizing step measures the latch's own offset sigma at 9.71, 11.15 and 11.83 mV at ss, tt and ff, 2.67 mV at the input at ff against the 3.01 mV of the split, and closes every other budget (``make sizing``, run on the working tree of commit f7067bd). The first drawn layout carries much more wiring than one instance on these nets (``doc/comparator.rst``, Layout), so the margin is not held there yet.

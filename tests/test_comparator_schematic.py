@@ -43,11 +43,33 @@ def netlisted(sized, tmp_path_factory):
 def test_latch_sizes_of_the_chosen_attempt():
     """Read by hand from the chosen attempt's schematic: clock buffer 4/8 and 8/16 um, tail 16 um, input pair 6 um at
     0.15 um, output stage up to 2 um."""
-    found = comparator.latch_sizes("sky130")
+    found = comparator.latch_sizes("sky130", wired=False)
     print(found)
     assert found["clock_buffer"] == {"wn1": 4.0, "wp1": 8.0, "wn2": 8.0, "wp2": 16.0}
     assert found["strongarm"]["wt"] == 16.0 and found["strongarm"]["wi"] == 6.0 and found["strongarm"]["li"] == 0.15
     assert max(found["saff_output"].values()) == 2.0
+
+
+def test_latch_sizes_for_the_wiring():
+    """The sizes for the drawn wiring replace the attempt's tail, precharge switches and output thresholds alone."""
+    attempt, wired = comparator.latch_sizes("sky130", wired=False), comparator.latch_sizes("sky130")
+    changed = {(block, field) for block in wired for field in wired[block] if wired[block][field] != attempt[block][field]}
+    print(sorted(changed))
+    assert changed == {("strongarm", "wt"), ("strongarm", "wr"), ("saff_output", "win"), ("saff_output", "wip"),
+                       ("saff_output", "wsn"), ("saff_output", "wsp")}
+    assert wired["strongarm"]["wt"] == 10.0 and wired["saff_output"]["wip"] == 2.0
+
+
+def test_attempt_schematic_resized():
+    text = STUDY.read_text()
+    resized = latch_study.resized(text, {"strongarm": {"wt": 10.0}, "saff_output": {"wsp": 0.42}}, STUDY)
+    print([line for line in resized.splitlines() if "strongarm.sym" in line or "saff_output.sym" in line])
+    assert " wt=10 " in resized and " wt=16 " not in resized and " wsp=0.42" in resized
+    assert resized.count("\n") == text.count("\n")
+    with pytest.raises(latch_study.StudyError, match="no size wq"):
+        latch_study.resized(text, {"strongarm": {"wq": 1.0}}, STUDY)
+    with pytest.raises(latch_study.StudyError, match="found 0"):
+        latch_study.resized(text, {"nothing": {"wt": 1.0}}, STUDY)
 
 
 @pytest.mark.parametrize("case, change, message", [

@@ -58,6 +58,13 @@ LATCH_BLOCKS = {"clock_buffer": ("wn1", "wp1", "wn2", "wp2"),
                 "saff_output": ("win", "wip", "wsn", "wsp", "wdn", "wdp", "wkn", "wkp")}
 
 
+# Latch sizes that depart from the chosen attempt's, to keep the 25 % margin on delay and tau at ss with the drawn
+# primitives' wiring (comparator layout review L2): a narrower clocked tail, wider precharge switches on the latch
+# nodes, and the output stage's switching thresholds moved so that it starts while the latch nodes part
+WIRED = {"sky130": {"strongarm": {"wt": 10.0, "wr": 1.4},
+                    "saff_output": {"win": 0.42, "wip": 2.0, "wsn": 1.0, "wsp": 0.42}}}
+
+
 class SizingError(RuntimeError):
     pass
 
@@ -196,8 +203,9 @@ def preamplifier(kit_name, fits, tables, ohms_per_um):
     }
 
 
-def latch_sizes(kit_name, path=None):
-    """Sizes in um of each block of the chosen latch, read from the instances of the chosen attempt's schematic."""
+def latch_sizes(kit_name, path=None, wired=True):
+    """Sizes in um of each block of the chosen latch, read from the instances of the chosen attempt's schematic, with
+    the kit's sizes for the drawn wiring in place unless wired is false."""
     kit = kits.load(kit_name)
     path = Path(path) if path else latch_study.SOURCE / kit.NAME / "study" / f"{latch_study.CHOSEN}.sch"
     try:
@@ -216,12 +224,16 @@ def latch_sizes(kit_name, path=None):
             raise SizingError(f"{path}: {block} has no readable size {error}") from None
         if not all(value > 0 for value in sizes[block].values()):
             raise SizingError(f"{path}: {block} has a size that is not positive")
+    if wired:
+        for block, fields in WIRED.get(kit.NAME, {}).items():
+            sizes[block].update(fields)
     return sizes
 
 
 def latch_figures(kit_name, sized, work, workers):
     """Simulate the chosen latch behind the sized preamplifier: everything the second step's budgets need."""
-    attempt = latch_study.Attempt(kit_name, latch_study.CHOSEN, sized, work / "latch")
+    attempt = latch_study.Attempt(kit_name, latch_study.CHOSEN, sized, work / "latch",
+                                  resize=WIRED.get(kits.load(kit_name).NAME))
     samples = latch_study.latch_offsets(attempt, OFFSET_CORNERS, OFFSET_SAMPLES, workers)
     settled = latch_study.settling(attempt, SETTLING_CORNER)
     currents = {corner: latch_study.supply(attempt, corner, 0.0) * 1e6 for corner in SUPPLY_CORNERS}

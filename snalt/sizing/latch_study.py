@@ -184,10 +184,27 @@ def preamplifier_values(sized):
     return {name: schematics.number_text(value) for name, value in values.items()}
 
 
+def resized(text, resize, where):
+    """A latch schematic with the given size fields of its block instances replaced, as {block: {field: um}}."""
+    for block, fields in resize.items():
+        pattern = re.compile(rf"^(C \{{{block}\.sym\}} [-\d. ]+\{{name=\w+ )([^}}]*)(\}})", re.MULTILINE)
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise StudyError(f"{where}: expected one instance of {block} to resize, found {len(found)}")
+        pairs = found[0][1].split()
+        for field, value in fields.items():
+            matches = [index for index, pair in enumerate(pairs) if pair.split("=", 1)[0] == field]
+            if len(matches) != 1:
+                raise StudyError(f"{where}: {block} has no size {field} to resize")
+            pairs[matches[0]] = f"{field}={schematics.number_text(value)}"
+        text = pattern.sub(lambda match: match.group(1) + " ".join(pairs) + match.group(3), text)
+    return text
+
+
 class Attempt:
     """One attempt netlisted into a folder of its own: its benches, ready to run at any corner."""
 
-    def __init__(self, kit_name, name, sized, folder):
+    def __init__(self, kit_name, name, sized, folder, resize=None):
         self.kit = kits.load(kit_name).NAME
         self.name = name
         self.sized = sized
@@ -212,7 +229,7 @@ class Attempt:
             shutil.copy(path, work / path.name)
         (work / "comparator_study.sch").write_text(
             schematics.substitute(library / "comparator_study.sch", preamplifier_values(sized)))
-        shutil.copy(source, work / "latch.sch")
+        (work / "latch.sch").write_text(resized(source.read_text(), resize or {}, source))
         self.work = work
         self.netlister = schematics.Netlister(self.kit, str(work), self.folder / "home")
         self.decks = {}
