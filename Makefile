@@ -19,7 +19,7 @@ comparator_sources = xschem/$(1)/comparator.sch xschem/$(1)/comparator.sym $(COM
 KLAYOUT_SG13G2 := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 	$(KLAYOUT) -zz -r snalt/inside_klayout.py
 
-.PHONY: all params gds netlists sizing latch-study avt-plots check test signoff clean $(KITS:%=gds-%) $(KITS:%=check-%)
+.PHONY: all params gds netlists sizing latch-study avt-plots pictures check test signoff clean $(KITS:%=gds-%) $(KITS:%=check-%)
 .SECONDEXPANSION:
 
 all: gds netlists sizing
@@ -49,6 +49,11 @@ build/params/comparator_%.json: build/sizing/%/avt.json build/sizing/%/gmid.json
 latch-study: sizing
 	$(PYTHON) -m snalt.sizing.latch_study
 
+# redraw the committed picture of the SKY130 comparator's layout in its doc page
+pictures: doc/figures/comparator_sky130.png
+doc/figures/comparator_sky130.png: build/gds/sky130/comparator.gds
+	$(PYTHON) -m snalt.views.picture $< $@ --width 460 --height 1000
+
 # redraw the committed plots of the A_VT fits from the samples of the last build
 avt-plots: $(KITS:%=build/sizing/%/avt.json)
 	for kit in $(KITS); do \
@@ -56,8 +61,9 @@ avt-plots: $(KITS:%=build/sizing/%/avt.json)
 			--out build/sizing/$$kit/avt_plotted.json --plot doc/figures/avt_$$kit.png || exit 1; \
 	done
 
-# one kit's layouts, and the layout check on them
-$(KITS:%=gds-%): gds-%: build/gds/%/.built
+# one kit's layouts, and the layout check on them. A kit whose comparator is drawn builds it after its primitives.
+LAYOUT_BLOCKS_sky130 := build/gds/sky130/comparator.gds
+$(KITS:%=gds-%): gds-%: build/gds/%/.built $$(LAYOUT_BLOCKS_$$*)
 $(KITS:%=check-%): check-%: gds-%
 	$(PYTHON) -m snalt.layout_check build/gds/$*/*.gds
 
@@ -75,6 +81,11 @@ build/gds/sg13g2/.built: build/params/primitives_sg13g2.json $(SOURCES)
 	mkdir -p build/tmp
 	$(KLAYOUT_SG13G2) -rd args="gds --params $< --out build/gds/sg13g2 --structure build/params/sg13g2"
 	touch $@
+
+# the comparator's layout from its parameters, with its structure for the layout check
+build/gds/%/comparator.gds: build/gds/%/.built build/params/comparator_%.json $(SOURCES)
+	$(PYTHON) -m snalt.blocks.comparator $* --params build/params/comparator_$*.json --out $@ \
+		--structure build/params/$*/comparator.json
 
 build/netlist/%/.built: build/params/primitives_%.json $(SOURCES) \
 		$$(filter-out $$(call comparator_sources,$$*),$$(wildcard xschem/$$*/*.sch)) $(wildcard xschem/symbols/*.sym)

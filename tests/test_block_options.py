@@ -490,3 +490,31 @@ def test_ladder_block_with_a_cut_rung_fails(tmp_path):
     for line in failures:
         print(f"  {line}")
     assert any("ring 2" in line and "holds the hole of ring 3" in line for line in failures)
+
+
+# mirrored units of one finger
+
+@pytest.mark.parametrize("flip", [False, True], ids=["plain", "flipped"])
+def test_one_finger_unit_flips_its_source_and_drain(flip):
+    layout, top, canvas = new_canvas()
+    unit = Unit(0, 1, "G", "S", "D", flip=flip)
+    row = mos_array.unit_row(canvas, "nfet", W_UM, SHORT, [unit], 0)
+    device = row.devices[0]
+    left, right = device.terminal("sd0").center().x, device.terminal("sd1").center().x
+    drain_x = [box.bbox().center().x for box in merged(canvas, "met1").each() if box.bbox().bottom < 0
+               and box.bbox().top > 0 and box.bbox().width() < 400]
+    bus = row.sources[0]
+    print(f"flip {flip}: source bus {bus}, drain columns at {drain_x}, columns {left} and {right}")
+    source_x, expected_drain = (right, left) if flip else (left, right)
+    assert bus.left < source_x < bus.right and not bus.left < expected_drain < bus.right
+    assert row.drains[0].bottom < 0
+
+
+def test_two_finger_unit_ignores_flip():
+    shapes = []
+    for flip in (False, True):
+        layout, top, canvas = new_canvas()
+        mos_array.unit_row(canvas, "nfet", W_UM, LONG, [Unit(0, 2, "G", "S", "D", flip=flip)], 0)
+        shapes.append({name: merged(canvas, name) for name in ("met1", "met2", "li")})
+    for name in shapes[0]:
+        assert (shapes[0][name] ^ shapes[1][name]).is_empty(), f"{name} differs with flip on a two-finger unit"

@@ -134,13 +134,18 @@ def build(kit, name, cell, ring_kind, source):
 
 @dataclasses.dataclass(frozen=True)
 class Unit:
-    """One unit of a block's row: its diffusion's left edge in nm, its fingers and its nets."""
+    """One unit of a block's row: its diffusion's left edge in nm, its fingers and its nets.
+
+    A unit of an odd number of fingers starts with a source column on its left, or with a drain column where flip
+    is set, which draws it as the mirror image of one that is not.
+    """
 
     x0: int
     fingers: int
     gate: str
     source: str
     drain: str
+    flip: bool = False
 
 
 @dataclasses.dataclass
@@ -206,11 +211,12 @@ def unit_row(canvas, kind, w_um, l_um, units, y0, drain_drop=DRAIN_DROP, contact
     drains, columns = [], []
     for unit, device in zip(placed, drawn):
         source_x = []
+        flipped = unit.flip and unit.fingers % 2
         for column in range(unit.fingers + 1):
             li = device.terminal(f"sd{column}")
             x = li.center().x
             low, high = canvas.cut_row("mcon", x, li.bottom, li.top, rules["mcon"], rules["mcon_space"], vertical=True)
-            if column % 2:
+            if column % 2 != flipped:
                 canvas.rect("met1", x - met1_half, bottom_y, x + met1_half, high + rules["met1_mcon_enc_end"])
             else:
                 canvas.rect("met1", x - met1_half, low - rules["met1_mcon_enc_end"], x + met1_half,
