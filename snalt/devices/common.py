@@ -119,16 +119,7 @@ def tap_ring(canvas, inner, width_nm, kind="ptap"):
     }
 
     # tap, and the kit's implant and well for the tap's kind: a well covers the whole ring, an implant its band
-    ring = db.Region(outer) - db.Region(inner)
-    tap = canvas.layer("tap")
-    canvas.cell.shapes(tap).insert(ring)
-    for layer, enclosure in kit.TAP_LAYERS[kind]:
-        cover = db.Region(outer.enlarged(enclosure, enclosure))
-        if layer != "nwell":
-            cover -= db.Region(inner.enlarged(-enclosure, -enclosure))
-        canvas.cell.shapes(canvas.layer(layer)).insert(cover)
-    for layer in ("li", "met1"):
-        canvas.cell.shapes(canvas.layer(layer)).insert(ring)
+    tap_band(canvas, outer, db.Region(inner), kind)
 
     # rows of contacts along each side, clear of the corners
     corner = max(rules["licon_space"], rules["mcon_space"])
@@ -146,6 +137,22 @@ def tap_ring(canvas, inner, width_nm, kind="ptap"):
         device.terminals[f"met1_{name}"] = ("met1", side)
     device.terminals["hole"] = ("tap", inner)
     return device
+
+
+def tap_band(canvas, outer, opened, kind):
+    """Draw the tap of a ring, the outer box less its opened holes, with li and first metal over it, the kit's
+    implant of the tap's kind over the band and its well over the whole ring."""
+    kit = canvas.kit
+    ring = db.Region(outer) - opened
+    canvas.cell.shapes(canvas.layer("tap")).insert(ring)
+    for layer, enclosure in kit.TAP_LAYERS[kind]:
+        cover = db.Region(outer.enlarged(enclosure, enclosure))
+        if layer != "nwell":
+            cover -= opened.sized(-enclosure)
+        canvas.cell.shapes(canvas.layer(layer)).insert(cover)
+    for layer in ("li", "met1"):
+        canvas.cell.shapes(canvas.layer(layer)).insert(ring)
+    return ring
 
 
 def row_centers(canvas, across, size, space, enclosure):
@@ -218,15 +225,7 @@ def ladder_ring(canvas, holes, width_nm, kind="ptap", pitch=None):
     opened = db.Region()
     for hole in holes:
         opened.insert(hole)
-    ring = db.Region(outer) - opened
-    canvas.cell.shapes(canvas.layer("tap")).insert(ring)
-    for layer, enclosure in kit.TAP_LAYERS[kind]:
-        cover = db.Region(outer.enlarged(enclosure, enclosure))
-        if layer != "nwell":
-            cover -= opened.sized(-enclosure)
-        canvas.cell.shapes(canvas.layer(layer)).insert(cover)
-    for layer in ("li", "met1"):
-        canvas.cell.shapes(canvas.layer(layer)).insert(ring)
+    tap_band(canvas, outer, opened, kind)
 
     # contact rows: the sides of each hole clear of its corners, then each rung once
     corner = max(rules["licon_space"], rules["mcon_space"])
