@@ -52,7 +52,7 @@ latch-study: sizing
 # redraw the committed picture of the SKY130 comparator's layout in its doc page
 pictures: doc/figures/comparator_sky130.png
 doc/figures/comparator_sky130.png: build/gds/sky130/comparator.gds
-	$(PYTHON) -m snalt.views.picture $< $@ --width 460 --height 1000
+	$(PYTHON) -m snalt.views.picture $< $@ --width 330 --height 720
 
 # redraw the committed plots of the A_VT fits from the samples of the last build
 avt-plots: $(KITS:%=build/sizing/%/avt.json)

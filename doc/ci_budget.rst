@@ -54,6 +54,43 @@ The noise bench takes half of the comparator's time. Its length is set by its ow
 
 Most of the build is the sizing code, which runs ngspice on both cores: the A_VT fits (35 s on SKY130 and 25 s on SG13G2 in the run at commit b20516a) and the second sizing step. The study's whole record, every attempt and bench with 40 samples at three corners (``doc/latch_study.rst``), is not part of CI; it took 282 s on 8 cores at commit d13d03e.
 
+The drawn comparator
+====================
+
+The first drawn SKY130 comparator (``doc/comparator.rst``, Layout) is not yet judged in CI, because its extracted benches would take about three hours on two cores. These are the measured costs of one run on its rc-extracted netlist, each run of ``signoff sim signoff/drawn/comparator_sky130.toml BENCH --corner C --samples 0`` at commit 4f84bf5, one core a run, seven runs at once on an eight-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated time
+     - Time a run, extracted
+     - Time a run, schematic (table above)
+   * - ``offset``, ss and tt
+     - 22 ns
+     - 18 s and 23 s
+     - 1.2 s
+   * - ``delay``, ss, each of three common modes
+     - 46 ns
+     - 55 to 63 s
+     - 4 to 8 s
+   * - ``kickback``, ss
+     - 42 ns
+     - 52 s
+     - 4 to 8 s
+   * - ``regeneration``, ss
+     - 60 ns
+     - 81 s
+     - 4 to 8 s
+   * - ``supply``, ff
+     - 70 ns
+     - 88 s
+     - 4 to 8 s
+
+The extracted netlist holds 188 transistors against the schematic's 39 instances, because Magic gives each finger and each dummy a device of its own, and signoff's reduced rc network of 4116 resistors, of which 3448 join the terminals of VSS and VDD in dense meshes. Probes on copies of one offset deck at ss of earlier drawn versions showed where the time goes. With a contact on every 0.34 um of the rings the run took about 5 minutes with the default solver. With the rings' contacts 2 um apart it took 81 s with the default solver and 15.3 s with ``.option klu``, both giving an offset of 0.062478 mV. On a version with them 4 um apart (``RING_CONTACT_PITCH``), a copy of the netlist with the rails' resistors shorted ran in 4.3 s against 17.9 s, and one with every resistor shorted in 3.3 s, so the rails cost about three quarters of the run and the devices set the rest.
+
+At these costs the comparator's configuration would need about 11,500 core-seconds for its 640 offset runs, about 9,000 for the noise bench (1091 decisions, some 100 offset runs' worth at each corner) and about 2,000 for the rest, some three hours on two cores against its share of 20 minutes. The measures of layout review L1 (an offset search started at the nominal trip point, a step limit from a convergence test, a two-input noise bench and fault entries on the narrowest item) and a layout with fewer rail terminals must take the cost down by more than ten times before the comparator's configuration can judge the layout. Until then CI holds its rows on the schematic.
+
 Bench times
 ===========
 

@@ -4,7 +4,7 @@ Clocked comparator, SKY130
 
 The comparator amplifies the input difference in a cascoded NMOS preamplifier with poly loads, decides it in a StrongARM latch while CLK is high, and holds the decision on OUTP and OUTN for a full period in an output stage that switches both outputs together. The latch form is the one that the latch study chose (``doc/latch_study.rst``). Every size comes from ``snalt/sizing/comparator.py``, and the block holds kit devices only, with no ideal element.
 
-This page describes the schematic, ``xschem/sky130/comparator.sch``. The layout is not drawn yet, so every figure below is that of the schematic's netlist, and a row counts as met only once its extracted netlist meets it.
+This page describes the schematic, ``xschem/sky130/comparator.sch``, and the first drawn layout (see Layout). The comparator's configuration in CI still judges the schematic's netlist, because the extracted benches take hours on two cores, so every figure in Figures is the schematic's, and a row counts as met only once its extracted netlist meets it.
 
 .. code-block:: sh
 
@@ -70,18 +70,18 @@ The latch is clocked through two inverters from CLK. While CLK is low, its four 
      - 4 and 8 / 0.15, then 8 and 16 / 0.15 (NMOS and PMOS)
    * - Latch tail, input pair
      - NMOS
-     - 16 / 0.15, 6 / 0.15
+     - 10 / 0.15, 6 / 0.15
    * - Latch cross-coupled pairs
      - NMOS, PMOS
      - 4 / 0.15, 2 / 0.15
    * - Precharge switches
      - 4 PMOS
-     - 1 / 0.15
+     - 1.4 / 0.15 on the latch nodes, 1 / 0.15 on the inner nodes
    * - Output stage
      - matched inverters, inverters, drivers, keepers
-     - 0.5 and 1.2, 0.7 and 1.4, 0.8 and 2, 0.42 and 0.42 / 0.15
+     - 0.42 and 2, 1 and 0.42, 0.8 and 2, 0.42 and 0.42 / 0.15
 
-The preamplifier's sizes come from the first sizing step: the pair's width from the fitted A_VT and its 2.5 mV share of the offset, its current from gm/Id of 15 at tt, and its loads for a gain of 4.5 from gm/Id tables at every corner. The simulated gain is lower, 3.93 at tt and 3.89 at ss in the noise bench's ``.noise``, because the tail delivers 69 uA of the 83 uA that the sizing asks. The latch's sizes are those of the chosen attempt of the latch study, which the second sizing step reads from the attempt's schematic and writes into ``build/params/comparator_sky130.json``, after checking the offset split, the settling after a full-scale input, the supply current, the output common mode at ss and the tail at the slow and cold crossing.
+The preamplifier's sizes come from the first sizing step: the pair's width from the fitted A_VT and its 2.5 mV share of the offset, its current from gm/Id of 15 at tt, and its loads for a gain of 4.5 from gm/Id tables at every corner. The simulated gain is lower, 3.93 at tt and 3.89 at ss in the noise bench's ``.noise``, because the tail delivers 69 uA of the 83 uA that the sizing asks. The latch's sizes are those of the chosen attempt of the latch study, which the second sizing step reads from the attempt's schematic, with six of them changed so that the latch keeps its margin with the drawn primitives' wiring (``doc/latch_study.rst``, Wiring of the drawn primitives): the clocked tail, the precharge switches of the latch nodes and the output stage's first two inverters. The step writes them into ``build/params/comparator_sky130.json`` after checking the offset split, the settling after a full-scale input, the supply current, the output common mode at ss and the tail at the slow and cold crossing.
 
 Testbenches
 ===========
@@ -220,7 +220,7 @@ The noise sources were checked on their own in ngspice: a Gaussian draw held for
 Planted faults
 ==============
 
-Both faults are patches of the schematic in ``tests/faults/``, planted by signoff in a copy of the project, which remakes the comparator's netlist and runs the one item that each must fail.
+The schematic's two faults are patches in ``tests/faults/``, planted by signoff in a copy of the project, which remakes the comparator's netlist and runs the one item that each must fail.
 
 .. list-table::
    :header-rows: 1
@@ -237,6 +237,8 @@ Both faults are patches of the schematic in ``tests/faults/``, planted by signof
      - ``quarter_tail.patch``: each tail unit 0.5 um wide against the diode's 2 um
      - ``spec:delay/schematic``
      - Caught. The preamplifier no longer recovers from the 200 mV input in time, and the next 1 mV decision is wrong at tt, ss, sf and fs, which the delay bench prints as the whole period.
+
+Two faults are planted in the layout. ``opened_comparator_ring.patch`` cuts a slot through the left band of the lower p-tap ring, beside the tail's hole, and the comparator's configuration runs ``make check-sky130`` on it, which must print "tap is not closed around the hole". ``shorted_latch_nodes.patch`` joins the drain bars of the latch's two innermost cross-coupled NMOS units on first metal, which shorts LP and LN in the layout alone, and ``signoff/drawn/comparator_sky130.toml`` requires ``lvs`` to fail on it. Both are caught, the second in the drawn configuration's run at commit 4f84bf5, which is not part of CI. The half-W and quarter-tail faults are planted in the schematic alone while CI judges the schematic, and move to the layout with the rows.
 
 The offset search's range was widened from ±32 mV to ±128 mV for the first fault. At ±32 mV every sample clipped at the range's end, and a figure that is the same on all 40 seeds shows no mismatch, which signoff reports as unmeasured rather than failed.
 
@@ -314,6 +316,101 @@ Probes of the comparator's schematic after commit f536b87, none of which is in t
      - The block draws 22.4 uA at ff, and the comparator 3.4 uA more from its clock, 265 uA in all
 
 The equalizer therefore stays out of the block. At its least widths it still takes the current at ff from 239 uA to 265 uA, past the 248 uA that L5 allows before the layout's wiring, because its pulse generator and switch gates charge about 23 fF to the supply each cycle (22.4 uA at 1.98 V and 500 MHz). A pulse taken from the latch's own reset, with no delay chain, is the next attempt, traded against the supply current.
+
+Layout
+======
+
+``snalt/blocks/comparator.py`` draws the cell ``comparator`` from ``build/params/comparator_sky130.json``, and ``make`` writes it to ``build/gds/sky130/comparator.gds`` after the primitives, with its structure file for the layout check in ``build/params/sky130/comparator.json``. ``make test`` runs the layout check on it. ``make pictures`` redraws the picture below from the GDS with ``python3 -m snalt.views.picture``.
+
+.. image:: figures/comparator_sky130.png
+   :width: 300
+
+The cell is mirror-symmetric about a vertical axis through the input pair's centroid. Two ladders of shared tap rings hold the stages in signal order from the bottom, and each hole of a ladder shares its rungs with its neighbours. Every device is a row of units from the MOS array's block option, each unit with its own gate, source and drain nets, a dummy finger ending each row, and a unit of one finger on the right of the axis drawn as the mirror image of its twin on the left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hole, from the bottom
+     - Ring
+     - Rows
+     - Outer box (um)
+     - Share of the cell's area
+   * - IBIAS reference and preamplifier tail
+     - p-tap
+     - one row of nine units, the diode on the axis
+     - 29.0 x 3.9
+     - 5 %
+   * - Input pair and cascodes
+     - p-tap
+     - the pair in two rows crossed in common centroid (A B A B over B A B A), the cascodes in one row mirrored
+     - 29.0 x 14.6
+     - 18 %
+   * - Load resistors
+     - p-tap
+     - each load as four series segments of 1.41 x 7.42 um left and right of the axis, a dummy at each end
+     - 29.0 x 13.7
+     - 17 %
+   * - Latch NMOS, with the output stage's and clock buffer's NMOS beside them
+     - p-tap
+     - the latch's tail, input pair and cross-coupled pair on the axis, five rows on each side
+     - 29.0 x 18.1
+     - 22 %
+   * - Latch PMOS, with the output stage's PMOS beside them
+     - n-well
+     - the PMOS pair with the inner nodes' switches, the latch nodes' switches and the clock buffer's PMOS on the axis, four rows on each side
+     - 29.0 x 16.3
+     - 20 %
+
+The rest, 17 %, is the gap between the ladders and the wiring and pins outside the rings. The cell measures 32.3 x 72.3 um, and signoff's ``comparator.area_um2`` is 2334.2 um2 against the 300 um2 stretch row, so the row is missed by a factor of eight. No single stage holds it back: every hole is 29 um wide, set by the latch with the output stage beside it, and each of the four largest holes alone exceeds 300 um2. The loads could be narrowed to 0.69 um at the same resistance, a quarter of their body area. In 40 fixed-seed samples at tt of two such resistors, a probe outside the project's commands, the relative mismatch rose from 0.53 % to 1.14 %, which referred through the pair's gm/Id of 15 /V takes the loads' share of the offset sigma from 0.35 mV to 0.76 mV, and the total, with the pair's 2.14 mV and the latch's 2.67 mV, from 3.45 mV to 3.51 mV, under the 3.7 mV budget. It would shorten the loads' hole by about 4 um, some 110 um2.
+
+Routing
+-------
+
+Each unit brings its gate, its drain and, off the rail, its source up through stacked vias to a grid of third-metal columns and fourth-metal tracks, 0.7 um apart across and 0.35 um along a column, and a maze router joins the terminals of each net. A net whose terminals lie on one side of the axis (PN, X2 and SN) is routed so that its mirror image is free, and the image is its twin's route. A net on the axis (CLK, S, CLKI, CLKB, TAIL, IBIAS, VDD and VSS) is routed on the left half and mirrored. The clock runs from its pin on the left edge to the axis first, so that both halves of its tree start together. The nets that must cross the axis, the common-centroid pair's INP, INN, CA and CB and the cross-coupled LP, LN, SBN, SBP, OUTN and OUTP, are routed half by half as mirror images, and each net's two halves are then joined across the axis by a path of its own, so twins differ only in that crossing. The extracted wiring of twins then agrees within 0.4 fF on every pair, against up to 2.4 fF when the crossing nets were routed one after the other.
+
+Checks
+------
+
+DRC (the kit's KLayout deck and Magic's full rules), LVS and rc extraction pass on the cell in ``signoff run signoff/drawn/comparator_sky130.toml --only drc,lvs,pex,faults``, at commit 4f84bf5, and the layout check passes with five rings closed on tap, li and met1 and 29 rows with 58 dummies. That configuration also plants ``tests/faults/shorted_latch_nodes.patch``, which joins LP and LN on first metal in the layout alone, and LVS fails on it. The comparator's own configuration plants ``tests/faults/opened_comparator_ring.patch``, which cuts a slot through the lower p-tap ring, and the layout check fails on it ("tap is not closed around the hole"). The 42 release 0.1 cells built with the block's generator options are equal to those of commit f7067bd, by ``python3 -m snalt.xor`` on both kits.
+
+Extracted figures
+-----------------
+
+The drawn comparator does not meet its rows yet. Single runs of ``signoff sim signoff/drawn/comparator_sky130.toml BENCH --corner C --samples 0`` at commit 4f84bf5, with mismatch off, gave these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Extracted, one run
+     - Schematic (CI run below)
+   * - Offset, systematic part, mismatch off (mV)
+     - 0.3 budget
+     - 0.85 at ss, 0.98 at tt, 1.06 at ff
+     - within 0.06 of zero
+   * - Delay at 1 mV, ss (ps)
+     - 500
+     - 836.1 with the input alternating; the 1 mV decision after a full-scale input is wrong
+     - see Figures
+   * - Tau, ss (ps)
+     - 40
+     - 50.2, fitted from 10 mV to 1 mV, largest local slope 55.0
+     - see Figures
+   * - Kickback, ss
+     - 10 mV
+     - not measured: a decision of the bench's hold is wrong
+     - see Figures
+   * - Supply current, ff (uA)
+     - 300
+     - 371.8
+     - see Figures
+
+The wiring is the cause. Read from the extracted netlist, each latch node carries about 16 fF (LP 15.9, LN 15.9), the latch's inner nodes 8.9 fF each, the preamplifier outputs 9.7 fF, the output stage's nets 8 to 18 fF, and the clock nets CLKI and CLKB 32 and 28 fF. The latch's resized margin holds with one primitive instance's wiring on each latch node, about 4 fF (``doc/latch_study.rst``). At ff, 1.98 V and 500 MHz every femtofarad that switches once a cycle costs about 1 uA, which accounts for the supply current's 140 uA over the schematic's 229.9 uA. Every terminal climbs a stack of vias to the grid and most routes run several micrometres, so the next layout must wire the latch core, its clock and the output stage locally on the lower metals, with the latch's NMOS and PMOS of each node on one drain strap (review L2), before the rows can be judged after extraction.
+
+About 1 mV of systematic offset remains on the layout while the schematic has none. Its net is not found yet. The twins' wiring agrees within 0.4 fF, and the largest differences left are between OUTN and OUTP against CLKB (2.45 against 1.94 fF) and between CA and CB against TAIL (4.32 against 3.95 fF). The offset row's budget of 0.3 mV for systematic offset and hysteresis is held on the extracted netlist in the issue that follows this layout.
+
+The drawn configuration's runs need ``rshunt=1e12`` besides ``klu`` among signoff's spice options. Its extracted netlist ties some dummy terminals to the rail through resistors of up to 1e15 Ohm, from which the regeneration run at ss and the supply run at ff stopped at their first step ("timestep too small"). With 1 TOhm from every node to ground they run, and the regeneration run at ss then gave the tau above.
 
 Datasheet
 =========

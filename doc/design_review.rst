@@ -137,7 +137,7 @@ The plan for release 0.2 (the A_VT fit, the sizing code, the comparator composed
      - The landed layout check fails every block made of separately ringed primitives. It requires every device inside every declared ring's hole, counts the tap polygons against the rings, and joins gates of equal height into one row.
      - Serious
      - The check learns blocks before the comparator layout is drawn. Each ring lists the boxes of the devices it guards, one tap polygon may close several holes, and rows are declared by their boxes.
-     - New tests with two rings, a shared ring and a ring opened inside a block. Not built yet, with the comparator layout issue.
+     - ``tests/test_layout_check.py``: two separate rings and a shared ring pass, and a ring opened inside a block, a shared ring with its rung cut by one grid step, an inverter outside every ring, a missing end dummy in one of two rows at one height, and a declared box with no device fail. Built with the SKY130 comparator layout issue.
    * - D4
      - A Gaussian fitted to the fraction of ones has a relative error near 1.65/√N. At 100 decisions a true 0.7 mV therefore prints above 0.8 mV in 19 % of realisations. Because trnoise repeats its draw, any change to the netlist may flip a met row. The CI shares left no room for a long noise bench.
      - Serious
@@ -174,7 +174,7 @@ The latch study (``doc/latch_study.rst``) was reviewed before the chosen form go
      - The latch cell that the layout plans adds about 5.4 fF to each latch node, 1.3 fF of it between the nodes (layout review L2). On the study's balanced point that takes C/gm from 26.2 ps to about 39 ps, and the fitted tau of 28.8 ps at ss to about 43 ps, past 40 ps.
      - Serious
      - The margin on the schematic is held as the study records it. Before the layout is drawn the latch is run with the primitives' extracted wiring added, and resized if tau loses its margin.
-     - The wiring-loaded run of the SKY130 comparator layout issue (its step 1), then ``regeneration`` on the extracted comparator.
+     - The wiring-loaded run, ``python3 -m snalt.benches.wiring`` (``doc/latch_study.rst``, Wiring of the drawn primitives): with one cross-coupled instance's wiring the chosen attempt gave tau 36.2 ps and 426.2 ps at ss, and larger cross-coupled devices made both worse. Six other latch sizes were changed, which gives 26.9 ps and 362.8 ps. Still open on the drawn layout, whose tau at ss is 50.2 ps.
    * - LS3
      - The 200 mV case of S1 leaves a residue of 0.462 of 0.5 at ss, and the flash quantizer's outer comparators see up to 800 mV. A run at commit 59d58b2 with 400 mV left 1.73 and the 800 mV case leaves about 19, both wrong decisions, because the preamplifier's outputs and its cascode nodes carry the last input's swing into the next evaluation. An equalizing switch across the preamplifier outputs alone, tried on the working tree, did not remove it.
      - Serious
@@ -199,9 +199,49 @@ The latch study (``doc/latch_study.rst``) was reviewed before the chosen form go
      - The supply current at ff is 239.4 uA on the schematic, and the latch nodes' wiring alone adds about 11 uA, close to the 248 uA that layout review L5 allows. sf and fs were not run.
      - Minor
      - None in the study. The supply budget is checked with the primitives' wiring added before the layout.
-     - ``supply`` at ff on the extracted comparator, in the SKY130 comparator layout issues.
+     - The wiring-loaded run gives 243.9 uA at ff with the resized latch. ``supply`` at ff on the extracted comparator, in the SKY130 comparator layout issues, where the first drawn layout draws 371.8 uA.
    * - LS8
      - The record called 9.5 mV within a 9.2 mV share, the SG13G2 preamplifier gain of 2.84 at ss lies below the plan's 3 to 3.6, and the kickback bench skipped the period in which the decision flips.
      - Minor
      - The text now gives the matched StrongARM's offset as just past the share. The gain band of the plan is held at tt (3.30), and the split refers the offset through each corner's own gain. The kickback bench now reads the flipping period from its clock edge.
      - The record at commit d13d03e, and ``tests/test_latch_study.py::test_kickback_counts_the_flip_and_skips_the_source_step``.
+
+Comparator layout review
+========================
+
+The plan for the SKY130 comparator's layout was reviewed by reading, by one reviewer who had the requirements, the plan and a built clone of the landed project, with short one-thread ngspice probes on the landed extracted netlists. The five findings were checked here before the plan changed, and the timing of L1 was run again here (6.15 s against 0.66 s). Each names the issue that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Issue and test or run
+   * - L1
+     - A ten-decision offset run of a stand-in comparator made of the landed rc-extracted primitive netlists takes 6.2 s at ss against 0.65 s as a schematic, so one comparator's 640 offset runs take about 4000 core-seconds before the noise bench.
+     - Serious
+     - The cost of a run is measured on the first extracted layout, and the benches are made to fit: a search from the nominal trip point, a step limit from a convergence test, a two-input noise bench, fault entries on the narrowest item, and KLU once its figures agree with the default solver's. Extraction stays rc.
+     - The SKY130 comparator after extraction issue. The first drawn layout's offset run at ss took 81 s with the default solver and 15 to 18 s with ``.option klu``, both giving 0.062478 mV (``doc/ci_budget.rst``).
+   * - L2
+     - The latch drawn from ``cross_coupled_pair_l`` gets 5.4 fF of wiring on each node, which takes a probe's tau at ss from 31.1 ps to 37.7 ps, and about 44.5 ps with a second instance.
+     - Serious
+     - The latch core is one CMOS cell with one drain strap a node, and the latch is run with the primitives' wiring added before the layout is drawn, the 25 % margin judged with it.
+     - The SKY130 comparator layout issue. The wiring-loaded run missed the margin with the chosen attempt (426.2 ps, 36.2 ps at ss) and holds it after six latch sizes were changed (362.8 ps, 26.9 ps). The first drawn layout's latch nodes carry about 16 fF each, four times one instance's wiring, and its tau at ss is 50.2 ps (``doc/comparator.rst``, Layout), so the latch core's local wiring is still to be drawn. Open.
+   * - L3
+     - A shared ring with the rung between two holes cut merges the openings, and each declared hole lies inside the merged one, so both rings pass. A check that judges each ring on its listed boxes also never sees an unlisted device.
+     - Moderate
+     - An opening counts only if it holds no other declared hole and lies inside its ring's outer box, and every gate lies in a declared ring of its own type.
+     - The SKY130 comparator layout issue: ``tests/test_layout_check.py`` (rung cut by one grid step, an inverter outside every ring), and the fault ``opened_comparator_ring``.
+   * - L4
+     - The half-W fault in the parameters has no parameter to act on, because the pair is drawn from one width, and planted properly its offset of about 57 mV at tt lies beyond a search range sized for 15 mV.
+     - Moderate
+     - The patch narrows device A in the row drawing and in the schematic writer together, and the offset search prints the clipped end of its range.
+     - The SKY130 comparator after extraction issue. At schematic level the fault fails ``spec:offset/schematic`` with 55.9 mV at tt.
+   * - L5
+     - The schematic double tail drew about 280 uA at ff, and the latch nodes' wiring adds about 11 uA, near the 300 uA limit after extraction.
+     - Moderate
+     - The supply is held 10 % under the design budget at ff on the schematic with the primitives' wiring (248 uA on SKY130).
+     - The SKY130 comparator layout issue's wiring-loaded run gave 250.9 uA at ff with the chosen attempt, past 248 uA, and 243.9 uA with the resized latch; the schematic draws 229.9 uA. The first drawn layout draws 371.8 uA at ff in one run, past the 300 uA row, because of its wiring. ``supply`` on the extracted comparator stays with the after extraction issue.

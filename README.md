@@ -2,7 +2,7 @@
 
 SNALT is a Python library of analog layout primitives for SKY130 and IHP SG13G2, and the clocked comparator and 9-level flash quantizer built from them. The comparator follows the preamplifier and regenerative latch of the thesis on the building blocks of a 250 MHz, 10-bit continuous-time delta-sigma ADC (chapter 4.2). Every cell is drawn by the project's own code with klayout.db, has a schematic written apart from its layout, and is judged after parasitic extraction at five corners.
 
-All seven primitives are built on both kits, each at three sizes, from one generator each: the common-centroid differential pair, the cross-coupled pair, the cascode current mirror, the MOS array, the p-tap and n-well guard rings, and the resistor string. `signoff run signoff/primitives_sky130.toml` and `signoff run signoff/primitives_sg13g2.toml` both end in SIGNOFF PASS. The SKY130 comparator exists as a schematic and meets every binding row on it. Its layout, the SG13G2 comparator and both flash quantizers are open items in `signoff/pending`.
+All seven primitives are built on both kits, each at three sizes, from one generator each: the common-centroid differential pair, the cross-coupled pair, the cascode current mirror, the MOS array, the p-tap and n-well guard rings, and the resistor string. `signoff run signoff/primitives_sky130.toml` and `signoff run signoff/primitives_sg13g2.toml` both end in SIGNOFF PASS. The SKY130 comparator meets every binding row on its schematic, and its first layout is drawn, clean in DRC and LVS, but not yet judged after extraction in CI. Its extracted rows, the SG13G2 comparator and both flash quantizers are open items in `signoff/pending`.
 
 ## Set-up
 
@@ -111,11 +111,16 @@ The attempts, the bound they were sized against, the choice and the SG13G2 rows 
 
 ## SKY130 comparator
 
-The SKY130 comparator is a schematic, `xschem/sky130/comparator.sch`, filled with the sizes of `build/params/comparator_sky130.json` and netlisted with its six testbenches by `make`. `signoff/comparator_sky130.toml` holds every row of the specification on the schematic's netlist at the five corners, with 40 fixed seeds for the offset, and plants two faults in the schematic, which signoff must catch. The layout is not drawn yet, so signoff ends in SIGNOFF OPEN with the spec rows pending. The design, the benches, the figures and the cross-checks are in `doc/comparator.rst`.
+The SKY130 comparator is a schematic, `xschem/sky130/comparator.sch`, filled with the sizes of `build/params/comparator_sky130.json` and netlisted with its six testbenches by `make`. `signoff/comparator_sky130.toml` holds every row of the specification on the schematic's netlist at the five corners, with 40 fixed seeds for the offset, and plants two faults in the schematic, which signoff must catch. Because its layout is not judged there yet, signoff ends in SIGNOFF OPEN with the spec rows pending. The design, the benches, the figures and the cross-checks are in `doc/comparator.rst`.
+
+`snalt/blocks/comparator.py` draws the comparator's layout, `build/gds/sky130/comparator.gds`, which `make` builds after the primitives and `make test` passes through the layout check. It is judged by `signoff/drawn/comparator_sky130.toml`, the same rows on its rc-extracted netlist, which you run by hand one check or bench at a time, because its full run takes about three hours on two cores (`doc/ci_budget.rst`). DRC, LVS and extraction pass there, and the layout's single extracted runs miss the delay, tau and supply rows (`doc/comparator.rst`, Layout).
 
 ```
 signoff run signoff/comparator_sky130.toml
 signoff sim signoff/comparator_sky130.toml noise --corner ss
+signoff run signoff/drawn/comparator_sky130.toml --only drc,lvs,pex,faults
+signoff sim signoff/drawn/comparator_sky130.toml delay --corner ss --samples 0
+python3 -m snalt.benches.wiring               # the latch with the drawn primitives' wiring (layout review L2)
 make datasheet-sky130                         # the CACE datasheet, 40 samples at every corner, about 15 minutes
 python3 -m snalt.benches.crossings            # the corner crossings, outside CI
 ```
@@ -158,16 +163,18 @@ Bias points are on each schematic. The ring cells have no bench of their own.
 | `snalt/pdk.py` | The kits' root, `$PDK_ROOT` or `/opt/pdk` where it is unset, and each kit's folder under it |
 | `snalt/inside_klayout.py` | The SG13G2 build, run by the klayout program, which loads the kit's PCells |
 | `snalt/route.py` | Straps, vias and pins |
+| `snalt/blocks/` | The comparator's layout and the grid router that wires it |
+| `snalt/xor.py` | XOR of two folders of GDS, layer by layer |
 | `snalt/layout_check.py` | The ring and dummy check |
 | `snalt/sizing/` | Sizes of each primitive, the A_VT fit and its cross-checks, the gm/Id tables, the comparator's sizing and the latch study |
 | `snalt/measure.py` | Crossings, decisions, delay, the tau fit, average current and peak deviation, read from ngspice waveforms |
 | `snalt/comparator_schematics.py` | Fills the comparator's schematic and testbenches and netlists them |
 | `snalt/benches/` | The comparator benches' stimulus and measurements, the noise bench, the cross-checks and the corner crossings |
-| `snalt/views/` | The datasheet's glue between CACE and the benches |
+| `snalt/views/` | The datasheet's glue between CACE and the benches, and the layout's picture |
 | `cace/` | The CACE datasheet of the SKY130 comparator and its make target |
 | `xschem/sky130/`, `xschem/sg13g2/` | Schematics and testbenches of each kit, with the pair sweep of the A_VT fit (`tb_avt.sch`) and the SKY130 comparator (`comparator.sch`, `tb_<bench>.sch`) |
 | `xschem/symbols/` | Symbols of the primitives, shared by both kits |
 | `xschem/<kit>/study/`, `xschem/study/` | The latch study's blocks and attempts of each kit, and its symbols and benches, shared by both kits |
-| `signoff/` | Configurations, the locked limits and the open items |
+| `signoff/` | Configurations, the locked limits and the open items; `signoff/drawn/` holds the drawn comparator's configuration, which CI does not run yet |
 | `tests/` | Unit tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | Datasheets of the primitives, the A_VT fit and sizing (`avt.rst`), the design review table and the CI time budget |
