@@ -120,7 +120,9 @@ def test_sizes_reach_the_netlist(netlisted, sized):
     line = re.search(r"^XMA .*$(\n\+.*$)*", text, re.MULTILINE)[0]
     print(line.splitlines()[0])
     assert f"W={pair['finger_w_um']:g}" in line and f"m={pair['fingers']}" in line
-    assert re.search(r"^x2 .* strongarm wt=16 wi=6 li=0\.15 wl=4 wx=2 ll=0\.15 wr=1 wrx=1$", text, re.MULTILINE)
+    assert re.search(r"^x2 .* strongarm wt=10 wi=6 li=0\.15 wl=4 wx=2 ll=0\.15 wr=1\.4 wrx=1$", text, re.MULTILINE)
+    assert re.search(r"^x3 .* saff_output win=0\.42 wip=2 wsn=1 wsp=0\.42 wdn=0\.8 wdp=2 wkn=0\.42 wkp=0\.42$", text,
+                     re.MULTILINE)
     units = round(sized["tail_current_ua"] / latch_study.IBIAS_UA)
     tail = re.search(r"^XMT TAIL IBIAS VSS VSS .*$(\n\+.*$)*", text, re.MULTILINE)[0]
     assert tail.endswith(f" m={units}")
