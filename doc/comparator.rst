@@ -195,25 +195,25 @@ Cross-checks
    * - Offset
      - An integrating servo on the input, ``python3 -m snalt.benches.servo``: the decision steers the input through an ideal integrator, geared down from 1 mV to 20 uV a cycle, and the mean of the last 40 cycles is the offset. Seeds 1 to 5 at tt.
      - 0.3 mV
-     - The two differ by −0.020 to +0.046 mV on seeds 1 to 5, with offsets from −5.82 to 1.44 mV (run at commit d9a583d)
+     - The two differ by −0.010 to +0.068 mV on seeds 1 to 5, with offsets from −5.69 to 1.31 mV
    * - Tau
-     - C over gm at the latch's balanced point at ss, ``python3 -m snalt.benches.balance``, with the factor of 1 of cross-coupled inverters: 13.72 fF on LN over 526 uS of the NMOS and PMOS that drive it, 26.1 ps
+     - C over gm at the latch's balanced point at ss, ``python3 -m snalt.benches.balance``, with the factor of 1 of cross-coupled inverters: 14.78 fF on LN over 521 uS of the NMOS and PMOS that drive it, 28.4 ps
      - 35 %
-     - 28.8 ps is 1.10 times C/gm
+     - 23.0 ps is 0.81 times C/gm
    * - Noise
      - The preamplifier's output noise from ``.noise`` integrated from 100 kHz to 100 GHz and referred through its gain, and the kT/C of both latch nodes referred through the same gain, in quadrature. The noise bench prints this estimate and the ratio at every corner.
      - 35 %
      - 0.945, 0.817, 1.083, 0.932 and 0.958 at tt, ss, ff, sf and fs
    * - Delay
-     - A hand estimate, ``python3 -m snalt.benches.estimates``: the clock buffer, the latch's common-mode fall to the PMOS threshold, regeneration with C/gm from 13.4 mV at ss (the preamplifier's gain, 1 mV and the latch's integration gain), and three gate delays of the output stage
+     - A hand estimate, ``python3 -m snalt.benches.estimates``: the clock buffer, the latch's common-mode fall to the PMOS threshold, regeneration with C/gm from 14.0 mV at ss (the preamplifier's gain, 1 mV and the latch's integration gain), and three gate delays of the output stage
      - 35 %
-     - 286.6 ps against 365.5 ps at ss (0.78), 201.0 ps against 254.7 ps at tt (0.79)
+     - 282.6 ps against 324.9 ps at ss (0.87), 196.2 ps against 225.2 ps at tt (0.87)
    * - Supply current
      - A hand estimate by the same command: the preamplifier's tail and the IBIAS branch from an operating point, and f C VDD of every node that swings once a cycle, from the devices' operating-point capacitances
      - 25 %
-     - 192.8 uA against 215.9 uA at ss (0.89), 201.1 uA against 227.2 uA at tt (0.89)
+     - 185.3 uA against 207.3 uA at ss (0.89), 192.7 uA against 217.6 uA at tt (0.89)
 
-The servo, the balanced point and both hand estimates were run at commit d9a583d, and the noise ratios are those of the CI run. The delay estimate is low by about a fifth at every corner. Each term set against the simulated waveforms at tt and ss shows why: the latch's local time constant grows from about 19 to 31 ps as its nodes separate, and the output stage's gates see slow inputs, neither of which the step-input formulas hold. The tolerance of 35 % still fails an estimate off by a factor of 2 or a delay taken from the wrong clock edge. The tests ``tests/test_comparator_cross_checks.py``, ``tests/test_noise_bench.py`` and ``tests/test_estimates.py`` run each cross-check at one corner in ``make test``, the noise one with 273 decisions, whose fit has 10 % of error.
+The servo, the balanced point and both hand estimates were run at commit cafa84e, whose schematic is that of the resized latch, and the noise ratios are those of the CI run. The delay estimate is low by about an eighth at both corners. At the attempt's sizes it was low by a fifth, and each term set against the simulated waveforms at tt and ss then showed why: the latch's local time constant grows from about 19 to 31 ps as its nodes separate, and the output stage's gates see slow inputs, neither of which the step-input formulas hold. The tolerance of 35 % still fails an estimate off by a factor of 2 or a delay taken from the wrong clock edge. The tests ``tests/test_comparator_cross_checks.py``, ``tests/test_noise_bench.py`` and ``tests/test_estimates.py`` run each cross-check at one corner in ``make test``, the noise one with 273 decisions, whose fit has 10 % of error.
 
 The noise sources were checked on their own in ngspice: a Gaussian draw held for 50 ps has the rms it is given within 5 % and the low-frequency density that sets it within 30 % over 400 ns (``tests/test_noise_bench.py::test_source_in_ngspice``). That test found that ``trrandom`` of type 1 draws from a uniform distribution, whose rms is the parameter over √3, so the bench uses type 2, the Gaussian.
 
@@ -245,7 +245,7 @@ The offset search's range was widened from ±32 mV to ±128 mV for the first fau
 Corner crossings
 ================
 
-The crossings were run once outside CI on the comparator's schematic at commit d9a583d with ``python3 -m snalt.benches.crossings``, which runs the delay, regeneration, kickback and supply benches and the offset search with mismatch off at each crossing. The systematic offsets lie within one step of the search, 125 uV, of zero.
+The crossings were run once outside CI on the comparator's schematic at commit cafa84e with ``python3 -m snalt.benches.crossings``, which runs the delay, regeneration, kickback and supply benches and the offset search with mismatch off at each crossing. The systematic offsets lie within one step of the search, 125 uV, of zero.
 
 .. list-table::
    :header-rows: 1
@@ -257,31 +257,31 @@ The crossings were run once outside CI on the comparator's schematic at commit d
      - Current (uA)
      - Systematic offset (mV)
    * - ss devices, 1.62 V, −40 °C, passives high
-     - 466.1
-     - 161.8, missed
+     - 414.2
+     - 149.5, missed
      - 0.11
-     - 200.1
-     - 0.00
+     - 191.6
+     - 0.03
    * - ff devices, 1.62 V, 125 °C, passives low
-     - 267.0
-     - 15.0
-     - 0.26
-     - 223.1
-     - 0.06
+     - 231.6
+     - 29.0
+     - 0.24
+     - 216.7
+     - −0.06
    * - ss devices, 1.62 V, 125 °C, passives low
-     - 364.6
-     - 28.9
-     - 0.15
-     - 217.6
+     - 322.7
+     - 23.2
+     - 0.14
+     - 208.9
      - −0.06
    * - ff devices, 1.98 V, −40 °C, passives high
-     - 173.6
-     - 9.0
-     - 0.36
-     - 238.2
-     - −0.06
+     - 149.6
+     - 16.3
+     - 0.34
+     - 228.3
+     - 0.06
 
-The slow and cold crossing misses the tau row. At −40 °C the NMOS and PMOS thresholds add to 1.68 V, more than the 1.62 V supply, so at the latch's balanced point (0.70 V) the NMOS sits 95 mV below its threshold and the PMOS 36 mV above its own, and the latch current falls to 2.4 uA against 29 uA at ss. The nodes separate to 100 mV as fast as at ss, and only the step from there to half the supply is slow, so the delay still meets its row with 7 % to spare. The miss is listed under ``release-0.2:crossings_sky130`` and kept as the strict xfail ``tests/test_crossings.py::test_tau_at_the_slow_cold_crossing``. Mending it needs a latch that regenerates with one device type near the supply's middle, which the latch study's NMOS latch does at the cost of its offset.
+The slow and cold crossing misses the tau row. At −40 °C the NMOS and PMOS thresholds add to 1.68 V, more than the 1.62 V supply, so at the latch's balanced point (0.70 V) the NMOS sits 95 mV below its threshold and the PMOS 36 mV above its own, and the latch current falls to 2.4 uA against 29 uA at ss. The nodes separate to 100 mV as fast as at ss, and only the step from there to half the supply is slow, so the delay still meets its row with 17 % to spare. The threshold and current figures are those of the attempt's sizes at commit d9a583d, where tau was 161.8 ps. The miss is listed under ``release-0.2:crossings_sky130`` and kept as the strict xfail ``tests/test_crossings.py::test_tau_at_the_slow_cold_crossing``. Mending it needs a latch that regenerates with one device type near the supply's middle, which the latch study's NMOS latch does at the cost of its offset.
 
 Known limits
 ============
@@ -407,6 +407,8 @@ The drawn comparator does not meet its rows yet. Single runs of ``signoff sim si
      - see Figures
 
 The wiring is the cause. Read from the extracted netlist, each latch node carries about 16 fF (LP 15.9, LN 15.9), the latch's inner nodes 8.9 fF each, the preamplifier outputs 9.7 fF, the output stage's nets 8 to 18 fF, and the clock nets CLKI and CLKB 32 and 28 fF. The latch's resized margin holds with one primitive instance's wiring on each latch node, about 4 fF (``doc/latch_study.rst``). At ff, 1.98 V and 500 MHz every femtofarad that switches once a cycle costs about 1 uA, which accounts for the supply current's 140 uA over the schematic's 229.9 uA. Every terminal climbs a stack of vias to the grid and most routes run several micrometres, so the next layout must wire the latch core, its clock and the output stage locally on the lower metals, with the latch's NMOS and PMOS of each node on one drain strap (review L2), before the rows can be judged after extraction.
+
+Fewer terminals help less than shorter routes. A version that drew each latch device and the clock buffer's second stage as one unit of four fingers a side, instead of two of two, took the latch nodes from 15.9 to 14.1 fF, CLKI from 31.7 to 28.3 fF and the supply at ff to 358.7 uA, but its systematic offset rose to 2.8 mV at tt and 4.4 mV at ff and no 1 mV decision was right at ss, so it was not kept.
 
 About 1 mV of systematic offset remains on the layout while the schematic has none. Its net is not found yet. The twins' wiring agrees within 0.4 fF, and the largest differences left are between OUTN and OUTP against CLKB (2.45 against 1.94 fF) and between CA and CB against TAIL (4.32 against 3.95 fF). The offset row's budget of 0.3 mV for systematic offset and hysteresis is held on the extracted netlist in the issue that follows this layout.
 

@@ -169,7 +169,7 @@ The latch study (``doc/latch_study.rst``) was reviewed before the chosen form go
      - At the slow and cold crossing (ss devices, 1.62 V, −40 °C) the latch regenerates near half the supply, where both devices are barely on. The reviewer's probe gave tau 157 ps and 469 ps of delay. The study's schematic gives tau 162.1 ps and 451.7 ps (``--corner ss_cold`` at commit 59d58b2).
      - Serious
      - The locked corners don't hold the crossing, and the delay stays within 500 ps. The corner crossings are run with the comparator's benches, which decide between resizing and keeping the crossing listed.
-     - ``release-0.2:crossings_sky130`` in ``signoff/pending``. The comparator's crossings (``doc/comparator.rst``) give tau 161.8 ps and 466.1 ps of delay there, and the crossing stays listed, with the strict xfail ``tests/test_crossings.py::test_tau_at_the_slow_cold_crossing``.
+     - ``release-0.2:crossings_sky130`` in ``signoff/pending``. The comparator's crossings (``doc/comparator.rst``) give tau 149.5 ps and 414.2 ps of delay there with the resized latch (161.8 ps and 466.1 ps before), and the crossing stays listed, with the strict xfail ``tests/test_crossings.py::test_tau_at_the_slow_cold_crossing``.
    * - LS2
      - The latch cell that the layout plans adds about 5.4 fF to each latch node, 1.3 fF of it between the nodes (layout review L2). On the study's balanced point that takes C/gm from 26.2 ps to about 39 ps, and the fitted tau of 28.8 ps at ss to about 43 ps, past 40 ps.
      - Serious
