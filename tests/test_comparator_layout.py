@@ -53,8 +53,9 @@ class Drawn:
 @pytest.fixture(scope="module", params=list(SOURCES))
 def drawn(request, tmp_path_factory):
     source = SOURCES[request.param]
+    # a missing parameter file fails the test rather than skipping it, since make test builds it first
     if not source.exists():
-        pytest.skip(f"{source.relative_to(ROOT)} is missing: `make sizing` writes it")
+        pytest.fail(f"{source.relative_to(ROOT)} is missing: `make sizing` writes it")
     sized = json.loads(source.read_text())
 
     # keep the block that finish() routes, for its terminals
