@@ -50,7 +50,7 @@ The comparator's spec check is made of these runs, each on one core.
      - 5 each, and 10 more delay runs for the stretch row and 5 for the quarter-tail fault
      - 4 to 8 s
 
-The noise bench takes half of the comparator's time. Its length is set by its own error: 1091 decisions give the fitted sigma 5 % of relative error, and the figure at 0.64 to 0.68 mV is 15 % under the 0.8 mV limit, so a shorter bench would leave the row to chance (release 0.2 review, D4). The offset search's step was set from a convergence test: at 10 ps every offset of six seeds at tt, ss and ff lay within the search's resolution of 125 uV of its figure at 5 ps, in a third less time.
+The noise bench takes half of the comparator's time. Its length is set by its own error: 1091 decisions give the fitted sigma 5 % of relative error, and the figure at 0.60 to 0.62 mV is 23 % under the 0.8 mV limit, so a shorter bench would leave the row to chance (release 0.2 review, D4). The offset search's step was set from a convergence test: at 10 ps every offset of six seeds at tt, ss and ff lay within the search's resolution of 125 uV of its figure at 5 ps, in a third less time.
 
 Most of the build is the sizing code, which runs ngspice on both cores: the A_VT fits (35 s on SKY130 and 25 s on SG13G2 in the run at commit b20516a) and the second sizing step. The study's whole record, every attempt and bench with 40 samples at three corners (``doc/latch_study.rst``), is not part of CI; it took 282 s on 8 cores at commit d13d03e.
 

@@ -118,7 +118,7 @@ The noise bench takes its source densities from the schematic at the same corner
 Figures
 =======
 
-Every row is met on the schematic at every corner. The figures are those of ``signoff run signoff/comparator_sky130.toml`` in the CI run of commit d9a583d on a clean clone, on two cores, which took 1176 s. The offset is the mean plus and minus three sigma of 40 seeds (signoff's seeds 1 to 40), and the noise is printed with the fit's own relative error.
+Every row is met on the schematic at every corner. The figures are those of ``signoff run signoff/comparator_sky130.toml`` in the CI run of commit 4f84bf5 on a clean clone, on two cores, which took 1009 s. That run's unit tests failed on one stale expectation of the attempt's latch sizes, mended in commit 676f1b9, which changed no figure. The offset is the mean plus and minus three sigma of 40 seeds (signoff's seeds 1 to 40), and the noise is printed with the fit's own relative error.
 
 .. list-table::
    :header-rows: 1
@@ -132,55 +132,55 @@ Every row is met on the schematic at every corner. The figures are those of ``si
      - fs
    * - Offset, mean − 3σ / + 3σ (mV)
      - ±15
-     - −9.16 / 10.08
-     - −9.22 / 10.00
+     - −9.10 / 9.94
+     - −9.18 / 9.95
      - −9.26 / 10.26
-     - −9.16 / 10.15
-     - −9.29 / 10.21
+     - −9.07 / 9.96
+     - −9.26 / 10.18
    * - Delay at 1 mV, worst (ps)
      - 500
-     - 254.7
-     - 365.5
-     - 175.4
-     - 258.7
-     - 254.5
+     - 225.2
+     - 324.9
+     - 150.6
+     - 229.0
+     - 224.6
    * - Tau (ps)
      - 40
-     - 17.5
-     - 28.8
-     - 8.8
-     - 20.5
-     - 16.2
+     - 15.0
+     - 23.0
+     - 16.5
+     - 17.0
+     - 33.4
    * - Noise (mV), error
      - 0.8
-     - 0.650, 5.0 %
-     - 0.639, 4.9 %
-     - 0.684, 5.1 %
-     - 0.657, 4.9 %
-     - 0.651, 5.0 %
+     - 0.611, 4.9 %
+     - 0.617, 4.9 %
+     - 0.602, 5.0 %
+     - 0.608, 4.9 %
+     - 0.618, 4.9 %
    * - Kickback (mV)
      - 10
-     - 0.22
-     - 0.17
-     - 0.31
-     - 0.32
+     - 0.21
+     - 0.15
+     - 0.30
+     - 0.29
      - 0.16
    * - Supply current (uA)
      - 300
-     - 227.2
-     - 215.9
-     - 239.4
-     - 223.9
-     - 228.9
+     - 217.6
+     - 207.3
+     - 229.9
+     - 214.8
+     - 219.0
 
-The delay is worst after a full-scale input at every corner, by 0.6 to 7.6 ps over the alternating inputs, and OUTP and OUTN switch within 0.1 ps of each other. Tau at ss is fitted from 10 mV down to 32 uV, where seven of the eight overdrives are decided right, and its largest local slope is 30.4 ps. The trip point that the search finds lies within 1.3 uV of zero at every corner, so the schematic's systematic offset is far inside the 0.3 mV budget for systematic offset and hysteresis, and the latch study measured the hysteresis at 24 uV at ss. The supply current stays under the 275 uA design budget at every corner, and at ff it is 239.4 uA, under the 248 uA that the budget table leaves for the primitives' wiring (comparator layout review, L5).
+The delay is worst after a full-scale input at every corner, by 0.5 to 6.1 ps over the alternating inputs, and OUTP and OUTN switch within 0.1 ps of each other. Tau at ss is fitted from 10 mV down to 0.1 mV, and its largest local slope is 25.1 ps. At fs the fit's rule, the longest run of local slopes within 25 % of its own fit (finding LS4), takes the smallest overdrives, from 316 uV down to 3.2 uV, where the decision time grows faster, and gives 33.4 ps with a largest local slope of 40.4 ps, against 15.0 ps at tt from the larger ones. The trip point that the search finds lies within 0.5 uV of zero at every corner, so the schematic's systematic offset is far inside the 0.3 mV budget for systematic offset and hysteresis. The supply current stays under the 275 uA design budget at every corner, and at ff it is 229.9 uA, under the 248 uA that the budget table leaves for the primitives' wiring (comparator layout review, L5).
 
-The noise is about 0.65 mV at every corner, 15 % under its limit, and well above the 0.4 mV of the first budget. The preamplifier gives about 0.6 mV of it, its output noise over a band of about 2 GHz referred through its gain of 3.9, and the latch about 0.2 mV. The bench's figure lies within 18 % of the estimate that integrates the preamplifier's whole band, so the latch's aperture narrows that band little. A lower figure needs a narrower preamplifier band, which the settling after a full-scale input does not allow, or more gain, which costs current.
+The noise is about 0.61 mV at every corner, 23 % under its limit, and well above the 0.4 mV of the first budget. The preamplifier gives about 0.6 mV of it, its output noise over a band of about 2 GHz referred through its gain of 3.9, and the latch about 0.2 mV. The bench's figure lies within 21 % of the estimate that integrates the preamplifier's whole band, so the latch's aperture narrows that band little. A lower figure needs a narrower preamplifier band, which the settling after a full-scale input does not allow, or more gain, which costs current.
 
 Stretch rows
 ============
 
-The common-mode rows are measured at 0.6 V and 1.2 V, at tt, ss and ff for the offset and at every corner for the delay. At 1.2 V both are met: the offset's three sigma is under 9.9 mV, and the delay is at most 364.7 ps at ss. At 0.6 V the NMOS input pair leaves the tail no voltage, as the architecture expects. The offset's three sigma then reaches 51.7 mV at tt and 100.3 mV at ff, and no 1 mV input is decided, which the delay bench prints as the whole period, 2000 ps. The area row waits for the layout.
+The common-mode rows are measured at 0.6 V and 1.2 V, at tt, ss and ff for the offset and at every corner for the delay. At 1.2 V both are met: the offset's three sigma is under 9.8 mV, and the delay is at most 325.3 ps at ss. At 0.6 V the NMOS input pair leaves the tail no voltage, as the architecture expects. The offset's three sigma then reaches 50.5 mV at tt and 98.4 mV at ff, and no 1 mV input is decided, which the delay bench prints as the whole period, 2000 ps. The area row is measured on the drawn layout, outside CI (see Layout).
 
 Cross-checks
 ============
@@ -203,7 +203,7 @@ Cross-checks
    * - Noise
      - The preamplifier's output noise from ``.noise`` integrated from 100 kHz to 100 GHz and referred through its gain, and the kT/C of both latch nodes referred through the same gain, in quadrature. The noise bench prints this estimate and the ratio at every corner.
      - 35 %
-     - 0.945, 0.817, 1.083, 0.932 and 0.958 at tt, ss, ff, sf and fs
+     - 0.891, 0.791, 0.956, 0.865 and 0.912 at tt, ss, ff, sf and fs
    * - Delay
      - A hand estimate, ``python3 -m snalt.benches.estimates``: the clock buffer, the latch's common-mode fall to the PMOS threshold, regeneration with C/gm from 14.0 mV at ss (the preamplifier's gain, 1 mV and the latch's integration gain), and three gate delays of the output stage
      - 35 %
@@ -376,37 +376,55 @@ DRC (the kit's KLayout deck and Magic's full rules), LVS and rc extraction pass 
 Extracted figures
 -----------------
 
-The drawn comparator does not meet its rows yet. Single runs of ``signoff sim signoff/drawn/comparator_sky130.toml BENCH --corner C --samples 0`` at commit 4f84bf5, with mismatch off, gave these.
+The drawn comparator does not meet its rows yet. Single runs of ``signoff sim signoff/drawn/comparator_sky130.toml BENCH --samples 0`` at every corner at commit 4f84bf5, with mismatch off, gave these. The offset row's 40 samples were not run.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Extracted, one run
-     - Schematic (CI run below)
-   * - Offset, systematic part, mismatch off (mV)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Systematic offset, mismatch off (mV)
      - 0.3 budget
-     - 0.85 at ss, 0.98 at tt, 1.06 at ff
-     - within 0.06 of zero
-   * - Delay at 1 mV, ss (ps)
+     - 0.98
+     - 0.85
+     - 1.06
+     - not run
+     - not run
+   * - Delay at 1 mV, worst (ps)
      - 500
-     - 836.1 with the input alternating; the 1 mV decision after a full-scale input is wrong
-     - see Figures
-   * - Tau, ss (ps)
+     - 643.4
+     - wrong after a full-scale input (836.1 alternating)
+     - 455.4
+     - 675.7
+     - 667.3
+   * - Tau (ps)
      - 40
-     - 50.2, fitted from 10 mV to 1 mV, largest local slope 55.0
-     - see Figures
-   * - Kickback, ss
-     - 10 mV
-     - not measured: a decision of the bench's hold is wrong
-     - see Figures
-   * - Supply current, ff (uA)
+     - 34.4
+     - 50.2
+     - 22.0
+     - 35.5
+     - 36.7
+   * - Kickback (mV)
+     - 10
+     - 16.0
+     - not measured, a wrong decision
+     - 19.2
+     - not measured, a wrong decision
+     - 17.7
+   * - Supply current (uA)
      - 300
+     - 343.1
+     - 317.4
      - 371.8
-     - see Figures
+     - 341.2
+     - 343.9
 
-The wiring is the cause. Read from the extracted netlist, each latch node carries about 16 fF (LP 15.9, LN 15.9), the latch's inner nodes 8.9 fF each, the preamplifier outputs 9.7 fF, the output stage's nets 8 to 18 fF, and the clock nets CLKI and CLKB 32 and 28 fF. The latch's resized margin holds with one primitive instance's wiring on each latch node, about 4 fF (``doc/latch_study.rst``). At ff, 1.98 V and 500 MHz every femtofarad that switches once a cycle costs about 1 uA, which accounts for the supply current's 140 uA over the schematic's 229.9 uA. Every terminal climbs a stack of vias to the grid and most routes run several micrometres, so the next layout must wire the latch core, its clock and the output stage locally on the lower metals, with the latch's NMOS and PMOS of each node on one drain strap (review L2), before the rows can be judged after extraction.
+The wiring is the cause. The kickback, 0.2 to 0.3 mV on the schematic, comes from the input nets' coupling to the tail and the cascode nodes, which their routes pass (INP carries 2.7 fF to TAIL and 1.9 and 1.6 fF to CA and CB). Read from the extracted netlist, each latch node carries about 16 fF (LP 15.9, LN 15.9), the latch's inner nodes 8.9 fF each, the preamplifier outputs 9.7 fF, the output stage's nets 8 to 18 fF, and the clock nets CLKI and CLKB 32 and 28 fF. The latch's resized margin holds with one primitive instance's wiring on each latch node, about 4 fF (``doc/latch_study.rst``). At ff, 1.98 V and 500 MHz every femtofarad that switches once a cycle costs about 1 uA, which accounts for the supply current's 140 uA over the schematic's 229.9 uA. Every terminal climbs a stack of vias to the grid and most routes run several micrometres, so the next layout must wire the latch core, its clock and the output stage locally on the lower metals, with the latch's NMOS and PMOS of each node on one drain strap (review L2), before the rows can be judged after extraction.
 
 Fewer terminals help less than shorter routes. A version that drew each latch device and the clock buffer's second stage as one unit of four fingers a side, instead of two of two, took the latch nodes from 15.9 to 14.1 fF, CLKI from 31.7 to 28.3 fF and the supply at ff to 358.7 uA, but its systematic offset rose to 2.8 mV at tt and 4.4 mV at ff and no 1 mV decision was right at ss, so it was not kept.
 
