@@ -19,13 +19,16 @@ comparator_sources = xschem/$(1)/comparator.sch xschem/$(1)/comparator.sym $(COM
 KLAYOUT_SG13G2 := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 	$(KLAYOUT) -zz -r snalt/inside_klayout.py
 
-.PHONY: all params gds netlists sizing latch-study avt-plots pictures check test signoff clean $(KITS:%=gds-%) $(KITS:%=check-%)
+.PHONY: all params gds blocks netlists sizing latch-study avt-plots pictures check test signoff clean $(KITS:%=gds-%) $(KITS:%=check-%)
 .SECONDEXPANSION:
 
-all: gds netlists sizing
+all: gds blocks netlists sizing
 
 params: $(KITS:%=build/params/primitives_%.json)
 gds: $(KITS:%=gds-%)
+
+# blocks drawn from the primitives, each after its kit's primitives and its sizing
+blocks: build/gds/sky130/comparator.gds
 netlists: $(KITS:%=build/netlist/%/.built) $(COMPARATOR_KITS:%=build/benches/%/.comparator)
 
 # A_VT fits, gm/Id tables and the comparator's preamplifier, from the kits' models
@@ -61,9 +64,8 @@ avt-plots: $(KITS:%=build/sizing/%/avt.json)
 			--out build/sizing/$$kit/avt_plotted.json --plot doc/figures/avt_$$kit.png || exit 1; \
 	done
 
-# one kit's layouts, and the layout check on them. A kit whose comparator is drawn builds it after its primitives.
-LAYOUT_BLOCKS_sky130 := build/gds/sky130/comparator.gds
-$(KITS:%=gds-%): gds-%: build/gds/%/.built $$(LAYOUT_BLOCKS_$$*)
+# one kit's primitive layouts, and the layout check on them and on any block drawn from them
+$(KITS:%=gds-%): gds-%: build/gds/%/.built
 $(KITS:%=check-%): check-%: gds-%
 	$(PYTHON) -m snalt.layout_check build/gds/$*/*.gds
 
@@ -99,7 +101,7 @@ build/benches/%/.comparator: build/params/comparator_%.json $(SOURCES) $$(call c
 		--benches build/benches/$*
 	touch $@
 
-check: gds
+check: gds blocks
 	$(PYTHON) -m snalt.layout_check build/gds/*/*.gds
 
 test: all check
