@@ -428,7 +428,7 @@ The wiring is the cause. The kickback, 0.2 to 0.3 mV on the schematic, comes fro
 
 Fewer terminals help less than shorter routes. A version that drew each latch device and the clock buffer's second stage as one unit of four fingers a side, instead of two of two, took the latch nodes from 15.9 to 14.1 fF, CLKI from 31.7 to 28.3 fF and the supply at ff to 358.7 uA, but its systematic offset rose to 2.8 mV at tt and 4.4 mV at ff and no 1 mV decision was right at ss, so it was not kept.
 
-About 1 mV of systematic offset remains on the layout while the schematic has none. Its net is not found yet. The twins' wiring agrees within 0.4 fF, and the largest differences left are between OUTN and OUTP against CLKB (2.45 against 1.94 fF) and between CA and CB against TAIL (4.32 against 3.95 fF). The offset row's budget of 0.3 mV for systematic offset and hysteresis is held on the extracted netlist in the issue that follows this layout.
+About 1 mV of systematic offset remains on the layout while the schematic has none, and the latch nodes' coupling causes it. Copies of the extracted netlist of the offset run at tt (0.98 mV) were run with groups of coupling capacitors moved to ground at both ends. With every coupling capacitor moved the offset fell to 0.44 mV, with those of the preamplifier's nets alone it stayed at 1.06 mV, and with those of LP and LN alone it fell to 0.19 mV, near the search's last step of 0.125 mV. The couplings of LP and LN are mirror images within 0.01 fF except two pairs: LP to SBN carries 1.24 fF against 1.08 fF from LN to SBP, and LP to VDD 4.38 fF against 4.53 fF from LN to VDD, about 1 % of each node. Both come from the crossings of LP and LN and of SBN and SBP, which the router draws for each net on its own. A version that drew each twin's crossing as the mirror image of its partner's, moved one track along the axis, gave −0.26 mV at ss but 1.07 mV at tt, and was not kept: the couplings between two crossing pairs (LP to SBP against LN to SBN) then differ by the move, so the crossings of different pairs must also lie apart from each other. The offset row's budget of 0.3 mV for systematic offset and hysteresis is held on the extracted netlist in the issue that follows this layout.
 
 The drawn configuration's runs need ``rshunt=1e12`` besides ``klu`` among signoff's spice options. Its extracted netlist ties some dummy terminals to the rail through resistors of up to 1e15 Ohm, from which the regeneration run at ss and the supply run at ff stopped at their first step ("timestep too small"). With 1 TOhm from every node to ground they run, and the regeneration run at ss then gave the tau above.
 
