@@ -12,13 +12,13 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - Measured
    * - Install, build, layout check and unit tests
      - 12 min
-     - 674 s
+     - 496 s
    * - ``primitives_sky130``, ``primitives_sg13g2``
      - 2 min together
-     - 44 s and 43 s
+     - 30 s and 32 s
    * - ``comparator_sky130``
      - 20 min
-     - 1176 s
+     - 916 s
    * - ``comparator_sg13g2``
      - 12 min
      - not built yet
@@ -26,7 +26,7 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - 7 min each
      - not built yet
 
-The measured times are those printed by ``.ci/run`` on a clean clone of commit d9a583d, run under ``taskset -c 0,1`` with an empty HOME and PDK_ROOT unset. The whole run took 1937 s. The build took 187 s and the unit tests 485 s. The comparator's spec check took 867 s and its two planted faults 309 s.
+The measured times are those printed by ``.ci/run`` on a clean clone of commit 5e4c7ec, run under ``taskset -c 0,1`` with an empty HOME and PDK_ROOT unset. The whole run took 1474 s. The build took 125 s and the unit tests 369 s. The comparator's spec check took 632 s and its three planted faults 284 s, of which the opened ring in its layout reruns the sizing in its copy, because the patch changes a source that the sizing's rules depend on.
 
 The build and its tests outgrew their first share of 5 minutes with the latch study. The build's sizing now simulates the chosen latch behind the SKY130 preamplifier, 40 latch-offset samples at each of ss, tt and ff and a few short runs, which added about 80 s to the build. The study's tests simulate the SKY130 latch again and keep SG13G2's failing second step as a listed miss, which added about 130 s to the tests. The share of the build and tests was therefore raised to 10 minutes.
 

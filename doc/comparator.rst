@@ -118,7 +118,7 @@ The noise bench takes its source densities from the schematic at the same corner
 Figures
 =======
 
-Every row is met on the schematic at every corner. The figures are those of ``signoff run signoff/comparator_sky130.toml`` in the CI run of commit 4f84bf5 on a clean clone, on two cores, which took 1009 s. That run's unit tests failed on one stale expectation of the attempt's latch sizes, mended in commit 676f1b9, which changed no figure. The offset is the mean plus and minus three sigma of 40 seeds (signoff's seeds 1 to 40), and the noise is printed with the fit's own relative error.
+Every row is met on the schematic at every corner. The figures are those of ``signoff run signoff/comparator_sky130.toml`` in the CI run of commit 5e4c7ec on a clean clone, on two cores, which took 916 s. The offset is the mean plus and minus three sigma of 40 seeds (signoff's seeds 1 to 40), and the noise is printed with the fit's own relative error.
 
 .. list-table::
    :header-rows: 1

@@ -111,7 +111,7 @@ The attempts, the bound they were sized against, the choice and the SG13G2 rows 
 
 ## SKY130 comparator
 
-The SKY130 comparator is a schematic, `xschem/sky130/comparator.sch`, filled with the sizes of `build/params/comparator_sky130.json` and netlisted with its six testbenches by `make`. `signoff/comparator_sky130.toml` holds every row of the specification on the schematic's netlist at the five corners, with 40 fixed seeds for the offset, and plants two faults in the schematic, which signoff must catch. Because its layout is not judged there yet, signoff ends in SIGNOFF OPEN with the spec rows pending. The design, the benches, the figures and the cross-checks are in `doc/comparator.rst`.
+The SKY130 comparator is a schematic, `xschem/sky130/comparator.sch`, filled with the sizes of `build/params/comparator_sky130.json` and netlisted with its six testbenches by `make`. `signoff/comparator_sky130.toml` holds every row of the specification on the schematic's netlist at the five corners, with 40 fixed seeds for the offset, and plants two faults in the schematic and one in the layout, which signoff must catch. Because its layout is not judged there yet, signoff ends in SIGNOFF OPEN with the spec rows pending. The design, the benches, the figures and the cross-checks are in `doc/comparator.rst`.
 
 `snalt/blocks/comparator.py` draws the comparator's layout, `build/gds/sky130/comparator.gds`, which `make` builds after the primitives (`make blocks` builds it alone) and `make test` passes through the layout check. It is judged by `signoff/drawn/comparator_sky130.toml`, the same rows on its rc-extracted netlist, which you run by hand one check or bench at a time, because its full run takes about three hours on two cores (`doc/ci_budget.rst`). DRC, LVS and extraction pass there, and the layout's single extracted runs miss the delay, tau and supply rows (`doc/comparator.rst`, Layout).
 
