@@ -307,3 +307,53 @@ def test_draw_layers_widths_and_vias():
         for layers in shapes.values():
             drawn += layers.get(name, db.Region())
         assert (drawn ^ region(name)).is_empty()
+
+
+# crossing twins
+
+def crossing_terminals():
+    """A net with a terminal on each side of the axis, at different heights, and its twin's mirror image."""
+    net = [terminal("A", (-4, 1)), terminal("A", (-2, 5)), terminal("A", (3, 3))]
+    twin = [terminal("B", (-node[0], node[1])) for term in net for node in term.nodes]
+    return net, twin
+
+
+def test_crossing_twin_mirrors_each_half_and_joins_both():
+    grid = small_grid(columns=8, rows=12)
+    net, twin = crossing_terminals()
+    for term in net + twin:
+        grid.reserve(term)
+    router.route_crossing(grid, "A", "B", net, twin)
+
+    # check each net joins all its terminals
+    for name, terms in (("A", net), ("B", twin)):
+        start = (*terms[0].nodes[0], VERTICAL)
+        found = reached(grid, name, start)
+        print(f"{name}: {len(found)} states joined")
+        assert all((*term.nodes[0], VERTICAL) in found for term in terms)
+
+    # check the twin's wiring holds the image of the net's, all but the crossing
+    image = {(-state[0], state[1], state[2]) for state in wired(grid, "A")}
+    shared = image & wired(grid, "B")
+    print(f"{len(shared)} of {len(image)} states of A's image are B's")
+    assert len(shared) >= len(image) // 2
+    assert not any(state[0] == 0 for state in shared)
+
+
+# pruning
+
+def test_prune_drops_a_via_that_leads_nowhere():
+    grid = small_grid()
+    grid.commit("A", [(-3, 2, VERTICAL), (-3, 3, VERTICAL), (-3, 4, VERTICAL), (-3, 4, HORIZONTAL)])
+    print(f"vias before: {grid.vias}")
+    router.prune(grid, {((-3, 2), VERTICAL)})
+    assert (-3, 4) not in grid.vias
+
+
+def test_prune_keeps_a_via_on_an_anchor_or_a_wire():
+    grid = small_grid()
+    grid.commit("A", [(-3, 2, VERTICAL), (-3, 3, VERTICAL), (-3, 4, VERTICAL), (-3, 4, HORIZONTAL)])
+    grid.commit("B", [(2, 2, VERTICAL), (2, 2, HORIZONTAL), (3, 2, HORIZONTAL)])
+    router.prune(grid, {((-3, 2), VERTICAL), ((-3, 4), HORIZONTAL), ((2, 2), VERTICAL)})
+    print(f"vias after: {grid.vias}")
+    assert grid.vias == {(-3, 4): "A", (2, 2): "B"}
