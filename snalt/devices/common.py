@@ -96,6 +96,15 @@ def ring_width(kit, rows):
     return rows * rules["licon"] + (rows - 1) * rules["licon_space"] + 2 * rules["tap_licon_enc"]
 
 
+def check_band(kit, width_nm, kind):
+    """Refuse a tap kind other than ptap and ntap, or a ring width off grid or under one contact row."""
+    if kind not in ("ptap", "ntap"):
+        raise SizeError(f"unknown tap kind '{kind}', expected ptap or ntap")
+    least = ring_width(kit, 1)
+    if width_nm < least or width_nm % kit.GRID:
+        raise SizeError(f"ring width {width_nm} nm must be on grid and at least {least} nm")
+
+
 def tap_ring(canvas, inner, width_nm, kind="ptap"):
     """Draw a closed tap ring around an inner box, with licon, li, mcon and first metal on all four sides.
 
@@ -104,11 +113,7 @@ def tap_ring(canvas, inner, width_nm, kind="ptap"):
     """
     kit = canvas.kit
     rules = kit.RULES
-    if kind not in ("ptap", "ntap"):
-        raise SizeError(f"unknown tap kind '{kind}', expected ptap or ntap")
-    least = ring_width(kit, 1)
-    if width_nm < least or width_nm % kit.GRID:
-        raise SizeError(f"ring width {width_nm} nm must be on grid and at least {least} nm")
+    check_band(kit, width_nm, kind)
     outer = inner.enlarged(width_nm, width_nm)
     device = Device(kind, "", width_nm, 0, 0, box=outer)
     sides = {
@@ -207,11 +212,7 @@ def ladder_ring(canvas, holes, width_nm, kind="ptap", pitch=None):
     """
     kit = canvas.kit
     rules = kit.RULES
-    if kind not in ("ptap", "ntap"):
-        raise SizeError(f"unknown tap kind '{kind}', expected ptap or ntap")
-    least = ring_width(kit, 1)
-    if width_nm < least or width_nm % kit.GRID:
-        raise SizeError(f"ring width {width_nm} nm must be on grid and at least {least} nm")
+    check_band(kit, width_nm, kind)
     if not holes:
         raise SizeError("a ladder ring needs at least one hole")
     for lower, upper in zip(holes, holes[1:]):
