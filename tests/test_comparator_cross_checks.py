@@ -3,13 +3,21 @@
 import math
 import time
 
+import numpy as np
 import pytest
 from decks import ROOT, run_module
 
-from snalt.benches import balance, servo
+from snalt import measure
+from snalt.benches import balance, clocked, servo, stimulus
 from snalt.sizing import spice
 
 PARAMS = ROOT / "build" / "params" / "comparator_sky130.json"
+
+# At the smallest overdrive that the regeneration bench decides, |LP - LN| grows exponentially from the latch's
+# balanced point between these two levels, and its time constant there is the latch's own
+GROWTH_FROM_V = 1e-3
+GROWTH_TO_V = 0.1
+LATCH_AGREEMENT = 0.1
 
 
 def servo_row(offset_mv, servo_mv, clipped=0.0, swing_uv=40.0):
@@ -202,3 +210,48 @@ def test_tau_against_c_over_gm(comparator):
     print(balance.line(result))
     print(f"balance: {time.monotonic() - start:.0f} s")
     assert result["failure"] is None
+
+
+def growth_time_constant(time_s, lp, ln, start, stop):
+    """Time for |LP - LN| to grow from GROWTH_FROM_V to GROWTH_TO_V between start and stop, over ln of their ratio."""
+    apart = np.abs(lp - ln)
+    moments = []
+    for level in (GROWTH_FROM_V, GROWTH_TO_V):
+        found = [moment for moment in measure.crossings(time_s, apart, level, rising=True) if start < moment < stop]
+        assert found, f"LP and LN never came {level * 1e3:g} mV apart from {start:.9g} to {stop:.9g} s"
+        moments.append(found[0])
+    return (moments[1] - moments[0]) / math.log(GROWTH_TO_V / GROWTH_FROM_V)
+
+
+def latch_regeneration(description, time_s, waves, vdd, decided):
+    """Mean growth time constant of both signs of the smallest overdrive decided, each read in its own cycle."""
+    period = description["period_s"]
+    cycles = sorted(clocked.cycles(description))[2 * decided - 2:2 * decided]
+    edges = np.array(measure.crossings(time_s, waves["clk"], vdd / 2, rising=True))
+    found = []
+    for cycle in cycles:
+        edge = edges[(edges >= cycle * period) & (edges < (cycle + 1) * period)][0]
+        found.append(growth_time_constant(time_s, waves["lp"], waves["ln"], edge, edge + period))
+    return sum(found) / len(found)
+
+
+@pytest.mark.xfail(strict=True, reason="the bench fits tau to the later output's times, and the output stage's own "
+                                       "delay after the latch shrinks as the latch slows: 23.0 ps at ss against "
+                                       "the latch's own 39.9 ps")
+def test_tau_is_the_latch_regeneration(comparator):
+    """The regeneration bench's tau at ss on the schematic against the growth of LP - LN at the smallest overdrive
+    that it decides, within a tenth."""
+    at = spice.corner("sky130", "ss")
+    benches, folder = comparator["benches"], comparator["folder"] / "regeneration"
+    description = stimulus.read_description(benches / "regeneration.json")
+    deck = "\n".join(["* regeneration bench", *spice.header("sky130", at), (benches / "regeneration.spice").read_text()])
+    spice.run("sky130", deck, folder, "regeneration")
+
+    # compare the reported tau with the latch nodes' own growth
+    found = clocked.figures(description, folder, at["vdd"])
+    time_s, waves = clocked.read(description, folder)
+    decided = int(found["overdrives_decided"])
+    own = latch_regeneration(description, time_s, waves, at["vdd"], decided)
+    print(f"reported tau {found['tau_ps']:.2f} ps, LP - LN grows with {own * 1e12:.2f} ps at "
+          f"{stimulus.overdrives()[decided - 1] * 1e6:.3g} uV")
+    assert abs(found["tau_ps"] * 1e-12 / own - 1) <= LATCH_AGREEMENT

@@ -12,7 +12,7 @@ from snalt.benches import stimulus
 
 # Vectors that every clocked deck writes, in its order, and those that some add
 WAVES = ["clk", "outp", "outn", "x", "ivdd", "ivbias"]
-EXTRA = {"delay": ["lp", "ln"], "kickback": ["inp", "inn", "sp", "sn"]}
+EXTRA = {"delay": ["lp", "ln"], "regeneration": ["lp", "ln"], "kickback": ["inp", "inn", "sp", "sn"]}
 TAU_TOLERANCE = 0.25
 
 

@@ -51,5 +51,5 @@ C {devices/code_shown.sym} 200 600 0 0 {name=RUN only_toplevel=true
 value=".option method=gear reltol=1e-4
 .control
 tran 1p ${stop} 0 ${max_step}
-wrdata ${out} v(clk) v(outp) v(outn) v(x) i(vdd) i(vibias)
+wrdata ${out} v(clk) v(outp) v(outn) v(x) i(vdd) i(vibias) v(xdut.lp) v(xdut.ln)
 .endc"}
