@@ -132,16 +132,27 @@ def swapped(waves):
 
 # match the decks
 
-@pytest.mark.parametrize("bench", stimulus.CLOCKED)
+def vectors(line):
+    return [CURRENTS.get(vector, vector[2:-1].split(".")[-1]) for vector in line.split()[2:]]
+
+
+@pytest.mark.parametrize("bench", stimulus.PATTERNED)
 def test_deck_vectors_in_the_read_order(bench):
     # read the decks of each kit with a comparator schematic, as the build does
     decks = [schematic.with_name(f"tb_{bench}.sch") for schematic in sorted(ROOT.glob("xschem/*/comparator.sch"))]
     assert decks
     for deck in decks:
         line = next(line for line in deck.read_text().splitlines() if line.startswith("wrdata"))
-        vectors = [CURRENTS.get(vector, vector[2:-1].split(".")[-1]) for vector in line.split()[2:]]
-        print(f"{deck.relative_to(ROOT)}: {' '.join(vectors)}")
-        assert vectors == clocked.WAVES + clocked.EXTRA.get(bench, [])
+        print(f"{deck.relative_to(ROOT)}: {' '.join(vectors(line))}")
+        assert vectors(line) == clocked.WAVES + clocked.EXTRA.get(bench, [])
+
+
+def test_regeneration_runs_write_the_read_order():
+    about = stimulus.description("regeneration", PERIOD, CLOAD)
+    lines = [line for line in stimulus.regeneration_lines(about["runs"], about["stop_s"]) if line.startswith("wrdata")]
+    print(lines[0])
+    assert [line.split()[1] for line in lines] == [run["file"] for run in about["runs"]]
+    assert all(vectors(line) == clocked.RUN_WAVES for line in lines)
 
 
 # read held decisions
@@ -236,15 +247,56 @@ def test_delay_without_a_clock_edge(tmp_path):
 
 BASE = 30 * PS
 LOG_STEP = math.log(stimulus.OVERDRIVE_FACTOR)
+RUN_STEP = 5 * PS
+RUN_TRIP = 0.4e-6
 
 
-def regeneration_delays(negative, positive):
-    """(OUTP, OUTN) crossings of each pair from the later one's times, the other output 7 ps sooner."""
-    delays = {}
-    for pair, (down, up) in enumerate(zip(negative, positive)):
-        delays[START + 1 + 2 * pair] = (down - 7 * PS, down)
-        delays[START + 2 + 2 * pair] = (up, up - 7 * PS)
-    return delays
+def latch_run(run, delay, trip=RUN_TRIP, peak=VDD, outputs=1, level_shift=0.0, moving=0.0):
+    """Vectors of one run from reset: CLK rises once, LP - LN reaches VDD/2 in the run's sense delay after CLK's
+    VDD/2 and then peak, and the outputs follow 20 ps later, in the sense of the run's sign times outputs, or stay
+    where they start for outputs 0."""
+    about = stimulus.description("regeneration", PERIOD, CLOAD)
+    start, stop = about["clock_delay_s"], about["stop_s"]
+    edge = start + EDGE / 2
+    sign = run["sign"]
+    corners = {"clk": [(0.0, 0.0), (start, 0.0), (start + EDGE, VDD)],
+               "difference": [(0.0, 0.0), (edge, 0.0)],
+               "outp": [(0.0, VDD / 2)], "outn": [(0.0, VDD / 2)],
+               "d": [(0.0, trip + sign * run["overdrive_v"] + level_shift), (stop, trip + sign * run["overdrive_v"]
+                                                                             + level_shift + moving)]}
+    if delay is not None:
+        corners["difference"] += [(edge + delay, sign * min(VDD / 2, peak)), (edge + delay + 10 * PS, sign * peak)]
+        if outputs:
+            moment = edge + delay + 20 * PS
+            corners["outp"] += [(moment, VDD / 2), (moment + OUT_EDGE, VDD if sign * outputs > 0 else 0.0)]
+            corners["outn"] += [(moment, VDD / 2), (moment + OUT_EDGE, 0.0 if sign * outputs > 0 else VDD)]
+    grid = np.unique(np.concatenate([np.arange(0.0, stop, RUN_STEP), [stop],
+                                     [moment for points in corners.values() for moment, _ in points]]))
+    grid = grid[grid <= stop]
+    waves = {name: np.interp(grid, [moment for moment, _ in points], [value for _, value in points])
+             for name, points in corners.items()}
+    difference = waves.pop("difference")
+    waves["lp"], waves["ln"] = VCM + difference / 2, VCM - difference / 2
+    return grid, waves
+
+
+def write_runs(folder, delays, about=None, changes=None):
+    """Write every run of the regeneration bench; delays gives the (below, above) decision times of each overdrive,
+    and changes maps a run's index to the keywords of latch_run."""
+    about = about or stimulus.description("regeneration", PERIOD, CLOAD)
+    for index, run in enumerate(about["runs"]):
+        delay = delays[index // 2][index % 2]
+        time, waves = latch_run(run, delay, **(changes or {}).get(index, {}))
+        table = np.column_stack([column for name in clocked.RUN_WAVES for column in (time, waves[name])])
+        np.savetxt(Path(folder) / run["file"], table, fmt=" %.10e", delimiter=" ")
+    return about
+
+
+def regeneration_figures(folder, delays, about=None, changes=None):
+    about = write_runs(folder, delays, about, changes)
+    found = clocked.figures(about, folder, VDD)
+    print(", ".join(f"{name} {value:.6g}" for name, value in found.items()))
+    return found
 
 
 def logarithmic(slopes):
@@ -253,23 +305,27 @@ def logarithmic(slopes):
     return BASE + slopes[0] * math.log(1 / overdrives[0]) + np.concatenate([[0.0], np.cumsum(slopes) * LOG_STEP])
 
 
+def even(tau=20 * PS):
+    return [(moment, moment) for moment in logarithmic(np.full(stimulus.OVERDRIVES - 1, tau))]
+
+
 def test_regeneration_tau_by_hand(tmp_path):
     # give the signs time constants of 16 and 24 ps, whose mean decision time follows 20 ps
     overdrives = np.array(stimulus.overdrives())
-    negative = BASE + 16 * PS * np.log(1 / overdrives)
-    positive = BASE + 24 * PS * np.log(1 / overdrives)
-    found = figures(tmp_path, *run("regeneration", delays=regeneration_delays(negative, positive)))
-    assert found["tau_ps"] == pytest.approx(20, rel=0.01)
-    assert found["tau_local_max_ps"] == pytest.approx(20, rel=0.01)
+    delays = list(zip(BASE + 16 * PS * np.log(1 / overdrives), BASE + 24 * PS * np.log(1 / overdrives)))
+    found = regeneration_figures(tmp_path, delays)
+    assert found["tau_ps"] == pytest.approx(20, rel=1e-3)
+    assert found["tau_local_max_ps"] == pytest.approx(20, rel=1e-3)
     assert found["overdrives_decided"] == 8
     assert found["tau_first_mv"] == pytest.approx(10, rel=1e-9)
     assert found["tau_last_mv"] == pytest.approx(10 / math.sqrt(10) ** 7, rel=1e-9)
+    assert found["trip_uv"] == pytest.approx(RUN_TRIP * 1e6, abs=1e-6)
 
 
 def test_regeneration_slewing_large_overdrives(tmp_path):
     times = logarithmic(np.array([4, 8, 20, 20, 20, 20, 20]) * PS)
-    found = figures(tmp_path, *run("regeneration", delays=regeneration_delays(times, times)))
-    assert found["tau_ps"] == pytest.approx(20, rel=0.01)
+    found = regeneration_figures(tmp_path, list(zip(times, times)))
+    assert found["tau_ps"] == pytest.approx(20, rel=1e-3)
     assert found["tau_first_mv"] == pytest.approx(1, rel=1e-9)
     assert found["tau_last_mv"] == pytest.approx(10 / math.sqrt(10) ** 7, rel=1e-9)
 
@@ -277,35 +333,144 @@ def test_regeneration_slewing_large_overdrives(tmp_path):
 @pytest.mark.parametrize("slopes", [[23, 20, 20, 20, 20, 20, 20], [20, 20, 20, 20, 20, 20, 23]])
 def test_regeneration_largest_local_slope_first_and_last(slopes, tmp_path):
     times = logarithmic(np.array(slopes) * PS)
-    found = figures(tmp_path, *run("regeneration", delays=regeneration_delays(times, times)))
-    assert found["tau_local_max_ps"] == pytest.approx(23, rel=1e-4)
+    found = regeneration_figures(tmp_path, list(zip(times, times)))
+    assert found["tau_local_max_ps"] == pytest.approx(23, rel=1e-3)
     assert (found["tau_first_mv"], found["overdrives_decided"]) == (pytest.approx(10, rel=1e-9), 8)
 
 
+def test_regeneration_runs_in_either_order(tmp_path):
+    """The points follow the overdrives, not the order in which the description lists the runs."""
+    about = stimulus.description("regeneration", PERIOD, CLOAD)
+    about["runs"] = about["runs"][::-1]
+    times = logarithmic(np.array([20, 20, 20, 20, 20, 20, 23]) * PS)
+    found = regeneration_figures(tmp_path, list(zip(times, times))[::-1], about)
+    assert found["tau_local_max_ps"] == pytest.approx(23, rel=1e-3)
+    assert found["tau_first_mv"] == pytest.approx(10, rel=1e-9)
+
+
 @pytest.mark.parametrize("pair, decided", [(3, 3), (2, None), (0, None)])
-def test_regeneration_stops_at_an_undecided_pair(pair, decided, tmp_path):
-    times = logarithmic(np.full(7, 20 * PS))
-    about, time, waves = run("regeneration", changes={START + 1 + 2 * pair: 0},
-                             delays=regeneration_delays(times, times))
+@pytest.mark.parametrize("side", [0, 1])
+def test_regeneration_stops_at_an_undecided_pair(pair, decided, side, tmp_path):
+    delays = even()
+    delays[pair] = (None, delays[pair][1]) if side == 0 else (delays[pair][0], None)
     if decided:
-        found = figures(tmp_path, about, time, waves)
+        found = regeneration_figures(tmp_path, delays)
         assert found["overdrives_decided"] == decided
-        assert found["tau_ps"] == pytest.approx(20, rel=0.01)
+        assert found["tau_ps"] == pytest.approx(20, rel=1e-3)
         assert found["tau_last_mv"] == pytest.approx(1, rel=1e-9)
     else:
-        write(tmp_path, "regeneration", time, waves)
+        about = write_runs(tmp_path, delays)
         with pytest.raises(MeasureError, match=f"only {pair} overdrives were decided right") as error:
             clocked.figures(about, tmp_path, VDD)
         print(f"pair {pair} undecided: {error.value}")
 
 
+@pytest.mark.parametrize("peak, decided", [(VDD / 2 - 1e-3, 7), (VDD / 2 + 1e-3, 8)])
+def test_regeneration_latch_nodes_half_the_supply_apart(peak, decided, tmp_path):
+    """The smallest overdrive's runs part LP and LN just short of VDD/2, and then just past it."""
+    last = 2 * stimulus.OVERDRIVES - 2
+    found = regeneration_figures(tmp_path, even(), changes={last: {"peak": peak}, last + 1: {"peak": peak}})
+    assert found["overdrives_decided"] == decided
+
+
+@pytest.mark.parametrize("outputs", [0, -1])
+@pytest.mark.parametrize("index", [6, 7])
+def test_regeneration_outputs_must_hold_the_decision(outputs, index, tmp_path):
+    """A latch that parts right but leaves the outputs where they started, or sets them the other way, decides
+    nothing."""
+    found = regeneration_figures(tmp_path, even(), changes={index: {"outputs": outputs}})
+    assert found["overdrives_decided"] == 3
+
+
 def test_regeneration_sense(tmp_path):
-    times = logarithmic(np.full(7, 20 * PS))
-    about, time, waves = run("regeneration", delays=regeneration_delays(times, times))
-    write(tmp_path, "regeneration", time, swapped(waves))
+    about = write_runs(tmp_path, even())
+    for run in about["runs"]:
+        path = tmp_path / run["file"]
+        table = np.loadtxt(path)
+        lp, ln = 2 * clocked.RUN_WAVES.index("lp") + 1, 2 * clocked.RUN_WAVES.index("ln") + 1
+        table[:, [lp, ln]] = table[:, [ln, lp]]
+        np.savetxt(path, table, fmt=" %.10e")
     with pytest.raises(MeasureError, match="only 0 overdrives were decided right") as error:
         clocked.figures(about, tmp_path, VDD)
-    print(f"outputs swapped: {error.value}")
+    print(f"latch nodes swapped: {error.value}")
+
+
+@pytest.mark.parametrize("shift, passes", [(0.9e-9, True), (1.1e-9, False), (-1.1e-9, False)])
+def test_regeneration_runs_about_one_trip_point(shift, passes, tmp_path):
+    """Both runs of one overdrive moved by the shift lie about a trip point that far from the others'."""
+    about = write_runs(tmp_path, even(), changes={4: {"level_shift": shift}, 5: {"level_shift": shift}})
+    if passes:
+        found = clocked.figures(about, tmp_path, VDD)
+        assert found["overdrives_decided"] == 8
+    else:
+        with pytest.raises(MeasureError, match="trip points from") as error:
+            clocked.figures(about, tmp_path, VDD)
+        print(f"shifted by {shift * 1e9:.1f} nV: {error.value}")
+
+
+@pytest.mark.parametrize("stretch, passes", [(0.9e-3, True), (1.1e-3, False), (-1.1e-3, False)])
+def test_regeneration_runs_at_the_described_overdrive(stretch, passes, tmp_path):
+    """The 1 mV pair's levels lie that fraction further about the trip point than the description gives."""
+    shift = stretch * stimulus.overdrives()[2]
+    about = write_runs(tmp_path, even(), changes={4: {"level_shift": -shift}, 5: {"level_shift": shift}})
+    if passes:
+        assert clocked.figures(about, tmp_path, VDD)["overdrives_decided"] == 8
+    else:
+        with pytest.raises(MeasureError, match="where the description gives") as error:
+            clocked.figures(about, tmp_path, VDD)
+        print(f"stretched by {stretch:.2%}: {error.value}")
+
+
+def test_regeneration_input_that_moves_is_refused(tmp_path):
+    about = write_runs(tmp_path, even(), changes={3: {"moving": 2e-9}})
+    with pytest.raises(MeasureError, match="the input moves") as error:
+        clocked.figures(about, tmp_path, VDD)
+    print(error.value)
+
+
+@pytest.mark.parametrize("steps_in, passes", [(0, False), (1, True)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_regeneration_trip_search_clipped(steps_in, passes, sign, tmp_path):
+    """A search that decided one way at every step ends at the end of its range; one step in from it is a trip."""
+    about = stimulus.description("regeneration", PERIOD, CLOAD)
+    search_range, steps = about["search_range_v"], about["search_steps"]
+    trip = sign * search_range * (1 - 2 ** -steps - steps_in * 2 ** (1 - steps))
+    write_runs(tmp_path, even(), about, changes={index: {"trip": trip} for index in range(2 * stimulus.OVERDRIVES)})
+    if passes:
+        found = clocked.figures(about, tmp_path, VDD)
+        assert found["trip_uv"] == pytest.approx(trip * 1e6, abs=1e-3)
+    else:
+        with pytest.raises(MeasureError, match="the end of its range") as error:
+            clocked.figures(about, tmp_path, VDD)
+        print(f"trip {trip * 1e3:.6f} mV: {error.value}")
+
+
+def test_regeneration_clock_rising_twice_fails(tmp_path):
+    about = write_runs(tmp_path, even())
+    path = tmp_path / about["runs"][0]["file"]
+    table = np.loadtxt(path)
+    table[table[:, 0] > 0.8e-9, 1] = 0.0
+    table[table[:, 0] > 0.9e-9, 1] = VDD
+    np.savetxt(path, table, fmt=" %.10e")
+    with pytest.raises(MeasureError, match="the clock rises 2 times") as error:
+        clocked.figures(about, tmp_path, VDD)
+    print(error.value)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short"])
+def test_regeneration_run_file_unreadable(damage, tmp_path):
+    about = write_runs(tmp_path, even())
+    path = tmp_path / about["runs"][5]["file"]
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        path.write_text(path.read_text().replace("e-", "x-", 1))
+    else:
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:10] + [" ".join(lines[10].split()[:4])]) + "\n")
+    with pytest.raises(MeasureError) as error:
+        clocked.figures(about, tmp_path, VDD)
+    print(f"{damage}: {error.value}")
 
 
 # measure kickback

@@ -234,7 +234,7 @@ def test_delay_bench_at_the_slow_cold_crossing(netlisted):
 
 @pytest.mark.simulation
 @pytest.mark.xfail(strict=True, reason="at ss, 1.62 V and -40 C the latch's two thresholds add to more than the supply, "
-                                       "so it regenerates with tau near 150 ps against 40 ps")
+                                       "so it regenerates with tau near 158 ps against 40 ps")
 def test_tau_at_the_slow_cold_crossing(netlisted):
     """The regeneration bench at ss, 1.62 V and -40 C against the tau row's 40 ps."""
     benches = netlisted / "benches"

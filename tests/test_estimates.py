@@ -49,11 +49,11 @@ def printed(points):
 
 
 def balance_figures():
-    """Printed figures of a balanced point: every device 10 fF of each capacitance and 10 mS of gm, so that C/gm is
-    250 fF over 20 mS."""
-    found = {f"{role}_{quantity}": (1e-2 if quantity == "gm" else 10 * FS)
+    """Printed figures of a balanced point: every device 10 fF of each capacitance, 10 mS of gm and neither gds nor
+    gmbs, but for the input device's gds of 10 mS, so that C/gm is 290 fF over 10 mS x 0.5 + 10 mS."""
+    found = {f"{role}_{quantity}": {"gm": 1e-2, "gds": 0.0, "gmbs": 0.0}.get(quantity, 10 * FS)
              for role in balance.DEVICES for quantity in balance.QUANTITIES}
-    return found | {"balance_lp_v": 0.8, "balance_ln_v": 0.8}
+    return found | {"input_gds": 1e-2, "balance_lp_v": 0.8, "balance_ln_v": 0.8}
 
 
 def replica_figures():
@@ -162,7 +162,7 @@ def test_supply_is_static_plus_f_c_v_of_each_node():
 def test_delay_terms_follow_the_hand_formulas():
     """C_X 6 fF, C_L 22 fF and |V_TP| 0.6 V give 24 fC, at 1, 0.5 and 0.25 mA through the fall 52 ps. gm/Id 2 /V
     gives an integration gain of 2 x 24 / 22, so the latch starts from 9.82 mV and takes tau ln(0.9 V / 9.82 mV) with
-    tau 12.5 ps. Each output gate is C x 0.9 V / 200 uA for 16, 8 and 19 fF."""
+    tau 290 fF / 15 mS. Each output gate is C x 0.9 V / 200 uA for 16, 8 and 19 fF."""
     found = estimates.delay_estimate(synthetic_points(), balance_figures(), replica_figures(), VDD, 4.5, CLOAD)
     shown = found | {"measured_ps": 300.0} | estimates.compare(300.0, found["estimate_ps"], estimates.DELAY_TOLERANCE)
     for line in estimates.delay_lines("synthetic", shown):
@@ -171,8 +171,8 @@ def test_delay_terms_follow_the_hand_formulas():
     assert found["charge_c"] == pytest.approx(24 * FS)
     assert terms["fall_s"] == pytest.approx(52 * PS)
     assert found["initial_v"] == pytest.approx(4.5e-3 * 2 * 24 / 22)
-    assert found["tau_s"] == pytest.approx(12.5 * PS)
-    assert terms["regeneration_s"] == pytest.approx(12.5 * PS * math.log(0.9 / (4.5e-3 * 2 * 24 / 22)))
+    assert found["tau_s"] == pytest.approx(290 * FS / 15e-3)
+    assert terms["regeneration_s"] == pytest.approx(290 * FS / 15e-3 * math.log(0.9 / (4.5e-3 * 2 * 24 / 22)))
     assert terms["output_s"] == pytest.approx((16 + 8 + 19) * FS * 0.9 / 200e-6)
     assert found["estimate_ps"] == pytest.approx(sum(terms.values()) / PS)
 

@@ -10,8 +10,8 @@ import pytest
 from snalt.benches import stimulus
 from snalt.benches.stimulus import StimulusError
 
-# Benches that start with a search
-SEARCHED = ("offset", *stimulus.CLOCKED)
+# Benches that start with a search in their one run
+SEARCHED = ("offset", *stimulus.PATTERNED)
 PERIOD = 2e-9
 CLOAD = 10e-15
 VCM = 0.9
@@ -33,7 +33,7 @@ def points(text):
 
 # build patterns
 
-@pytest.mark.parametrize("bench", stimulus.CLOCKED)
+@pytest.mark.parametrize("bench", stimulus.PATTERNED)
 def test_measured_cycles_decide_the_sign_of_their_level(bench):
     levels, measured = stimulus.pattern(bench)
     print(f"{bench}: {len(levels)} levels, cycles {sorted(measured)} measured")
@@ -65,15 +65,54 @@ def test_delay_pattern_histories():
     assert all(levels[index - 1] * levels[index] < 0 for index in measured)
 
 
-def test_regeneration_pattern_by_hand():
-    levels, measured = stimulus.pattern("regeneration")
+def test_regeneration_runs_by_hand():
+    runs = stimulus.regeneration_runs()
     by_hand = [10e-3, 3.16228e-3, 1e-3, 0.316228e-3, 0.1e-3, 31.6228e-6, 10e-6, 3.16228e-6]
     print(f"overdrives {[f'{value * 1e6:.4g}' for value in stimulus.overdrives()]} uV")
     assert stimulus.overdrives() == pytest.approx(by_hand, rel=1e-5)
-    assert levels[0] == stimulus.OVERDRIVE_V
-    assert levels[1:] == pytest.approx([value for overdrive in by_hand for value in (-overdrive, overdrive)],
-                                       rel=1e-5)
-    assert measured == {index: (-1 if index % 2 else 1) for index in range(1, 17)}
+    assert [run["overdrive_v"] for run in runs] == pytest.approx([value for value in by_hand for _ in range(2)],
+                                                                 rel=1e-5)
+    assert [run["sign"] for run in runs] == [-1, 1] * 8
+    assert len({run["file"] for run in runs}) == 16
+
+
+def test_regeneration_deck_lines_by_hand():
+    """Each measured run sets the input about the trip point, runs one evaluation from reset and writes its file."""
+    about = stimulus.description("regeneration", PERIOD, CLOAD)
+    lines = stimulus.regeneration_lines(about["runs"][2:4], about["stop_s"])
+    print("\n".join(lines))
+    assert lines == ["let level = trip - 0.00316228", "alter vd dc = level", "tran 1p 1.02e-09 0 2e-12",
+                     "wrdata regeneration_2.txt v(clk) v(outp) v(outn) v(xdut.lp) v(xdut.ln) v(d)", "destroy all",
+                     "let level = trip + 0.00316228", "alter vd dc = level", "tran 1p 1.02e-09 0 2e-12",
+                     "wrdata regeneration_3.txt v(clk) v(outp) v(outn) v(xdut.lp) v(xdut.ln) v(d)", "destroy all"]
+
+
+def test_regeneration_description_and_values():
+    """The clock rises one edge into each run, and the run ends as CLK would start to fall."""
+    about = stimulus.description("regeneration", PERIOD, CLOAD)
+    found = stimulus.values("regeneration", PERIOD, VCM, CLOAD)
+    delay, high, edge = float(found["delay"]), float(found["high"]), float(found["edge"])
+    print(f"clock rises at {delay / PS:g} ps, falls at {(delay + edge + high) / PS:g} ps, run ends at "
+          f"{float(found['stop']) / PS:g} ps")
+    assert delay == about["clock_delay_s"] == stimulus.EDGE_S
+    assert float(found["stop"]) == pytest.approx(delay + edge + high, rel=1e-6) == about["stop_s"]
+    assert (int(found["steps"]), float(found["first_step"])) == (stimulus.TRIP_STEPS, stimulus.TRIP_RANGE_V / 2)
+    assert found["runs"].count("wrdata") == 2 * stimulus.OVERDRIVES
+    assert about["runs"] == stimulus.regeneration_runs()
+
+
+@pytest.mark.parametrize("runs", [None, [], [{"file": "regeneration_0.txt", "sign": -1}], ["regeneration_0.txt"]])
+def test_read_regeneration_description_without_runs(runs, tmp_path):
+    found = stimulus.description("regeneration", PERIOD, CLOAD)
+    if runs is None:
+        del found["runs"]
+    else:
+        found["runs"] = runs
+    path = tmp_path / "regeneration.json"
+    path.write_text(json.dumps(found))
+    with pytest.raises(StimulusError, match="lists no runs") as error:
+        stimulus.read_description(path)
+    print(error.value)
 
 
 def test_kickback_and_supply_patterns():
@@ -168,7 +207,7 @@ def test_search_lines_sample_while_the_clock_is_high():
 
 # place source points
 
-@pytest.mark.parametrize("bench", stimulus.CLOCKED)
+@pytest.mark.parametrize("bench", stimulus.PATTERNED)
 def test_pwl_points_by_hand(bench):
     about = stimulus.description(bench, PERIOD, CLOAD)
     levels, start = about["levels_v"], about["start_cycle"]
@@ -200,7 +239,7 @@ def test_description_round_trip(bench, tmp_path):
     assert found == json.loads(json.dumps(stimulus.description(bench, PERIOD, CLOAD)))
     assert found["bench"] == bench and found["period_s"] == PERIOD and found["cload_f"] == CLOAD
     steps = found["search_steps"]
-    if bench in stimulus.CLOCKED:
+    if bench in stimulus.PATTERNED:
         levels, measured = stimulus.pattern(bench)
         assert found["start_cycle"] == steps
         assert found["measured"] == {str(index): sign for index, sign in measured.items()}
@@ -267,10 +306,10 @@ def test_values_clock_and_reads(bench):
 
     # read after the last search sample has closed
     last_sample = about["search_steps"] * PERIOD - stimulus.SAMPLE_BEFORE_S + stimulus.SAMPLE_WIDTH_S + 20 * PS
-    read = float(found["trip_read"] if bench in stimulus.CLOCKED else found["offset_read"])
+    read = float(found["trip_read"] if bench in stimulus.PATTERNED else found["offset_read"])
     print(f"{bench}: last sample closes at {last_sample * 1e9:.4f} ns, read at {read * 1e9:.4f} ns")
     assert last_sample < read <= about["search_steps"] * PERIOD
-    if bench in stimulus.CLOCKED:
+    if bench in stimulus.PATTERNED:
         assert points(found["diff_pwl"])[0][-1] == pytest.approx(about["stop_s"], rel=1e-6)
     else:
         assert float(found["offset_range"]) == stimulus.OFFSET_RANGE_V

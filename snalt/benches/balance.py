@@ -20,30 +20,20 @@ JOBS = runs.JOBS
 BENCHES, NETLIST, PARAMS = runs.BENCHES, runs.NETLIST, runs.PARAMS
 FOLDER = runs.CHECKS / "balance"
 
-# The comparator holds the latch attempt's blocks under the same instance names, so the study's devices around LN
-# apply here unchanged
-DEVICES = latch_study.BALANCE_DEVICES
-QUANTITIES = latch_study.BALANCE_QUANTITIES
+# Devices around LN, as the noise bench and the delay estimate read them
+DEVICES = stimulus.BALANCE_DEVICES
+QUANTITIES = stimulus.BALANCE_QUANTITIES
 
 
 class BalanceError(RuntimeError):
     pass
 
 
-def vector(device, kind, quantity):
-    return f"@m.xdut.{device}.msky130_fd_pr__{kind}_01v8[{quantity}]"
-
-
 def balance_deck(netlist, at, cload, vcm):
     """The comparator held in evaluation with both inputs at the common mode; with mismatch off the operating point
     is the latch's balanced point, and the run prints every device quantity that C/gm needs."""
     number = stimulus.spice_number
-    saves, prints = [], []
-    for role, (device, kind) in DEVICES.items():
-        for quantity in QUANTITIES:
-            saves.append(vector(device, kind, quantity))
-            prints += [f"let {role}_{quantity} = {vector(device, kind, quantity)}",
-                       f"echo {role}_{quantity} = $&{role}_{quantity}"]
+    saves, prints = stimulus.balance_vectors()
     lines = ["* balanced point of the latch", *spice.header(KIT, at), f".include {Path(netlist).resolve()}",
              "",
              "* comparator in evaluation, both inputs at the common mode",
@@ -71,11 +61,36 @@ def balance_deck(netlist, at, cload, vcm):
 
 
 def estimate(found):
-    """C/gm at the balanced point from the printed figures, with the factor of 1 of cross-coupled inverters."""
+    """tau at the latch's balanced point: the capacitance on LN over the transconductance that regenerates it.
+
+    The NMOS that drives LN has its source on X1, which the input device holds near S only through its own gds in
+    triode, so that NMOS is degenerated. The output conductances of both devices that drive LN work against the
+    loop, and the overlaps between LP and LN count twice, because the two nodes move apart.
+    """
     try:
-        return latch_study.c_over_gm(found, DEVICES)
+        point = latch_study.c_over_gm(found, DEVICES)
     except latch_study.StudyError as error:
         raise BalanceError(str(error)) from None
+    values = {}
+    for role in DEVICES:
+        for quantity in QUANTITIES:
+            value = found.get(f"{role}_{quantity}", math.nan)
+            if not math.isfinite(value):
+                raise BalanceError(f"the balance bench printed no {role}_{quantity}")
+            values[role, quantity] = value
+
+    # degenerate the NMOS by the input device, and take off both output conductances
+    nmos = values["drive_n", "gm"] - values["drive_n", "gds"]
+    source = values["drive_n", "gm"] + values["drive_n", "gmbs"] + values["drive_n", "gds"]
+    held = values["input", "gds"] / (source + values["input", "gds"])
+    gm = nmos * held + values["drive_p", "gm"] - values["drive_p", "gds"]
+    if not gm > 0:
+        raise BalanceError(f"the devices that drive LN regenerate with no positive gm ({gm:.3g} S)")
+
+    # count the overlaps between LP and LN a second time
+    between = sum(values[role, "cgdo"] for role in ("drive_n", "drive_p", "gate_n", "gate_p"))
+    c = point["c_f"] + between
+    return {"c_f": c, "gm_s": gm, "tau_s": c / gm, "balance_v": point["balance_v"]}
 
 
 def compare(fitted_s, estimated_s, tolerance=TOLERANCE):

@@ -10,9 +10,15 @@ import numpy as np
 from snalt import measure
 from snalt.benches import stimulus
 
-# Vectors that every clocked deck writes, in its order, and those that some add
+# Vectors that every patterned deck writes, in its order, and those that some add
 WAVES = ["clk", "outp", "outn", "x", "ivdd", "ivbias"]
-EXTRA = {"delay": ["lp", "ln"], "regeneration": ["lp", "ln"], "kickback": ["inp", "inn", "sp", "sn"]}
+EXTRA = {"delay": ["lp", "ln"], "kickback": ["inp", "inn", "sp", "sn"]}
+
+# Vectors of each run of the regeneration deck, and how closely the runs must hold the levels that the description
+# gives: the input is one source set by alter, and the deck prints it to ten digits
+RUN_WAVES = ["clk", "outp", "outn", "lp", "ln", "d"]
+LEVEL_V = 1e-9
+OVERDRIVE_AGREEMENT = 1e-3
 TAU_TOLERANCE = 0.25
 
 
@@ -27,7 +33,10 @@ def held(time, outp, outn, vdd, moments):
 
 
 def read(description, folder):
+    """Time and vectors of the deck's run, or for the regeneration bench a (run, time, vectors) for each of its runs."""
     bench = description["bench"]
+    if bench == "regeneration":
+        return [(run, *measure.read_wrdata(Path(folder) / run["file"], RUN_WAVES)) for run in description["runs"]]
     names = WAVES + EXTRA.get(bench, [])
     return measure.read_wrdata(Path(folder) / f"{bench}.txt", names)
 
@@ -72,35 +81,85 @@ def delay(description, time, waves, vdd):
             "delay_outn_ps": max(decision["outn_s"] for decision in found) * 1e12, "delay_wrong": wrong}
 
 
-def regeneration_points(description, time, waves, vdd):
-    """Each overdrive and its decision time, the mean of both signs, for the overdrives decided right from the largest
-    down; the first pair with a wrong or missing decision ends the list."""
-    period = description["period_s"]
-    expected = cycles(description)
-    ordered = sorted(expected)
-    levels = description["levels_v"]
+def latch_decision(time, waves, vdd, sign):
+    """Time from CLK rising through VDD/2 until LP and LN are VDD/2 apart, in a run's only evaluation, or None where
+    they part the wrong way, never part that far, or leave the outputs without that decision when the run ends."""
+    edges = measure.crossings(time, waves["clk"], vdd / 2, rising=True)
+    if len(edges) != 1:
+        raise measure.MeasureError(f"the clock rises {len(edges)} times in a run from reset, expected once")
+    difference = waves["lp"] - waves["ln"]
+    apart = [moment for moment in measure.crossings(time, np.abs(difference), vdd / 2, rising=True)
+             if moment > edges[0]]
+    if not apart or (np.interp(apart[0], time, difference) > 0) != (sign > 0):
+        return None
+    if sign * (waves["outp"][-1] - waves["outn"][-1]) < vdd / 2:
+        return None
+    return apart[0] - edges[0]
+
+
+def applied_level(run, time, waves):
+    level = float(waves["d"][0])
+    if np.ptp(waves["d"]) > LEVEL_V:
+        raise measure.MeasureError(f"{run['file']}: the input moves by {np.ptp(waves['d']):.3g} V during the run, "
+                                   f"where it must hold one level")
+    return level
+
+
+def regeneration_trip(description, runs):
+    """The trip point that every pair of runs lies about, checked against the overdrives of the description and
+    against the end of the search's range."""
+    levels = {}
+    for run, time, waves in runs:
+        levels.setdefault(run["overdrive_v"], {})[run["sign"]] = (run["file"], applied_level(run, time, waves))
+    trips = []
+    for overdrive, pair in levels.items():
+        if sorted(pair) != [-1, 1]:
+            raise measure.MeasureError(f"the runs at {overdrive * 1e3:.6g} mV are not one below and one above "
+                                       f"the trip point")
+        (_, below), (name, above) = pair[-1], pair[1]
+        found = (above - below) / 2
+        if not abs(found - overdrive) <= OVERDRIVE_AGREEMENT * overdrive:
+            raise measure.MeasureError(f"{name}: the runs lie {found * 1e3:.6g} mV about their trip point, where "
+                                       f"the description gives {overdrive * 1e3:.6g} mV")
+        trips.append((above + below) / 2)
+    if max(trips) - min(trips) > LEVEL_V:
+        raise measure.MeasureError(f"the runs lie about trip points from {min(trips) * 1e6:.6g} to "
+                                   f"{max(trips) * 1e6:.6g} uV, where the search left one")
+
+    # a search that decided one way at every step ends at the end of its range
+    search_range, steps = description["search_range_v"], description["search_steps"]
+    end = search_range * (1 - 2 ** -steps)
+    trip = sum(trips) / len(trips)
+    if abs(trip) >= end - LEVEL_V:
+        raise measure.MeasureError(f"the trip search ended at {trip * 1e3:.6g} mV, the end of its range of "
+                                   f"±{search_range * 1e3:g} mV")
+    return trip
+
+
+def regeneration_points(description, runs, vdd):
+    """Each overdrive and its latch decision time, the mean of both signs, for the overdrives decided right from the
+    largest down; the first pair with a wrong or missing decision ends the list."""
+    times = {}
+    for run, time, waves in runs:
+        times.setdefault(run["overdrive_v"], []).append(latch_decision(time, waves, vdd, run["sign"]))
     points = []
-    for first, second in zip(ordered[0::2], ordered[1::2]):
-        pair = {first: expected[first], second: expected[second]}
-        try:
-            found = measure.decisions(time, waves["clk"], waves["outp"], waves["outn"], vdd, period, pair)
-        except measure.MeasureError:
+    for overdrive in sorted(times, reverse=True):
+        if None in times[overdrive]:
             break
-        if not all(decision["right"] for decision in found):
-            break
-        overdrive = abs(levels[first - description["start_cycle"]])
-        points.append((overdrive, sum(decision["later_s"] for decision in found) / 2))
+        points.append((overdrive, sum(times[overdrive]) / len(times[overdrive])))
     return points
 
 
-def regeneration(description, time, waves, vdd):
-    """Slope of the decision time against ln(overdrive), over the overdrives decided right from the largest down."""
-    points = regeneration_points(description, time, waves, vdd)
+def regeneration(description, runs, vdd):
+    """Slope of the latch's decision time against ln(overdrive), over the overdrives decided right from the largest
+    down."""
+    trip_v = regeneration_trip(description, runs)
+    points = regeneration_points(description, runs, vdd)
     if len(points) < 3:
         raise measure.MeasureError(f"only {len(points)} overdrives were decided right, at least 3 are needed")
     fit = measure.tau_fit([value for value, _ in points], [moment for _, moment in points], TAU_TOLERANCE)
     local = fit["slopes_s"][fit["first"]:fit["last"]]
-    return {"tau_ps": fit["tau_s"] * 1e12, "tau_first_mv": points[fit["first"]][0] * 1e3,
+    return {"trip_uv": trip_v * 1e6, "tau_ps": fit["tau_s"] * 1e12, "tau_first_mv": points[fit["first"]][0] * 1e3,
             "tau_last_mv": points[fit["last"]][0] * 1e3, "tau_local_max_ps": max(local) * 1e12,
             "overdrives_decided": len(points)}
 
@@ -138,15 +197,17 @@ def supply(description, time, waves, vdd):
     return {"current_ua": -drawn * 1e6}
 
 
-FIGURES = {"delay": delay, "regeneration": regeneration, "kickback": kickback, "supply": supply}
+FIGURES = {"delay": delay, "kickback": kickback, "supply": supply}
 
 
 def figures(description, folder, vdd):
     bench = description["bench"]
-    if bench not in FIGURES:
+    if bench not in FIGURES and bench != "regeneration":
         raise measure.MeasureError(f"no measurement for bench '{bench}'")
     if not vdd > 0:
         raise measure.MeasureError(f"the supply must be positive, got {vdd} V")
+    if bench == "regeneration":
+        return regeneration(description, read(description, folder), vdd)
     time, waves = read(description, folder)
     return {"trip_uv": trip(description, time, waves) * 1e6} | FIGURES[bench](description, time, waves, vdd)
 

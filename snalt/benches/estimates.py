@@ -18,10 +18,10 @@ CORNERS = ("tt", "ss")
 JOBS = runs.JOBS
 
 # Each estimate runs under its bench, because it leaves out what a hand count can't see. The supply estimate misses
-# short-circuit current and the keepers' fight, about 11 to 13 % at ss, tt and ff. The delay estimate misses the
-# large-signal end of regeneration and the slow inputs of the output gates, about 21 to 24 %, so its tolerance is
-# that of the tau row's C/gm check. Both still fail a factor of 2 either way, and a delay taken from the falling clock
-# edge, half a period late.
+# short-circuit current and the keepers' fight, about 11 to 13 % at ss, tt and ff. The delay estimate leaves out the
+# large-signal end of regeneration and the slow inputs of the output gates, and takes its tau from the C/gm of the
+# tau row's check, so it has that check's tolerance. Both still fail a factor of 2 either way, and a delay taken from
+# the falling clock edge, half a period late.
 SUPPLY_TOLERANCE = 0.25
 DELAY_TOLERANCE = 0.35
 

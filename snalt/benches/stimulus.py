@@ -26,6 +26,13 @@ OFFSET_STEPS = 11
 TRIP_RANGE_V = 4e-3
 TRIP_STEPS = 13
 
+# Regeneration: each decision of the trip search and of the overdrives is the first from reset, in a run of its own,
+# so that no decision before it steers it. CLK rises one edge after the start, and the run ends as CLK starts to fall,
+# one evaluation phase later. Its step is finer than the other benches', because at ss tau came out 39.94, 40.10, 40.12
+# and 40.12 ps with steps of 5, 2, 1 and 0.5 ps, against the 40 ps limit.
+REGENERATION_DELAY_S = EDGE_S
+REGENERATION_MAX_STEP_S = 2e-12
+
 # Patterns about the trip point
 DELAY_V = 1e-3
 DELAY_ALTERNATING = 6
@@ -56,9 +63,10 @@ DENSITY_TO_HZ = 1e11
 BALANCE_DEVICES = {"drive_n": ("x2.xmn1", "nfet"), "drive_p": ("x2.xmx1", "pfet"), "reset": ("x2.xmr1", "pfet"),
                    "input": ("x2.xmi1", "nfet"), "gate_n": ("x2.xmn2", "nfet"), "gate_p": ("x2.xmx2", "pfet"),
                    "inverter_n": ("x3.xmin1", "nfet"), "inverter_p": ("x3.xmip1", "pfet")}
-BALANCE_QUANTITIES = ("gm", "cgg", "cgso", "cgdo", "cgbo", "capbd", "cdd")
+BALANCE_QUANTITIES = ("gm", "gds", "gmbs", "cgg", "cgso", "cgdo", "cgbo", "capbd", "cdd")
 
 CLOCKED = ("delay", "regeneration", "kickback", "supply")
+PATTERNED = ("delay", "kickback", "supply")
 BENCHES = ("offset", *CLOCKED, "noise", "noise_density")
 
 
@@ -84,12 +92,6 @@ def pattern(bench):
         measured = {index: (1 if levels[index] > 0 else -1) for index in range(1, DELAY_ALTERNATING)}
         measured |= {DELAY_ALTERNATING + 1: 1, DELAY_ALTERNATING + 3: -1}
         return levels, measured
-    if bench == "regeneration":
-        levels, measured = [OVERDRIVE_V], {}
-        for overdrive in overdrives():
-            measured |= {len(levels): -1, len(levels) + 1: 1}
-            levels += [-overdrive, overdrive]
-        return levels, measured
     if bench == "kickback":
         levels = [-DELAY_V] * KICK_CYCLES + [DELAY_V] * KICK_CYCLES
         return levels, {index: (1 if level > 0 else -1) for index, level in enumerate(levels) if index > 0}
@@ -97,6 +99,24 @@ def pattern(bench):
         levels = [DELAY_V * (1 if index % 2 == 0 else -1) for index in range(SUPPLY_WARM_UP + SUPPLY_PERIODS)]
         return levels, {index: (1 if levels[index] > 0 else -1) for index in range(1, len(levels))}
     raise StimulusError(f"no pattern for bench '{bench}'")
+
+
+def regeneration_runs():
+    """The runs from reset of the regeneration bench that are measured: each overdrive below and above the trip point,
+    from the largest down."""
+    return [{"file": f"regeneration_{2 * index + side}.txt", "overdrive_v": overdrive, "sign": sign}
+            for index, overdrive in enumerate(overdrives()) for side, sign in enumerate((-1, 1))]
+
+
+def regeneration_lines(runs, stop):
+    """Control lines of the measured runs, each from reset at its level about the trip point that the search left."""
+    lines = []
+    for run in runs:
+        operator = "+" if run["sign"] > 0 else "-"
+        lines += [f"let level = trip {operator} {spice_number(run['overdrive_v'])}", "alter vd dc = level",
+                  f"tran 1p {spice_number(stop)} 0 {spice_number(REGENERATION_MAX_STEP_S)}",
+                  f"wrdata {run['file']} v(clk) v(outp) v(outn) v(xdut.lp) v(xdut.ln) v(d)", "destroy all"]
+    return lines
 
 
 def search(bench):
@@ -177,7 +197,10 @@ def description(bench, period, cload):
     search_range, steps = search(bench)
     found = {"bench": bench, "period_s": period, "edge_s": EDGE_S, "cload_f": cload, "search_range_v": search_range,
              "search_steps": steps, "sample_before_s": SAMPLE_BEFORE_S}
-    if bench in CLOCKED:
+    if bench == "regeneration":
+        found |= {"clock_delay_s": REGENERATION_DELAY_S, "stop_s": REGENERATION_DELAY_S + period / 2,
+                  "runs": regeneration_runs()}
+    elif bench in PATTERNED:
         levels, measured = pattern(bench)
         found |= {"start_cycle": steps, "levels_v": levels, "measured": {str(index): sign for index, sign in measured.items()},
                   "stop_s": (steps + len(levels)) * period}
@@ -206,6 +229,12 @@ def values(bench, period, vcm, cload):
                          "noise_step": spice_number(NOISE_STEP_S), "noise_input_step": spice_number(NOISE_INPUT_STEP_S),
                          "noise_max_step": spice_number(NOISE_MAX_STEP_S),
                          "stop": spice_number(about["stop_s"] + 2 * EDGE_S)}
+    if bench == "regeneration":
+        return common | {"delay": spice_number(REGENERATION_DELAY_S), "stop": spice_number(about["stop_s"]),
+                         "max_step": spice_number(REGENERATION_MAX_STEP_S),
+                         "steps": str(about["search_steps"]), "first_step": spice_number(about["search_range_v"] / 2),
+                         "range": f"{about['search_range_v'] * 1e3:g} mV",
+                         "runs": "\n".join(regeneration_lines(about["runs"], about["stop_s"]))}
     if bench == "noise_density":
         saves, prints = balance_vectors()
         return common | {"saves": " ".join(saves), "prints": "\n".join(prints), "low": spice_number(DENSITY_FROM_HZ),
@@ -217,7 +246,7 @@ def values(bench, period, vcm, cload):
              "search": "\n".join(search_lines(about["search_range_v"], about["search_steps"], period)),
              "out": f"{bench}.txt", "steps": str(about["search_steps"]),
              "range": f"{about['search_range_v'] * 1e3:g} mV"}
-    if bench in CLOCKED:
+    if bench in PATTERNED:
         found["diff_pwl"] = pwl(about["levels_v"], about["start_cycle"], period)
         found["trip_read"] = spice_number(about["start_cycle"] * period)
     else:
@@ -251,4 +280,11 @@ def read_description(path):
     missing = [name for name in needed if name not in found]
     if missing:
         raise StimulusError(f"{path}: the bench description has no {missing[0]}")
+    if found["bench"] == "regeneration":
+        runs = found.get("runs")
+        fields = ("file", "overdrive_v", "sign")
+        if (not isinstance(runs, list) or not runs
+                or not all(isinstance(run, dict) and all(field in run for field in fields) for run in runs)):
+            raise StimulusError(f"{path}: the regeneration bench's description lists no runs with "
+                                f"{', '.join(fields)}")
     return found

@@ -184,8 +184,7 @@ def sweep(description, folder, vdd):
 
     The points are read as clocked.regeneration reads them, and the slope must match the tau that it prints.
     """
-    time, waves = clocked.read(description, folder)
-    points = clocked.regeneration_points(description, time, waves, vdd)
+    points = clocked.regeneration_points(description, clocked.read(description, folder), vdd)
     overdrives = np.array([value for value, _ in points])
     times = np.array([moment for _, moment in points])
     fit = measure.tau_fit(overdrives, times, clocked.TAU_TOLERANCE)
