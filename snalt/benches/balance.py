@@ -69,15 +69,9 @@ def estimate(found):
     """
     try:
         point = latch_study.c_over_gm(found, DEVICES)
+        values = latch_study.printed_values(found, DEVICES, QUANTITIES)
     except latch_study.StudyError as error:
         raise BalanceError(str(error)) from None
-    values = {}
-    for role in DEVICES:
-        for quantity in QUANTITIES:
-            value = found.get(f"{role}_{quantity}", math.nan)
-            if not math.isfinite(value):
-                raise BalanceError(f"the balance bench printed no {role}_{quantity}")
-            values[role, quantity] = value
 
     # degenerate the NMOS by the input device, and take off both output conductances
     nmos = values["drive_n", "gm"] - values["drive_n", "gds"]

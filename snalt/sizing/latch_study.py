@@ -451,18 +451,24 @@ def bias(attempt, corner):
     return {name: found[name] for name in names}
 
 
+def printed_values(found, devices, quantities):
+    """Each quantity of each device in a balanced-point bench's printed figures, by role and quantity."""
+    values = {}
+    for role in devices:
+        for quantity in quantities:
+            value = found.get(f"{role}_{quantity}", math.nan)
+            if not math.isfinite(value):
+                raise StudyError(f"the balance bench printed no {role}_{quantity}")
+            values[role, quantity] = value
+    return values
+
+
 def c_over_gm(found, devices=BALANCE_DEVICES):
     """Regeneration time constant estimated as C/gm at the StrongARM's balanced point, from the printed figures of a
     balanced-point bench: the capacitance on LN (gates on it with their overlaps, drains on it with their junction and
     overlap) over the gm of the NMOS and PMOS that drive LN from LP. Cross-coupled inverters regenerate with
     tau = C / (gm_n + gm_p), a factor of 1."""
-    values = {}
-    for role in devices:
-        for quantity in BALANCE_QUANTITIES:
-            value = found.get(f"{role}_{quantity}", math.nan)
-            if not math.isfinite(value):
-                raise StudyError(f"the balance bench printed no {role}_{quantity}")
-            values[role, quantity] = value
+    values = printed_values(found, devices, BALANCE_QUANTITIES)
     apart = abs(found.get("balance_lp_v", math.nan) - found.get("balance_ln_v", math.nan))
     if not apart <= BALANCED_V:
         raise StudyError("the latch did not sit at its balanced point, or the bench printed no node voltage")
