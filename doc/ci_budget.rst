@@ -46,9 +46,12 @@ The comparator's spec check is made of these runs, each on one core.
    * - ``noise``
      - 5, one for each corner
      - 150 to 225 s, 1091 decisions
-   * - ``delay``, ``regeneration``, ``kickback``, ``supply``
+   * - ``delay``, ``kickback``, ``supply``
      - 5 each, and 10 more delay runs for the stretch row and 5 for the quarter-tail fault
      - 4 to 8 s
+   * - ``regeneration``
+     - 5, one for each corner
+     - 6 to 9 s, 29 transients from reset of one evaluation each, at a 2 ps step
 
 The noise bench takes half of the comparator's time. Its length is set by its own error: 1091 decisions give the fitted sigma 5 % of relative error, and the figure at 0.60 to 0.62 mV is 23 % under the 0.8 mV limit, so a shorter bench would leave the row to chance (release 0.2 review, D4). The offset search's step was set from a convergence test: at 10 ps every offset of six seeds at tt, ss and ff lay within the search's resolution of 125 uV of its figure at 5 ps, in a third less time.
 
@@ -79,17 +82,19 @@ The first drawn SKY130 comparator (``doc/comparator.rst``, Layout) is not yet ju
      - 52 s
      - 4 to 8 s
    * - ``regeneration``, ss
-     - 60 ns
-     - 81 s
-     - 4 to 8 s
+     - 29.6 ns in 29 runs
+     - 216 s
+     - 6 to 9 s
    * - ``supply``, ff
      - 70 ns
      - 88 s
      - 4 to 8 s
 
+The regeneration row is that of commit 20d2304, whose deck from ``signoff sim`` was run alone on one core with ``taskset``. Each of its transients, 1.02 ns at a 2 ps step with its operating point, takes about 7 s on the extracted netlist, against 1.2 to 1.4 s for each simulated nanosecond of the other benches at their 5 ps step.
+
 The extracted netlist holds 188 transistors against the schematic's 39 instances, because Magic gives each finger and each dummy a device of its own, and signoff's reduced rc network of 4116 resistors, of which 3448 join the terminals of VSS and VDD in dense meshes. Probes on copies of one offset deck at ss of earlier drawn versions showed where the time goes. With a contact on every 0.34 um of the rings the run took about 5 minutes with the default solver. With the rings' contacts 2 um apart it took 81 s with the default solver and 15.3 s with ``.option klu``, both giving an offset of 0.062478 mV. On a version with them 4 um apart (``RING_CONTACT_PITCH``), a copy of the netlist with the rails' resistors shorted ran in 4.3 s against 17.9 s, and one with every resistor shorted in 3.3 s, so the rails cost about three quarters of the run and the devices set the rest.
 
-At these costs the comparator's configuration would need about 11,500 core-seconds for its 640 offset runs, about 9,000 for the noise bench (1091 decisions, some 100 offset runs' worth at each corner) and about 2,000 for the rest, some three hours on two cores against its share of 20 minutes. The measures of layout review L1 (an offset search started at the nominal trip point, a step limit from a convergence test, a two-input noise bench and fault entries on the narrowest item) and a layout with fewer rail terminals must take the cost down by more than ten times before the comparator's configuration can judge the layout. Until then CI holds its rows on the schematic.
+At these costs the comparator's configuration would need about 11,500 core-seconds for its 640 offset runs, about 9,000 for the noise bench (1091 decisions, some 100 offset runs' worth at each corner) and about 3,000 for the rest, some three hours on two cores against its share of 20 minutes. The measures of layout review L1 (an offset search started at the nominal trip point, a step limit from a convergence test, a two-input noise bench and fault entries on the narrowest item) and a layout with fewer rail terminals must take the cost down by more than ten times before the comparator's configuration can judge the layout. Until then CI holds its rows on the schematic.
 
 Bench times
 ===========

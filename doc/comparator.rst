@@ -81,12 +81,12 @@ The latch is clocked through two inverters from CLK. While CLK is low, its four 
      - matched inverters, inverters, drivers, keepers
      - 0.42 and 2, 1 and 0.42, 0.8 and 2, 0.42 and 0.42 / 0.15
 
-The preamplifier's sizes come from the first sizing step: the pair's width from the fitted A_VT and its 2.5 mV share of the offset, its current from gm/Id of 15 at tt, and its loads for a gain of 4.5 from gm/Id tables at every corner. The simulated gain is lower, 3.93 at tt and 3.89 at ss in the noise bench's ``.noise``, because the tail delivers 69 uA of the 83 uA that the sizing asks. The latch's sizes are those of the chosen attempt of the latch study, which the second sizing step reads from the attempt's schematic, with six of them changed so that the latch keeps its margin with the drawn primitives' wiring (``doc/latch_study.rst``, Wiring of the drawn primitives): the clocked tail, the precharge switches of the latch nodes and the output stage's first two inverters. The step writes them into ``build/params/comparator_sky130.json`` after checking the offset split, the settling after a full-scale input, the supply current, the output common mode at ss and the tail at the slow and cold crossing.
+The preamplifier's sizes come from the first sizing step: the pair's width from the fitted A_VT and its 2.5 mV share of the offset, its current from gm/Id of 15 at tt, and its loads for a gain of 4.5 from gm/Id tables at every corner. The simulated gain is lower, 3.93 at tt and 3.89 at ss in the noise bench's ``.noise``, because the tail delivers 69 uA of the 83 uA that the sizing asks. The latch's sizes are those of the chosen attempt of the latch study, which the second sizing step reads from the attempt's schematic, with six of them changed so that the latch's delay keeps its margin with the drawn primitives' wiring (``doc/latch_study.rst``, Wiring of the drawn primitives): the clocked tail, the precharge switches of the latch nodes and the output stage's first two inverters. The step writes them into ``build/params/comparator_sky130.json`` after checking the offset split, the settling after a full-scale input, the supply current, the output common mode at ss and the tail at the slow and cold crossing.
 
 Testbenches
 ===========
 
-Each row of the specification has one testbench, ``xschem/sky130/tb_<bench>.sch``. Every bench clocks the comparator at 500 MHz with 20 ps edges, feeds IBIAS 10 uA from a supply of its own, and loads each output with 3.678 fF, the D pin of ``sky130_fd_sc_hd__dfxtp_1`` and 2 fF of wiring. The patterns move the input one edge after CLK falls, so the preamplifier has half a period to settle before the latch evaluates. Each bench uses ``{vdd}`` and ``{vcm}``, so the corners and the common-mode rows reach it. The stimulus is made by ``snalt/benches/stimulus.py``, and the waveforms are read by ``snalt/benches/clocked.py`` and ``snalt/benches/noise.py``.
+Each row of the specification has one testbench, ``xschem/sky130/tb_<bench>.sch``. Every bench clocks the comparator at 500 MHz with 20 ps edges, feeds IBIAS 10 uA from a supply of its own, and loads each output with 3.678 fF, the D pin of ``sky130_fd_sc_hd__dfxtp_1`` and 2 fF of wiring. The patterns move the input one edge after CLK falls, so the preamplifier has half a period to settle before the latch evaluates. The regeneration bench holds its input through each run instead. Each bench uses ``{vdd}`` and ``{vcm}``, so the corners and the common-mode rows reach it. The stimulus is made by ``snalt/benches/stimulus.py``, and the waveforms are read by ``snalt/benches/clocked.py`` and ``snalt/benches/noise.py``.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,7 @@ Each row of the specification has one testbench, ``xschem/sky130/tb_<bench>.sch`
      - A trip search of 13 decisions over ±4 mV first, to 0.5 uV. The input then alternates 1 mV about the trip point for five decisions, and makes two more 1 mV decisions each right after a 200 mV input of the opposite sign (the second review's case S1). The delay runs from CLK rising through VDD/2 to the later output crossing VDD/2. The worst of both signs, both histories and both outputs is printed. A decision that is wrong, or not made before the next clock edge, counts as the whole period and is counted in ``delay_wrong``.
    * - tau
      - ``tb_regeneration``
-     - The same trip search, then eight overdrives from 10 mV down by a factor of √10, each below and above the trip point. Tau is the slope of the mean decision time against −ln(overdrive), fitted over the longest run of points whose local slopes lie within 25 % of the fit.
+     - Every decision is the first of a run of its own from reset, with the input held from the start, so no earlier decision steers it. A trip search of 13 such runs over ±4 mV comes first, to 0.5 uV, then eight overdrives from 10 mV down by a factor of √10, each below and above the trip point. The decision time runs from CLK rising through VDD/2 until LP and LN are VDD/2 apart, as the thesis times its regenerating nodes to a fixed voltage, and a decision counts only if the outputs also hold it when the evaluation ends. Tau is the slope of the mean of both signs against −ln(overdrive), fitted over the longest run of points whose local slopes lie within 25 % of the fit. The bench takes a 2 ps step, because its figure at ss moved by 0.16 ps from a 5 ps step to 2 ps and by 0.02 ps below that.
    * - noise
      - ``tb_noise``, ``tb_noise_density``
      - 1091 decisions against an input ramp over two estimated sigmas either side of the trip point, with noise sources on the input and on the latch, and a Gaussian fitted to the fraction of ones by maximum likelihood. The number of decisions gives the fit 5 % of relative error (release 0.2 review, D4), and the bench prints the fit's own error beside the figure.
@@ -118,7 +118,7 @@ The noise bench takes its source densities from the schematic at the same corner
 Figures
 =======
 
-Every row is met on the schematic at every corner. The figures are those of ``signoff run signoff/comparator_sky130.toml`` in the CI run of commit 5e4c7ec on a clean clone, on two cores, which took 916 s. The offset is the mean plus and minus three sigma of 40 seeds (signoff's seeds 1 to 40), and the noise is printed with the fit's own relative error.
+Every row but tau is met on the schematic at every corner, and tau misses at ss by 0.1 ps. The figures are those of ``signoff run signoff/comparator_sky130.toml`` at commit 20d2304, run on eight cores, and every row but tau gave the same figures as in the CI run of commit 5e4c7ec. The offset is the mean plus and minus three sigma of 40 seeds (signoff's seeds 1 to 40), and the noise is printed with the fit's own relative error.
 
 .. list-table::
    :header-rows: 1
@@ -146,11 +146,11 @@ Every row is met on the schematic at every corner. The figures are those of ``si
      - 224.6
    * - Tau (ps)
      - 40
-     - 15.0
-     - 23.0
-     - 16.5
-     - 17.0
-     - 33.4
+     - 26.5
+     - 40.1, missed
+     - 15.8
+     - 27.9
+     - 25.5
    * - Noise (mV), error
      - 0.8
      - 0.611, 4.9 %
@@ -173,7 +173,7 @@ Every row is met on the schematic at every corner. The figures are those of ``si
      - 214.8
      - 219.0
 
-The delay is worst after a full-scale input at every corner, by 0.5 to 6.1 ps over the alternating inputs, and OUTP and OUTN switch within 0.1 ps of each other. Tau at ss is fitted from 10 mV down to 0.1 mV, and its largest local slope is 25.1 ps. At fs the fit's rule, the longest run of local slopes within 25 % of its own fit (finding LS4), takes the smallest overdrives, from 316 uV down to 3.2 uV, where the decision time grows faster, and gives 33.4 ps with a largest local slope of 40.4 ps, against 15.0 ps at tt from the larger ones. The trip point that the search finds lies within 0.5 uV of zero at every corner, so the schematic's systematic offset is far inside the 0.3 mV budget for systematic offset and hysteresis. The supply current stays under the 275 uA design budget at every corner, and at ff it is 229.9 uA, under the 248 uA that the budget table leaves for the primitives' wiring (comparator layout review, L5).
+The delay is worst after a full-scale input at every corner, by 0.5 to 6.1 ps over the alternating inputs, and OUTP and OUTN switch within 0.1 ps of each other. At every corner the tau fit spans all eight overdrives, from 10 mV down to 3.16 uV, and the largest local slope lies within 5 % of tau (40.85 ps at ss). At ss the latch regenerates with 40.10 ps, 0.25 % past the row, so the schematic keeps none of the margin that extraction needs (comparator layout review, L2). The latch study and the resize of six latch sizes for the drawn primitives' wiring judged that margin from the later output's decision times, which fall short of the latch's own regeneration (``doc/latch_study.rst``). The trip point that the search finds lies within 0.5 uV of zero at every corner, so the schematic's systematic offset is far inside the 0.3 mV budget for systematic offset and hysteresis. The supply current stays under the 275 uA design budget at every corner, and at ff it is 229.9 uA, under the 248 uA that the budget table leaves for the primitives' wiring (comparator layout review, L5).
 
 The noise is about 0.61 mV at every corner, 23 % under its limit, and well above the 0.4 mV of the first budget. The preamplifier gives about 0.6 mV of it, its output noise over a band of about 2 GHz referred through its gain of 3.9, and the latch about 0.2 mV. The bench's figure lies within 21 % of the estimate that integrates the preamplifier's whole band, so the latch's aperture narrows that band little. A lower figure needs a narrower preamplifier band, which the settling after a full-scale input does not allow, or more gain, which costs current.
 
@@ -197,9 +197,9 @@ Cross-checks
      - 0.3 mV
      - The two differ by −0.010 to +0.068 mV on seeds 1 to 5, with offsets from −5.69 to 1.31 mV
    * - Tau
-     - C over gm at the latch's balanced point at ss, ``python3 -m snalt.benches.balance``, with the factor of 1 of cross-coupled inverters: 14.78 fF on LN over 521 uS of the NMOS and PMOS that drive it, 28.4 ps
+     - C over gm at the latch's balanced point at ss, ``python3 -m snalt.benches.balance``: 16.97 fF on LN, with the 2.18 fF of overlap between LP and LN counted twice, over the 457 uS that regenerate it, which are the NMOS's gm less its gds (353 uS) degenerated to 319 uS by the input device below it, and the PMOS's gm less its gds (138 uS), 37.13 ps
      - 35 %
-     - 23.0 ps is 0.81 times C/gm
+     - 40.10 ps is 1.08 times C/gm
    * - Noise
      - The preamplifier's output noise from ``.noise`` integrated from 100 kHz to 100 GHz and referred through its gain, and the kT/C of both latch nodes referred through the same gain, in quadrature. The noise bench prints this estimate and the ratio at every corner.
      - 35 %
@@ -207,13 +207,17 @@ Cross-checks
    * - Delay
      - A hand estimate, ``python3 -m snalt.benches.estimates``: the clock buffer, the latch's common-mode fall to the PMOS threshold, regeneration with C/gm from 14.0 mV at ss (the preamplifier's gain, 1 mV and the latch's integration gain), and three gate delays of the output stage
      - 35 %
-     - 282.6 ps against 324.9 ps at ss (0.87), 196.2 ps against 225.2 ps at tt (0.87)
+     - 318.0 ps against 324.9 ps at ss (0.98), 222.3 ps against 225.2 ps at tt (0.99)
    * - Supply current
      - A hand estimate by the same command: the preamplifier's tail and the IBIAS branch from an operating point, and f C VDD of every node that swings once a cycle, from the devices' operating-point capacitances
      - 25 %
      - 185.3 uA against 207.3 uA at ss (0.89), 192.7 uA against 217.6 uA at tt (0.89)
 
-The servo, the balanced point and both hand estimates were run at commit cafa84e, whose schematic is that of the resized latch, and the noise ratios are those of the CI run. The delay estimate is low by about an eighth at both corners. At the attempt's sizes it was low by a fifth, and each term set against the simulated waveforms at tt and ss then showed why: the latch's local time constant grows from about 19 to 31 ps as its nodes separate, and the output stage's gates see slow inputs, neither of which the step-input formulas hold. The tolerance of 35 % still fails an estimate off by a factor of 2 or a delay taken from the wrong clock edge. The tests ``tests/test_comparator_cross_checks.py``, ``tests/test_noise_bench.py`` and ``tests/test_estimates.py`` run each cross-check at one corner in ``make test``, the noise one with 273 decisions, whose fit has 10 % of error.
+The servo was run at commit cafa84e, whose schematic is that of the resized latch, the balanced point and both hand estimates at commit 20d2304, and the noise ratios are those of the CI run.
+
+The tau check takes the balanced point because the latch spends there the extra time that each smaller overdrive costs. Its steps per e-fold of overdrive are even from 1 mV down to 3.16 uV, and a transient from the balanced point with a 1 uV input step, a probe outside the project's commands, grows LP − LN with 40.6 ps at ss. The input device sits in triode there, with 6.7 mV across it, so its gds of 4.25 mS alone holds X1 near S and the NMOS above it is degenerated. The plain C over the two devices' gm, 14.78 fF over 521 uS, gives 28.4 ps, 0.70 times the latch's tau, because it leaves out that degeneration, both output conductances and the second count of the overlaps. ``tests/test_comparator_cross_checks.py::test_tau_is_the_latch_regeneration`` also holds the bench's tau within a tenth of the growth of LP − LN from 1 mV to 100 mV at the smallest overdrive decided, which is 40.43 ps at ss.
+
+The delay estimate takes the same C/gm for its regeneration term and lies within 3 % of the bench at both corners. The tolerance of 35 % still fails an estimate off by a factor of 2 or a delay taken from the wrong clock edge. The tests ``tests/test_comparator_cross_checks.py``, ``tests/test_noise_bench.py`` and ``tests/test_estimates.py`` run each cross-check at one corner in ``make test``, the noise one with 273 decisions, whose fit has 10 % of error.
 
 The noise sources were checked on their own in ngspice: a Gaussian draw held for 50 ps has the rms it is given within 5 % and the low-frequency density that sets it within 30 % over 400 ns (``tests/test_noise_bench.py::test_source_in_ngspice``). That test found that ``trrandom`` of type 1 draws from a uniform distribution, whose rms is the parameter over √3, so the bench uses type 2, the Gaussian.
 
@@ -245,7 +249,7 @@ The offset search's range was widened from ±32 mV to ±128 mV for the first fau
 Corner crossings
 ================
 
-The crossings were run once outside CI on the comparator's schematic at commit cafa84e with ``python3 -m snalt.benches.crossings``, which runs the delay, regeneration, kickback and supply benches and the offset search with mismatch off at each crossing. The systematic offsets lie within one step of the search, 125 uV, of zero.
+The crossings were run outside CI on the comparator's schematic at commit 20d2304 with ``python3 -m snalt.benches.crossings``, which runs the delay, regeneration, kickback and supply benches and the offset search with mismatch off at each crossing. The systematic offsets lie within one step of the search, 125 uV, of zero.
 
 .. list-table::
    :header-rows: 1
@@ -258,30 +262,30 @@ The crossings were run once outside CI on the comparator's schematic at commit c
      - Systematic offset (mV)
    * - ss devices, 1.62 V, −40 °C, passives high
      - 414.2
-     - 149.5, missed
+     - 157.9, missed
      - 0.11
      - 191.6
      - 0.03
    * - ff devices, 1.62 V, 125 °C, passives low
      - 231.6
-     - 29.0
+     - 27.9
      - 0.24
-     - 216.7
+     - 216.6
      - −0.06
    * - ss devices, 1.62 V, 125 °C, passives low
      - 322.7
-     - 23.2
+     - 39.8
      - 0.14
      - 208.9
      - −0.06
    * - ff devices, 1.98 V, −40 °C, passives high
      - 149.6
-     - 16.3
+     - 16.0
      - 0.34
      - 228.3
      - 0.06
 
-The slow and cold crossing misses the tau row. At −40 °C the NMOS and PMOS thresholds add to 1.68 V, more than the 1.62 V supply, so at the latch's balanced point (0.70 V) the NMOS sits 95 mV below its threshold and the PMOS 36 mV above its own, and the latch current falls to 2.4 uA against 29 uA at ss. The nodes separate to 100 mV as fast as at ss, and only the step from there to half the supply is slow, so the delay still meets its row with 17 % to spare. The threshold and current figures are those of the attempt's sizes at commit d9a583d, where tau was 161.8 ps. The miss is listed under ``release-0.2:crossings_sky130`` and kept as the strict xfail ``tests/test_crossings.py::test_tau_at_the_slow_cold_crossing``. Mending it needs a latch that regenerates with one device type near the supply's middle, which the latch study's NMOS latch does at the cost of its offset.
+The slow and cold crossing misses the tau row, and slow devices with fast passives meet it by 0.2 ps. At −40 °C the NMOS and PMOS thresholds add to 1.68 V, more than the 1.62 V supply, so at the latch's balanced point (0.70 V) the NMOS sits 95 mV below its threshold and the PMOS 36 mV above its own, and the latch current falls to 2.4 uA against 29 uA at ss. The nodes separate to 100 mV as fast as at ss, and only the step from there to half the supply is slow, so the delay still meets its row with 17 % to spare. The threshold and current figures are those of the attempt's sizes at commit d9a583d, where tau was 161.8 ps. The miss is listed under ``release-0.2:crossings_sky130`` and kept as the strict xfail ``tests/test_crossings.py::test_tau_at_the_slow_cold_crossing``. Mending it needs a latch that regenerates with one device type near the supply's middle, which the latch study's NMOS latch does at the cost of its offset.
 
 Known limits
 ============
@@ -376,7 +380,7 @@ DRC (the kit's KLayout deck and Magic's full rules), LVS and rc extraction pass 
 Extracted figures
 -----------------
 
-The drawn comparator does not meet its rows yet. Single runs of ``signoff sim signoff/drawn/comparator_sky130.toml BENCH --samples 0`` at every corner at commit 4f84bf5, with mismatch off, gave these. The offset row's 40 samples were not run.
+The drawn comparator does not meet its rows yet. Single runs of ``signoff sim signoff/drawn/comparator_sky130.toml BENCH --samples 0`` at every corner at commit 4f84bf5, with mismatch off, gave these, and the tau row is that of the regeneration bench at commit 20d2304 on the same layout. The offset row's 40 samples were not run.
 
 .. list-table::
    :header-rows: 1
@@ -404,11 +408,11 @@ The drawn comparator does not meet its rows yet. Single runs of ``signoff sim si
      - 667.3
    * - Tau (ps)
      - 40
-     - 34.4
-     - 50.2
-     - 22.0
-     - 35.5
-     - 36.7
+     - 60.6
+     - 92.0, four overdrives decided
+     - 36.8
+     - 69.4
+     - 55.5
    * - Kickback (mV)
      - 10
      - 16.0
@@ -424,7 +428,7 @@ The drawn comparator does not meet its rows yet. Single runs of ``signoff sim si
      - 341.2
      - 343.9
 
-The wiring is the cause. The kickback, 0.2 to 0.3 mV on the schematic, comes from the input nets' coupling to the tail and the cascode nodes, which their routes pass (INP carries 2.7 fF to TAIL and 1.9 and 1.6 fF to CA and CB). Read from the extracted netlist, each latch node carries about 16 fF (LP 15.9, LN 15.9), the latch's inner nodes 8.9 fF each, the preamplifier outputs 9.7 fF, the output stage's nets 8 to 18 fF, and the clock nets CLKI and CLKB 32 and 28 fF. The latch's resized margin holds with one primitive instance's wiring on each latch node, about 4 fF (``doc/latch_study.rst``). At ff, 1.98 V and 500 MHz every femtofarad that switches once a cycle costs about 1 uA, which accounts for the supply current's 140 uA over the schematic's 229.9 uA. Every terminal climbs a stack of vias to the grid and most routes run several micrometres, so the next layout must wire the latch core, its clock and the output stage locally on the lower metals, with the latch's NMOS and PMOS of each node on one drain strap (review L2), before the rows can be judged after extraction.
+The wiring is the cause. The kickback, 0.2 to 0.3 mV on the schematic, comes from the input nets' coupling to the tail and the cascode nodes, which their routes pass (INP carries 2.7 fF to TAIL and 1.9 and 1.6 fF to CA and CB). Read from the extracted netlist, each latch node carries about 16 fF (LP 15.9, LN 15.9), the latch's inner nodes 8.9 fF each, the preamplifier outputs 9.7 fF, the output stage's nets 8 to 18 fF, and the clock nets CLKI and CLKB 32 and 28 fF. The latch's resized delay keeps its margin with one primitive instance's wiring on each latch node, about 4 fF, but its tau is 51.2 ps with that wiring and 40.1 ps without any (``doc/latch_study.rst``), so the tau row needs a faster latch as well as shorter wiring. At ff, 1.98 V and 500 MHz every femtofarad that switches once a cycle costs about 1 uA, which accounts for the supply current's 140 uA over the schematic's 229.9 uA. Every terminal climbs a stack of vias to the grid and most routes run several micrometres, so the next layout must wire the latch core, its clock and the output stage locally on the lower metals, with the latch's NMOS and PMOS of each node on one drain strap (review L2), before the rows can be judged after extraction.
 
 Fewer terminals help less than shorter routes. A version that drew each latch device and the clock buffer's second stage as one unit of four fingers a side, instead of two of two, took the latch nodes from 15.9 to 14.1 fF, CLKI from 31.7 to 28.3 fF and the supply at ff to 358.7 uA, but its systematic offset rose to 2.8 mV at tt and 4.4 mV at ff and no 1 mV decision was right at ss, so it was not kept.
 

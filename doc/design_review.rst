@@ -169,12 +169,12 @@ The latch study (``doc/latch_study.rst``) was reviewed before the chosen form go
      - At the slow and cold crossing (ss devices, 1.62 V, −40 °C) the latch regenerates near half the supply, where both devices are barely on. The reviewer's probe gave tau 157 ps and 469 ps of delay. The study's schematic gives tau 162.1 ps and 451.7 ps (``--corner ss_cold`` at commit 59d58b2).
      - Serious
      - The locked corners don't hold the crossing, and the delay stays within 500 ps. The corner crossings are run with the comparator's benches, which decide between resizing and keeping the crossing listed.
-     - ``release-0.2:crossings_sky130`` in ``signoff/pending``. The comparator's crossings (``doc/comparator.rst``) give tau 149.5 ps and 414.2 ps of delay there with the resized latch (161.8 ps and 466.1 ps before), and the crossing stays listed, with the strict xfail ``tests/test_crossings.py::test_tau_at_the_slow_cold_crossing``.
+     - ``release-0.2:crossings_sky130`` in ``signoff/pending``. The comparator's crossings (``doc/comparator.rst``) give tau 157.9 ps and 414.2 ps of delay there with the resized latch (161.8 ps and 466.1 ps before), and the crossing stays listed, with the strict xfail ``tests/test_crossings.py::test_tau_at_the_slow_cold_crossing``.
    * - LS2
      - The latch cell that the layout plans adds about 5.4 fF to each latch node, 1.3 fF of it between the nodes (layout review L2). On the study's balanced point that takes C/gm from 26.2 ps to about 39 ps, and the fitted tau of 28.8 ps at ss to about 43 ps, past 40 ps.
      - Serious
      - The margin on the schematic is held as the study records it. Before the layout is drawn the latch is run with the primitives' extracted wiring added, and resized if tau loses its margin.
-     - The wiring-loaded run, ``python3 -m snalt.benches.wiring`` (``doc/latch_study.rst``, Wiring of the drawn primitives): with one cross-coupled instance's wiring the chosen attempt gave tau 36.2 ps and 426.2 ps at ss, and larger cross-coupled devices made both worse. Six other latch sizes were changed, which gives 26.9 ps and 362.8 ps. Still open on the drawn layout, whose tau at ss is 50.2 ps.
+     - The wiring-loaded run, ``python3 -m snalt.benches.wiring`` (``doc/latch_study.rst``, Wiring of the drawn primitives): with one cross-coupled instance's wiring the chosen attempt gave tau 36.2 ps and 426.2 ps at ss, and larger cross-coupled devices made both worse. Six other latch sizes were changed, which gives 362.8 ps, and tau timed at the latch nodes is 51.2 ps. Still open on the drawn layout, whose tau at ss is 92.0 ps.
    * - LS3
      - The 200 mV case of S1 leaves a residue of 0.462 of 0.5 at ss, and the flash quantizer's outer comparators see up to 800 mV. A run at commit 59d58b2 with 400 mV left 1.73 and the 800 mV case leaves about 19, both wrong decisions, because the preamplifier's outputs and its cascode nodes carry the last input's swing into the next evaluation. An equalizing switch across the preamplifier outputs alone, tried on the working tree, did not remove it.
      - Serious
@@ -205,6 +205,11 @@ The latch study (``doc/latch_study.rst``) was reviewed before the chosen form go
      - Minor
      - The text now gives the matched StrongARM's offset as just past the share. The gain band of the plan is held at tt (3.30), and the split refers the offset through each corner's own gain. The kickback bench now reads the flipping period from its clock edge.
      - The record at commit d13d03e, and ``tests/test_latch_study.py::test_kickback_counts_the_flip_and_skips_the_source_step``.
+   * - LS9, raised as an issue
+     - The regeneration bench fitted tau to output times, reporting 23.0 ps at ss where the latch regenerates with 40 ps.
+     - Serious
+     - Decisions are timed at LP − LN = VDD/2, each from reset.
+     - ``test_tau_is_the_latch_regeneration``
 
 Comparator layout review
 ========================
@@ -229,7 +234,7 @@ The plan for the SKY130 comparator's layout was reviewed by reading, by one revi
      - The latch drawn from ``cross_coupled_pair_l`` gets 5.4 fF of wiring on each node, which takes a probe's tau at ss from 31.1 ps to 37.7 ps, and about 44.5 ps with a second instance.
      - Serious
      - The latch core is one CMOS cell with one drain strap a node, and the latch is run with the primitives' wiring added before the layout is drawn, the 25 % margin judged with it.
-     - The SKY130 comparator layout issue. The wiring-loaded run missed the margin with the chosen attempt (426.2 ps, 36.2 ps at ss) and holds it after six latch sizes were changed (362.8 ps, 26.9 ps). The first drawn layout's latch nodes carry about 16 fF each, four times one instance's wiring, and its tau at ss is 50.2 ps (``doc/comparator.rst``, Layout), so the latch core's local wiring is still to be drawn. Open.
+     - The SKY130 comparator layout issue. The wiring-loaded run missed the margin with the chosen attempt (426.2 ps at ss) and holds it on delay after six latch sizes were changed (362.8 ps), but not on tau timed at the latch nodes (51.2 ps). The first drawn layout's latch nodes carry about 16 fF each, four times one instance's wiring, and its tau at ss is 92.0 ps (``doc/comparator.rst``, Layout), so the latch core's local wiring is still to be drawn. Open.
    * - L3
      - A shared ring with the rung between two holes cut merges the openings, and each declared hole lies inside the merged one, so both rings pass. A check that judges each ring on its listed boxes also never sees an unlisted device.
      - Moderate

@@ -2,7 +2,7 @@
 Latch study
 ============
 
-The comparator's latch is a StrongARM latch followed by an output stage that switches both outputs together, on both kits. On SKY130 it meets the delay and regeneration rows at ss on the schematic with a quarter of each limit in hand, and six of its sizes were changed so that it keeps that margin with the wiring of the drawn primitives added (see the last section). On SG13G2 no form the study tried meets 250 ps or 20 ps at ss, so those two rows stay open as out of reach. This page gives the bound that limits the regeneration time constant, every attempt with its figures, and the reasons for the choice.
+The comparator's latch is a StrongARM latch followed by an output stage that switches both outputs together, on both kits. On SKY130 the study's benches, which time both rows at the later output, found the delay and regeneration rows met at ss on the schematic with a quarter of each limit in hand, and six of its sizes were changed so that its delay keeps that margin with the wiring of the drawn primitives added. Timed at the latch nodes, the comparator's tau at ss is 40.1 ps on the schematic and 51.2 ps with that wiring (see the last section). On SG13G2 no form the study tried meets 250 ps or 20 ps at ss, so those two rows stay open as out of reach. This page gives the bound that limits the regeneration time constant, every attempt with its figures, and the reasons for the choice.
 
 You can run the chosen form's delay, regeneration and supply benches on both kits at ss, tt and ff, which prints one line a kit and corner.
 
@@ -364,4 +364,4 @@ The second sizing step now takes the chosen attempt's sizes with these six repla
      - 0.7 and 1.4
      - 1 and 0.42
 
-With them the wiring run gives 362.8 ps and 26.9 ps at ss with one instance, 27.4 % and 32.8 % in hand, and 243.9 uA at ff, under 247.5 uA. The schematic alone gives 324.9 ps, 23.0 ps and 229.9 uA, and two instances give 384.8 ps, 28.8 ps and 263.0 uA, so the margin holds only if the layout keeps each latch node's wiring near one instance's. The second sizing step measures the latch's own offset sigma at 9.71, 11.15 and 11.83 mV at ss, tt and ff, 2.67 mV at the input at ff against the 3.01 mV of the split, and closes every other budget (``make sizing``, run on the working tree of commit f7067bd). The first drawn layout carries much more wiring than one instance on these nets (``doc/comparator.rst``, Layout), so the margin is not held there yet.
+With them the wiring run gives 362.8 ps at ss with one instance, 27.4 % in hand, and 243.9 uA at ff, under 247.5 uA, so the delay and the supply current keep their margins with one instance's wiring. Tau, timed at the latch nodes, is 51.2 ps there and misses the 40 ps row itself. The schematic alone gives 324.9 ps, 40.1 ps and 229.9 uA, so tau has no margin before any wiring is added, and two instances give 384.8 ps, 60.9 ps and 263.0 uA (``python3 -m snalt.benches.wiring`` at commit 20d2304). The tau figures of the tables above were read from the later output's decision times, which fall short of the latch's own regeneration by up to a half, and those runs were not repeated. The second sizing step measures the latch's own offset sigma at 9.71, 11.15 and 11.83 mV at ss, tt and ff, 2.67 mV at the input at ff against the 3.01 mV of the split, and closes every other budget (``make sizing``, run on the working tree of commit f7067bd). The first drawn layout carries much more wiring than one instance on these nets (``doc/comparator.rst``, Layout), so the margin is not held there yet.

@@ -58,9 +58,10 @@ LATCH_BLOCKS = {"clock_buffer": ("wn1", "wp1", "wn2", "wp2"),
                 "saff_output": ("win", "wip", "wsn", "wsp", "wdn", "wdp", "wkn", "wkp")}
 
 
-# Latch sizes that depart from the chosen attempt's, to keep the 25 % margin on delay and tau at ss with the drawn
-# primitives' wiring (comparator layout review L2): a narrower clocked tail, wider precharge switches on the latch
-# nodes, and the output stage's switching thresholds moved so that it starts while the latch nodes part
+# Latch sizes that depart from the chosen attempt's, which keep the 25 % margin on delay at ss with the drawn
+# primitives' wiring (comparator layout review L2), though not on tau: a narrower clocked tail, wider precharge
+# switches on the latch nodes, and the output stage's switching thresholds moved so that it starts while the latch
+# nodes part
 WIRED = {"sky130": {"strongarm": {"wt": 10.0, "wr": 1.4},
                     "saff_output": {"win": 0.42, "wip": 2.0, "wsn": 1.0, "wsp": 0.42}}}
 

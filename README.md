@@ -2,7 +2,7 @@
 
 SNALT is a Python library of analog layout primitives for SKY130 and IHP SG13G2, and the clocked comparator and 9-level flash quantizer built from them. The comparator follows the preamplifier and regenerative latch of the thesis on the building blocks of a 250 MHz, 10-bit continuous-time delta-sigma ADC (chapter 4.2). Every cell is drawn by the project's own code with klayout.db, has a schematic written apart from its layout, and is judged after parasitic extraction at five corners.
 
-All seven primitives are built on both kits, each at three sizes, from one generator each: the common-centroid differential pair, the cross-coupled pair, the cascode current mirror, the MOS array, the p-tap and n-well guard rings, and the resistor string. `signoff run signoff/primitives_sky130.toml` and `signoff run signoff/primitives_sg13g2.toml` both end in SIGNOFF PASS. The SKY130 comparator meets every binding row on its schematic, and its first layout is drawn, clean in DRC and LVS, but not yet judged after extraction in CI. Its extracted rows, the SG13G2 comparator and both flash quantizers are open items in `signoff/pending`.
+All seven primitives are built on both kits, each at three sizes, from one generator each: the common-centroid differential pair, the cross-coupled pair, the cascode current mirror, the MOS array, the p-tap and n-well guard rings, and the resistor string. `signoff run signoff/primitives_sky130.toml` and `signoff run signoff/primitives_sg13g2.toml` both end in SIGNOFF PASS. The SKY130 comparator meets every binding row on its schematic but tau, which misses at ss by 0.1 ps (40.1 ps against 40 ps), and its first layout is drawn, clean in DRC and LVS, but not yet judged after extraction in CI. Its extracted rows, the SG13G2 comparator and both flash quantizers are open items in `signoff/pending`.
 
 ## Set-up
 
