@@ -23,7 +23,7 @@ Ports
      - Description
    * - INP, INN
      - input
-     - Differential input, common mode 0.9 V
+     - Differential input, common mode 0.9 V. After a full-scale input, the next input must reach its level within one edge (20 ps) after CLK falls, or the 1 mV decision that follows can be wrong.
    * - CLK
      - input
      - The latch evaluates while CLK is high, and every delay is measured from this pin
@@ -173,7 +173,7 @@ Every row but tau is met on the schematic at every corner, and tau misses at ss 
      - 214.8
      - 219.0
 
-The delay is worst after a full-scale input at every corner, by 0.5 to 6.1 ps over the alternating inputs, and OUTP and OUTN switch within 0.1 ps of each other. At every corner the tau fit spans all eight overdrives, from 10 mV down to 3.16 uV, and the largest local slope lies within 5 % of tau (40.85 ps at ss). At ss the latch regenerates with 40.10 ps, 0.25 % past the row, so the schematic keeps none of the margin that extraction needs (comparator layout review, L2). The latch study and the resize of six latch sizes for the drawn primitives' wiring judged that margin from the later output's decision times, which fall short of the latch's own regeneration (``doc/latch_study.rst``). The trip point that the search finds lies within 0.5 uV of zero at every corner, so the schematic's systematic offset is far inside the 0.3 mV budget for systematic offset and hysteresis. The supply current stays under the 275 uA design budget at every corner, and at ff it is 229.9 uA, under the 248 uA that the budget table leaves for the primitives' wiring (comparator layout review, L5).
+The delay is worst after a full-scale input at every corner, by 0.5 to 6.1 ps over the alternating inputs, and the worst delays of OUTP and OUTN agree within 0.1 ps. At every corner the tau fit spans all eight overdrives, from 10 mV down to 3.16 uV, and the largest local slope lies within 5 % of tau (40.85 ps at ss). At ss the latch regenerates with 40.10 ps, 0.25 % past the row, so the schematic keeps none of the margin that extraction needs (comparator layout review, L2). The latch study and the resize of six latch sizes for the drawn primitives' wiring judged that margin from the later output's decision times, which fall short of the latch's own regeneration (``doc/latch_study.rst``). The trip point that the search finds lies within 0.5 uV of zero at every corner, so the schematic's systematic offset is far inside the 0.3 mV budget for systematic offset and hysteresis. The supply current stays under the 275 uA design budget at every corner, and at ff it is 229.9 uA, under the 248 uA that the budget table leaves for the primitives' wiring (comparator layout review, L5).
 
 The noise is about 0.61 mV at every corner, 23 % under its limit, and well above the 0.4 mV of the first budget. The preamplifier gives about 0.6 mV of it, its output noise over a band of about 2 GHz referred through its gain of 3.9, and the latch about 0.2 mV. The bench's figure lies within 21 % of the estimate that integrates the preamplifier's whole band, so the latch's aperture narrows that band little. A lower figure needs a narrower preamplifier band, which the settling after a full-scale input does not allow, or more gain, which costs current.
 
@@ -290,7 +290,7 @@ The slow and cold crossing misses the tau row, and slow devices with fast passiv
 Known limits
 ============
 
-After an input of 400 mV or more the preamplifier does not recover within the half period, and the next 1 mV decision is wrong. The pair's common source follows the higher input up to 0.45 V at 800 mV, both input devices turn off when the input returns, and the tail discharges that node with its own current alone while both outputs drift up, so the outputs and the cascode sources CA and CB still carry the last input's swing when the latch evaluates. The delay bench takes the 200 mV of the second review's case S1 as its full scale. The flash quantizer's outer comparators can see 800 mV, so this stays a listed miss (finding LS3 of ``doc/design_review.rst``, ``tests/test_latch_study.py::test_settling_after_the_largest_input``).
+After an input beyond the 200 mV full scale the preamplifier may not recover within the half period, and the next 1 mV decision can be wrong. Behind a 2 kOhm source at ss this already happens after 300 mV. The pair's common source follows the higher input up to 0.45 V at 800 mV, both input devices turn off when the input returns, and the tail discharges that node with its own current alone while both outputs drift up, so the outputs and the cascode sources CA and CB still carry the last input's swing when the latch evaluates. The delay bench takes the 200 mV of the second review's case S1 as its full scale. The flash quantizer's outer comparators can see 800 mV, so this stays a listed miss (finding LS3 of ``doc/design_review.rst``, ``tests/test_latch_study.py::test_settling_after_the_largest_input``).
 
 Probes of the comparator's schematic after commit f536b87, none of which is in the block, show the remedy and its cost. Each ran 1 mV after −800 mV and read PP − PN as CLK rose, where the settled 1 mV gives about 3.96 mV.
 
