@@ -604,7 +604,7 @@ def plot_decision(corners, results, path):
         axis.semilogx(overdrive[fitted], [row["fit_ps"] for row, inside in zip(rows, fitted) if inside], "-",
                       color=colour)
     axis.set_xlabel("overdrive (mV)")
-    axis.set_ylabel("decision time to the later output (ps)")
+    axis.set_ylabel("time until LP and LN are VDD/2 apart (ps)")
     axis.set_title("Decision time against overdrive; open points lie outside the fit", fontsize=10)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
@@ -716,7 +716,8 @@ def markdown(kit_name, sheet, run, corners, table, results, missing, tool_line, 
     if swept:
         overdrives = [row["overdrive_mv"] for row in max((results["tau"][(corner, None)] for corner in swept), key=len)]
         lines += ["## Decision time against overdrive", "",
-                  "Each time is the mean of both signs to the later output, in ps. A time marked * lies outside the "
+                  "Each time runs from CLK rising until LP and LN are VDD/2 apart, in a run from reset, and is the mean "
+                  "of both signs, in ps. A time marked * lies outside the "
                   "fitted run of points, and an empty cell is an overdrive that was not decided right.", "",
                   "| Overdrive (mV) | " + " | ".join(swept) + " |", "|---" * (len(swept) + 1) + "|"]
         for index, overdrive in enumerate(overdrives):
