@@ -12,13 +12,13 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - Measured
    * - Install, build, layout check and unit tests
      - 12 min
-     - 496 s
+     - 876 s, over its share
    * - ``primitives_sky130``, ``primitives_sg13g2``
      - 2 min together
-     - 30 s and 32 s
+     - 45 s and 48 s
    * - ``comparator_sky130``
      - 20 min
-     - 916 s
+     - 1300 s, over its share
    * - ``comparator_sg13g2``
      - 12 min
      - not built yet
@@ -26,7 +26,9 @@ CI must end within 60 minutes on two cores. The configurations run one after ano
      - 7 min each
      - not built yet
 
-The measured times are those printed by ``.ci/run`` on a clean clone of commit 5e4c7ec, run under ``taskset -c 0,1`` with an empty HOME and PDK_ROOT unset. The whole run took 1474 s. The build took 125 s and the unit tests 369 s. The comparator's spec check took 632 s and its three planted faults 284 s, of which the opened ring in its layout reruns the sizing in its copy, because the patch changes a source that the sizing's rules depend on.
+The measured times are those printed by ``.ci/run`` on a clean clone of commit 233a2eb, run under ``taskset -c 0,1`` with an empty HOME and PDK_ROOT unset. The whole run took 2269 s. The build took 273 s and the unit tests 599 s. The comparator's spec check took 894 s and its three planted faults 405 s, of which the opened ring in its layout reruns the sizing in its copy, because the patch changes a source that the sizing's rules depend on.
+
+Two parts ran past their shares in that run, the build and tests by 156 s and the comparator by 100 s, while the whole run stayed within 60 minutes. The same steps took 125 s, 369 s, 632 s and 284 s in the CI run of commit 5e4c7ec, and the primitives' configurations, whose cells and benches have not changed since, took 45 s and 48 s against 30 s and 32 s then, so the machine of this run was about 1.5 times slower. The comparator's regeneration bench now takes 6 to 9 s a run against 4 to 8 s, and the unit tests run it once more at ss. Neither share was raised, and the cost must come down before the SG13G2 comparator is added.
 
 The build and its tests outgrew their first share of 5 minutes with the latch study. The build's sizing now simulates the chosen latch behind the SKY130 preamplifier, 40 latch-offset samples at each of ss, tt and ff and a few short runs, which added about 80 s to the build. The study's tests simulate the SKY130 latch again and keep SG13G2's failing second step as a listed miss, which added about 130 s to the tests. The share of the build and tests was therefore raised to 10 minutes.
 
